@@ -1,0 +1,55 @@
+# ---------------------------------------------------------------------------
+# readout.tcl    reads ngspice figures and judges column reads
+# ---------------------------------------------------------------------------
+
+# Figures printed as "name = number". Every wanted name must be present and
+# numeric; a repeated name keeps its last value, as ngspice prints it.
+proc read_values {text wanted} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    foreach name $wanted {
+        if {![dict exists $values $name]} {
+            error "figure $name is missing"
+        }
+        if {![string is double -strict [dict get $values $name]]} {
+            error "figure $name is not a number: [dict get $values $name]"
+        }
+    }
+    return $values
+}
+
+# Each read k is judged from q_k, rbl_k and vref_k. A one needs Q above 70%
+# of VDD, a zero below 30%. The margin is the bitline's distance from VREF
+# on the correct side at the sense edge, in mV, and the worst is returned.
+proc judge_reads {values expected vdd} {
+    set errors 0
+    set worst {}
+    set k 0
+    foreach bit $expected {
+        foreach part {q rbl vref} {
+            set $part [dict get $values ${part}_$k]
+        }
+        if {$bit} {
+            if {!($q > 0.7 * $vdd)} { incr errors }
+            set margin [expr {($vref - $rbl) * 1000}]
+        } else {
+            if {!($q < 0.3 * $vdd)} { incr errors }
+            set margin [expr {($rbl - $vref) * 1000}]
+        }
+        if {$worst eq "" || $margin < $worst} { set worst $margin }
+        incr k
+    }
+    return [list $errors [format %.1f $worst]]
+}
+
+proc read_names {count} {
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend names q_$k rbl_$k vref_$k
+    }
+    return $names
+}

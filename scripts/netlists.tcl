@@ -1,0 +1,138 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# netlists.tcl    writes the macro and slice top-level netlists
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Wire loads are estimated at 0.2 fF/um from the planned pitches (cell 2.5 um
+# wide, 3 um high, periphery 6 um) and are deleted once a block is drawn.
+set fF_per_um 0.2
+set wire_um {
+    rwl     48
+    wwl     48
+    predec  60
+    strobe  60
+    colctl  60
+    dq      30
+}
+
+proc load {name} {
+    global fF_per_um wire_um
+    return [format "%.1ff" [expr {[dict get $wire_um $name] * $fF_per_um}]]
+}
+
+proc range {prefix count} {
+    set names {}
+    for {set i 0} {$i < $count} {incr i} { lappend names $prefix$i }
+    return [join $names]
+}
+
+proc banner {out file text} {
+    puts $out "* [string repeat - 75]"
+    puts $out "* [format %-26s $file] $text"
+    puts $out "* [string repeat - 75]"
+    puts $out "* Written by scripts/netlists.tcl; edit the script, not this file."
+    puts $out ""
+}
+
+proc rows {out count tied} {
+    puts $out "* rows"
+    for {set r 0} {$r < $count} {incr r} {
+        puts $out "xrow$r pa[expr {$r % 4}] pb[expr {$r / 4}] rden wren rwl$r wwl$r VDD VPP VSS andret_row"
+    }
+    puts $out ""
+    puts $out "* estimated wordline wires"
+    for {set r 0} {$r < $count} {incr r} {
+        puts $out "crwl$r rwl$r VSS [load rwl]"
+        puts $out "cwwl$r wwl$r VSS [load wwl]"
+    }
+    puts $out ""
+}
+
+proc predecoders {out} {
+    puts $out "* predecoders"
+    puts $out "xpda aq0 aq1 pa0 pa1 pa2 pa3 VDD VSS andret_predecoder"
+    puts $out "xpdb aq2 aq3 pb0 pb1 pb2 pb3 VDD VSS andret_predecoder"
+    puts $out ""
+    puts $out "* estimated predecode and strobe wires"
+    foreach net {pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3} { puts $out "c$net $net VSS [load predec]" }
+    foreach net {rden wren} { puts $out "c$net $net VSS [load strobe]" }
+    foreach net {pchb wden saeg} { puts $out "c$net $net VSS [load colctl]" }
+    puts $out ""
+}
+
+# ---------------------------------------------------------------------------
+# andret_macro
+# ---------------------------------------------------------------------------
+
+set out [open $root/cells/andret_macro.spice w]
+banner $out andret_macro.spice "16 x 16 gain-cell macro"
+puts $out ".subckt andret_macro CLK [range A 4] [range D 16] WE RE SAE VREF [range Q 16] VDD VPP VSS"
+puts $out ""
+puts $out "* control"
+puts $out "xctl CLK [range A 4] [range D 16] WE RE SAE [range aq 4] [range dq 16] rden wren pchb wden saeg VDD VSS andret_control"
+puts $out ""
+predecoders $out
+rows $out 16 0
+puts $out "* columns"
+for {set c 0} {$c < 16} {incr c} {
+    puts $out "xcol$c [range wwl 16] [range rwl 16] pchb wden saeg dq$c VREF Q$c VDD VSS andret_column"
+}
+puts $out ""
+puts $out "* estimated data wires"
+for {set c 0} {$c < 16} {incr c} { puts $out "cdq$c dq$c VSS [load dq]" }
+puts $out ""
+puts $out ".ends andret_macro"
+close $out
+
+# ---------------------------------------------------------------------------
+# andret_slice
+# ---------------------------------------------------------------------------
+
+# Column 0 and row 0 are whole. Rows 1 to 15 keep their decoders, so the
+# predecode and strobe lines carry their real loads, but their wordlines end
+# in wire loads only; the column's other wordlines are held low by tie cells.
+# The 15 other columns appear as 15 cells on row 0 and as their periphery on
+# the column control lines and VREF, so the strobes and VREF see the macro's
+# loads and the sense window matches the macro's.
+set out [open $root/cells/andret_slice.spice w]
+banner $out andret_slice.spice "critical slice: column 0 and row 0"
+puts $out ".subckt andret_slice CLK [range A 4] D0 WE RE SAE VREF Q0 VDD VPP VSS"
+puts $out ""
+puts $out "* control, other data inputs low"
+puts $out "xdlo dlo VDD VSS sg13g2_tielo"
+set data [list D0]
+for {set c 1} {$c < 16} {incr c} { lappend data dlo }
+puts $out "xctl CLK [range A 4] [join $data] WE RE SAE [range aq 4] [range dq 16] rden wren pchb wden saeg VDD VSS andret_control"
+puts $out ""
+predecoders $out
+rows $out 16 1
+puts $out "* column 0, wordlines 1 to 15 tied low"
+set wwl [list wwl0]
+set rwl [list rwl0]
+for {set r 1} {$r < 16} {incr r} {
+    puts $out "xtw$r tw$r VDD VSS sg13g2_tielo"
+    puts $out "xtr$r tr$r VDD VSS sg13g2_tielo"
+    lappend wwl tw$r
+    lappend rwl tr$r
+}
+puts $out "xcol [join $wwl] [join $rwl] pchb wden saeg dq0 VREF Q0 VDD VSS andret_column"
+puts $out "cdq0 dq0 VSS [load dq]"
+puts $out ""
+puts $out "* columns 1 to 15 as cells on row 0"
+puts $out "xlwbl lwbl VDD VSS sg13g2_tielo"
+puts $out "xlrbl lrbl VDD VSS sg13g2_tiehi"
+for {set c 1} {$c < 16} {incr c} {
+    puts $out "xload$c wwl0 rwl0 lwbl lrbl VSS andret_bitcell"
+}
+puts $out ""
+puts $out "* periphery of columns 1 to 15"
+for {set c 1} {$c < 16} {incr c} {
+    puts $out "xlpc$c pchb lrbl VDD andret_precharge"
+    puts $out "xlsa$c saeg lrbl VREF lq$c VDD VSS andret_sense_amp"
+    puts $out "xlwd$c dlo wden lwd$c VDD VSS andret_write_driver"
+}
+puts $out ""
+puts $out ".ends andret_slice"
+close $out
