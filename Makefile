@@ -30,7 +30,13 @@ signoff: all
 	    signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
-check: test signoff
+# test command: rebuild from source, confirm the committed generated files,
+# run the own tests, then sign off every configuration whole
+check:
+	$(MAKE) -B all
+	git diff --exit-code -- cells benches
+	tclsh tests/all.tcl
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

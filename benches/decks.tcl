@@ -18,12 +18,15 @@ proc header {out file text} {
 
 # Supplies of the device under test and of the bench's own drivers are
 # separate, so the power bench sees only the macro.
+# The registers have no reset, so the operating point is not unique and
+# Newton finds none. Every deck powers up from zero instead (uic), and the
+# first cycle is idle.
 proc supplies {out} {
     puts $out "* supplies"
     puts $out ".param vpp=3.3 tsae=3n"
-    puts $out "vvdd  vdd  0 {vdd}"
-    puts $out "vvpp  vpp  0 {vpp}"
-    puts $out "vdrv  vdrv 0 {vdd}"
+    puts $out "vvdd  vdd  0 pwl(0 0 2n {vdd})"
+    puts $out "vvpp  vpp  0 pwl(0 0 2n {vpp})"
+    puts $out "vdrv  vdrv 0 pwl(0 0 2n {vdd})"
     puts $out ""
     puts $out "* reference through its source resistance"
     puts $out "vref  vrefs 0 {vdd-0.15}"
@@ -232,7 +235,7 @@ macro_deck pattern.sp "checkerboard, inverse and walking ones on the macro" $pat
     puts $out ""
     puts $out ".save v(clk) v(vdd) v(vref) [join [lmap b $q {string cat v($b)}]]"
     puts $out ".save [join [lmap r [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 end] {string cat v(xdut.rwl$r) " " v(xdut.wwl$r) " " v(mr$r) " " v(mw$r)}]]"
-    puts $out ".tran 0.1n ${stop}n 0 0.5n"
+    puts $out ".tran 0.1n ${stop}n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
     puts $out "run"
@@ -248,7 +251,7 @@ set power [power_sequence]
 macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
     set stop [expr {([llength $sequence] + 1) * 20}]
     puts $out ".save v(clk) v(vdd) i(vvdd) i(vvpp)"
-    puts $out ".tran 0.1n ${stop}n 0 0.5n"
+    puts $out ".tran 0.1n ${stop}n 0 0.5n uic"
     puts $out ""
     puts $out "* whole cycles after the first four"
     set from [expr {(4 + 1) * 20}]
@@ -290,7 +293,7 @@ slice_deck retention.sp "three holds of hold_us with the clock stopped" $retenti
     for {set r 1} {$r < 16} {incr r} { puts $out ".ic v(xdut.xcol.xcell$r.sn)={vdd}" }
     puts $out ""
     puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl v(xdut.saeg) v(xdut.rwl0)"
-    puts $out ".tran 0.1n [at [list [expr {([llength $sequence] + 1) * 20}] 3 0]] 0 20n"
+    puts $out ".tran 0.1n [at [list [expr {([llength $sequence] + 1) * 20}] 3 0]] 0 20n uic"
     puts $out ""
     puts $out ".control"
     puts $out "run"
@@ -314,7 +317,7 @@ slice_deck retention.sp "three holds of hold_us with the clock stopped" $retenti
 set read [read_sequence]
 slice_deck read.sp "read access after a read of the opposite data" $read {
     puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl v(xdut.saeg) v(xdut.rwl0)"
-    puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n"
+    puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
     puts $out "run"
@@ -341,7 +344,7 @@ slice_deck read.sp "read access after a read of the opposite data" $read {
 set write [write_sequence]
 slice_deck write.sp "a one written over a zero" $write {
     puts $out ".save v(clk) v(vdd) v(xdut.wwl0) $sn"
-    puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n"
+    puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
     puts $out "run"
@@ -368,7 +371,7 @@ set levels [levels_sequence]
 slice_deck levels.sp "post-hold storage levels and sense window" $levels {
     puts $out ".param hold_us=10"
     puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl v(xdut.saeg) v(xdut.rwl0)"
-    puts $out ".tran 0.1n [at [list [expr {([llength $sequence] + 1) * 20}] 2 0]] 0 20n"
+    puts $out ".tran 0.1n [at [list [expr {([llength $sequence] + 1) * 20}] 2 0]] 0 20n uic"
     puts $out ""
     puts $out ".control"
     puts $out "run"

@@ -5,9 +5,9 @@
 
 * supplies
 .param vpp=3.3 tsae=3n
-vvdd  vdd  0 {vdd}
-vvpp  vpp  0 {vpp}
-vdrv  vdrv 0 {vdd}
+vvdd  vdd  0 pwl(0 0 2n {vdd})
+vvpp  vpp  0 pwl(0 0 2n {vpp})
+vdrv  vdrv 0 pwl(0 0 2n {vdd})
 
 * reference through its source resistance
 vref  vrefs 0 {vdd-0.15}
@@ -100,7 +100,7 @@ xbq15 q15_o q15 vdrv 0 sg13g2_buf_1
 cbq15 q15_o 0 10f
 
 .save v(clk) v(vdd) i(vvdd) i(vvpp)
-.tran 0.1n 460n 0 0.5n
+.tran 0.1n 460n 0 0.5n uic
 
 * whole cycles after the first four
 .meas tran vdd_current avg i(vvdd) from=100n to=420n

@@ -5,9 +5,9 @@
 
 * supplies
 .param vpp=3.3 tsae=3n
-vvdd  vdd  0 {vdd}
-vvpp  vpp  0 {vpp}
-vdrv  vdrv 0 {vdd}
+vvdd  vdd  0 pwl(0 0 2n {vdd})
+vvpp  vpp  0 pwl(0 0 2n {vpp})
+vdrv  vdrv 0 pwl(0 0 2n {vdd})
 
 * reference through its source resistance
 vref  vrefs 0 {vdd-0.15}
@@ -59,7 +59,7 @@ cbq0 q0_o 0 10f
 .ic v(xdut.xcol.xcell15.sn)={vdd}
 
 .save v(clk) v(vdd) v(vref) v(q0) v(xdut.xcol.xcell0.sn) v(xdut.xcol.rbl) v(xdut.saeg) v(xdut.rwl0)
-.tran 0.1n {360e-9+3*hold_us*1e-6} 0 20n
+.tran 0.1n {360e-9+3*hold_us*1e-6} 0 20n uic
 
 .control
 run

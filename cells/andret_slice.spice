@@ -114,70 +114,97 @@ xtr15 tr15 VDD VSS sg13g2_tielo
 xcol wwl0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 tw9 tw10 tw11 tw12 tw13 tw14 tw15 rwl0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 pchb wden saeg dq0 VREF Q0 VDD VSS andret_column
 cdq0 dq0 VSS 6.0f
 
-* columns 1 to 15 as cells on row 0
-xlwbl lwbl VDD VSS sg13g2_tielo
-xlrbl lrbl VDD VSS sg13g2_tiehi
-xload1 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload2 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload3 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload4 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload5 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload6 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload7 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload8 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload9 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload10 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload11 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload12 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload13 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload14 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-xload15 wwl0 rwl0 lwbl lrbl VSS andret_bitcell
-
-* periphery of columns 1 to 15
-xlpc1 pchb lrbl VDD andret_precharge
-xlsa1 saeg lrbl VREF lq1 VDD VSS andret_sense_amp
-xlwd1 dlo wden lwd1 VDD VSS andret_write_driver
-xlpc2 pchb lrbl VDD andret_precharge
-xlsa2 saeg lrbl VREF lq2 VDD VSS andret_sense_amp
-xlwd2 dlo wden lwd2 VDD VSS andret_write_driver
-xlpc3 pchb lrbl VDD andret_precharge
-xlsa3 saeg lrbl VREF lq3 VDD VSS andret_sense_amp
-xlwd3 dlo wden lwd3 VDD VSS andret_write_driver
-xlpc4 pchb lrbl VDD andret_precharge
-xlsa4 saeg lrbl VREF lq4 VDD VSS andret_sense_amp
-xlwd4 dlo wden lwd4 VDD VSS andret_write_driver
-xlpc5 pchb lrbl VDD andret_precharge
-xlsa5 saeg lrbl VREF lq5 VDD VSS andret_sense_amp
-xlwd5 dlo wden lwd5 VDD VSS andret_write_driver
-xlpc6 pchb lrbl VDD andret_precharge
-xlsa6 saeg lrbl VREF lq6 VDD VSS andret_sense_amp
-xlwd6 dlo wden lwd6 VDD VSS andret_write_driver
-xlpc7 pchb lrbl VDD andret_precharge
-xlsa7 saeg lrbl VREF lq7 VDD VSS andret_sense_amp
-xlwd7 dlo wden lwd7 VDD VSS andret_write_driver
-xlpc8 pchb lrbl VDD andret_precharge
-xlsa8 saeg lrbl VREF lq8 VDD VSS andret_sense_amp
-xlwd8 dlo wden lwd8 VDD VSS andret_write_driver
-xlpc9 pchb lrbl VDD andret_precharge
-xlsa9 saeg lrbl VREF lq9 VDD VSS andret_sense_amp
-xlwd9 dlo wden lwd9 VDD VSS andret_write_driver
-xlpc10 pchb lrbl VDD andret_precharge
-xlsa10 saeg lrbl VREF lq10 VDD VSS andret_sense_amp
-xlwd10 dlo wden lwd10 VDD VSS andret_write_driver
-xlpc11 pchb lrbl VDD andret_precharge
-xlsa11 saeg lrbl VREF lq11 VDD VSS andret_sense_amp
-xlwd11 dlo wden lwd11 VDD VSS andret_write_driver
-xlpc12 pchb lrbl VDD andret_precharge
-xlsa12 saeg lrbl VREF lq12 VDD VSS andret_sense_amp
-xlwd12 dlo wden lwd12 VDD VSS andret_write_driver
-xlpc13 pchb lrbl VDD andret_precharge
-xlsa13 saeg lrbl VREF lq13 VDD VSS andret_sense_amp
-xlwd13 dlo wden lwd13 VDD VSS andret_write_driver
-xlpc14 pchb lrbl VDD andret_precharge
-xlsa14 saeg lrbl VREF lq14 VDD VSS andret_sense_amp
-xlwd14 dlo wden lwd14 VDD VSS andret_write_driver
-xlpc15 pchb lrbl VDD andret_precharge
-xlsa15 saeg lrbl VREF lq15 VDD VSS andret_sense_amp
-xlwd15 dlo wden lwd15 VDD VSS andret_write_driver
+* columns 1 to 15: the row-0 cell and the periphery of each, on its own
+* bitlines as in the macro, each bitline with its wire load
+xload1 wwl0 rwl0 lwbl1 lrbl1 VSS andret_bitcell
+xlpc1 pchb lrbl1 VDD andret_precharge
+xlsa1 saeg lrbl1 VREF lq1 VDD VSS andret_sense_amp
+xlwd1 dlo wden lwbl1 VDD VSS andret_write_driver
+clwbl1 lwbl1 VSS 12.0f
+clrbl1 lrbl1 VSS 12.0f
+xload2 wwl0 rwl0 lwbl2 lrbl2 VSS andret_bitcell
+xlpc2 pchb lrbl2 VDD andret_precharge
+xlsa2 saeg lrbl2 VREF lq2 VDD VSS andret_sense_amp
+xlwd2 dlo wden lwbl2 VDD VSS andret_write_driver
+clwbl2 lwbl2 VSS 12.0f
+clrbl2 lrbl2 VSS 12.0f
+xload3 wwl0 rwl0 lwbl3 lrbl3 VSS andret_bitcell
+xlpc3 pchb lrbl3 VDD andret_precharge
+xlsa3 saeg lrbl3 VREF lq3 VDD VSS andret_sense_amp
+xlwd3 dlo wden lwbl3 VDD VSS andret_write_driver
+clwbl3 lwbl3 VSS 12.0f
+clrbl3 lrbl3 VSS 12.0f
+xload4 wwl0 rwl0 lwbl4 lrbl4 VSS andret_bitcell
+xlpc4 pchb lrbl4 VDD andret_precharge
+xlsa4 saeg lrbl4 VREF lq4 VDD VSS andret_sense_amp
+xlwd4 dlo wden lwbl4 VDD VSS andret_write_driver
+clwbl4 lwbl4 VSS 12.0f
+clrbl4 lrbl4 VSS 12.0f
+xload5 wwl0 rwl0 lwbl5 lrbl5 VSS andret_bitcell
+xlpc5 pchb lrbl5 VDD andret_precharge
+xlsa5 saeg lrbl5 VREF lq5 VDD VSS andret_sense_amp
+xlwd5 dlo wden lwbl5 VDD VSS andret_write_driver
+clwbl5 lwbl5 VSS 12.0f
+clrbl5 lrbl5 VSS 12.0f
+xload6 wwl0 rwl0 lwbl6 lrbl6 VSS andret_bitcell
+xlpc6 pchb lrbl6 VDD andret_precharge
+xlsa6 saeg lrbl6 VREF lq6 VDD VSS andret_sense_amp
+xlwd6 dlo wden lwbl6 VDD VSS andret_write_driver
+clwbl6 lwbl6 VSS 12.0f
+clrbl6 lrbl6 VSS 12.0f
+xload7 wwl0 rwl0 lwbl7 lrbl7 VSS andret_bitcell
+xlpc7 pchb lrbl7 VDD andret_precharge
+xlsa7 saeg lrbl7 VREF lq7 VDD VSS andret_sense_amp
+xlwd7 dlo wden lwbl7 VDD VSS andret_write_driver
+clwbl7 lwbl7 VSS 12.0f
+clrbl7 lrbl7 VSS 12.0f
+xload8 wwl0 rwl0 lwbl8 lrbl8 VSS andret_bitcell
+xlpc8 pchb lrbl8 VDD andret_precharge
+xlsa8 saeg lrbl8 VREF lq8 VDD VSS andret_sense_amp
+xlwd8 dlo wden lwbl8 VDD VSS andret_write_driver
+clwbl8 lwbl8 VSS 12.0f
+clrbl8 lrbl8 VSS 12.0f
+xload9 wwl0 rwl0 lwbl9 lrbl9 VSS andret_bitcell
+xlpc9 pchb lrbl9 VDD andret_precharge
+xlsa9 saeg lrbl9 VREF lq9 VDD VSS andret_sense_amp
+xlwd9 dlo wden lwbl9 VDD VSS andret_write_driver
+clwbl9 lwbl9 VSS 12.0f
+clrbl9 lrbl9 VSS 12.0f
+xload10 wwl0 rwl0 lwbl10 lrbl10 VSS andret_bitcell
+xlpc10 pchb lrbl10 VDD andret_precharge
+xlsa10 saeg lrbl10 VREF lq10 VDD VSS andret_sense_amp
+xlwd10 dlo wden lwbl10 VDD VSS andret_write_driver
+clwbl10 lwbl10 VSS 12.0f
+clrbl10 lrbl10 VSS 12.0f
+xload11 wwl0 rwl0 lwbl11 lrbl11 VSS andret_bitcell
+xlpc11 pchb lrbl11 VDD andret_precharge
+xlsa11 saeg lrbl11 VREF lq11 VDD VSS andret_sense_amp
+xlwd11 dlo wden lwbl11 VDD VSS andret_write_driver
+clwbl11 lwbl11 VSS 12.0f
+clrbl11 lrbl11 VSS 12.0f
+xload12 wwl0 rwl0 lwbl12 lrbl12 VSS andret_bitcell
+xlpc12 pchb lrbl12 VDD andret_precharge
+xlsa12 saeg lrbl12 VREF lq12 VDD VSS andret_sense_amp
+xlwd12 dlo wden lwbl12 VDD VSS andret_write_driver
+clwbl12 lwbl12 VSS 12.0f
+clrbl12 lrbl12 VSS 12.0f
+xload13 wwl0 rwl0 lwbl13 lrbl13 VSS andret_bitcell
+xlpc13 pchb lrbl13 VDD andret_precharge
+xlsa13 saeg lrbl13 VREF lq13 VDD VSS andret_sense_amp
+xlwd13 dlo wden lwbl13 VDD VSS andret_write_driver
+clwbl13 lwbl13 VSS 12.0f
+clrbl13 lrbl13 VSS 12.0f
+xload14 wwl0 rwl0 lwbl14 lrbl14 VSS andret_bitcell
+xlpc14 pchb lrbl14 VDD andret_precharge
+xlsa14 saeg lrbl14 VREF lq14 VDD VSS andret_sense_amp
+xlwd14 dlo wden lwbl14 VDD VSS andret_write_driver
+clwbl14 lwbl14 VSS 12.0f
+clrbl14 lrbl14 VSS 12.0f
+xload15 wwl0 rwl0 lwbl15 lrbl15 VSS andret_bitcell
+xlpc15 pchb lrbl15 VDD andret_precharge
+xlsa15 saeg lrbl15 VREF lq15 VDD VSS andret_sense_amp
+xlwd15 dlo wden lwbl15 VDD VSS andret_write_driver
+clwbl15 lwbl15 VSS 12.0f
+clrbl15 lrbl15 VSS 12.0f
 
 .ends andret_slice

@@ -61,8 +61,8 @@ S2     Refresh at half the nominal model retention is too     breaks function   
        slow for a 3-sigma leaky write transistor.                                write-transistor leakage, and the refresh interval,          controller.
                                                                                  including any wait for user accesses, is capped at the
                                                                                  10 us hold that the retention and mismatch rows cover.
-S3     Slice and column benches could fire SAE at a bench     breaks a row       Fixed. The slice contains the real control block,            ``read`` prints ``window_ns``; ``column_mc`` prints the
-       time while RWL follows CLK through the control                            predecoders and the other columns' periphery as loads, so    window it used.
+S3     Slice and column benches could fire SAE at a bench     breaks a row       Fixed. The slice contains the real control block,            Own row ``sense_window`` (``read.window_ns`` at ss_cold,
+       time while RWL follows CLK through the control                            predecoders and the other columns' periphery as loads, so    -40 and 125 C); ``column_mc`` prints the window it used.
        block, so their sense window differs from the                             its RWL-to-SAEG window is the macro's. ``column_mc``
        macro's.                                                                  measures CLK to RWL and RWL to SAEG on the slice for each
                                                                                  sample and fires the column's SAE with that window.

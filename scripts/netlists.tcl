@@ -15,6 +15,7 @@ set wire_um {
     strobe  60
     colctl  60
     dq      30
+    bitline 60
 }
 
 proc load {name} {
@@ -120,18 +121,15 @@ for {set r 1} {$r < 16} {incr r} {
 puts $out "xcol [join $wwl] [join $rwl] pchb wden saeg dq0 VREF Q0 VDD VSS andret_column"
 puts $out "cdq0 dq0 VSS [load dq]"
 puts $out ""
-puts $out "* columns 1 to 15 as cells on row 0"
-puts $out "xlwbl lwbl VDD VSS sg13g2_tielo"
-puts $out "xlrbl lrbl VDD VSS sg13g2_tiehi"
+puts $out "* columns 1 to 15: the row-0 cell and the periphery of each, on its own"
+puts $out "* bitlines as in the macro, each bitline with its wire load"
 for {set c 1} {$c < 16} {incr c} {
-    puts $out "xload$c wwl0 rwl0 lwbl lrbl VSS andret_bitcell"
-}
-puts $out ""
-puts $out "* periphery of columns 1 to 15"
-for {set c 1} {$c < 16} {incr c} {
-    puts $out "xlpc$c pchb lrbl VDD andret_precharge"
-    puts $out "xlsa$c saeg lrbl VREF lq$c VDD VSS andret_sense_amp"
-    puts $out "xlwd$c dlo wden lwd$c VDD VSS andret_write_driver"
+    puts $out "xload$c wwl0 rwl0 lwbl$c lrbl$c VSS andret_bitcell"
+    puts $out "xlpc$c pchb lrbl$c VDD andret_precharge"
+    puts $out "xlsa$c saeg lrbl$c VREF lq$c VDD VSS andret_sense_amp"
+    puts $out "xlwd$c dlo wden lwbl$c VDD VSS andret_write_driver"
+    puts $out "clwbl$c lwbl$c VSS [load bitline]"
+    puts $out "clrbl$c lrbl$c VSS [load bitline]"
 }
 puts $out ""
 puts $out ".ends andret_slice"

@@ -1,0 +1,60 @@
+* ---------------------------------------------------------------------------
+* andret_sense_amp.spice    StrongARM comparator with SR output latch
+* ---------------------------------------------------------------------------
+
+.subckt andret_sense_amp SAE RBL VREF Q VDD VSS
+
+* reference input
+* The reference gate sits behind 20 kohm on its own MIM, so that during the
+* decision it is kicked like the floating RBL rather than held by the
+* 1 kohm source. The MIM also keeps this amplifier's kickback off the
+* shared VREF line.
+* about 20 kohm, 0.5 ns against a 10 ns reset phase
+xrr  VREF vrefi VSS  rhigh        w=0.5u l=7.0u
+* 18.5 um^2, 25 fF at the low cap corner, near the RBL load
+xcr  vrefi VSS       cap_cmim     w=4.3u l=4.3u
+
+* tail and input pair
+* wide tail, so the pair sets the decision time
+xmt  tail SAE   VSS  VSS sg13_lv_nmos w=2.0u l=0.13u
+* 0.32 um^2 each, about 30 mV offset at 3 sigma
+xmia fa   RBL   tail VSS sg13_lv_nmos w=1.2u l=0.27u
+xmib fb   vrefi tail VSS sg13_lv_nmos w=1.2u l=0.27u
+
+* regenerative latch
+* 0.25 um NMOS has 0.15 V less threshold than 0.13 um at ss_cold
+xmna outa outb  fa   VSS sg13_lv_nmos w=1.0u l=0.25u
+xmnb outb outa  fb   VSS sg13_lv_nmos w=1.0u l=0.25u
+* moderate, loaded by one NAND input each
+xmpa outa outb  VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
+xmpb outb outa  VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
+
+* reset to VDD while SAE is low
+* small, restores well inside the low clock phase
+xmra outa SAE   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+xmrb outb SAE   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+xmrc fa   SAE   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+xmrd fb   SAE   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* SR output latch, Q = 1 when RBL < VREF
+* Each latch output drives the lower device of its NAND stack. That device
+* has source and drain at VSS in either held state, so outa and outb see
+* the same load whatever Q was. Driving the upper device instead biased
+* the decision toward the previous Q by more than 30 mV.
+* 0.8 um, 0.5 ns SAE to Q at ss_cold
+xmsp1 set  outb VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
+xmsp2 set  rst  VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
+xmsn2 set  rst  sset VSS sg13_lv_nmos w=0.8u l=0.13u
+xmsn1 sset outb VSS  VSS sg13_lv_nmos w=0.8u l=0.13u
+* mirror of the set gate
+xmrp1 rst  outa VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
+xmrp2 rst  set  VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
+xmrn2 rst  set  srst VSS sg13_lv_nmos w=0.8u l=0.13u
+xmrn1 srst outa VSS  VSS sg13_lv_nmos w=0.8u l=0.13u
+
+* output driver
+* drives a buffer input and 10 fF
+xmop Q    rst   VDD  VDD sg13_lv_pmos w=1.2u l=0.13u
+xmon Q    rst   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u
+
+.ends andret_sense_amp
