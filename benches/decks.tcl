@@ -28,8 +28,8 @@ proc supplies {out} {
     puts $out "vvpp  vpp  0 pwl(0 0 2n {vpp})"
     puts $out "vdrv  vdrv 0 pwl(0 0 2n {vdd})"
     puts $out ""
-    puts $out "* reference through its source resistance"
-    puts $out "vref  vrefs 0 {vdd-0.15}"
+    puts $out "* reference through its source resistance, up with the supply"
+    puts $out "vref  vrefs 0 pwl(0 0 2n {vdd-0.15})"
     puts $out "rref  vrefs vref 1k"
     puts $out ""
 }

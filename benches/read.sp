@@ -9,8 +9,8 @@ vvdd  vdd  0 pwl(0 0 2n {vdd})
 vvpp  vpp  0 pwl(0 0 2n {vpp})
 vdrv  vdrv 0 pwl(0 0 2n {vdd})
 
-* reference through its source resistance
-vref  vrefs 0 {vdd-0.15}
+* reference through its source resistance, up with the supply
+vref  vrefs 0 pwl(0 0 2n {vdd-0.15})
 rref  vrefs vref 1k
 
 * inputs through kit inverters

@@ -61,3 +61,24 @@ trip point.
 Fix: the pull-downs are 3.0 um thick-oxide devices with 0.45 um length, which
 hold the node at 0.13 V in that fight, and the cross-coupled PMOS are long and
 narrow (0.3/0.8 um).
+
+5 Time step too small on VREF during column_mc
+==============================================
+
+The first whole ``signoff run`` in a fresh clone (``.ci/run``, 2026-12-25)
+lost 2 of the 60 ``column_mc`` samples: ngspice stopped with "timestep too
+small, trouble with node vref" in the slice's levels deck, once at 2.27 ns
+(ss_cold sample 11, as the supplies reached their levels) and once at
+10.08 us (ss_cold sample 7, as the clock restarted after the hold). Both were
+mismatch samples of the same deck that the other 58 samples ran through.
+
+Cause: the reference source stood at VDD − 150 mV from time zero while VDD,
+VPP and the sense amplifiers were still powering up from zero, so VREF and
+the 16 amplifiers' reference resistors and MIMs started far from any
+consistent state.
+
+Fix: the reference source now ramps with the supply over the same 2 ns. Both
+failing samples were rerun alone with the fix and completed (ss_cold sample
+11 with one level 1.014 V, sample 7 with 1.017 V). A tighter reltol of 1e-4
+also let sample 11 through but more than doubled the run time, so it was not
+kept.
