@@ -72,13 +72,14 @@ small, trouble with node vref" in the slice's levels deck, once at 2.27 ns
 10.08 us (ss_cold sample 7, as the clock restarted after the hold). Both were
 mismatch samples of the same deck that the other 58 samples ran through.
 
-Cause: the reference source stood at VDD − 150 mV from time zero while VDD,
-VPP and the sense amplifiers were still powering up from zero, so VREF and
-the 16 amplifiers' reference resistors and MIMs started far from any
-consistent state.
+Cause: not isolated. The reference source stood at VDD − 150 mV from time
+zero while VDD, VPP and the sense amplifiers were still powering up from
+zero, so VREF and the 16 amplifiers' reference resistors and MIMs started far
+from a consistent state. That start is the one condition the fix changes.
 
 Fix: the reference source now ramps with the supply over the same 2 ns. Both
 failing samples were rerun alone with the fix and completed (ss_cold sample
-11 with one level 1.014 V, sample 7 with 1.017 V). A tighter reltol of 1e-4
-also let sample 11 through but more than doubled the run time, so it was not
-kept.
+11 with a one at 1.014 V after the hold, sample 7 at 1.017 V). A tighter
+reltol of 1e-4 also let sample 11 through, but on sample 7 it had run 1.8
+times as long as the fixed deck without finishing when it was stopped, so it
+was not kept.
