@@ -5,12 +5,14 @@
 .subckt andret_sense_amp SAE RBL VREF Q VDD VSS
 
 * reference input
-* The reference gate sits behind 20 kohm on its own MIM, so that during the
-* decision it is kicked like the floating RBL rather than held by the
+* The reference gate sits behind about 20 kohm on its own MIM, so that during
+* the decision it is kicked like the floating RBL rather than held by the
 * 1 kohm source. The MIM also keeps this amplifier's kickback off the
 * shared VREF line.
-* about 20 kohm, 0.5 ns against a 10 ns reset phase
-xrr  VREF vrefi VSS  rhigh        w=0.5u l=7.0u
+* The series element is an always-on PMOS. A kit rhigh of the same value
+* stopped mismatch runs of the slice with a time step too small on VREF.
+* 17 to 24 kohm from 1.32 to 1.08 V at -40 C, 0.6 ns against a 10 ns reset
+xmrr vrefi VSS   VREF VDD sg13_lv_pmos w=0.3u l=0.5u
 * 18.5 um^2, 25 fF at the low cap corner, near the RBL load
 xcr  vrefi VSS       cap_cmim     w=4.3u l=4.3u
 

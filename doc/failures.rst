@@ -69,17 +69,19 @@ The first whole ``signoff run`` in a fresh clone (``.ci/run``, 2026-12-25)
 lost 2 of the 60 ``column_mc`` samples: ngspice stopped with "timestep too
 small, trouble with node vref" in the slice's levels deck, once at 2.27 ns
 (ss_cold sample 11, as the supplies reached their levels) and once at
-10.08 us (ss_cold sample 7, as the clock restarted after the hold). Both were
-mismatch samples of the same deck that the other 58 samples ran through.
+10.08 us (ss_cold sample 7, as the clock restarted after the hold). The bench
+reference was then ramped with the supplies, which let those two samples
+through when rerun alone, but the next fresh-clone run lost ss_cold sample 4
+at 2.22 ns in the same way. Nominal runs never failed.
 
-Cause: not isolated. The reference source stood at VDD − 150 mV from time
-zero while VDD, VPP and the sense amplifiers were still powering up from
-zero, so VREF and the 16 amplifiers' reference resistors and MIMs started far
-from a consistent state. That start is the one condition the fix changes.
+Cause: the kit's rhigh resistor between VREF and each sense amplifier's
+reference MIM. Rerun alone, sample 4 still failed with a 10 ns supply ramp
+(at 8.47 ns), and went through once the 16 rhigh devices were replaced by
+zero-volt sources, with nothing else changed. Only the mismatch draws of the
+resistor model showed it.
 
-Fix: the reference source now ramps with the supply over the same 2 ns. Both
-failing samples were rerun alone with the fix and completed (ss_cold sample
-11 with a one at 1.014 V after the hold, sample 7 at 1.017 V). A tighter
-reltol of 1e-4 also let sample 11 through, but on sample 7 it had run 1.8
-times as long as the fixed deck without finishing when it was stopped, so it
-was not kept.
+Fix: the series element is an always-on sg13_lv_pmos (0.3/0.5 um, gate at
+VSS), 17 to 24 kohm at -40 C from 1.32 to 1.08 V, so the reference gate keeps
+its 0.6 ns isolation from the line. Samples 4 and 7 rerun alone with it
+completed (one levels of 1.016 V and 1.017 V after the hold). The reference
+ramp was kept, since the reference comes up with its supply on the chip too.
