@@ -69,8 +69,10 @@ proc at {time} {
     return "{$text}"
 }
 
+# Sources rise with the supplies, so no input stands above a rail that is
+# still powering up.
 proc pwl {events} {
-    set points [list 0 "{vdd}"]
+    set points [list 0 0 2n "{vdd}"]
     foreach event $events {
         lassign $event time level
         set source [expr {$level ? 0 : "{vdd}"}]

@@ -15,23 +15,23 @@ rref  vrefs vref 1k
 
 * inputs through kit inverters
 xclk clk clk_s vdrv 0 sg13g2_inv_4
-vclk clk_s 0 pwl(0 {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+1*hold_us*1e-6} {vdd} {120.1e-9+1*hold_us*1e-6} 0 {130e-9+1*hold_us*1e-6} 0 {130.1e-9+1*hold_us*1e-6} {vdd} {140e-9+1*hold_us*1e-6} {vdd} {140.1e-9+1*hold_us*1e-6} 0 {150e-9+1*hold_us*1e-6} 0 {150.1e-9+1*hold_us*1e-6} {vdd} {160e-9+1*hold_us*1e-6} {vdd} {160.1e-9+1*hold_us*1e-6} 0 {170e-9+1*hold_us*1e-6} 0 {170.1e-9+1*hold_us*1e-6} {vdd} {180e-9+1*hold_us*1e-6} {vdd} {180.1e-9+1*hold_us*1e-6} 0 {190e-9+1*hold_us*1e-6} 0 {190.1e-9+1*hold_us*1e-6} {vdd} {200e-9+1*hold_us*1e-6} {vdd} {200.1e-9+1*hold_us*1e-6} 0 {210e-9+1*hold_us*1e-6} 0 {210.1e-9+1*hold_us*1e-6} {vdd} {220e-9+2*hold_us*1e-6} {vdd} {220.1e-9+2*hold_us*1e-6} 0 {230e-9+2*hold_us*1e-6} 0 {230.1e-9+2*hold_us*1e-6} {vdd} {240e-9+2*hold_us*1e-6} {vdd} {240.1e-9+2*hold_us*1e-6} 0 {250e-9+2*hold_us*1e-6} 0 {250.1e-9+2*hold_us*1e-6} {vdd} {260e-9+2*hold_us*1e-6} {vdd} {260.1e-9+2*hold_us*1e-6} 0 {270e-9+2*hold_us*1e-6} 0 {270.1e-9+2*hold_us*1e-6} {vdd} {280e-9+2*hold_us*1e-6} {vdd} {280.1e-9+2*hold_us*1e-6} 0 {290e-9+2*hold_us*1e-6} 0 {290.1e-9+2*hold_us*1e-6} {vdd} {300e-9+2*hold_us*1e-6} {vdd} {300.1e-9+2*hold_us*1e-6} 0 {310e-9+2*hold_us*1e-6} 0 {310.1e-9+2*hold_us*1e-6} {vdd} {320e-9+3*hold_us*1e-6} {vdd} {320.1e-9+3*hold_us*1e-6} 0 {330e-9+3*hold_us*1e-6} 0 {330.1e-9+3*hold_us*1e-6} {vdd} {340e-9+3*hold_us*1e-6} {vdd} {340.1e-9+3*hold_us*1e-6} 0 {350e-9+3*hold_us*1e-6} 0 {350.1e-9+3*hold_us*1e-6} {vdd})
+vclk clk_s 0 pwl(0 0 2n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+1*hold_us*1e-6} {vdd} {120.1e-9+1*hold_us*1e-6} 0 {130e-9+1*hold_us*1e-6} 0 {130.1e-9+1*hold_us*1e-6} {vdd} {140e-9+1*hold_us*1e-6} {vdd} {140.1e-9+1*hold_us*1e-6} 0 {150e-9+1*hold_us*1e-6} 0 {150.1e-9+1*hold_us*1e-6} {vdd} {160e-9+1*hold_us*1e-6} {vdd} {160.1e-9+1*hold_us*1e-6} 0 {170e-9+1*hold_us*1e-6} 0 {170.1e-9+1*hold_us*1e-6} {vdd} {180e-9+1*hold_us*1e-6} {vdd} {180.1e-9+1*hold_us*1e-6} 0 {190e-9+1*hold_us*1e-6} 0 {190.1e-9+1*hold_us*1e-6} {vdd} {200e-9+1*hold_us*1e-6} {vdd} {200.1e-9+1*hold_us*1e-6} 0 {210e-9+1*hold_us*1e-6} 0 {210.1e-9+1*hold_us*1e-6} {vdd} {220e-9+2*hold_us*1e-6} {vdd} {220.1e-9+2*hold_us*1e-6} 0 {230e-9+2*hold_us*1e-6} 0 {230.1e-9+2*hold_us*1e-6} {vdd} {240e-9+2*hold_us*1e-6} {vdd} {240.1e-9+2*hold_us*1e-6} 0 {250e-9+2*hold_us*1e-6} 0 {250.1e-9+2*hold_us*1e-6} {vdd} {260e-9+2*hold_us*1e-6} {vdd} {260.1e-9+2*hold_us*1e-6} 0 {270e-9+2*hold_us*1e-6} 0 {270.1e-9+2*hold_us*1e-6} {vdd} {280e-9+2*hold_us*1e-6} {vdd} {280.1e-9+2*hold_us*1e-6} 0 {290e-9+2*hold_us*1e-6} 0 {290.1e-9+2*hold_us*1e-6} {vdd} {300e-9+2*hold_us*1e-6} {vdd} {300.1e-9+2*hold_us*1e-6} 0 {310e-9+2*hold_us*1e-6} 0 {310.1e-9+2*hold_us*1e-6} {vdd} {320e-9+3*hold_us*1e-6} {vdd} {320.1e-9+3*hold_us*1e-6} 0 {330e-9+3*hold_us*1e-6} 0 {330.1e-9+3*hold_us*1e-6} {vdd} {340e-9+3*hold_us*1e-6} {vdd} {340.1e-9+3*hold_us*1e-6} 0 {350e-9+3*hold_us*1e-6} 0 {350.1e-9+3*hold_us*1e-6} {vdd})
 xa0 a0 a0_s vdrv 0 sg13g2_inv_1
-va0 a0_s 0 pwl(0 {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9+1*hold_us*1e-6} 0 {112.1e-9+1*hold_us*1e-6} {vdd} {192e-9+1*hold_us*1e-6} {vdd} {192.1e-9+1*hold_us*1e-6} 0 {212e-9+2*hold_us*1e-6} 0 {212.1e-9+2*hold_us*1e-6} {vdd} {292e-9+2*hold_us*1e-6} {vdd} {292.1e-9+2*hold_us*1e-6} 0 {312e-9+3*hold_us*1e-6} 0 {312.1e-9+3*hold_us*1e-6} {vdd})
+va0 a0_s 0 pwl(0 0 2n {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9+1*hold_us*1e-6} 0 {112.1e-9+1*hold_us*1e-6} {vdd} {192e-9+1*hold_us*1e-6} {vdd} {192.1e-9+1*hold_us*1e-6} 0 {212e-9+2*hold_us*1e-6} 0 {212.1e-9+2*hold_us*1e-6} {vdd} {292e-9+2*hold_us*1e-6} {vdd} {292.1e-9+2*hold_us*1e-6} 0 {312e-9+3*hold_us*1e-6} 0 {312.1e-9+3*hold_us*1e-6} {vdd})
 xa1 a1 a1_s vdrv 0 sg13g2_inv_1
-va1 a1_s 0 pwl(0 {vdd})
+va1 a1_s 0 pwl(0 0 2n {vdd})
 xa2 a2 a2_s vdrv 0 sg13g2_inv_1
-va2 a2_s 0 pwl(0 {vdd})
+va2 a2_s 0 pwl(0 0 2n {vdd})
 xa3 a3 a3_s vdrv 0 sg13g2_inv_1
-va3 a3_s 0 pwl(0 {vdd})
+va3 a3_s 0 pwl(0 0 2n {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
-vd0 d0_s 0 pwl(0 {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9+1*hold_us*1e-6} 0 {112.1e-9+1*hold_us*1e-6} {vdd} {172e-9+1*hold_us*1e-6} {vdd} {172.1e-9+1*hold_us*1e-6} 0 {192e-9+1*hold_us*1e-6} 0 {192.1e-9+1*hold_us*1e-6} {vdd} {232e-9+2*hold_us*1e-6} {vdd} {232.1e-9+2*hold_us*1e-6} 0 {252e-9+2*hold_us*1e-6} 0 {252.1e-9+2*hold_us*1e-6} {vdd} {292e-9+2*hold_us*1e-6} {vdd} {292.1e-9+2*hold_us*1e-6} 0 {312e-9+3*hold_us*1e-6} 0 {312.1e-9+3*hold_us*1e-6} {vdd})
+vd0 d0_s 0 pwl(0 0 2n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9+1*hold_us*1e-6} 0 {112.1e-9+1*hold_us*1e-6} {vdd} {172e-9+1*hold_us*1e-6} {vdd} {172.1e-9+1*hold_us*1e-6} 0 {192e-9+1*hold_us*1e-6} 0 {192.1e-9+1*hold_us*1e-6} {vdd} {232e-9+2*hold_us*1e-6} {vdd} {232.1e-9+2*hold_us*1e-6} 0 {252e-9+2*hold_us*1e-6} 0 {252.1e-9+2*hold_us*1e-6} {vdd} {292e-9+2*hold_us*1e-6} {vdd} {292.1e-9+2*hold_us*1e-6} 0 {312e-9+3*hold_us*1e-6} 0 {312.1e-9+3*hold_us*1e-6} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {72e-9} {vdd} {72.1e-9} 0 {112e-9+1*hold_us*1e-6} 0 {112.1e-9+1*hold_us*1e-6} {vdd} {132e-9+1*hold_us*1e-6} {vdd} {132.1e-9+1*hold_us*1e-6} 0 {152e-9+1*hold_us*1e-6} 0 {152.1e-9+1*hold_us*1e-6} {vdd} {172e-9+1*hold_us*1e-6} {vdd} {172.1e-9+1*hold_us*1e-6} 0 {212e-9+2*hold_us*1e-6} 0 {212.1e-9+2*hold_us*1e-6} {vdd} {232e-9+2*hold_us*1e-6} {vdd} {232.1e-9+2*hold_us*1e-6} 0 {252e-9+2*hold_us*1e-6} 0 {252.1e-9+2*hold_us*1e-6} {vdd} {272e-9+2*hold_us*1e-6} {vdd} {272.1e-9+2*hold_us*1e-6} 0 {312e-9+3*hold_us*1e-6} 0 {312.1e-9+3*hold_us*1e-6} {vdd})
+vwe we_s 0 pwl(0 0 2n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {72e-9} {vdd} {72.1e-9} 0 {112e-9+1*hold_us*1e-6} 0 {112.1e-9+1*hold_us*1e-6} {vdd} {132e-9+1*hold_us*1e-6} {vdd} {132.1e-9+1*hold_us*1e-6} 0 {152e-9+1*hold_us*1e-6} 0 {152.1e-9+1*hold_us*1e-6} {vdd} {172e-9+1*hold_us*1e-6} {vdd} {172.1e-9+1*hold_us*1e-6} 0 {212e-9+2*hold_us*1e-6} 0 {212.1e-9+2*hold_us*1e-6} {vdd} {232e-9+2*hold_us*1e-6} {vdd} {232.1e-9+2*hold_us*1e-6} 0 {252e-9+2*hold_us*1e-6} 0 {252.1e-9+2*hold_us*1e-6} {vdd} {272e-9+2*hold_us*1e-6} {vdd} {272.1e-9+2*hold_us*1e-6} 0 {312e-9+3*hold_us*1e-6} 0 {312.1e-9+3*hold_us*1e-6} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 {vdd} {52e-9} {vdd} {52.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd} {112e-9+1*hold_us*1e-6} {vdd} {112.1e-9+1*hold_us*1e-6} 0 {132e-9+1*hold_us*1e-6} 0 {132.1e-9+1*hold_us*1e-6} {vdd} {152e-9+1*hold_us*1e-6} {vdd} {152.1e-9+1*hold_us*1e-6} 0 {172e-9+1*hold_us*1e-6} 0 {172.1e-9+1*hold_us*1e-6} {vdd} {212e-9+2*hold_us*1e-6} {vdd} {212.1e-9+2*hold_us*1e-6} 0 {232e-9+2*hold_us*1e-6} 0 {232.1e-9+2*hold_us*1e-6} {vdd} {252e-9+2*hold_us*1e-6} {vdd} {252.1e-9+2*hold_us*1e-6} 0 {272e-9+2*hold_us*1e-6} 0 {272.1e-9+2*hold_us*1e-6} {vdd} {312e-9+3*hold_us*1e-6} {vdd} {312.1e-9+3*hold_us*1e-6} 0 {332e-9+3*hold_us*1e-6} 0 {332.1e-9+3*hold_us*1e-6} {vdd})
+vre re_s 0 pwl(0 0 2n {vdd} {52e-9} {vdd} {52.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd} {112e-9+1*hold_us*1e-6} {vdd} {112.1e-9+1*hold_us*1e-6} 0 {132e-9+1*hold_us*1e-6} 0 {132.1e-9+1*hold_us*1e-6} {vdd} {152e-9+1*hold_us*1e-6} {vdd} {152.1e-9+1*hold_us*1e-6} 0 {172e-9+1*hold_us*1e-6} 0 {172.1e-9+1*hold_us*1e-6} {vdd} {212e-9+2*hold_us*1e-6} {vdd} {212.1e-9+2*hold_us*1e-6} 0 {232e-9+2*hold_us*1e-6} 0 {232.1e-9+2*hold_us*1e-6} {vdd} {252e-9+2*hold_us*1e-6} {vdd} {252.1e-9+2*hold_us*1e-6} 0 {272e-9+2*hold_us*1e-6} 0 {272.1e-9+2*hold_us*1e-6} {vdd} {312e-9+3*hold_us*1e-6} {vdd} {312.1e-9+3*hold_us*1e-6} 0 {332e-9+3*hold_us*1e-6} 0 {332.1e-9+3*hold_us*1e-6} {vdd})
 xsae sae sae_s vdrv 0 sg13g2_inv_1
-vsae sae_s 0 pwl(0 {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+1*hold_us*1e-6+tsae} {vdd} {120.1e-9+1*hold_us*1e-6+tsae} 0 {130e-9+1*hold_us*1e-6} 0 {130.1e-9+1*hold_us*1e-6} {vdd} {140e-9+1*hold_us*1e-6+tsae} {vdd} {140.1e-9+1*hold_us*1e-6+tsae} 0 {150e-9+1*hold_us*1e-6} 0 {150.1e-9+1*hold_us*1e-6} {vdd} {160e-9+1*hold_us*1e-6+tsae} {vdd} {160.1e-9+1*hold_us*1e-6+tsae} 0 {170e-9+1*hold_us*1e-6} 0 {170.1e-9+1*hold_us*1e-6} {vdd} {180e-9+1*hold_us*1e-6+tsae} {vdd} {180.1e-9+1*hold_us*1e-6+tsae} 0 {190e-9+1*hold_us*1e-6} 0 {190.1e-9+1*hold_us*1e-6} {vdd} {200e-9+1*hold_us*1e-6+tsae} {vdd} {200.1e-9+1*hold_us*1e-6+tsae} 0 {210e-9+1*hold_us*1e-6} 0 {210.1e-9+1*hold_us*1e-6} {vdd} {220e-9+2*hold_us*1e-6+tsae} {vdd} {220.1e-9+2*hold_us*1e-6+tsae} 0 {230e-9+2*hold_us*1e-6} 0 {230.1e-9+2*hold_us*1e-6} {vdd} {240e-9+2*hold_us*1e-6+tsae} {vdd} {240.1e-9+2*hold_us*1e-6+tsae} 0 {250e-9+2*hold_us*1e-6} 0 {250.1e-9+2*hold_us*1e-6} {vdd} {260e-9+2*hold_us*1e-6+tsae} {vdd} {260.1e-9+2*hold_us*1e-6+tsae} 0 {270e-9+2*hold_us*1e-6} 0 {270.1e-9+2*hold_us*1e-6} {vdd} {280e-9+2*hold_us*1e-6+tsae} {vdd} {280.1e-9+2*hold_us*1e-6+tsae} 0 {290e-9+2*hold_us*1e-6} 0 {290.1e-9+2*hold_us*1e-6} {vdd} {300e-9+2*hold_us*1e-6+tsae} {vdd} {300.1e-9+2*hold_us*1e-6+tsae} 0 {310e-9+2*hold_us*1e-6} 0 {310.1e-9+2*hold_us*1e-6} {vdd} {320e-9+3*hold_us*1e-6+tsae} {vdd} {320.1e-9+3*hold_us*1e-6+tsae} 0 {330e-9+3*hold_us*1e-6} 0 {330.1e-9+3*hold_us*1e-6} {vdd} {340e-9+3*hold_us*1e-6+tsae} {vdd} {340.1e-9+3*hold_us*1e-6+tsae} 0 {350e-9+3*hold_us*1e-6} 0 {350.1e-9+3*hold_us*1e-6} {vdd})
+vsae sae_s 0 pwl(0 0 2n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+1*hold_us*1e-6+tsae} {vdd} {120.1e-9+1*hold_us*1e-6+tsae} 0 {130e-9+1*hold_us*1e-6} 0 {130.1e-9+1*hold_us*1e-6} {vdd} {140e-9+1*hold_us*1e-6+tsae} {vdd} {140.1e-9+1*hold_us*1e-6+tsae} 0 {150e-9+1*hold_us*1e-6} 0 {150.1e-9+1*hold_us*1e-6} {vdd} {160e-9+1*hold_us*1e-6+tsae} {vdd} {160.1e-9+1*hold_us*1e-6+tsae} 0 {170e-9+1*hold_us*1e-6} 0 {170.1e-9+1*hold_us*1e-6} {vdd} {180e-9+1*hold_us*1e-6+tsae} {vdd} {180.1e-9+1*hold_us*1e-6+tsae} 0 {190e-9+1*hold_us*1e-6} 0 {190.1e-9+1*hold_us*1e-6} {vdd} {200e-9+1*hold_us*1e-6+tsae} {vdd} {200.1e-9+1*hold_us*1e-6+tsae} 0 {210e-9+1*hold_us*1e-6} 0 {210.1e-9+1*hold_us*1e-6} {vdd} {220e-9+2*hold_us*1e-6+tsae} {vdd} {220.1e-9+2*hold_us*1e-6+tsae} 0 {230e-9+2*hold_us*1e-6} 0 {230.1e-9+2*hold_us*1e-6} {vdd} {240e-9+2*hold_us*1e-6+tsae} {vdd} {240.1e-9+2*hold_us*1e-6+tsae} 0 {250e-9+2*hold_us*1e-6} 0 {250.1e-9+2*hold_us*1e-6} {vdd} {260e-9+2*hold_us*1e-6+tsae} {vdd} {260.1e-9+2*hold_us*1e-6+tsae} 0 {270e-9+2*hold_us*1e-6} 0 {270.1e-9+2*hold_us*1e-6} {vdd} {280e-9+2*hold_us*1e-6+tsae} {vdd} {280.1e-9+2*hold_us*1e-6+tsae} 0 {290e-9+2*hold_us*1e-6} 0 {290.1e-9+2*hold_us*1e-6} {vdd} {300e-9+2*hold_us*1e-6+tsae} {vdd} {300.1e-9+2*hold_us*1e-6+tsae} 0 {310e-9+2*hold_us*1e-6} 0 {310.1e-9+2*hold_us*1e-6} {vdd} {320e-9+3*hold_us*1e-6+tsae} {vdd} {320.1e-9+3*hold_us*1e-6+tsae} 0 {330e-9+3*hold_us*1e-6} 0 {330.1e-9+3*hold_us*1e-6} {vdd} {340e-9+3*hold_us*1e-6+tsae} {vdd} {340.1e-9+3*hold_us*1e-6+tsae} 0 {350e-9+3*hold_us*1e-6} 0 {350.1e-9+3*hold_us*1e-6} {vdd})
 
 xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
 

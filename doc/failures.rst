@@ -74,8 +74,8 @@ reference was then ramped with the supplies, which let those two samples
 through when rerun alone, but the next fresh-clone run lost ss_cold sample 4
 at 2.22 ns in the same way. Nominal runs never failed.
 
-Cause: the kit's rhigh resistor between VREF and each sense amplifier's
-reference MIM. Rerun alone, sample 4 still failed with a 10 ns supply ramp
+First cause found: the kit's rhigh resistor between VREF and each sense
+amplifier's reference MIM. Rerun alone, sample 4 still failed with a 10 ns supply ramp
 (at 8.47 ns), and went through once the 16 rhigh devices were replaced by
 zero-volt sources, with nothing else changed. Only the mismatch draws of the
 resistor model showed it.
@@ -85,3 +85,12 @@ VSS), 17 to 24 kohm at -40 C from 1.32 to 1.08 V, so the reference gate keeps
 its 0.6 ns isolation from the line. Samples 4 and 7 rerun alone with it
 completed (one levels of 1.016 V and 1.017 V after the hold). The reference
 ramp was kept, since the reference comes up with its supply on the chip too.
+
+The third fresh-clone run, with the PMOS, still lost ss_cold samples 14 (at
+0.96 ns, trouble with node a0) and 29 (at 2.22 ns, node vref). In both the
+bench's PWL sources stood at VDD from time zero, so the kit inverters that
+drive the inputs had their gates above their own supply while it ramped. The
+resistor was therefore a contributor rather than the whole cause. Every bench
+source now starts at zero and rises with the supplies over the same 2 ns.
+Samples 14 and 29 rerun alone with that change completed (one levels of
+1.016 V and 1.018 V).

@@ -36,8 +36,8 @@ Inputs are registered at CLK rise. The control block delays CLK through a replic
 path before it opens a wordline, so no row sees a stale address. The read wordline is high during the high clock
 phase, and the bitlines are precharged during the low phase. The external SAE is gated with the registered read
 (RE and not WE), so only a read cycle fires the sense amplifiers, and an SR latch holds Q through write and idle
-cycles. Every sense amplifier takes VREF through its own resistor onto a local 25 fF MIM, which keeps the kickback
-of 16 amplifiers off the shared line. The write driver is tri-stated outside write cycles, so WBL keeps the last
+cycles. Every sense amplifier takes VREF through an always-on PMOS of about 20 kΩ onto a local 25 fF MIM, which keeps the
+kickback of 16 amplifiers off the shared line. The write driver is tri-stated outside write cycles, so WBL keeps the last
 written data while the clock is stopped.
 
 The ports are listed in the following table.
