@@ -63,43 +63,42 @@ files are committed beside their generators, and CI regenerates them and fails i
 ## 2 Results
 
 Every figure below comes from the schematic netlists, simulated in ngspice 45 with the kit's models, junction areas
-and estimated wire loads. None comes from an extracted layout yet, since no block is drawn. Each was made on
-2026-12-25 by the `signoff sim signoff/andret.toml BENCH` run named in the last column, and the same benches run in
-CI's `signoff run`.
+and estimated wire loads. None comes from an extracted layout yet, since no block is drawn. All were made by one run
+of `.ci/run` (`make check`, then `signoff run signoff/andret.toml`) in a fresh clone of commit a6d58fc on 2026-12-25,
+which ended SIGNOFF OPEN in 34.6 minutes on 8 cores. The figures of each row are listed in the following table.
 
-| Row                  | Limit          | Figure                      | Corner                  | Run                                  |
-|----------------------|----------------|-----------------------------|-------------------------|--------------------------------------|
-| pattern_typical      | 0 bit errors   | 0 of 1328 bits (schematic)  | tt                      | `pattern --corner tt`                |
-| pattern              | 0 bit errors   | 0 of 1328 bits at each (schematic) | ss_cold, ff_hot, sf_cold, fs_hot | `pattern --corner ss_cold,ff_hot,sf_cold,fs_hot` |
-| retention            | 0 read errors  | 0 (schematic)               | ff_hot, 10 µs           | `retention --corner ff_hot`          |
-| retention_40us       | 0 read errors  | 0 (schematic, stretch)      | ff_hot, 40 µs           | `retention --corner ff_hot`          |
-| read_access          | ≤ 4 ns         | 2.23 ns (schematic)         | ss_cold, 125 °C         | `read write`                         |
-| read_access_stretch  | ≤ 2.5 ns       | 2.23 ns (schematic, stretch)| ss_cold, 125 °C         | `read write`                         |
-| write_one_settle     | ≤ 60 mV        | 0.002 mV (schematic)        | ss_cold                 | `read write`                         |
-| column_mismatch      | 0 read errors  | 0, nominal sample only (schematic) | ff_hot, ss_cold         | `column_mc --corner ff_hot --samples 0`, `--corner ss_cold` |
-| power                | ≤ 200 µW       | 137.7 µW (schematic)        | tt                      | `power --corner tt`                  |
-| sense_window         | ≥ 1.5 ns       | 1.75 ns (schematic)         | ss_cold, −40 °C         | `read write`                         |
+| Row                  | Limit          | Figure (schematic)            | Corner                            |
+|----------------------|----------------|-------------------------------|-----------------------------------|
+| pattern_typical      | 0 bit errors   | 0 of 1328 bits                | tt                                |
+| pattern              | 0 bit errors   | 0 of 1328 bits at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot |
+| retention            | 0 read errors  | 0                             | ff_hot, 10 µs                     |
+| retention_40us       | 0 read errors  | 0 (stretch)                   | ff_hot, 40 µs                     |
+| read_access          | ≤ 4 ns         | 2.23 ns                       | ss_cold, 125 °C (2.15 ns at −40 °C) |
+| read_access_stretch  | ≤ 2.5 ns       | 2.23 ns (stretch)             | ss_cold, 125 °C                   |
+| write_one_settle     | ≤ 60 mV        | 0.002 mV                      | ss_cold                           |
+| column_mismatch      | 0 read errors  | 0 in 30 samples at each corner | ff_hot, ss_cold                  |
+| power                | ≤ 200 µW       | 137.7 µW (123.0 VDD, 14.7 VPP) | tt                               |
+| sense_window         | ≥ 1.5 ns       | 1.75 ns (1.78 ns at 125 °C)   | ss_cold, −40 °C                   |
 
-The benches also print the figures behind the review's findings, given in the following table for the same runs.
+The benches also print the figures behind the review's findings, given in the following table from the same run.
 
-| Figure                                   | Value      | Corner        | Bench      |
-|------------------------------------------|------------|---------------|------------|
-| highest unselected RWL                   | 5.5 mV     | tt            | pattern    |
-| highest unselected WWL                   | 8.2 mV     | tt            | pattern    |
-| VREF sag at SAE                          | 37 mV      | tt            | pattern    |
-| VREF sag at SAE, worst corner            | 65 mV      | ff_hot        | pattern    |
-| highest unselected WWL, worst corner     | 12.2 mV    | ff_hot        | pattern    |
-| one's droop over a 10 µs hold            | 87.7 mV    | ff_hot        | retention  |
-| zero's rise over a 10 µs hold            | 80.2 mV    | ff_hot        | retention  |
-| zero's peak SN while RWL is high         | 14 mV      | ff_hot, 10 µs | retention  |
-| worst zero sense margin                  | 167 mV     | ss_cold, 125 °C | read     |
-| column margin from post-hold levels      | 132 mV     | ff_hot        | column_mc  |
-| column margin from post-hold levels      | 200 mV     | ss_cold       | column_mc  |
+| Figure                                   | Value      | Corner          | Bench      |
+|------------------------------------------|------------|-----------------|------------|
+| highest unselected RWL                   | 8.5 mV     | ff_hot (worst)  | pattern    |
+| highest unselected WWL                   | 12.2 mV    | ff_hot (worst)  | pattern    |
+| VREF sag at SAE                          | 46.6 mV    | ff_hot (worst)  | pattern    |
+| VREF sag at SAE                          | 33.8 mV    | tt              | pattern    |
+| one's droop over a 10 µs hold            | 87.7 mV    | ff_hot          | retention  |
+| zero's rise over a 10 µs hold            | 80.2 mV    | ff_hot          | retention  |
+| zero's peak SN while RWL is high         | 14.3 mV    | ff_hot, 10 µs   | retention  |
+| one's droop over a 40 µs hold            | 238 mV     | ff_hot          | retention  |
+| worst zero sense margin                  | 166 mV     | ss_cold, 125 °C | read       |
+| worst column margin over 30 samples      | 123 mV     | ff_hot          | column_mc  |
+| worst column margin over 30 samples      | 197 mV     | ss_cold         | column_mc  |
 
-The sense amplifier's offset is untrimmed. The mismatch row's 30 samples at each corner run only in CI.
-
-Items that are not met or not built yet are listed in `signoff/pending`, with their reasons. The model, the refresh
-controller, the drawn and extracted slice, the planted faults and the datasheet are not built yet.
+The sense amplifier's offset is untrimmed. Items that are not met or not built yet are listed in `signoff/pending`,
+with their reasons. The model, the refresh controller, the drawn and extracted slice, the planted faults and the
+datasheet are not built yet.
 
 ## 3 Refresh
 
