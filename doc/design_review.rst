@@ -8,7 +8,9 @@ Andret design review findings
 The plan was reviewed before design work by reading the requirements, the
 plan, the locked limits and the kit's model cards. No simulation was run for
 the review itself. Each finding below was fixed in the plan, and the table
-names the bench or row of ``signoff/andret.toml`` that now covers it.
+names the bench or row of ``signoff/andret.toml`` that now covers it. The
+figures in the failing cases are the review's hand estimates, not simulation
+results.
 
 =====  =====================================================  =================  ===========================================================  ==========================================================
 No.    Failing case                                           Severity           Fix                                                          Covered by

@@ -3,7 +3,9 @@ Andret design failures
 =====================
 
 Each design failure met while building the macro is noted below with its
-cause and fix. Every note says which simulation showed it.
+cause and fix. Every note says which simulation showed it. Every figure
+below comes from schematic netlists simulated in ngspice; none comes from the
+model or an extracted layout.
 
 1 No operating point for the slice
 ==================================
@@ -75,14 +77,15 @@ through when rerun alone, but the next fresh-clone run lost ss_cold sample 4
 at 2.22 ns in the same way. Nominal runs never failed.
 
 First cause found: the kit's rhigh resistor between VREF and each sense
-amplifier's reference MIM. Rerun alone, sample 4 still failed with a 10 ns supply ramp
-(at 8.47 ns), and went through once the 16 rhigh devices were replaced by
-zero-volt sources, with nothing else changed. Only the mismatch draws of the
-resistor model showed it.
+amplifier's reference MIM. Rerun alone, sample 4 still failed with a 10 ns
+supply ramp (at 8.47 ns), and went through once the 16 rhigh devices were
+replaced by zero-volt sources, with nothing else changed. Only mismatch
+samples showed it.
 
 Fix: the series element is an always-on sg13_lv_pmos (0.3/0.5 um, gate at
-VSS), 17 to 24 kohm at -40 C from 1.32 to 1.08 V, so the reference gate keeps
-its 0.6 ns isolation from the line. Samples 4 and 7 rerun alone with it
+VSS). A one-point operating-point deck of the device alone at tt, -40 C (run
+outside CI and not kept) gave 17 to 24 kohm from 1.32 to 1.08 V, so the
+reference gate keeps its 0.6 ns isolation from the line. Samples 4 and 7 rerun alone with it
 completed (one levels of 1.016 V and 1.017 V after the hold). The reference
 ramp was kept, since the reference comes up with its supply on the chip too.
 
