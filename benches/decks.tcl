@@ -6,6 +6,9 @@
 set here [file dirname [file normalize [info script]]]
 source $here/sequence.tcl
 
+# power-up ramp of every supply and source
+set ramp 2n
+
 # ---------------------------------------------------------------------------
 # common deck parts
 # ---------------------------------------------------------------------------
@@ -22,14 +25,15 @@ proc header {out file text} {
 # Newton finds none. Every deck powers up from zero instead (uic), and the
 # first cycle is idle.
 proc supplies {out} {
+    global ramp
     puts $out "* supplies"
     puts $out ".param vpp=3.3 tsae=3n"
-    puts $out "vvdd  vdd  0 pwl(0 0 2n {vdd})"
-    puts $out "vvpp  vpp  0 pwl(0 0 2n {vpp})"
-    puts $out "vdrv  vdrv 0 pwl(0 0 2n {vdd})"
+    puts $out "vvdd  vdd  0 pwl(0 0 $ramp {vdd})"
+    puts $out "vvpp  vpp  0 pwl(0 0 $ramp {vpp})"
+    puts $out "vdrv  vdrv 0 pwl(0 0 $ramp {vdd})"
     puts $out ""
     puts $out "* reference through its source resistance, up with the supply"
-    puts $out "vref  vrefs 0 pwl(0 0 2n {vdd-0.15})"
+    puts $out "vref  vrefs 0 pwl(0 0 $ramp {vdd-0.15})"
     puts $out "rref  vrefs vref 1k"
     puts $out ""
 }
@@ -72,7 +76,8 @@ proc at {time} {
 # Sources rise with the supplies, so no input stands above a rail that is
 # still powering up.
 proc pwl {events} {
-    set points [list 0 0 2n "{vdd}"]
+    global ramp
+    set points [list 0 0 $ramp "{vdd}"]
     foreach event $events {
         lassign $event time level
         set source [expr {$level ? 0 : "{vdd}"}]
