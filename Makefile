@@ -6,11 +6,19 @@ JOBS ?= $(shell nproc)
 
 GENERATED_CELLS  = cells/andret_macro.spice cells/andret_slice.spice
 GENERATED_BENCHES = benches/pattern.sp benches/power.sp benches/retention.sp \
-                    benches/read.sp benches/write.sp benches/levels.sp
+                    benches/read.sp benches/write.sp benches/powerup.sp \
+                    benches/window.sp benches/hold.sp
 
-.PHONY: all test pattern signoff check clean
+LAYOUTS = build/layout/andret_column.gds build/layout/andret_row.gds
 
-all: $(GENERATED_CELLS) $(GENERATED_BENCHES)
+.PHONY: all test pattern signoff check crossings clean
+
+all: $(GENERATED_CELLS) $(GENERATED_BENCHES) $(LAYOUTS)
+
+# The kit's PCells are found through KLAYOUT_PATH.
+$(LAYOUTS) &: layout/draw.py layout/layers.py layout/pitch.py layout/column.py layout/sense_amp.py layout/row.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
 $(GENERATED_CELLS) &: scripts/netlists.tcl
 	tclsh scripts/netlists.tcl
@@ -37,6 +45,34 @@ check:
 	git diff --exit-code -- cells benches
 	tclsh tests/all.tcl
 	$(MAKE) signoff
+
+# Range crossings, outside CI: each block's shortest bench once at each
+# crossing of benches/crossings.toml. One make job a bench, serial inside it,
+# since a bench's runs share one folder. Logs go to build/crossings/. The read
+# bench's rows ask for both ends of temperature, so each read crossing names
+# its own temperature after a slash.
+CROSSINGS_read      = slow_hot/125 fast_cold/-40 fast_hot_low_vpp30/125 fast_hot_low_vpp36/125 \
+                      fast_hot_passives_slow/125 slow_cold_passives_fast/-40
+CROSSINGS_write     = slow_hot fast_cold slow_cold_passives_fast hardest_write \
+                      shifter_cold shifter_hot
+CROSSINGS_retention = fast_hot_low_vpp30 fast_hot_low_vpp36 fast_hot_passives_slow
+CROSSINGS_powerup   = fast_cold shifter_cold shifter_hot
+AT_retention = --at hold_us=10
+AT_powerup   = --at vdd_first=0,1
+
+crossings: crossings-read crossings-write crossings-retention crossings-powerup
+
+crossings-%: all
+	mkdir -p build/crossings
+	for entry in $(CROSSINGS_$*); do \
+	    corner=$${entry%/*}; at="$(AT_$*)"; \
+	    case $$entry in */*) at="--at temp=$${entry#*/}";; esac; \
+	    signoff sim benches/crossings.toml $* --corner $$corner $$at -j 1 \
+	        > build/crossings/$*-$$corner.log 2>&1 || echo "$* at $$corner failed"; \
+	    for run in build/signoff/crossings.sim.$*/spec/$*/*/; do \
+	        cp $$run/run.log build/crossings/$*-$$(basename $$run).run.log; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

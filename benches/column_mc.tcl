@@ -47,17 +47,23 @@ proc simulate {name body} {
 }
 
 # ---------------------------------------------------------------------------
-# post-hold levels on the slice
+# post-hold levels and sense window
 # ---------------------------------------------------------------------------
 
-set body [slurp $here/levels.sp]
-set body [string map [list ../cells/ [file dirname $here]/cells/] $body]
-set body [join [lrange [split $body \n] 1 end] \n]
-set body [regsub -line {^\.end\s*$} $body ""]
-set levels [read_values [simulate levels $body] {one_after zero_after rwl_delay_ns window_ns}]
-foreach name {one_after zero_after rwl_delay_ns window_ns} {
-    set $name [dict get $levels $name]
+# A deck of benches/ without its title line and .end, the slice's include
+# pointing at the project's cells.
+proc deck_body {name} {
+    global here
+    set body [slurp $here/$name.sp]
+    set body [string map [list ../cells/ [file dirname $here]/cells/] $body]
+    set body [join [lrange [split $body \n] 1 end] \n]
+    return [regsub -line {^\.end\s*$} $body ""]
 }
+
+set levels [read_values [simulate hold [deck_body hold]] {one_after zero_after}]
+set window [read_values [simulate window [deck_body window]] {rwl_delay_ns window_ns}]
+foreach name {one_after zero_after} { set $name [dict get $levels $name] }
+foreach name {rwl_delay_ns window_ns} { set $name [dict get $window $name] }
 
 # ---------------------------------------------------------------------------
 # column reads
@@ -95,11 +101,14 @@ proc column_deck {invert} {
     for {set k 0} {$k < 16} {incr k} {
         set bit [expr {(($k % 2) == 0) ^ $invert}]
         lappend expected $bit
-        lappend lines ".ic v(xdut.xcell$k.sn)=[expr {$bit ? $one_after : $zero_after}]"
+        lappend lines ".ic v(xdut.sn$k)=[expr {$bit ? $one_after : $zero_after}]"
     }
-    lappend lines ".save v(vdd) v(q) v(sae) v(vref) v(xdut.rbl)"
+    lappend lines ".option method=trap klu"
+    lappend lines ".save v(vdd) v(q) v(sae) v(vref) v(xdut.rbl) v(xdut.vrefl) v(xdut.xsa_outa) v(xdut.xsa_outb)"
     lappend lines ".tran 0.1n [expr {20 + 20 * 16}]n 0 0.5n"
     lappend lines ".control" "run" "meas tran vdd_level find v(vdd) at=5n" "let half = vdd_level/2" "set half = \"\$&half\""
+    lappend lines "let tenth = vdd_level/10" "set tenth = \"\$&tenth\""
+    lappend lines "let latch_split = abs(v(xdut.xsa_outa) - v(xdut.xsa_outb))"
     for {set k 0} {$k < 16} {incr k} {
         set start [lindex $starts $k]
         lappend lines "meas tran q_$k find v(q) at=[expr {$start + 19}]n"
@@ -107,6 +116,10 @@ proc column_deck {invert} {
         lappend lines "set sense = \"\$&sense_$k\""
         lappend lines "meas tran rbl_$k find v(xdut.rbl) at=\$sense"
         lappend lines "meas tran vref_$k find v(vref) at=\$sense"
+        lappend lines "meas tran part_$k when latch_split=\$tenth rise=1 td=\$sense"
+        lappend lines "set part = \"\$&part_$k\""
+        lappend lines "meas tran input_rbl_$k find v(xdut.rbl) at=\$part"
+        lappend lines "meas tran input_ref_$k find v(xdut.vrefl) at=\$part"
     }
     lappend lines ".endc"
     return [list [join $lines \n] $expected]
@@ -114,16 +127,20 @@ proc column_deck {invert} {
 
 set errors 0
 set worst {}
+set worst_input {}
 foreach invert {0 1} {
     lassign [column_deck $invert] body expected
-    set values [read_values [simulate column$invert $body] [read_names 16]]
+    set values [read_values [simulate column$invert $body] [concat [read_names 16] [input_names 16]]]
     lassign [judge_reads $values $expected $vdd] count margin
+    set input [lindex [judge_reads [at_inputs $values 16] $expected $vdd] 1]
     incr errors $count
     if {$worst eq "" || $margin < $worst} { set worst $margin }
+    if {$worst_input eq "" || $input < $worst_input} { set worst_input $input }
 }
 
 puts "read_errors = $errors"
 puts "margin_mv = [format %.1f $worst]"
+puts "input_mv = [format %.1f $worst_input]"
 puts "one_level_mv = [format %.1f [expr {$one_after * 1000}]]"
 puts "zero_level_mv = [format %.1f [expr {$zero_after * 1000}]]"
 puts "window_ns = [format %.3f $window_ns]"

@@ -6,8 +6,12 @@
 set here [file dirname [file normalize [info script]]]
 source $here/sequence.tcl
 
-# power-up ramp of every supply and source
-set ramp 2n
+# Supply rise as the PWL points before the full level. Every supply and
+# source comes up in 10 ns, except in the power-up deck. With the drawn column
+# and row extracted, faster rises stopped the slice and the macro with a time
+# step too small while their latches resolved.
+set core_rise  {0 0 10n}
+set boost_rise {0 0 10n}
 
 # ---------------------------------------------------------------------------
 # common deck parts
@@ -25,17 +29,31 @@ proc header {out file text} {
 # Newton finds none. Every deck powers up from zero instead (uic), and the
 # first cycle is idle.
 proc supplies {out} {
-    global ramp
-    puts $out "* supplies"
+    global core_rise boost_rise
+    puts $out "* supplies, brought up at reltol 1e-4 (see the run below)"
+    puts $out ".option reltol=1e-4"
     puts $out ".param vpp=3.3 tsae=3n"
-    puts $out "vvdd  vdd  0 pwl(0 0 $ramp {vdd})"
-    puts $out "vvpp  vpp  0 pwl(0 0 $ramp {vpp})"
-    puts $out "vdrv  vdrv 0 pwl(0 0 $ramp {vdd})"
+    puts $out "vvdd  vdd  0 pwl($core_rise {vdd})"
+    puts $out "vvpp  vpp  0 pwl($boost_rise {vpp})"
+    puts $out "vdrv  vdrv 0 pwl($core_rise {vdd})"
     puts $out ""
     puts $out "* reference through its source resistance, up with the supply"
-    puts $out "vref  vrefs 0 pwl(0 0 $ramp {vdd-0.15})"
+    puts $out "vref  vrefs 0 pwl($core_rise {vdd-0.15})"
     puts $out "rref  vrefs vref 1k"
     puts $out ""
+}
+
+# The supplies come up at reltol 1e-4, and the run goes on at the 1e-3 of
+# the sign-off options once they have settled. At 1e-3 the slice and the
+# macro stopped with a time step too small while their latches resolved on
+# a rising supply, at corners that changed with the rise time; 1e-4 for the
+# whole run costs about twice the time points.
+proc power_up {out settled {options ""}} {
+    puts $out "stop when time > $settled"
+    puts $out "run"
+    puts $out "option reltol=1e-3 $options"
+    puts $out "delete all"
+    puts $out "resume"
 }
 
 # Every input is a PWL source behind a kit inverter, so the macro sees real
@@ -76,8 +94,8 @@ proc at {time} {
 # Sources rise with the supplies, so no input stands above a rail that is
 # still powering up.
 proc pwl {events} {
-    global ramp
-    set points [list 0 0 $ramp "{vdd}"]
+    global core_rise
+    set points [list $core_rise "{vdd}"]
     foreach event $events {
         lassign $event time level
         set source [expr {$level ? 0 : "{vdd}"}]
@@ -90,7 +108,7 @@ proc pwl {events} {
 # The control block finds each cycle by counting clock rises, so the checks
 # hold for any hold length.
 proc find_cycles {out} {
-    puts $out "meas tran vdd_level find v(vdd) at=5n"
+    puts $out "meas tran vdd_level max v(vdd)"
     puts $out "let half = vdd_level/2"
     puts $out "set half = \"\$&half\""
 }
@@ -140,21 +158,25 @@ proc checks {out sequence} {
     puts $out "echo \"checked_bits = \$&checked_bits\""
 }
 
-proc glitches {out} {
-    puts $out "let rwl_unselected_mv = 0"
-    puts $out "let wwl_unselected_mv = 0"
-    for {set r 0} {$r < 16} {incr r} {
-        puts $out "let peak = vecmax(v(xdut.rwl$r)*v(mr$r))*1000"
-        puts $out "if peak gt rwl_unselected_mv"
-        puts $out "  let rwl_unselected_mv = peak"
-        puts $out "end"
-        puts $out "let peak = vecmax(v(xdut.wwl$r)*v(mw$r))*1000"
-        puts $out "if peak gt wwl_unselected_mv"
-        puts $out "  let wwl_unselected_mv = peak"
-        puts $out "end"
+# Highest level on a wordline while its row is not selected, from the
+# second clock rise on.
+proc glitches {out sequence} {
+    puts $out "let started = time ge 40e-9"
+    foreach kind {R W} line {rwl wwl} {
+        puts $out "let ${line}_unselected_mv = 0"
+        for {set r 0} {$r < 16} {incr r} {
+            puts $out "let chosen = 0*time"
+            foreach window [selected $sequence $r $kind] {
+                lassign $window from to
+                puts $out "let chosen = chosen + (time ge ${from}e-9)*(time lt ${to}e-9)"
+            }
+            puts $out "let peak = vecmax(v(xdut.$line$r)*(1 - chosen)*started)*1000"
+            puts $out "if peak gt ${line}_unselected_mv"
+            puts $out "  let ${line}_unselected_mv = peak"
+            puts $out "end"
+        }
+        puts $out "echo \"${line}_unselected_mv = \$&${line}_unselected_mv\""
     }
-    puts $out "echo \"rwl_unselected_mv = \$&rwl_unselected_mv\""
-    puts $out "echo \"wwl_unselected_mv = \$&wwl_unselected_mv\""
 }
 
 proc vref_sag {out sequence} {
@@ -193,18 +215,79 @@ proc read_check {out name cycle expected} {
 }
 
 # Sense margin at the gated sense-enable's 50% point, positive when the
-# bitline is on the correct side of VREF.
+# bitline is on the correct side of VREF, then the same at the amplifier's
+# own inputs.
 proc margin {out name} {
-    global rbl
     puts $out "meas tran ${name}_sense when v(xdut.saeg)=\$half rise=1 td=\$${name}_start"
     puts $out "let ${name}_sense_at = ${name}_sense"
     puts $out "set ${name}_sense_at = \"\$&${name}_sense_at\""
-    puts $out "meas tran ${name}_rbl find $rbl at=\$${name}_sense_at"
-    puts $out "meas tran ${name}_vref find v(vref) at=\$${name}_sense_at"
+    difference $out $name margin ${name}_sense_at v(vref)
+    input_margin $out $name
+}
+
+# Differential at the amplifier's own inputs, RBL against its local
+# reference, when the latch outputs have parted by 10% of VDD. It includes
+# the kickback of SAE, which the margin at SAEG's 50% point leaves out.
+proc input_margin {out name} {
+    global vrefl latch_a latch_b
+    puts $out "let latch_split = abs($latch_a - $latch_b)"
+    puts $out "let tenth = vdd_level/10"
+    puts $out "set tenth = \"\$&tenth\""
+    puts $out "meas tran ${name}_part when latch_split=\$tenth rise=1 td=\$${name}_sense_at"
+    puts $out "let ${name}_part_at = ${name}_part"
+    puts $out "set ${name}_part_at = \"\$&${name}_part_at\""
+    difference $out $name input ${name}_part_at $vrefl
+}
+
+# RBL against a reference at a time, in mV, positive on the correct side for
+# a read of one or zero, as ${name}_${kind}_mv.
+proc difference {out name kind at reference} {
+    global rbl
+    puts $out "meas tran ${name}_${kind}_rbl find $rbl at=\$$at"
+    puts $out "meas tran ${name}_${kind}_ref find $reference at=\$$at"
+    set low ${name}_${kind}_rbl
+    set high ${name}_${kind}_ref
+    if {![string match one* $name]} { lassign [list $high $low] low high }
+    puts $out "let ${name}_${kind}_mv = ($high - $low)*1000"
+}
+
+# Worst of several figures, by max or min.
+proc worst {out name order args} {
+    set compare [expr {$order eq "max" ? "gt" : "lt"}]
+    puts $out "let $name = [lindex $args 0]"
+    foreach other [lrange $args 1 end] {
+        puts $out "if $other $compare $name"
+        puts $out "  let $name = $other"
+        puts $out "end"
+    }
+}
+
+# Replica strobe delay over the address path delay, both from CLK 50%, at a
+# cycle whose address swings from word 15 to word 0.
+proc strobe_ratio {out cycle} {
+    cycle_time $out ratio_start $cycle 0
+    puts $out "meas tran ratio_strobe when v(xdut.wren)=\$half rise=1 td=\$ratio_start"
+    foreach {line edge} {pa0 rise pa3 fall pb0 rise pb3 fall} {
+        puts $out "meas tran ratio_$line when v(xdut.$line)=\$half $edge=1 td=\$ratio_start"
+    }
+    worst $out ratio_address max ratio_pa0 ratio_pa3 ratio_pb0 ratio_pb3
+    puts $out "let strobe_ratio = (ratio_strobe - ratio_start)/(ratio_address - ratio_start)"
+}
+
+# How far WBL moves, in mV, in the 10 ns after the write driver lets go of
+# it at the rise of the following read.
+proc release {out name} {
+    puts $out "let ${name}_held_at = ${name}_start - 0.2n"
+    puts $out "set ${name}_held_at = \"\$&${name}_held_at\""
+    puts $out "let ${name}_release_end = ${name}_start + 10n"
+    puts $out "set ${name}_release_end = \"\$&${name}_release_end\""
+    puts $out "meas tran ${name}_wbl_held find v(xdut.xcol.wbl) at=\$${name}_held_at"
     if {[string match one* $name]} {
-        puts $out "let ${name}_margin_mv = (${name}_vref - ${name}_rbl)*1000"
+        puts $out "meas tran ${name}_wbl_far min v(xdut.xcol.wbl) from=\$${name}_start to=\$${name}_release_end"
+        puts $out "let ${name}_release_mv = (${name}_wbl_held - ${name}_wbl_far)*1000"
     } else {
-        puts $out "let ${name}_margin_mv = (${name}_rbl - ${name}_vref)*1000"
+        puts $out "meas tran ${name}_wbl_far max v(xdut.xcol.wbl) from=\$${name}_start to=\$${name}_release_end"
+        puts $out "let ${name}_release_mv = (${name}_wbl_far - ${name}_wbl_held)*1000"
     }
 }
 
@@ -217,6 +300,11 @@ proc macro_deck {file text sequence body} {
     set out [open $here/$file w]
     header $out $file $text
     includes $out {andret_macro.spice}
+    puts $out "* The run stays on gear with Sparse and a 0.5 ns step limit. The"
+    puts $out "* trapezoidal rule, damped or not, KLU and a 2 ns limit, each faster,"
+    puts $out "* stopped the pattern bench at one corner or another with a time step"
+    puts $out "* too small once the column and row were extracted."
+    puts $out ""
     supplies $out
     set inputs [list clk a0 a1 a2 a3]
     for {set b 0} {$b < 16} {incr b} { lappend inputs d$b }
@@ -234,21 +322,15 @@ proc macro_deck {file text sequence body} {
 set pattern [pattern_sequence]
 macro_deck pattern.sp "checkerboard, inverse and walking ones on the macro" $pattern {
     set stop [expr {([llength $sequence] + 1) * 20}]
-    puts $out "* unselected-row masks for the wordline glitch check"
-    for {set r 0} {$r < 16} {incr r} {
-        puts $out "vmr$r mr$r 0 pwl([mask $sequence $r R])"
-        puts $out "vmw$r mw$r 0 pwl([mask $sequence $r W])"
-    }
-    puts $out ""
     puts $out ".save v(clk) v(vdd) v(vref) [join [lmap b $q {string cat v($b)}]]"
-    puts $out ".save [join [lmap r [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 end] {string cat v(xdut.rwl$r) " " v(xdut.wwl$r) " " v(mr$r) " " v(mw$r)}]]"
+    puts $out ".save [join [lmap r {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat v(xdut.rwl$r) " " v(xdut.wwl$r)}]]"
     puts $out ".tran 0.1n ${stop}n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
-    puts $out "run"
+    power_up $out 15n
     find_cycles $out
     checks $out $sequence
-    glitches $out
+    glitches $out $sequence
     vref_sag $out $sequence
     puts $out ".endc"
     puts $out ".end"
@@ -257,17 +339,26 @@ macro_deck pattern.sp "checkerboard, inverse and walking ones on the macro" $pat
 set power [power_sequence]
 macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
     set stop [expr {([llength $sequence] + 1) * 20}]
-    puts $out ".save v(clk) v(vdd) i(vvdd) i(vvpp)"
+    puts $out ".save v(clk) v(vdd) v(vpp) i(vvdd) i(vvpp)"
     puts $out ".tran 0.1n ${stop}n 0 0.5n uic"
     puts $out ""
+    puts $out ""
+    puts $out ".control"
+    power_up $out 15n
     puts $out "* whole cycles after the first four"
     set from [expr {(4 + 1) * 20}]
     set to [expr {$from + 16 * 20}]
-    puts $out ".meas tran vdd_current avg i(vvdd) from=${from}n to=${to}n"
-    puts $out ".meas tran vpp_current avg i(vvpp) from=${from}n to=${to}n"
-    puts $out ".meas tran vdd_uw param='-vdd_current*vdd*1e6'"
-    puts $out ".meas tran vpp_uw param='-vpp_current*vpp*1e6'"
-    puts $out ".meas tran total_uw param='vdd_uw+vpp_uw'"
+    puts $out "meas tran vdd_level find v(vdd) at=${from}n"
+    puts $out "meas tran vpp_level find v(vpp) at=${from}n"
+    puts $out "meas tran vdd_current avg i(vvdd) from=${from}n to=${to}n"
+    puts $out "meas tran vpp_current avg i(vvpp) from=${from}n to=${to}n"
+    puts $out "let vdd_uw = -vdd_current*vdd_level*1e6"
+    puts $out "let vpp_uw = -vpp_current*vpp_level*1e6"
+    puts $out "let total_uw = vdd_uw + vpp_uw"
+    foreach name {vdd_uw vpp_uw total_uw} {
+        puts $out "echo \"$name = \$&$name\""
+    }
+    puts $out ".endc"
     puts $out ".end"
 }
 
@@ -276,7 +367,7 @@ macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
 # ---------------------------------------------------------------------------
 
 proc slice_deck {file text sequence body} {
-    global here sn rbl
+    global here sn rbl vrefl latch
     set out [open $here/$file w]
     header $out $file $text
     includes $out {andret_slice.spice}
@@ -289,32 +380,48 @@ proc slice_deck {file text sequence body} {
     close $out
 }
 
-set sn  "v(xdut.xcol.xcell0.sn)"
-set rbl "v(xdut.xcol.rbl)"
+set sn      "v(xdut.xcol.sn0)"
+set rbl     "v(xdut.xcol.rbl)"
+set vrefl   "v(xdut.xcol.vrefl)"
+# the column is simulated extracted, flat, with its children's nets as
+# xsa_outa and so on
+set latch_a "v(xdut.xcol.xsa_outa)"
+set latch_b "v(xdut.xcol.xsa_outb)"
+set latch   "$latch_a $latch_b"
 
 set retention [retention_sequence]
 slice_deck retention.sp "three holds of hold_us with the clock stopped" $retention {
     puts $out ".param hold_us=10"
     puts $out ""
-    puts $out "* cells 1 to 15 of the column start as freshly written ones"
-    for {set r 1} {$r < 16} {incr r} { puts $out ".ic v(xdut.xcol.xcell$r.sn)={vdd}" }
+    puts $out "* copy of MR for its threshold, 100 nA times W/L at VDS = VDD"
+    puts $out "vmrt  vdd  mrt_d 0"
+    puts $out "vmrg  mrt_g 0 pwl(0 0 20n 0 220n 1)"
+    puts $out "xmrt  mrt_d mrt_g 0 0 sg13_lv_nmos w=0.4u l=0.13u"
     puts $out ""
-    puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl v(xdut.saeg) v(xdut.rwl0)"
-    puts $out ".tran 0.1n [at [list [expr {([llength $sequence] + 1) * 20}] 3 0]] 0 20n uic"
+    puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl $vrefl $latch v(xdut.saeg) v(xdut.rwl0) v(mrt_g) i(vmrt)"
+    puts $out ".tran 0.1n [at [list [expr {([llength $sequence] + 1) * 20}] 3 0]] 0 100n uic"
     puts $out ""
     puts $out ".control"
-    puts $out "run"
+    power_up $out 15n
     find_cycles $out
     puts $out "let read_errors = 0"
-    foreach {name cycle expected} {zero_among_ones 6 0 one 11 1 zero 16 0} {
+    foreach {name cycle expected} {zero_among_ones 21 0 one 26 1 zero 31 0} {
         hold_levels $out $name $cycle
         read_check $out $name $cycle $expected
     }
     puts $out "let one_droop_mv = (one_before - one_after)*1000"
     puts $out "let zero_rise_mv = (zero_after - zero_before)*1000"
     puts $out "let zero_among_ones_rise_mv = (zero_among_ones_after - zero_among_ones_before)*1000"
+    worst $out input_mv min one_input_mv zero_input_mv zero_among_ones_input_mv
+    puts $out "meas tran mr_on when i(vmrt)=[expr {100e-9 * 0.4 / 0.13}] rise=1"
+    puts $out "set mr_on = \"\$&mr_on\""
+    puts $out "meas tran mr_threshold find v(mrt_g) at=\$mr_on"
+    puts $out "let mr_threshold_mv = mr_threshold*1000"
+    worst $out zero_peak_worst_mv max zero_peak_mv zero_among_ones_peak_mv
+    puts $out "let kick_margin_mv = mr_threshold_mv - 51 - zero_peak_worst_mv"
     foreach name {read_errors one_droop_mv zero_rise_mv zero_among_ones_rise_mv one_after zero_after zero_among_ones_after
-                  zero_peak_mv zero_among_ones_peak_mv one_margin_mv zero_margin_mv zero_among_ones_margin_mv} {
+                  zero_peak_mv zero_among_ones_peak_mv mr_threshold_mv kick_margin_mv one_margin_mv zero_margin_mv
+                  zero_among_ones_margin_mv one_input_mv zero_input_mv zero_among_ones_input_mv input_mv} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"
@@ -322,26 +429,31 @@ slice_deck retention.sp "three holds of hold_us with the clock stopped" $retenti
 }
 
 set read [read_sequence]
-slice_deck read.sp "read access after a read of the opposite data" $read {
-    puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl v(xdut.saeg) v(xdut.rwl0)"
+slice_deck read.sp "read access, strobe ratio and write bitline release" $read {
+    puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl $vrefl $latch v(xdut.saeg) v(xdut.rwl0)"
+    puts $out ".save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)"
     puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
-    puts $out "run"
+    power_up $out 15n
     find_cycles $out
-    foreach {name cycle edge} {one 5 rise zero 7 fall} {
+    strobe_ratio $out 3
+    foreach {name cycle edge} {one 6 rise zero 8 fall} {
         cycle_time $out ${name}_start $cycle 0
         puts $out "meas tran ${name}_rwl when v(xdut.rwl0)=\$half rise=1 td=\$${name}_start"
         puts $out "meas tran ${name}_q when v(q0)=\$half $edge=1 td=\$${name}_start"
         puts $out "let ${name}_access_ns = (${name}_q - ${name}_rwl)*1e9"
+        puts $out "let ${name}_clk_to_q_ns = (${name}_q - ${name}_start)*1e9"
         margin $out $name
+        release $out $name
     }
-    puts $out "let access_ns = one_access_ns"
-    puts $out "if zero_access_ns gt access_ns"
-    puts $out "  let access_ns = zero_access_ns"
-    puts $out "end"
+    worst $out access_ns max one_access_ns zero_access_ns
+    worst $out clk_to_q_ns max one_clk_to_q_ns zero_clk_to_q_ns
+    worst $out input_mv min one_input_mv zero_input_mv
+    worst $out wbl_excursion_mv max one_release_mv zero_release_mv
     puts $out "let window_ns = (one_sense - one_rwl)*1e9"
-    foreach name {access_ns one_access_ns zero_access_ns one_margin_mv zero_margin_mv window_ns} {
+    foreach name {access_ns one_access_ns zero_access_ns clk_to_q_ns one_margin_mv zero_margin_mv
+                  one_input_mv zero_input_mv input_mv window_ns strobe_ratio wbl_excursion_mv} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"
@@ -354,7 +466,7 @@ slice_deck write.sp "a one written over a zero" $write {
     puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
-    puts $out "run"
+    power_up $out 15n
     find_cycles $out
     cycle_time $out start 3 0
     puts $out "let high_end = start + 9n"
@@ -366,33 +478,156 @@ slice_deck write.sp "a one written over a zero" $write {
     puts $out "let settle = wwl_rise + 3n"
     puts $out "set settle = \"\$&settle\""
     puts $out "meas tran sn_settled find $sn at=\$settle"
-    puts $out "let settle_error_mv = (vdd_level - sn_settled)*1000"
+    puts $out "let settle_error_mv = abs(vdd_level - sn_settled)*1000"
     puts $out "echo \"settle_error_mv = \$&settle_error_mv\""
     puts $out ".endc"
     puts $out ".end"
 }
 
-# Post-hold levels and the slice's own sense window, for the column
-# mismatch bench.
-set levels [levels_sequence]
-slice_deck levels.sp "post-hold storage levels and sense window" $levels {
-    puts $out ".param hold_us=10"
-    puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl v(xdut.saeg) v(xdut.rwl0)"
-    puts $out ".tran 0.1n [at [list [expr {([llength $sequence] + 1) * 20}] 2 0]] 0 20n uic"
+# Either supply first, each rising in 20 ns and the second 200 ns after the
+# first, with every input idle, then a write and a read of each value. The
+# first cycle carries the ramps as its hold. Rises of 0.1 and 1 us stopped at
+# ss_cold with a time step too small in the subthreshold part of the ramp.
+set core_rise  {0 0 {tvdd} 0 {tvdd+20n}}
+set boost_rise {0 0 {tvpp} 0 {tvpp+20n}}
+set powerup [powerup_sequence]
+slice_deck powerup.sp "power-up in either supply order" $powerup {
+    puts $out ".param vdd_first=1 hold_us=0.3"
+    puts $out ".param tvdd={(1-vdd_first)*200n} tvpp={vdd_first*200n}"
+    puts $out ".save v(clk) v(vdd) v(vpp) v(q0) [join [lmap r {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat v(xdut.wwl$r)}]]"
+    puts $out ".tran 0.1n [at [list [expr {([llength $sequence] + 1) * 20}] 1 0]] 0 2n uic"
     puts $out ""
     puts $out ".control"
-    puts $out "run"
-    find_cycles $out
-    foreach {name cycle} {one 4 zero 7} {
-        hold_levels $out $name $cycle
+    power_up $out 250n
+    puts $out "meas tran vdd_level max v(vdd)"
+    puts $out "let half = vdd_level/2"
+    puts $out "set half = \"\$&half\""
+    cycle_time $out settled 1 10n
+    cycle_time $out write_one 2 0
+    cycle_time $out finish [llength $sequence] 19n
+    puts $out "meas tran row0_peak max v(xdut.wwl0) from=\$settled to=\$write_one"
+    puts $out "let wwl_peak_mv = row0_peak*1000"
+    for {set r 1} {$r < 16} {incr r} {
+        puts $out "meas tran row${r}_peak max v(xdut.wwl$r) from=\$settled to=\$finish"
     }
-    puts $out "meas tran one_rwl when v(xdut.rwl0)=\$half rise=1 td=\$one_start"
-    margin $out one
-    puts $out "let rwl_delay_ns = (one_rwl - one_start)*1e9"
-    puts $out "let window_ns = (one_sense - one_rwl)*1e9"
-    foreach name {one_after zero_after rwl_delay_ns window_ns one_margin_mv} {
+    worst $out wwl_others max {*}[lmap r {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat row${r}_peak}]
+    puts $out "if wwl_others*1000 gt wwl_peak_mv"
+    puts $out "  let wwl_peak_mv = wwl_others*1000"
+    puts $out "end"
+    puts $out "let read_errors = 0"
+    foreach {name cycle expected} {one 3 1 zero 5 0} {
+        cycle_time $out ${name}_judge $cycle 19n
+        puts $out "meas tran ${name}_q find v(q0) at=\$${name}_judge"
+        if {$expected} {
+            puts $out "let read_errors = read_errors + (${name}_q lt 0.7*vdd_level)"
+        } else {
+            puts $out "let read_errors = read_errors + (${name}_q gt 0.3*vdd_level)"
+        }
+    }
+    foreach name {wwl_peak_mv read_errors} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"
     puts $out ".end"
 }
+set core_rise  {0 0 10n}
+set boost_rise {0 0 10n}
+
+# ---------------------------------------------------------------------------
+# column mismatch bench parts
+# ---------------------------------------------------------------------------
+
+# The slice's RWL delay from CLK and its sense window, on a read after one
+# idle cycle that settles the strobe replica. It runs once for every mismatch
+# sample, so its clock runs at 12 ns, since the window follows CLK rise alone.
+set period 12
+set window [window_sequence]
+slice_deck window.sp "RWL delay and sense window of the slice" $window {
+    global period
+    puts $out ".option method=trap klu"
+    puts $out ".save v(clk) v(vdd) v(xdut.saeg) v(xdut.rwl0)"
+    puts $out ".tran 0.1n [expr {[llength $sequence] * $period + 6}]n 0 0.5n uic"
+    puts $out ""
+    puts $out ".control"
+    power_up $out 15n
+    find_cycles $out
+    cycle_time $out read_start [llength $sequence] 0
+    puts $out "meas tran read_rwl when v(xdut.rwl0)=\$half rise=1 td=\$read_start"
+    puts $out "meas tran read_sense when v(xdut.saeg)=\$half rise=1 td=\$read_start"
+    puts $out "let rwl_delay_ns = (read_rwl - read_start)*1e9"
+    puts $out "let window_ns = (read_sense - read_rwl)*1e9"
+    foreach name {rwl_delay_ns window_ns} {
+        puts $out "echo \"$name = \$&$name\""
+    }
+    puts $out ".endc"
+    puts $out ".end"
+}
+set period 20
+
+# Storage levels after a hold, on the column alone. Rows 0 and 1 are written
+# through their own row drivers, a one in cell 0 and then a zero in cell 1,
+# and the clock is taken as stopped low: precharge on, every wordline low and
+# the write driver holding WBL. WBL sits opposite the one for the first hold
+# and opposite the zero for the second.
+proc column_hold_deck {file} {
+    global here core_rise
+    set out [open $here/$file w]
+    header $out $file "storage levels after hold_us on the column alone"
+    supplies $out
+    puts $out ".param hold_us=10"
+    puts $out "xhi  hi vdd 0 sg13g2_tiehi"
+    puts $out "xlo  lo vdd 0 sg13g2_tielo"
+    puts $out ""
+
+    # steps {time level}, times in seconds as ngspice expressions
+    set release 70e-9+hold_us*1e-6
+    set drives [list \
+        d     [list 40e-9 1 70e-9 0 $release 1] \
+        wden  [list 10e-9 1] \
+        wren1 [list 20e-9 1 30e-9 0] \
+        wren0 [list 50e-9 1 60e-9 0]]
+    puts $out "* inputs through kit inverters"
+    foreach {name steps} $drives {
+        set points [list $core_rise "{vdd}"]
+        set level 0
+        foreach {time value} $steps {
+            lappend points "{$time} [expr {$level ? 0 : {{vdd}}}] {$time+0.1e-9} [expr {$value ? 0 : {{vdd}}}]"
+            set level $value
+        }
+        puts $out "x$name $name ${name}_s vdrv 0 sg13g2_inv_1"
+        puts $out "v$name ${name}_s 0 pwl([join $points])"
+    }
+    puts $out ""
+
+    puts $out "* rows 0 and 1 drive their wordlines, the rest are held low"
+    puts $out "xrow0 hi hi lo wren0 rwl0 wwl0 vdd vpp 0 andret_row"
+    puts $out "xrow1 hi hi lo wren1 rwl1 wwl1 vdd vpp 0 andret_row"
+    set wwl [list wwl0 wwl1]
+    set rwl [list rwl0 rwl1]
+    for {set r 2} {$r < 16} {incr r} {
+        lappend wwl lo
+        lappend rwl lo
+    }
+    puts $out "xcol [join $wwl] [join $rwl] lo wden lo d vref q vdd 0 andret_column"
+    puts $out ""
+    puts $out ".save v(vdd) v(d) v(xcol.sn0) v(xcol.sn1)"
+    puts $out ".tran 0.1n {70e-9+2*hold_us*1e-6} 0 100n uic"
+    puts $out ""
+    puts $out "* the first hold ends as D rises, the second with the run"
+    puts $out ".control"
+    power_up $out 15n
+    puts $out "meas tran vdd_level max v(vdd)"
+    puts $out "let half = vdd_level/2"
+    puts $out "set half = \"\$&half\""
+    puts $out "meas tran first_end when v(d)=\$half rise=2"
+    puts $out "let one_at = first_end - 0.5n"
+    puts $out "set one_at = \"\$&one_at\""
+    puts $out "meas tran one_after find v(xcol.sn0) at=\$one_at"
+    puts $out "let zero_at = length(time) - 1"
+    puts $out "let zero_after = v(xcol.sn1)\[zero_at\]"
+    puts $out "echo \"zero_after = \$&zero_after\""
+    puts $out ".endc"
+    puts $out ".end"
+    close $out
+}
+column_hold_deck hold.sp

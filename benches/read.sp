@@ -1,37 +1,38 @@
-* read.sp: read access after a read of the opposite data
+* read.sp: read access, strobe ratio and write bitline release
 * Written by benches/decks.tcl; edit the script, not this file.
 
 .include ../cells/andret_slice.spice
 
-* supplies
+* supplies, brought up at reltol 1e-4 (see the run below)
+.option reltol=1e-4
 .param vpp=3.3 tsae=3n
-vvdd  vdd  0 pwl(0 0 2n {vdd})
-vvpp  vpp  0 pwl(0 0 2n {vpp})
-vdrv  vdrv 0 pwl(0 0 2n {vdd})
+vvdd  vdd  0 pwl(0 0 10n {vdd})
+vvpp  vpp  0 pwl(0 0 10n {vpp})
+vdrv  vdrv 0 pwl(0 0 10n {vdd})
 
 * reference through its source resistance, up with the supply
-vref  vrefs 0 pwl(0 0 2n {vdd-0.15})
+vref  vrefs 0 pwl(0 0 10n {vdd-0.15})
 rref  vrefs vref 1k
 
 * inputs through kit inverters
 xclk clk clk_s vdrv 0 sg13g2_inv_4
-vclk clk_s 0 pwl(0 0 2n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd})
+vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd})
 xa0 a0 a0_s vdrv 0 sg13g2_inv_1
-va0 a0_s 0 pwl(0 0 2n {vdd})
+va0 a0_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd})
 xa1 a1 a1_s vdrv 0 sg13g2_inv_1
-va1 a1_s 0 pwl(0 0 2n {vdd})
+va1 a1_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd})
 xa2 a2 a2_s vdrv 0 sg13g2_inv_1
-va2 a2_s 0 pwl(0 0 2n {vdd})
+va2 a2_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd})
 xa3 a3 a3_s vdrv 0 sg13g2_inv_1
-va3 a3_s 0 pwl(0 0 2n {vdd})
+va3 a3_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
-vd0 d0_s 0 pwl(0 0 2n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd})
+vd0 d0_s 0 pwl(0 0 10n {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9} 0 {112.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 2n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd})
+vwe we_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9} 0 {112.1e-9} {vdd} {132e-9} {vdd} {132.1e-9} 0 {152e-9} 0 {152.1e-9} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 2n {vdd} {52e-9} {vdd} {52.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9} 0 {112.1e-9} {vdd} {132e-9} {vdd} {132.1e-9} 0 {152e-9} 0 {152.1e-9} {vdd})
+vre re_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0)
 xsae sae sae_s vdrv 0 sg13g2_inv_1
-vsae sae_s 0 pwl(0 0 2n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd})
+vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd})
 
 xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
 
@@ -39,48 +40,124 @@ xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1
 cbq0 q0_o 0 10f
 
-.save v(clk) v(vdd) v(vref) v(q0) v(xdut.xcol.xcell0.sn) v(xdut.xcol.rbl) v(xdut.saeg) v(xdut.rwl0)
+.save v(clk) v(vdd) v(vref) v(q0) v(xdut.xcol.sn0) v(xdut.xcol.rbl) v(xdut.xcol.vrefl) v(xdut.xcol.xsa_outa) v(xdut.xcol.xsa_outb) v(xdut.saeg) v(xdut.rwl0)
+.save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)
 .tran 0.1n 180n 0 0.5n uic
 
 .control
+stop when time > 15n
 run
-meas tran vdd_level find v(vdd) at=5n
+option reltol=1e-3 
+delete all
+resume
+meas tran vdd_level max v(vdd)
 let half = vdd_level/2
 set half = "$&half"
-meas tran one_start_clk when v(clk)=$half rise=5
+meas tran ratio_start_clk when v(clk)=$half rise=3
+let ratio_start = ratio_start_clk + 0
+set ratio_start = "$&ratio_start"
+meas tran ratio_strobe when v(xdut.wren)=$half rise=1 td=$ratio_start
+meas tran ratio_pa0 when v(xdut.pa0)=$half rise=1 td=$ratio_start
+meas tran ratio_pa3 when v(xdut.pa3)=$half fall=1 td=$ratio_start
+meas tran ratio_pb0 when v(xdut.pb0)=$half rise=1 td=$ratio_start
+meas tran ratio_pb3 when v(xdut.pb3)=$half fall=1 td=$ratio_start
+let ratio_address = ratio_pa0
+if ratio_pa3 gt ratio_address
+  let ratio_address = ratio_pa3
+end
+if ratio_pb0 gt ratio_address
+  let ratio_address = ratio_pb0
+end
+if ratio_pb3 gt ratio_address
+  let ratio_address = ratio_pb3
+end
+let strobe_ratio = (ratio_strobe - ratio_start)/(ratio_address - ratio_start)
+meas tran one_start_clk when v(clk)=$half rise=6
 let one_start = one_start_clk + 0
 set one_start = "$&one_start"
 meas tran one_rwl when v(xdut.rwl0)=$half rise=1 td=$one_start
 meas tran one_q when v(q0)=$half rise=1 td=$one_start
 let one_access_ns = (one_q - one_rwl)*1e9
+let one_clk_to_q_ns = (one_q - one_start)*1e9
 meas tran one_sense when v(xdut.saeg)=$half rise=1 td=$one_start
 let one_sense_at = one_sense
 set one_sense_at = "$&one_sense_at"
-meas tran one_rbl find v(xdut.xcol.rbl) at=$one_sense_at
-meas tran one_vref find v(vref) at=$one_sense_at
-let one_margin_mv = (one_vref - one_rbl)*1000
-meas tran zero_start_clk when v(clk)=$half rise=7
+meas tran one_margin_rbl find v(xdut.xcol.rbl) at=$one_sense_at
+meas tran one_margin_ref find v(vref) at=$one_sense_at
+let one_margin_mv = (one_margin_ref - one_margin_rbl)*1000
+let latch_split = abs(v(xdut.xcol.xsa_outa) - v(xdut.xcol.xsa_outb))
+let tenth = vdd_level/10
+set tenth = "$&tenth"
+meas tran one_part when latch_split=$tenth rise=1 td=$one_sense_at
+let one_part_at = one_part
+set one_part_at = "$&one_part_at"
+meas tran one_input_rbl find v(xdut.xcol.rbl) at=$one_part_at
+meas tran one_input_ref find v(xdut.xcol.vrefl) at=$one_part_at
+let one_input_mv = (one_input_ref - one_input_rbl)*1000
+let one_held_at = one_start - 0.2n
+set one_held_at = "$&one_held_at"
+let one_release_end = one_start + 10n
+set one_release_end = "$&one_release_end"
+meas tran one_wbl_held find v(xdut.xcol.wbl) at=$one_held_at
+meas tran one_wbl_far min v(xdut.xcol.wbl) from=$one_start to=$one_release_end
+let one_release_mv = (one_wbl_held - one_wbl_far)*1000
+meas tran zero_start_clk when v(clk)=$half rise=8
 let zero_start = zero_start_clk + 0
 set zero_start = "$&zero_start"
 meas tran zero_rwl when v(xdut.rwl0)=$half rise=1 td=$zero_start
 meas tran zero_q when v(q0)=$half fall=1 td=$zero_start
 let zero_access_ns = (zero_q - zero_rwl)*1e9
+let zero_clk_to_q_ns = (zero_q - zero_start)*1e9
 meas tran zero_sense when v(xdut.saeg)=$half rise=1 td=$zero_start
 let zero_sense_at = zero_sense
 set zero_sense_at = "$&zero_sense_at"
-meas tran zero_rbl find v(xdut.xcol.rbl) at=$zero_sense_at
-meas tran zero_vref find v(vref) at=$zero_sense_at
-let zero_margin_mv = (zero_rbl - zero_vref)*1000
+meas tran zero_margin_rbl find v(xdut.xcol.rbl) at=$zero_sense_at
+meas tran zero_margin_ref find v(vref) at=$zero_sense_at
+let zero_margin_mv = (zero_margin_rbl - zero_margin_ref)*1000
+let latch_split = abs(v(xdut.xcol.xsa_outa) - v(xdut.xcol.xsa_outb))
+let tenth = vdd_level/10
+set tenth = "$&tenth"
+meas tran zero_part when latch_split=$tenth rise=1 td=$zero_sense_at
+let zero_part_at = zero_part
+set zero_part_at = "$&zero_part_at"
+meas tran zero_input_rbl find v(xdut.xcol.rbl) at=$zero_part_at
+meas tran zero_input_ref find v(xdut.xcol.vrefl) at=$zero_part_at
+let zero_input_mv = (zero_input_rbl - zero_input_ref)*1000
+let zero_held_at = zero_start - 0.2n
+set zero_held_at = "$&zero_held_at"
+let zero_release_end = zero_start + 10n
+set zero_release_end = "$&zero_release_end"
+meas tran zero_wbl_held find v(xdut.xcol.wbl) at=$zero_held_at
+meas tran zero_wbl_far max v(xdut.xcol.wbl) from=$zero_start to=$zero_release_end
+let zero_release_mv = (zero_wbl_far - zero_wbl_held)*1000
 let access_ns = one_access_ns
 if zero_access_ns gt access_ns
   let access_ns = zero_access_ns
+end
+let clk_to_q_ns = one_clk_to_q_ns
+if zero_clk_to_q_ns gt clk_to_q_ns
+  let clk_to_q_ns = zero_clk_to_q_ns
+end
+let input_mv = one_input_mv
+if zero_input_mv lt input_mv
+  let input_mv = zero_input_mv
+end
+let wbl_excursion_mv = one_release_mv
+if zero_release_mv gt wbl_excursion_mv
+  let wbl_excursion_mv = zero_release_mv
 end
 let window_ns = (one_sense - one_rwl)*1e9
 echo "access_ns = $&access_ns"
 echo "one_access_ns = $&one_access_ns"
 echo "zero_access_ns = $&zero_access_ns"
+echo "clk_to_q_ns = $&clk_to_q_ns"
 echo "one_margin_mv = $&one_margin_mv"
 echo "zero_margin_mv = $&zero_margin_mv"
+echo "one_input_mv = $&one_input_mv"
+echo "zero_input_mv = $&zero_input_mv"
+echo "input_mv = $&input_mv"
 echo "window_ns = $&window_ns"
+echo "strobe_ratio = $&strobe_ratio"
+echo "wbl_excursion_mv = $&wbl_excursion_mv"
 .endc
 .end

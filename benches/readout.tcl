@@ -53,3 +53,23 @@ proc read_names {count} {
     }
     return $names
 }
+
+proc input_names {count} {
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend names input_rbl_$k input_ref_$k
+    }
+    return $names
+}
+
+# The same reads judged at the amplifier's own inputs: the bitline and the
+# local reference as the latch parts take the place of RBL and VREF at the
+# sense edge.
+proc at_inputs {values count} {
+    set moved $values
+    for {set k 0} {$k < $count} {incr k} {
+        dict set moved rbl_$k [dict get $values input_rbl_$k]
+        dict set moved vref_$k [dict get $values input_ref_$k]
+    }
+    return $moved
+}

@@ -3,35 +3,36 @@
 
 .include ../cells/andret_slice.spice
 
-* supplies
+* supplies, brought up at reltol 1e-4 (see the run below)
+.option reltol=1e-4
 .param vpp=3.3 tsae=3n
-vvdd  vdd  0 pwl(0 0 2n {vdd})
-vvpp  vpp  0 pwl(0 0 2n {vpp})
-vdrv  vdrv 0 pwl(0 0 2n {vdd})
+vvdd  vdd  0 pwl(0 0 10n {vdd})
+vvpp  vpp  0 pwl(0 0 10n {vpp})
+vdrv  vdrv 0 pwl(0 0 10n {vdd})
 
 * reference through its source resistance, up with the supply
-vref  vrefs 0 pwl(0 0 2n {vdd-0.15})
+vref  vrefs 0 pwl(0 0 10n {vdd-0.15})
 rref  vrefs vref 1k
 
 * inputs through kit inverters
 xclk clk clk_s vdrv 0 sg13g2_inv_4
-vclk clk_s 0 pwl(0 0 2n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+1*hold_us*1e-6} {vdd} {120.1e-9+1*hold_us*1e-6} 0 {130e-9+1*hold_us*1e-6} 0 {130.1e-9+1*hold_us*1e-6} {vdd} {140e-9+1*hold_us*1e-6} {vdd} {140.1e-9+1*hold_us*1e-6} 0 {150e-9+1*hold_us*1e-6} 0 {150.1e-9+1*hold_us*1e-6} {vdd} {160e-9+1*hold_us*1e-6} {vdd} {160.1e-9+1*hold_us*1e-6} 0 {170e-9+1*hold_us*1e-6} 0 {170.1e-9+1*hold_us*1e-6} {vdd} {180e-9+1*hold_us*1e-6} {vdd} {180.1e-9+1*hold_us*1e-6} 0 {190e-9+1*hold_us*1e-6} 0 {190.1e-9+1*hold_us*1e-6} {vdd} {200e-9+1*hold_us*1e-6} {vdd} {200.1e-9+1*hold_us*1e-6} 0 {210e-9+1*hold_us*1e-6} 0 {210.1e-9+1*hold_us*1e-6} {vdd} {220e-9+2*hold_us*1e-6} {vdd} {220.1e-9+2*hold_us*1e-6} 0 {230e-9+2*hold_us*1e-6} 0 {230.1e-9+2*hold_us*1e-6} {vdd} {240e-9+2*hold_us*1e-6} {vdd} {240.1e-9+2*hold_us*1e-6} 0 {250e-9+2*hold_us*1e-6} 0 {250.1e-9+2*hold_us*1e-6} {vdd} {260e-9+2*hold_us*1e-6} {vdd} {260.1e-9+2*hold_us*1e-6} 0 {270e-9+2*hold_us*1e-6} 0 {270.1e-9+2*hold_us*1e-6} {vdd} {280e-9+2*hold_us*1e-6} {vdd} {280.1e-9+2*hold_us*1e-6} 0 {290e-9+2*hold_us*1e-6} 0 {290.1e-9+2*hold_us*1e-6} {vdd} {300e-9+2*hold_us*1e-6} {vdd} {300.1e-9+2*hold_us*1e-6} 0 {310e-9+2*hold_us*1e-6} 0 {310.1e-9+2*hold_us*1e-6} {vdd} {320e-9+3*hold_us*1e-6} {vdd} {320.1e-9+3*hold_us*1e-6} 0 {330e-9+3*hold_us*1e-6} 0 {330.1e-9+3*hold_us*1e-6} {vdd} {340e-9+3*hold_us*1e-6} {vdd} {340.1e-9+3*hold_us*1e-6} 0 {350e-9+3*hold_us*1e-6} 0 {350.1e-9+3*hold_us*1e-6} {vdd})
+vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9} {vdd} {180.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9} {vdd} {200.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {220e-9} {vdd} {220.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd} {240e-9} {vdd} {240.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {260e-9} {vdd} {260.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd} {280e-9} {vdd} {280.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {300e-9} {vdd} {300.1e-9} 0 {310e-9} 0 {310.1e-9} {vdd} {320e-9} {vdd} {320.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {340e-9} {vdd} {340.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {360e-9} {vdd} {360.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {380e-9} {vdd} {380.1e-9} 0 {390e-9} 0 {390.1e-9} {vdd} {400e-9} {vdd} {400.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd} {420e-9+1*hold_us*1e-6} {vdd} {420.1e-9+1*hold_us*1e-6} 0 {430e-9+1*hold_us*1e-6} 0 {430.1e-9+1*hold_us*1e-6} {vdd} {440e-9+1*hold_us*1e-6} {vdd} {440.1e-9+1*hold_us*1e-6} 0 {450e-9+1*hold_us*1e-6} 0 {450.1e-9+1*hold_us*1e-6} {vdd} {460e-9+1*hold_us*1e-6} {vdd} {460.1e-9+1*hold_us*1e-6} 0 {470e-9+1*hold_us*1e-6} 0 {470.1e-9+1*hold_us*1e-6} {vdd} {480e-9+1*hold_us*1e-6} {vdd} {480.1e-9+1*hold_us*1e-6} 0 {490e-9+1*hold_us*1e-6} 0 {490.1e-9+1*hold_us*1e-6} {vdd} {500e-9+1*hold_us*1e-6} {vdd} {500.1e-9+1*hold_us*1e-6} 0 {510e-9+1*hold_us*1e-6} 0 {510.1e-9+1*hold_us*1e-6} {vdd} {520e-9+2*hold_us*1e-6} {vdd} {520.1e-9+2*hold_us*1e-6} 0 {530e-9+2*hold_us*1e-6} 0 {530.1e-9+2*hold_us*1e-6} {vdd} {540e-9+2*hold_us*1e-6} {vdd} {540.1e-9+2*hold_us*1e-6} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {560e-9+2*hold_us*1e-6} {vdd} {560.1e-9+2*hold_us*1e-6} 0 {570e-9+2*hold_us*1e-6} 0 {570.1e-9+2*hold_us*1e-6} {vdd} {580e-9+2*hold_us*1e-6} {vdd} {580.1e-9+2*hold_us*1e-6} 0 {590e-9+2*hold_us*1e-6} 0 {590.1e-9+2*hold_us*1e-6} {vdd} {600e-9+2*hold_us*1e-6} {vdd} {600.1e-9+2*hold_us*1e-6} 0 {610e-9+2*hold_us*1e-6} 0 {610.1e-9+2*hold_us*1e-6} {vdd} {620e-9+3*hold_us*1e-6} {vdd} {620.1e-9+3*hold_us*1e-6} 0 {630e-9+3*hold_us*1e-6} 0 {630.1e-9+3*hold_us*1e-6} {vdd} {640e-9+3*hold_us*1e-6} {vdd} {640.1e-9+3*hold_us*1e-6} 0 {650e-9+3*hold_us*1e-6} 0 {650.1e-9+3*hold_us*1e-6} {vdd})
 xa0 a0 a0_s vdrv 0 sg13g2_inv_1
-va0 a0_s 0 pwl(0 0 2n {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9+1*hold_us*1e-6} 0 {112.1e-9+1*hold_us*1e-6} {vdd} {192e-9+1*hold_us*1e-6} {vdd} {192.1e-9+1*hold_us*1e-6} 0 {212e-9+2*hold_us*1e-6} 0 {212.1e-9+2*hold_us*1e-6} {vdd} {292e-9+2*hold_us*1e-6} {vdd} {292.1e-9+2*hold_us*1e-6} 0 {312e-9+3*hold_us*1e-6} 0 {312.1e-9+3*hold_us*1e-6} {vdd})
+va0 a0_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9+1*hold_us*1e-6} 0 {412.1e-9+1*hold_us*1e-6} {vdd} {492e-9+1*hold_us*1e-6} {vdd} {492.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
 xa1 a1 a1_s vdrv 0 sg13g2_inv_1
-va1 a1_s 0 pwl(0 0 2n {vdd})
+va1 a1_s 0 pwl(0 0 10n {vdd} {52e-9} {vdd} {52.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {132e-9} {vdd} {132.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {212e-9} {vdd} {212.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {292e-9} {vdd} {292.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {492e-9+1*hold_us*1e-6} {vdd} {492.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
 xa2 a2 a2_s vdrv 0 sg13g2_inv_1
-va2 a2_s 0 pwl(0 0 2n {vdd})
+va2 a2_s 0 pwl(0 0 10n {vdd} {92e-9} {vdd} {92.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {252e-9} {vdd} {252.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {492e-9+1*hold_us*1e-6} {vdd} {492.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
 xa3 a3 a3_s vdrv 0 sg13g2_inv_1
-va3 a3_s 0 pwl(0 0 2n {vdd})
+va3 a3_s 0 pwl(0 0 10n {vdd} {172e-9} {vdd} {172.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {492e-9+1*hold_us*1e-6} {vdd} {492.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
-vd0 d0_s 0 pwl(0 0 2n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9+1*hold_us*1e-6} 0 {112.1e-9+1*hold_us*1e-6} {vdd} {172e-9+1*hold_us*1e-6} {vdd} {172.1e-9+1*hold_us*1e-6} 0 {192e-9+1*hold_us*1e-6} 0 {192.1e-9+1*hold_us*1e-6} {vdd} {232e-9+2*hold_us*1e-6} {vdd} {232.1e-9+2*hold_us*1e-6} 0 {252e-9+2*hold_us*1e-6} 0 {252.1e-9+2*hold_us*1e-6} {vdd} {292e-9+2*hold_us*1e-6} {vdd} {292.1e-9+2*hold_us*1e-6} 0 {312e-9+3*hold_us*1e-6} 0 {312.1e-9+3*hold_us*1e-6} {vdd})
+vd0 d0_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {352e-9} 0 {352.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9+1*hold_us*1e-6} 0 {412.1e-9+1*hold_us*1e-6} {vdd} {472e-9+1*hold_us*1e-6} {vdd} {472.1e-9+1*hold_us*1e-6} 0 {492e-9+1*hold_us*1e-6} 0 {492.1e-9+1*hold_us*1e-6} {vdd} {532e-9+2*hold_us*1e-6} {vdd} {532.1e-9+2*hold_us*1e-6} 0 {552e-9+2*hold_us*1e-6} 0 {552.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 2n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {72e-9} {vdd} {72.1e-9} 0 {112e-9+1*hold_us*1e-6} 0 {112.1e-9+1*hold_us*1e-6} {vdd} {132e-9+1*hold_us*1e-6} {vdd} {132.1e-9+1*hold_us*1e-6} 0 {152e-9+1*hold_us*1e-6} 0 {152.1e-9+1*hold_us*1e-6} {vdd} {172e-9+1*hold_us*1e-6} {vdd} {172.1e-9+1*hold_us*1e-6} 0 {212e-9+2*hold_us*1e-6} 0 {212.1e-9+2*hold_us*1e-6} {vdd} {232e-9+2*hold_us*1e-6} {vdd} {232.1e-9+2*hold_us*1e-6} 0 {252e-9+2*hold_us*1e-6} 0 {252.1e-9+2*hold_us*1e-6} {vdd} {272e-9+2*hold_us*1e-6} {vdd} {272.1e-9+2*hold_us*1e-6} 0 {312e-9+3*hold_us*1e-6} 0 {312.1e-9+3*hold_us*1e-6} {vdd})
+vwe we_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {352e-9} 0 {352.1e-9} {vdd} {372e-9} {vdd} {372.1e-9} 0 {412e-9+1*hold_us*1e-6} 0 {412.1e-9+1*hold_us*1e-6} {vdd} {432e-9+1*hold_us*1e-6} {vdd} {432.1e-9+1*hold_us*1e-6} 0 {452e-9+1*hold_us*1e-6} 0 {452.1e-9+1*hold_us*1e-6} {vdd} {472e-9+1*hold_us*1e-6} {vdd} {472.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {532e-9+2*hold_us*1e-6} {vdd} {532.1e-9+2*hold_us*1e-6} 0 {552e-9+2*hold_us*1e-6} 0 {552.1e-9+2*hold_us*1e-6} {vdd} {572e-9+2*hold_us*1e-6} {vdd} {572.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 2n {vdd} {52e-9} {vdd} {52.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd} {112e-9+1*hold_us*1e-6} {vdd} {112.1e-9+1*hold_us*1e-6} 0 {132e-9+1*hold_us*1e-6} 0 {132.1e-9+1*hold_us*1e-6} {vdd} {152e-9+1*hold_us*1e-6} {vdd} {152.1e-9+1*hold_us*1e-6} 0 {172e-9+1*hold_us*1e-6} 0 {172.1e-9+1*hold_us*1e-6} {vdd} {212e-9+2*hold_us*1e-6} {vdd} {212.1e-9+2*hold_us*1e-6} 0 {232e-9+2*hold_us*1e-6} 0 {232.1e-9+2*hold_us*1e-6} {vdd} {252e-9+2*hold_us*1e-6} {vdd} {252.1e-9+2*hold_us*1e-6} 0 {272e-9+2*hold_us*1e-6} 0 {272.1e-9+2*hold_us*1e-6} {vdd} {312e-9+3*hold_us*1e-6} {vdd} {312.1e-9+3*hold_us*1e-6} 0 {332e-9+3*hold_us*1e-6} 0 {332.1e-9+3*hold_us*1e-6} {vdd})
+vre re_s 0 pwl(0 0 10n {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {412e-9+1*hold_us*1e-6} {vdd} {412.1e-9+1*hold_us*1e-6} 0 {432e-9+1*hold_us*1e-6} 0 {432.1e-9+1*hold_us*1e-6} {vdd} {452e-9+1*hold_us*1e-6} {vdd} {452.1e-9+1*hold_us*1e-6} 0 {472e-9+1*hold_us*1e-6} 0 {472.1e-9+1*hold_us*1e-6} {vdd} {512e-9+2*hold_us*1e-6} {vdd} {512.1e-9+2*hold_us*1e-6} 0 {532e-9+2*hold_us*1e-6} 0 {532.1e-9+2*hold_us*1e-6} {vdd} {552e-9+2*hold_us*1e-6} {vdd} {552.1e-9+2*hold_us*1e-6} 0 {572e-9+2*hold_us*1e-6} 0 {572.1e-9+2*hold_us*1e-6} {vdd} {612e-9+3*hold_us*1e-6} {vdd} {612.1e-9+3*hold_us*1e-6} 0 {632e-9+3*hold_us*1e-6} 0 {632.1e-9+3*hold_us*1e-6} {vdd})
 xsae sae sae_s vdrv 0 sg13g2_inv_1
-vsae sae_s 0 pwl(0 0 2n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+1*hold_us*1e-6+tsae} {vdd} {120.1e-9+1*hold_us*1e-6+tsae} 0 {130e-9+1*hold_us*1e-6} 0 {130.1e-9+1*hold_us*1e-6} {vdd} {140e-9+1*hold_us*1e-6+tsae} {vdd} {140.1e-9+1*hold_us*1e-6+tsae} 0 {150e-9+1*hold_us*1e-6} 0 {150.1e-9+1*hold_us*1e-6} {vdd} {160e-9+1*hold_us*1e-6+tsae} {vdd} {160.1e-9+1*hold_us*1e-6+tsae} 0 {170e-9+1*hold_us*1e-6} 0 {170.1e-9+1*hold_us*1e-6} {vdd} {180e-9+1*hold_us*1e-6+tsae} {vdd} {180.1e-9+1*hold_us*1e-6+tsae} 0 {190e-9+1*hold_us*1e-6} 0 {190.1e-9+1*hold_us*1e-6} {vdd} {200e-9+1*hold_us*1e-6+tsae} {vdd} {200.1e-9+1*hold_us*1e-6+tsae} 0 {210e-9+1*hold_us*1e-6} 0 {210.1e-9+1*hold_us*1e-6} {vdd} {220e-9+2*hold_us*1e-6+tsae} {vdd} {220.1e-9+2*hold_us*1e-6+tsae} 0 {230e-9+2*hold_us*1e-6} 0 {230.1e-9+2*hold_us*1e-6} {vdd} {240e-9+2*hold_us*1e-6+tsae} {vdd} {240.1e-9+2*hold_us*1e-6+tsae} 0 {250e-9+2*hold_us*1e-6} 0 {250.1e-9+2*hold_us*1e-6} {vdd} {260e-9+2*hold_us*1e-6+tsae} {vdd} {260.1e-9+2*hold_us*1e-6+tsae} 0 {270e-9+2*hold_us*1e-6} 0 {270.1e-9+2*hold_us*1e-6} {vdd} {280e-9+2*hold_us*1e-6+tsae} {vdd} {280.1e-9+2*hold_us*1e-6+tsae} 0 {290e-9+2*hold_us*1e-6} 0 {290.1e-9+2*hold_us*1e-6} {vdd} {300e-9+2*hold_us*1e-6+tsae} {vdd} {300.1e-9+2*hold_us*1e-6+tsae} 0 {310e-9+2*hold_us*1e-6} 0 {310.1e-9+2*hold_us*1e-6} {vdd} {320e-9+3*hold_us*1e-6+tsae} {vdd} {320.1e-9+3*hold_us*1e-6+tsae} 0 {330e-9+3*hold_us*1e-6} 0 {330.1e-9+3*hold_us*1e-6} {vdd} {340e-9+3*hold_us*1e-6+tsae} {vdd} {340.1e-9+3*hold_us*1e-6+tsae} 0 {350e-9+3*hold_us*1e-6} 0 {350.1e-9+3*hold_us*1e-6} {vdd})
+vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9+tsae} {vdd} {180.1e-9+tsae} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9+tsae} {vdd} {200.1e-9+tsae} 0 {210e-9} 0 {210.1e-9} {vdd} {220e-9+tsae} {vdd} {220.1e-9+tsae} 0 {230e-9} 0 {230.1e-9} {vdd} {240e-9+tsae} {vdd} {240.1e-9+tsae} 0 {250e-9} 0 {250.1e-9} {vdd} {260e-9+tsae} {vdd} {260.1e-9+tsae} 0 {270e-9} 0 {270.1e-9} {vdd} {280e-9+tsae} {vdd} {280.1e-9+tsae} 0 {290e-9} 0 {290.1e-9} {vdd} {300e-9+tsae} {vdd} {300.1e-9+tsae} 0 {310e-9} 0 {310.1e-9} {vdd} {320e-9+tsae} {vdd} {320.1e-9+tsae} 0 {330e-9} 0 {330.1e-9} {vdd} {340e-9+tsae} {vdd} {340.1e-9+tsae} 0 {350e-9} 0 {350.1e-9} {vdd} {360e-9+tsae} {vdd} {360.1e-9+tsae} 0 {370e-9} 0 {370.1e-9} {vdd} {380e-9+tsae} {vdd} {380.1e-9+tsae} 0 {390e-9} 0 {390.1e-9} {vdd} {400e-9+tsae} {vdd} {400.1e-9+tsae} 0 {410e-9} 0 {410.1e-9} {vdd} {420e-9+1*hold_us*1e-6+tsae} {vdd} {420.1e-9+1*hold_us*1e-6+tsae} 0 {430e-9+1*hold_us*1e-6} 0 {430.1e-9+1*hold_us*1e-6} {vdd} {440e-9+1*hold_us*1e-6+tsae} {vdd} {440.1e-9+1*hold_us*1e-6+tsae} 0 {450e-9+1*hold_us*1e-6} 0 {450.1e-9+1*hold_us*1e-6} {vdd} {460e-9+1*hold_us*1e-6+tsae} {vdd} {460.1e-9+1*hold_us*1e-6+tsae} 0 {470e-9+1*hold_us*1e-6} 0 {470.1e-9+1*hold_us*1e-6} {vdd} {480e-9+1*hold_us*1e-6+tsae} {vdd} {480.1e-9+1*hold_us*1e-6+tsae} 0 {490e-9+1*hold_us*1e-6} 0 {490.1e-9+1*hold_us*1e-6} {vdd} {500e-9+1*hold_us*1e-6+tsae} {vdd} {500.1e-9+1*hold_us*1e-6+tsae} 0 {510e-9+1*hold_us*1e-6} 0 {510.1e-9+1*hold_us*1e-6} {vdd} {520e-9+2*hold_us*1e-6+tsae} {vdd} {520.1e-9+2*hold_us*1e-6+tsae} 0 {530e-9+2*hold_us*1e-6} 0 {530.1e-9+2*hold_us*1e-6} {vdd} {540e-9+2*hold_us*1e-6+tsae} {vdd} {540.1e-9+2*hold_us*1e-6+tsae} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {560e-9+2*hold_us*1e-6+tsae} {vdd} {560.1e-9+2*hold_us*1e-6+tsae} 0 {570e-9+2*hold_us*1e-6} 0 {570.1e-9+2*hold_us*1e-6} {vdd} {580e-9+2*hold_us*1e-6+tsae} {vdd} {580.1e-9+2*hold_us*1e-6+tsae} 0 {590e-9+2*hold_us*1e-6} 0 {590.1e-9+2*hold_us*1e-6} {vdd} {600e-9+2*hold_us*1e-6+tsae} {vdd} {600.1e-9+2*hold_us*1e-6+tsae} 0 {610e-9+2*hold_us*1e-6} 0 {610.1e-9+2*hold_us*1e-6} {vdd} {620e-9+3*hold_us*1e-6+tsae} {vdd} {620.1e-9+3*hold_us*1e-6+tsae} 0 {630e-9+3*hold_us*1e-6} 0 {630.1e-9+3*hold_us*1e-6} {vdd} {640e-9+3*hold_us*1e-6+tsae} {vdd} {640.1e-9+3*hold_us*1e-6+tsae} 0 {650e-9+3*hold_us*1e-6} 0 {650.1e-9+3*hold_us*1e-6} {vdd})
 
 xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
 
@@ -41,64 +42,65 @@ cbq0 q0_o 0 10f
 
 .param hold_us=10
 
-* cells 1 to 15 of the column start as freshly written ones
-.ic v(xdut.xcol.xcell1.sn)={vdd}
-.ic v(xdut.xcol.xcell2.sn)={vdd}
-.ic v(xdut.xcol.xcell3.sn)={vdd}
-.ic v(xdut.xcol.xcell4.sn)={vdd}
-.ic v(xdut.xcol.xcell5.sn)={vdd}
-.ic v(xdut.xcol.xcell6.sn)={vdd}
-.ic v(xdut.xcol.xcell7.sn)={vdd}
-.ic v(xdut.xcol.xcell8.sn)={vdd}
-.ic v(xdut.xcol.xcell9.sn)={vdd}
-.ic v(xdut.xcol.xcell10.sn)={vdd}
-.ic v(xdut.xcol.xcell11.sn)={vdd}
-.ic v(xdut.xcol.xcell12.sn)={vdd}
-.ic v(xdut.xcol.xcell13.sn)={vdd}
-.ic v(xdut.xcol.xcell14.sn)={vdd}
-.ic v(xdut.xcol.xcell15.sn)={vdd}
+* copy of MR for its threshold, 100 nA times W/L at VDS = VDD
+vmrt  vdd  mrt_d 0
+vmrg  mrt_g 0 pwl(0 0 20n 0 220n 1)
+xmrt  mrt_d mrt_g 0 0 sg13_lv_nmos w=0.4u l=0.13u
 
-.save v(clk) v(vdd) v(vref) v(q0) v(xdut.xcol.xcell0.sn) v(xdut.xcol.rbl) v(xdut.saeg) v(xdut.rwl0)
-.tran 0.1n {360e-9+3*hold_us*1e-6} 0 20n uic
+.save v(clk) v(vdd) v(vref) v(q0) v(xdut.xcol.sn0) v(xdut.xcol.rbl) v(xdut.xcol.vrefl) v(xdut.xcol.xsa_outa) v(xdut.xcol.xsa_outb) v(xdut.saeg) v(xdut.rwl0) v(mrt_g) i(vmrt)
+.tran 0.1n {660e-9+3*hold_us*1e-6} 0 100n uic
 
 .control
+stop when time > 15n
 run
-meas tran vdd_level find v(vdd) at=5n
+option reltol=1e-3 
+delete all
+resume
+meas tran vdd_level max v(vdd)
 let half = vdd_level/2
 set half = "$&half"
 let read_errors = 0
-meas tran zero_among_ones_park_clk when v(clk)=$half rise=5
+meas tran zero_among_ones_park_clk when v(clk)=$half rise=20
 let zero_among_ones_park = zero_among_ones_park_clk + 19n
 set zero_among_ones_park = "$&zero_among_ones_park"
-meas tran zero_among_ones_start_clk when v(clk)=$half rise=6
+meas tran zero_among_ones_start_clk when v(clk)=$half rise=21
 let zero_among_ones_start = zero_among_ones_start_clk + 0
 set zero_among_ones_start = "$&zero_among_ones_start"
 let zero_among_ones_end = zero_among_ones_start - 0.5n
 set zero_among_ones_end = "$&zero_among_ones_end"
-meas tran zero_among_ones_before find v(xdut.xcol.xcell0.sn) at=$zero_among_ones_park
-meas tran zero_among_ones_after find v(xdut.xcol.xcell0.sn) at=$zero_among_ones_end
+meas tran zero_among_ones_before find v(xdut.xcol.sn0) at=$zero_among_ones_park
+meas tran zero_among_ones_after find v(xdut.xcol.sn0) at=$zero_among_ones_end
 let zero_among_ones_judge = zero_among_ones_start + 19n
 set zero_among_ones_judge = "$&zero_among_ones_judge"
 meas tran zero_among_ones_q find v(q0) at=$zero_among_ones_judge
 let read_errors = read_errors + (zero_among_ones_q gt 0.3*vdd_level)
-meas tran zero_among_ones_peak max v(xdut.xcol.xcell0.sn) from=$zero_among_ones_start to=$zero_among_ones_judge
+meas tran zero_among_ones_peak max v(xdut.xcol.sn0) from=$zero_among_ones_start to=$zero_among_ones_judge
 let zero_among_ones_peak_mv = zero_among_ones_peak*1000
 meas tran zero_among_ones_sense when v(xdut.saeg)=$half rise=1 td=$zero_among_ones_start
 let zero_among_ones_sense_at = zero_among_ones_sense
 set zero_among_ones_sense_at = "$&zero_among_ones_sense_at"
-meas tran zero_among_ones_rbl find v(xdut.xcol.rbl) at=$zero_among_ones_sense_at
-meas tran zero_among_ones_vref find v(vref) at=$zero_among_ones_sense_at
-let zero_among_ones_margin_mv = (zero_among_ones_rbl - zero_among_ones_vref)*1000
-meas tran one_park_clk when v(clk)=$half rise=10
+meas tran zero_among_ones_margin_rbl find v(xdut.xcol.rbl) at=$zero_among_ones_sense_at
+meas tran zero_among_ones_margin_ref find v(vref) at=$zero_among_ones_sense_at
+let zero_among_ones_margin_mv = (zero_among_ones_margin_rbl - zero_among_ones_margin_ref)*1000
+let latch_split = abs(v(xdut.xcol.xsa_outa) - v(xdut.xcol.xsa_outb))
+let tenth = vdd_level/10
+set tenth = "$&tenth"
+meas tran zero_among_ones_part when latch_split=$tenth rise=1 td=$zero_among_ones_sense_at
+let zero_among_ones_part_at = zero_among_ones_part
+set zero_among_ones_part_at = "$&zero_among_ones_part_at"
+meas tran zero_among_ones_input_rbl find v(xdut.xcol.rbl) at=$zero_among_ones_part_at
+meas tran zero_among_ones_input_ref find v(xdut.xcol.vrefl) at=$zero_among_ones_part_at
+let zero_among_ones_input_mv = (zero_among_ones_input_rbl - zero_among_ones_input_ref)*1000
+meas tran one_park_clk when v(clk)=$half rise=25
 let one_park = one_park_clk + 19n
 set one_park = "$&one_park"
-meas tran one_start_clk when v(clk)=$half rise=11
+meas tran one_start_clk when v(clk)=$half rise=26
 let one_start = one_start_clk + 0
 set one_start = "$&one_start"
 let one_end = one_start - 0.5n
 set one_end = "$&one_end"
-meas tran one_before find v(xdut.xcol.xcell0.sn) at=$one_park
-meas tran one_after find v(xdut.xcol.xcell0.sn) at=$one_end
+meas tran one_before find v(xdut.xcol.sn0) at=$one_park
+meas tran one_after find v(xdut.xcol.sn0) at=$one_end
 let one_judge = one_start + 19n
 set one_judge = "$&one_judge"
 meas tran one_q find v(q0) at=$one_judge
@@ -106,34 +108,68 @@ let read_errors = read_errors + (one_q lt 0.7*vdd_level)
 meas tran one_sense when v(xdut.saeg)=$half rise=1 td=$one_start
 let one_sense_at = one_sense
 set one_sense_at = "$&one_sense_at"
-meas tran one_rbl find v(xdut.xcol.rbl) at=$one_sense_at
-meas tran one_vref find v(vref) at=$one_sense_at
-let one_margin_mv = (one_vref - one_rbl)*1000
-meas tran zero_park_clk when v(clk)=$half rise=15
+meas tran one_margin_rbl find v(xdut.xcol.rbl) at=$one_sense_at
+meas tran one_margin_ref find v(vref) at=$one_sense_at
+let one_margin_mv = (one_margin_ref - one_margin_rbl)*1000
+let latch_split = abs(v(xdut.xcol.xsa_outa) - v(xdut.xcol.xsa_outb))
+let tenth = vdd_level/10
+set tenth = "$&tenth"
+meas tran one_part when latch_split=$tenth rise=1 td=$one_sense_at
+let one_part_at = one_part
+set one_part_at = "$&one_part_at"
+meas tran one_input_rbl find v(xdut.xcol.rbl) at=$one_part_at
+meas tran one_input_ref find v(xdut.xcol.vrefl) at=$one_part_at
+let one_input_mv = (one_input_ref - one_input_rbl)*1000
+meas tran zero_park_clk when v(clk)=$half rise=30
 let zero_park = zero_park_clk + 19n
 set zero_park = "$&zero_park"
-meas tran zero_start_clk when v(clk)=$half rise=16
+meas tran zero_start_clk when v(clk)=$half rise=31
 let zero_start = zero_start_clk + 0
 set zero_start = "$&zero_start"
 let zero_end = zero_start - 0.5n
 set zero_end = "$&zero_end"
-meas tran zero_before find v(xdut.xcol.xcell0.sn) at=$zero_park
-meas tran zero_after find v(xdut.xcol.xcell0.sn) at=$zero_end
+meas tran zero_before find v(xdut.xcol.sn0) at=$zero_park
+meas tran zero_after find v(xdut.xcol.sn0) at=$zero_end
 let zero_judge = zero_start + 19n
 set zero_judge = "$&zero_judge"
 meas tran zero_q find v(q0) at=$zero_judge
 let read_errors = read_errors + (zero_q gt 0.3*vdd_level)
-meas tran zero_peak max v(xdut.xcol.xcell0.sn) from=$zero_start to=$zero_judge
+meas tran zero_peak max v(xdut.xcol.sn0) from=$zero_start to=$zero_judge
 let zero_peak_mv = zero_peak*1000
 meas tran zero_sense when v(xdut.saeg)=$half rise=1 td=$zero_start
 let zero_sense_at = zero_sense
 set zero_sense_at = "$&zero_sense_at"
-meas tran zero_rbl find v(xdut.xcol.rbl) at=$zero_sense_at
-meas tran zero_vref find v(vref) at=$zero_sense_at
-let zero_margin_mv = (zero_rbl - zero_vref)*1000
+meas tran zero_margin_rbl find v(xdut.xcol.rbl) at=$zero_sense_at
+meas tran zero_margin_ref find v(vref) at=$zero_sense_at
+let zero_margin_mv = (zero_margin_rbl - zero_margin_ref)*1000
+let latch_split = abs(v(xdut.xcol.xsa_outa) - v(xdut.xcol.xsa_outb))
+let tenth = vdd_level/10
+set tenth = "$&tenth"
+meas tran zero_part when latch_split=$tenth rise=1 td=$zero_sense_at
+let zero_part_at = zero_part
+set zero_part_at = "$&zero_part_at"
+meas tran zero_input_rbl find v(xdut.xcol.rbl) at=$zero_part_at
+meas tran zero_input_ref find v(xdut.xcol.vrefl) at=$zero_part_at
+let zero_input_mv = (zero_input_rbl - zero_input_ref)*1000
 let one_droop_mv = (one_before - one_after)*1000
 let zero_rise_mv = (zero_after - zero_before)*1000
 let zero_among_ones_rise_mv = (zero_among_ones_after - zero_among_ones_before)*1000
+let input_mv = one_input_mv
+if zero_input_mv lt input_mv
+  let input_mv = zero_input_mv
+end
+if zero_among_ones_input_mv lt input_mv
+  let input_mv = zero_among_ones_input_mv
+end
+meas tran mr_on when i(vmrt)=3.076923076923077e-7 rise=1
+set mr_on = "$&mr_on"
+meas tran mr_threshold find v(mrt_g) at=$mr_on
+let mr_threshold_mv = mr_threshold*1000
+let zero_peak_worst_mv = zero_peak_mv
+if zero_among_ones_peak_mv gt zero_peak_worst_mv
+  let zero_peak_worst_mv = zero_among_ones_peak_mv
+end
+let kick_margin_mv = mr_threshold_mv - 51 - zero_peak_worst_mv
 echo "read_errors = $&read_errors"
 echo "one_droop_mv = $&one_droop_mv"
 echo "zero_rise_mv = $&zero_rise_mv"
@@ -143,8 +179,14 @@ echo "zero_after = $&zero_after"
 echo "zero_among_ones_after = $&zero_among_ones_after"
 echo "zero_peak_mv = $&zero_peak_mv"
 echo "zero_among_ones_peak_mv = $&zero_among_ones_peak_mv"
+echo "mr_threshold_mv = $&mr_threshold_mv"
+echo "kick_margin_mv = $&kick_margin_mv"
 echo "one_margin_mv = $&one_margin_mv"
 echo "zero_margin_mv = $&zero_margin_mv"
 echo "zero_among_ones_margin_mv = $&zero_among_ones_margin_mv"
+echo "one_input_mv = $&one_input_mv"
+echo "zero_input_mv = $&zero_input_mv"
+echo "zero_among_ones_input_mv = $&zero_among_ones_input_mv"
+echo "input_mv = $&input_mv"
 .endc
 .end

@@ -50,23 +50,33 @@ proc power_sequence {} {
     return $cycles
 }
 
-# Each hold parks WBL at the opposite level by writing word 1, whose
-# wordlines reach no cell of the slice's column.
+# Words 1 to 15 are written with ones first, so the cell under test shares
+# its bitline with 15 leaking ones. Each hold parks WBL at the opposite level
+# by a write to another word: a one to word 1, which holds a one already, or
+# a zero to word 15 for the one's hold, which the next hold writes back.
 proc retention_sequence {} {
     set cycles [list [cycle I]]
-    foreach {data park} {0 1 1 0 0 1} {
-        lappend cycles [cycle W 0 [expr {1 - $data}]] [cycle R 0] [cycle W 0 $data] [cycle W 1 $park] [cycle R 0 0 1]
+    for {set w 1} {$w < 16} {incr w} { lappend cycles [cycle W $w 1] }
+    foreach {data park word} {0 1 1 1 0 15 0 1 15} {
+        lappend cycles [cycle W 0 [expr {1 - $data}]] [cycle R 0] [cycle W 0 $data] [cycle W $word $park] [cycle R 0 0 1]
     }
     lappend cycles [cycle I]
     return $cycles
 }
 
-proc levels_sequence {} {
-    return [list [cycle I] [cycle W 0 1] [cycle W 1 0] [cycle R 0 0 1] [cycle W 0 0] [cycle W 1 1] [cycle R 0 0 1] [cycle I]]
+proc powerup_sequence {} {
+    return [list [cycle I 0 0 1] [cycle W 0 1] [cycle R 0] [cycle W 0 0] [cycle R 0]]
 }
 
+proc window_sequence {} {
+    return [list [cycle I] [cycle R 0]]
+}
+
+# The write to word 15 and back to word 0 swings every address bit, for the
+# strobe's ratio to the address path. Each timed read follows a write of the
+# same data, so the write driver lets go of a driven bitline at its rise.
 proc read_sequence {} {
-    return [list [cycle I] [cycle W 0 0] [cycle R 0] [cycle W 0 1] [cycle R 0] [cycle W 0 0] [cycle R 0] [cycle I]]
+    return [list [cycle I] [cycle W 15 0] [cycle W 0 0] [cycle R 0] [cycle W 0 1] [cycle R 0] [cycle W 0 0] [cycle R 0]]
 }
 
 proc write_sequence {} {
@@ -77,14 +87,19 @@ proc write_sequence {} {
 # events
 # ---------------------------------------------------------------------------
 
+# Clock period in ns. The clock falls half a period after each rise and the
+# inputs change 0.4 of a period before it.
+set period 20
+
 # Rise time of each cycle as {ns holds}.
 proc rises {sequence} {
+    global period
     set times {}
     set holds 0
     set k 0
     foreach entry $sequence {
         incr holds [lindex $entry 3]
-        lappend times [list [expr {20 + 20 * $k}] $holds]
+        lappend times [list [expr {$period + $period * $k}] $holds]
         incr k
     }
     return $times
@@ -104,21 +119,24 @@ proc level {entry name} {
 # Events {time level}, time being {ns holds sae}. Inputs change 8 ns before
 # the rise that registers them.
 proc events {sequence name} {
+    global period
+    set half [expr {$period / 2}]
+    set lead [expr {$period * 2 / 5}]
     set found {}
     set last 0
     foreach entry $sequence rise [rises $sequence] {
         lassign $rise ns holds
         switch $name {
             clk {
-                lappend found [list [list $ns $holds 0] 1] [list [list [expr {$ns + 10}] $holds 0] 0]
+                lappend found [list [list $ns $holds 0] 1] [list [list [expr {$ns + $half}] $holds 0] 0]
             }
             sae {
-                lappend found [list [list $ns $holds 1] 1] [list [list [expr {$ns + 10}] $holds 0] 0]
+                lappend found [list [list $ns $holds 1] 1] [list [list [expr {$ns + $half}] $holds 0] 0]
             }
             default {
                 set value [level $entry $name]
                 if {$value != $last} {
-                    lappend found [list [list [expr {$ns - 8}] $holds 0] $value]
+                    lappend found [list [list [expr {$ns - $lead}] $holds 0] $value]
                     set last $value
                 }
             }
@@ -127,22 +145,19 @@ proc events {sequence name} {
     return $found
 }
 
-# Mask that is 1 while row is not selected for the access kind (R reads, W
-# writes), from the second rise on. Sequences with holds have no mask.
-proc mask {sequence row kind} {
-    set points [list 0 0]
-    set level 0
+# Windows {from to} in ns in which a row is selected for the access kind (R
+# reads, W writes). Sequences with holds are not supported.
+proc selected {sequence row kind} {
+    set windows {}
     foreach entry $sequence rise [rises $sequence] {
         lassign $entry op address
+        if {[lindex $rise 1]} { error "selected: sequence has holds" }
         set ns [lindex $rise 0]
-        set selected [expr {$address == $row && ($kind eq "R" ? $op eq "R" : $op in {W B})}]
-        set wanted [expr {$ns > 20 && !$selected}]
-        if {$wanted != $level} {
-            lappend points ${ns}n $level [expr {$ns + 0.001}]n $wanted
-            set level $wanted
+        if {$address == $row && ($kind eq "R" ? $op eq "R" : $op in {W B})} {
+            lappend windows [list $ns [expr {$ns + 20}]]
         }
     }
-    return [join $points]
+    return $windows
 }
 
 # Expected Q at the end of every cycle, -1 until the first read.

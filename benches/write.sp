@@ -3,35 +3,36 @@
 
 .include ../cells/andret_slice.spice
 
-* supplies
+* supplies, brought up at reltol 1e-4 (see the run below)
+.option reltol=1e-4
 .param vpp=3.3 tsae=3n
-vvdd  vdd  0 pwl(0 0 2n {vdd})
-vvpp  vpp  0 pwl(0 0 2n {vpp})
-vdrv  vdrv 0 pwl(0 0 2n {vdd})
+vvdd  vdd  0 pwl(0 0 10n {vdd})
+vvpp  vpp  0 pwl(0 0 10n {vpp})
+vdrv  vdrv 0 pwl(0 0 10n {vdd})
 
 * reference through its source resistance, up with the supply
-vref  vrefs 0 pwl(0 0 2n {vdd-0.15})
+vref  vrefs 0 pwl(0 0 10n {vdd-0.15})
 rref  vrefs vref 1k
 
 * inputs through kit inverters
 xclk clk clk_s vdrv 0 sg13g2_inv_4
-vclk clk_s 0 pwl(0 0 2n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd})
+vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd})
 xa0 a0 a0_s vdrv 0 sg13g2_inv_1
-va0 a0_s 0 pwl(0 0 2n {vdd})
+va0 a0_s 0 pwl(0 0 10n {vdd})
 xa1 a1 a1_s vdrv 0 sg13g2_inv_1
-va1 a1_s 0 pwl(0 0 2n {vdd})
+va1 a1_s 0 pwl(0 0 10n {vdd})
 xa2 a2 a2_s vdrv 0 sg13g2_inv_1
-va2 a2_s 0 pwl(0 0 2n {vdd})
+va2 a2_s 0 pwl(0 0 10n {vdd})
 xa3 a3 a3_s vdrv 0 sg13g2_inv_1
-va3 a3_s 0 pwl(0 0 2n {vdd})
+va3 a3_s 0 pwl(0 0 10n {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
-vd0 d0_s 0 pwl(0 0 2n {vdd} {52e-9} {vdd} {52.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd})
+vd0 d0_s 0 pwl(0 0 10n {vdd} {52e-9} {vdd} {52.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 2n {vdd} {32e-9} {vdd} {32.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd})
+vwe we_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 2n {vdd})
+vre re_s 0 pwl(0 0 10n {vdd})
 xsae sae sae_s vdrv 0 sg13g2_inv_1
-vsae sae_s 0 pwl(0 0 2n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd})
+vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd})
 
 xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
 
@@ -39,12 +40,16 @@ xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1
 cbq0 q0_o 0 10f
 
-.save v(clk) v(vdd) v(xdut.wwl0) v(xdut.xcol.xcell0.sn)
+.save v(clk) v(vdd) v(xdut.wwl0) v(xdut.xcol.sn0)
 .tran 0.1n 100n 0 0.5n uic
 
 .control
+stop when time > 15n
 run
-meas tran vdd_level find v(vdd) at=5n
+option reltol=1e-3 
+delete all
+resume
+meas tran vdd_level max v(vdd)
 let half = vdd_level/2
 set half = "$&half"
 meas tran start_clk when v(clk)=$half rise=3
@@ -58,8 +63,8 @@ set wwl_half = "$&wwl_half"
 meas tran wwl_rise when v(xdut.wwl0)=$wwl_half rise=1 td=$start
 let settle = wwl_rise + 3n
 set settle = "$&settle"
-meas tran sn_settled find v(xdut.xcol.xcell0.sn) at=$settle
-let settle_error_mv = (vdd_level - sn_settled)*1000
+meas tran sn_settled find v(xdut.xcol.sn0) at=$settle
+let settle_error_mv = abs(vdd_level - sn_settled)*1000
 echo "settle_error_mv = $&settle_error_mv"
 .endc
 .end

@@ -8,30 +8,26 @@
 + RWL12 RWL13 RWL14 RWL15 PCHB WDEN SAE D VREF Q VDD VSS
 
 * storage cells, row r on WWLr and RWLr
-xcell0  WWL0  RWL0  wbl rbl VSS andret_bitcell
-xcell1  WWL1  RWL1  wbl rbl VSS andret_bitcell
-xcell2  WWL2  RWL2  wbl rbl VSS andret_bitcell
-xcell3  WWL3  RWL3  wbl rbl VSS andret_bitcell
-xcell4  WWL4  RWL4  wbl rbl VSS andret_bitcell
-xcell5  WWL5  RWL5  wbl rbl VSS andret_bitcell
-xcell6  WWL6  RWL6  wbl rbl VSS andret_bitcell
-xcell7  WWL7  RWL7  wbl rbl VSS andret_bitcell
-xcell8  WWL8  RWL8  wbl rbl VSS andret_bitcell
-xcell9  WWL9  RWL9  wbl rbl VSS andret_bitcell
-xcell10 WWL10 RWL10 wbl rbl VSS andret_bitcell
-xcell11 WWL11 RWL11 wbl rbl VSS andret_bitcell
-xcell12 WWL12 RWL12 wbl rbl VSS andret_bitcell
-xcell13 WWL13 RWL13 wbl rbl VSS andret_bitcell
-xcell14 WWL14 RWL14 wbl rbl VSS andret_bitcell
-xcell15 WWL15 RWL15 wbl rbl VSS andret_bitcell
+xcell0  WWL0  RWL0  wbl rbl sn0 VSS andret_bitcell
+xcell1  WWL1  RWL1  wbl rbl sn1 VSS andret_bitcell
+xcell2  WWL2  RWL2  wbl rbl sn2 VSS andret_bitcell
+xcell3  WWL3  RWL3  wbl rbl sn3 VSS andret_bitcell
+xcell4  WWL4  RWL4  wbl rbl sn4 VSS andret_bitcell
+xcell5  WWL5  RWL5  wbl rbl sn5 VSS andret_bitcell
+xcell6  WWL6  RWL6  wbl rbl sn6 VSS andret_bitcell
+xcell7  WWL7  RWL7  wbl rbl sn7 VSS andret_bitcell
+xcell8  WWL8  RWL8  wbl rbl sn8 VSS andret_bitcell
+xcell9  WWL9  RWL9  wbl rbl sn9 VSS andret_bitcell
+xcell10 WWL10 RWL10 wbl rbl sn10 VSS andret_bitcell
+xcell11 WWL11 RWL11 wbl rbl sn11 VSS andret_bitcell
+xcell12 WWL12 RWL12 wbl rbl sn12 VSS andret_bitcell
+xcell13 WWL13 RWL13 wbl rbl sn13 VSS andret_bitcell
+xcell14 WWL14 RWL14 wbl rbl sn14 VSS andret_bitcell
+xcell15 WWL15 RWL15 wbl rbl sn15 VSS andret_bitcell
 
 * bitline periphery
 xpre  PCHB rbl VDD                andret_precharge
-xsa   SAE  rbl VREF Q VDD VSS     andret_sense_amp
+xsa   SAE  rbl VREF vrefl Q VDD VSS andret_sense_amp
 xwd   D    WDEN wbl VDD VSS       andret_write_driver
-
-* estimated wire loads, 60 um of line at 0.2 fF/um, deleted once drawn
-cwwire wbl VSS 12f
-crwire rbl VSS 12f
 
 .ends andret_column

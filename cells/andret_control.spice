@@ -27,22 +27,45 @@ xaddr1     AQ1   clock A1  tie_high VDD VSS sg13g2_dfrbpq_1
 xaddr2     AQ2   clock A2  tie_high VDD VSS sg13g2_dfrbpq_1
 xaddr3     AQ3   clock A3  tie_high VDD VSS sg13g2_dfrbpq_1
 
-xdata0     DQ0   clock D0  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata1     DQ1   clock D1  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata2     DQ2   clock D2  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata3     DQ3   clock D3  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata4     DQ4   clock D4  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata5     DQ5   clock D5  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata6     DQ6   clock D6  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata7     DQ7   clock D7  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata8     DQ8   clock D8  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata9     DQ9   clock D9  tie_high VDD VSS sg13g2_dfrbpq_1
-xdata10    DQ10  clock D10 tie_high VDD VSS sg13g2_dfrbpq_1
-xdata11    DQ11  clock D11 tie_high VDD VSS sg13g2_dfrbpq_1
-xdata12    DQ12  clock D12 tie_high VDD VSS sg13g2_dfrbpq_1
-xdata13    DQ13  clock D13 tie_high VDD VSS sg13g2_dfrbpq_1
-xdata14    DQ14  clock D14 tie_high VDD VSS sg13g2_dfrbpq_1
-xdata15    DQ15  clock D15 tie_high VDD VSS sg13g2_dfrbpq_1
+* Each data bit is a master latch, closed at CLK rise like a register, and
+* a slave latch that opens only once WDEN is low at the write drivers, so a
+* driver's data never moves while the driver is on.
+* inv_4: 16 master gates plus wire
+xdataclk   data_clock_n clock VDD VSS sg13g2_inv_4
+* inv_4: 16 slave gates, taken from the driven WDEN line
+xrelease   release      WDEN  VDD VSS sg13g2_inv_4
+xdatam0   data0   D0   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam1   data1   D1   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam2   data2   D2   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam3   data3   D3   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam4   data4   D4   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam5   data5   D5   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam6   data6   D6   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam7   data7   D7   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam8   data8   D8   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam9   data9   D9   data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam10  data10  D10  data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam11  data11  D11  data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam12  data12  D12  data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam13  data13  D13  data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam14  data14  D14  data_clock_n VDD VSS sg13g2_dlhq_1
+xdatam15  data15  D15  data_clock_n VDD VSS sg13g2_dlhq_1
+xdatas0   DQ0   data0   release      VDD VSS sg13g2_dlhq_1
+xdatas1   DQ1   data1   release      VDD VSS sg13g2_dlhq_1
+xdatas2   DQ2   data2   release      VDD VSS sg13g2_dlhq_1
+xdatas3   DQ3   data3   release      VDD VSS sg13g2_dlhq_1
+xdatas4   DQ4   data4   release      VDD VSS sg13g2_dlhq_1
+xdatas5   DQ5   data5   release      VDD VSS sg13g2_dlhq_1
+xdatas6   DQ6   data6   release      VDD VSS sg13g2_dlhq_1
+xdatas7   DQ7   data7   release      VDD VSS sg13g2_dlhq_1
+xdatas8   DQ8   data8   release      VDD VSS sg13g2_dlhq_1
+xdatas9   DQ9   data9   release      VDD VSS sg13g2_dlhq_1
+xdatas10  DQ10  data10  release      VDD VSS sg13g2_dlhq_1
+xdatas11  DQ11  data11  release      VDD VSS sg13g2_dlhq_1
+xdatas12  DQ12  data12  release      VDD VSS sg13g2_dlhq_1
+xdatas13  DQ13  data13  release      VDD VSS sg13g2_dlhq_1
+xdatas14  DQ14  data14  release      VDD VSS sg13g2_dlhq_1
+xdatas15  DQ15  data15  release      VDD VSS sg13g2_dlhq_1
 
 xwrite     write_q clock WE tie_high VDD VSS sg13g2_dfrbpq_1
 xread      read_q  clock RE tie_high VDD VSS sg13g2_dfrbpq_1
@@ -110,8 +133,14 @@ xprechbuf  PCHB     precharge_n VDD VSS sg13g2_inv_4
 * write enable and sense gate
 * ---------------------------------------------------------------------------
 
-* buf_2: 16 write drivers plus wire, not on a timed path
-xwden      WDEN     write_q VDD VSS  sg13g2_buf_2
+* The write drivers are enabled only while the strobe is high or the clock
+* is low, so they let go of WBL at the clock rise, before the data registers
+* can switch their data stacks, and drive again once the strobe shows the
+* registers settled. The clock-low term keeps WBL driven through a stopped
+* clock.
+xwdenn     wden_n   strobe  clock_n write_q VDD VSS sg13g2_o21ai_1
+* inv_4: 16 write drivers plus wire, about 70 fF, off within 0.1 ns at tt
+xwden      WDEN     wden_n  VDD VSS  sg13g2_inv_4
 
 * nand2_2 and inv_8: 16 sense clocks plus wire, about 140 fF
 xsensen    sense_n  SAE     read_sel VDD VSS sg13g2_nand2_2

@@ -23,9 +23,9 @@ cpb2 pb2 VSS 12.0f
 cpb3 pb3 VSS 12.0f
 crden rden VSS 12.0f
 cwren wren VSS 12.0f
-cpchb pchb VSS 12.0f
-cwden wden VSS 12.0f
-csaeg saeg VSS 12.0f
+cpchb pchb VSS 23.0f
+cwden wden VSS 23.0f
+csaeg saeg VSS 23.0f
 
 * rows
 xrow0 pa0 pb0 rden wren rwl0 wwl0 VDD VPP VSS andret_row
@@ -44,40 +44,6 @@ xrow12 pa0 pb3 rden wren rwl12 wwl12 VDD VPP VSS andret_row
 xrow13 pa1 pb3 rden wren rwl13 wwl13 VDD VPP VSS andret_row
 xrow14 pa2 pb3 rden wren rwl14 wwl14 VDD VPP VSS andret_row
 xrow15 pa3 pb3 rden wren rwl15 wwl15 VDD VPP VSS andret_row
-
-* estimated wordline wires
-crwl0 rwl0 VSS 9.6f
-cwwl0 wwl0 VSS 9.6f
-crwl1 rwl1 VSS 9.6f
-cwwl1 wwl1 VSS 9.6f
-crwl2 rwl2 VSS 9.6f
-cwwl2 wwl2 VSS 9.6f
-crwl3 rwl3 VSS 9.6f
-cwwl3 wwl3 VSS 9.6f
-crwl4 rwl4 VSS 9.6f
-cwwl4 wwl4 VSS 9.6f
-crwl5 rwl5 VSS 9.6f
-cwwl5 wwl5 VSS 9.6f
-crwl6 rwl6 VSS 9.6f
-cwwl6 wwl6 VSS 9.6f
-crwl7 rwl7 VSS 9.6f
-cwwl7 wwl7 VSS 9.6f
-crwl8 rwl8 VSS 9.6f
-cwwl8 wwl8 VSS 9.6f
-crwl9 rwl9 VSS 9.6f
-cwwl9 wwl9 VSS 9.6f
-crwl10 rwl10 VSS 9.6f
-cwwl10 wwl10 VSS 9.6f
-crwl11 rwl11 VSS 9.6f
-cwwl11 wwl11 VSS 9.6f
-crwl12 rwl12 VSS 9.6f
-cwwl12 wwl12 VSS 9.6f
-crwl13 rwl13 VSS 9.6f
-cwwl13 wwl13 VSS 9.6f
-crwl14 rwl14 VSS 9.6f
-cwwl14 wwl14 VSS 9.6f
-crwl15 rwl15 VSS 9.6f
-cwwl15 wwl15 VSS 9.6f
 
 * columns
 xcol0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pchb wden saeg dq0 VREF Q0 VDD VSS andret_column

@@ -2,7 +2,7 @@
 * andret_sense_amp.spice    StrongARM comparator with SR output latch
 * ---------------------------------------------------------------------------
 
-.subckt andret_sense_amp SAE RBL VREF Q VDD VSS
+.subckt andret_sense_amp SAE RBL VREF VREFL Q VDD VSS
 
 * reference input
 * The reference gate sits behind about 20 kohm on its own MIM, so that during
@@ -12,16 +12,16 @@
 * The series element is an always-on PMOS. A kit rhigh of the same value
 * stopped mismatch runs of the slice with a time step too small on VREF.
 * 17 to 24 kohm from 1.32 to 1.08 V at -40 C, 0.6 ns against a 10 ns reset
-xmrr vrefi VSS   VREF VDD sg13_lv_pmos w=0.3u l=0.5u
+xmrr VREFL VSS   VREF VDD sg13_lv_pmos w=0.3u l=0.5u
 * 18.5 um^2, 25 fF at the low cap corner, near the RBL load
-xcr  vrefi VSS       cap_cmim     w=4.3u l=4.3u
+xcr  VREFL VSS       cap_cmim     w=4.3u l=4.3u
 
 * tail and input pair
 * wide tail, so the pair sets the decision time
 xmt  tail SAE   VSS  VSS sg13_lv_nmos w=2.0u l=0.13u
 * 0.32 um^2 each, about 30 mV offset at 3 sigma
 xmia fa   RBL   tail VSS sg13_lv_nmos w=1.2u l=0.27u
-xmib fb   vrefi tail VSS sg13_lv_nmos w=1.2u l=0.27u
+xmib fb   VREFL tail VSS sg13_lv_nmos w=1.2u l=0.27u
 
 * regenerative latch
 * 0.25 um NMOS has 0.15 V less threshold than 0.13 um at ss_cold

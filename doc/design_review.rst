@@ -41,8 +41,8 @@ R9     Refresh was set from retention at typical, and the     breaks function   
        fast, hot, low-VDD, high-VPP crossing was in no                           corners; corner ``fs_hot`` added.                            rows are not built yet and stand in ``signoff/pending``.
        corner.
 R10    The strobe delay was sized at the fast corner only,    risk               Strobe from a replica of the register and predecoder path,   ``pattern`` prints ``rwl_unselected_mv`` and
-       so a stale address can glitch an unselected                               at least 1.3 times that path at every corner.                ``wwl_unselected_mv`` at every corner.
-       wordline at slow corners.
+       so a stale address can glitch an unselected                               at least 1.3 times that path at every corner.                ``wwl_unselected_mv`` at every corner; own rows
+       wordline at slow corners.                                                                                                              ``strobe_ratio`` and ``strobe_ratio_slow`` (A2).
 R11    One C_SN and one coupling step in the model miss the   breaks a row       The model integrates tables of dV/dt against SN for each     Row ``model_droop``, not built yet, in ``signoff/pending``.
        droop row by 30 to 75 mV.                                                 WBL level and a step for each stored level.
 =====  =====================================================  =================  ===========================================================  ==========================================================
@@ -69,3 +69,61 @@ S3     Slice and column benches could fire SAE at a bench     breaks a row      
        macro's.                                                                  measures CLK to RWL and RWL to SAEG on the slice for each
                                                                                  sample and fires the column's SAE with that window.
 =====  =====================================================  =================  ===========================================================  ==========================================================
+
+3 Repairs after the first cut
+=============================
+
+A reading of the first cut's waveforms and CI run gave seven repairs, and a
+review of the revised plan (simulation budget, crossings, layout, model and
+refresh controller) gave five more findings. The table gives each case, the
+fix and the run or row that covers it. The figures quoted come from the
+``.ci/run`` named in the README's results section unless the entry says
+otherwise.
+
+=====  =====================================================  =================  ===========================================================  ==========================================================
+No.    Failing case                                           Severity           Fix                                                          Covered by
+=====  =====================================================  =================  ===========================================================  ==========================================================
+A1     CI took 242 to 325 CPU-minutes, past the 120-minute    breaks CI          A 300 ns run of the pattern deck at tt (schematic, read      ``.ci/run`` prints its CPU time on its last lines; the
+       limit on a 2-core machine.                                                with ngspice's rusage) gave 2,321 time points, 15% rejected  README's CPU table is taken from that run, bench by bench.
+                                                                                 steps, 4.0 Newton iterations a point and 81% of the time in
+                                                                                 device evaluation. The wordline masks became vectors in the
+                                                                                 control section (5%), ``column_mc`` takes its hold levels
+                                                                                 from the column alone and its sense window from a 30 ns
+                                                                                 slice deck, and the retention holds allow 100 ns steps. The
+                                                                                 trapezoidal rule, KLU and a 2 ns step limit in the pattern
+                                                                                 bench (up to 23% faster) each let it stop at some corner,
+                                                                                 and were dropped. The budget is missed; ``cpu_time`` in
+                                                                                 ``signoff/pending`` gives the figure and the attempts.
+A2     The strobe replica's ratio to the register and         risk               The read deck swings every address bit (word 15 to 0) in a   Own rows ``strobe_ratio`` and ``strobe_ratio_slow``
+       predecoder path (at least 1.3) was never measured.                        write cycle and prints CLK to WREN over CLK to the last      (``read.strobe_ratio``, at least 1.3, every corner).
+                                                                                 predecoder output.
+A3     The range crossings were not run.                      risk               ``make crossings`` runs each block's shortest bench at the   ``doc/crossings.rst``.
+                                                                                 crossings of ``benches/crossings.toml``.
+A4     The level shifter's power-up in either supply order    risk               A power-up deck on the slice brings either supply up first,  Own rows ``powerup_wordlines`` (at most 100 mV) and
+       had no bench.                                                             then writes and reads a one and a zero.                      ``powerup_access`` (no error), tt and ss_cold, both orders.
+A5     ``access_ns`` runs from RWL, so it leaves out the      risk               The read deck prints CLK 50% to Q 50% (``clk_to_q_ns``) at   ``read`` bench at every corner.
+       registers and the strobe, and is not what a user                          every corner beside ``access_ns``.
+       compares with an SRAM.
+A6     At a write-to-read change the data register moved      no timing margin   The data path is a master latch closed at CLK rise and a     Own rows ``wbl_release`` and ``wbl_release_slow``
+       the write driver's data stack before WDEN turned the                      slave latch opened only by the driven WDEN line falling, so  (``read.wbl_excursion_mv``, at most 50 mV, every corner).
+       driver off, and WBL fell by 0.46 V (schematic, tt).                       the data cannot move while the driver is on.
+A7     The sense margin was printed at SAEG's 50% point,      risk               The benches print the differential at the amplifier's own    Own rows ``sense_input``, ``sense_input_slow``,
+       outside the reference isolation and before the                            inputs when the latch outputs part by 10% of VDD. On the     ``sense_input_hold`` (at least 59 mV, the 30 mV margin plus
+       kickback.                                                                 schematic with no bitline wire it was -37 to -58 mV at tt;   the pair's 29 mV offset), ``column_input`` in
+                                                                                 with the drawn column extracted (RBL wiring 12.6 fF) it is   ``signoff/slice.toml``; ``column_mc`` prints ``input_mv``.
+                                                                                 above 59 mV at every corner, so the amplifier was not        The retention bench prints MR's threshold beside the zero's
+                                                                                 changed.                                                     peak SN (row ``zero_kick``).
+D1     Nothing compared the refresh period with the model's   breaks a row       The model bench is to read the period from the RTL and       Not built yet: listed in ``signoff/pending`` (model,
+       retention, and a planted fault could not move a                           print the margin, with the model fault aimed at it.          refresh and ``fault_circuit_model`` rows).
+       figure that the model takes from the same column.
+D2     Under a layout fault only labelled nets can be         breaks a row       The column's top cell labels sn0 to sn15, rbl, wbl and       The layout fault ``turned_bit_cell`` in
+       probed, so benches reaching inner nodes would stop.                       vrefl on metal, and SN and the local reference are ports of  ``signoff/slice.toml`` (fails ``lvs``).
+                                                                                 the bit cell and the amplifier.
+D3     The kit's mismatch coefficients give the pair a 29 mV  risk               Budgets use 3.9, 2.2 and 7.0 mV um for lv NMOS, lv PMOS and  Rows ``sense_input`` and ``zero_kick`` above;
+       3-sigma offset, the whole allowance before kickback.                      hv NMOS.                                                     ``column_mismatch``.
+D4     The pattern bench had no lever on device evaluations   risk to CI         See A1. The pattern bench stays one deck.                    ``.ci/run`` CPU time; README CPU table.
+       or time points.
+D5     The hardest write (ss, -40 C, 1.32 V, 3.0 V) and the   risk               Added to the crossings. The strobe ratio and window at ss,   ``doc/crossings.rst``; rows ``strobe_ratio_slow`` and
+       strobe and window at slow and hot were in no run.                         1.08 V, 125 C are also rows, on the read_access runs.        ``sense_window`` at ss_cold, 125 C.
+=====  =====================================================  =================  ===========================================================  ==========================================================
+

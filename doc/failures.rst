@@ -1,11 +1,11 @@
-=====================
+======================
 Andret design failures
-=====================
+======================
 
 Each design failure met while building the macro is noted below with its
-cause and fix. Every note says which simulation showed it. Every figure
-below comes from schematic netlists simulated in ngspice; none comes from the
-model or an extracted layout.
+cause and fix. Every note says which simulation showed it, and whether its
+figures come from schematic netlists or from the drawn column and row
+extracted by signoff. None comes from the model.
 
 1 No operating point for the slice
 ==================================
@@ -97,3 +97,97 @@ resistor was therefore a contributor rather than the whole cause. Every bench
 source now starts at zero and rises with the supplies over the same 2 ns.
 Samples 14 and 29 rerun alone with that change completed (one levels of
 1.016 V and 1.018 V).
+
+6 Write bitline driven toward the next data at a write-to-read change
+=====================================================================
+
+A rerun of the read deck at tt with WBL saved showed WBL falling from
+1.2 V to 0.74 V within 0.6 ns of the CLK rise of a read that followed a write
+of a one, and floating there (schematic). The data register switched the
+write driver's data stack about 0.1 ns before WDEN, taken from the write
+register through a buffer, turned the driver off. No WWL was high, so no
+cell was written, but the enable had no timing margin.
+
+First attempt: WDEN was gated with the strobe or the inverted clock, so the
+driver is released at every CLK rise and enabled again once the strobe
+rises. The excursion stayed at 458 mV, because the data register's output
+still fell 0.1 ns ahead of WDEN at the drivers.
+
+Fix: each data bit is now a master latch, closed at CLK rise like the
+register it replaces, and a slave latch whose gate is the inverse of WDEN
+taken from the driven WDEN line, so a driver's data cannot move until its
+enable has fallen. The read deck's ``wbl_excursion_mv`` went from 458 mV to
+0.5 mV at tt (schematic) and is an own row (``wbl_release``) at every corner.
+
+7 Time step too small at power-up with the drawn blocks extracted
+=================================================================
+
+Once ``andret_column`` and ``andret_row`` were simulated extracted, the read
+deck at tt stopped at 1.65 ns with "timestep too small, trouble with node
+vref", reproducibly, during the 2 ns supply ramp. The same deck ran with
+either block alone extracted and with a 5 ns ramp (runs of the first 25 ns
+by hand, not kept). The next whole ``signoff run`` with 5 ns ramps then lost
+the pattern bench at ss_cold and sf_cold (at 2.7 and 1.7 ns, node vref, with
+the trapezoidal rule from the start) and the power-up deck at ss_cold in
+both supply orders (1 us ramps, node clk), and a later retention deck at
+ff_hot stopped at 2.5 ns with a 10 ns ramp. Raising itl4 to 100, lowering
+gmin and a 1 Tohm ``rshunt`` changed nothing on the pattern deck (its first
+30 ns by hand at each corner); a 10 ns ramp let all five corners through,
+and so did reltol 1e-4. The slice's and the macro's latches resolve while
+the supplies rise, and at reltol 1e-3 the step control had no room there,
+at corners that changed with the ramp.
+
+Fix: every deck brings its supplies up over 10 ns at reltol 1e-4, stops once
+they have settled, and goes on at the 1e-3 of the sign-off options
+(``stop``, ``option``, ``resume`` in the control section; the second part
+took half the iterations of a run at 1e-4 throughout). The power-up deck's
+supplies rise in 20 ns, 200 ns apart, since 0.1 and 1 us rises stopped in
+their subthreshold part at ss_cold whatever the tolerance.
+
+8 Column bench read its one as a zero at ss_cold
+================================================
+
+The first column-alone deck started its cells from ``.ic`` levels and an
+operating point. At ss_cold, -40 C, gmin and source stepping both failed,
+the transient started from ngspice's own guess, the ``.ic`` levels were lost
+and the stored one sat at 44 mV (extracted column). A second cut started from
+zero with ``uic`` instead, and still read the one as a zero at tt and ss_cold:
+``.ic`` sets the storage node but not the internal node of the kit's
+``cap_cmim`` subcircuit, behind its 55 mohm series resistor, so at the first
+step the one shared its charge with an empty MIM and fell to 0.34 V.
+
+Fix: ``benches/column_alone.sp`` writes its one and zero through two drawn
+rows and the column's own write driver, and reads them back, so no level is
+set by ``.ic``. ``column_mc`` keeps ``.ic`` with an operating point, which it
+needs for the post-hold levels, and stops the sample if any stepping fails.
+
+9 Pattern bench stopped mid-run after the speed-ups
+===================================================
+
+The fresh-clone ``.ci/run`` of commit 1545720 lost the pattern bench at
+fs_hot: with the trapezoidal rule after power-up, ngspice stopped at
+1.923 us with "timestep too small, trouble with node vref" (extracted column
+and row). The other four corners completed. Each sense amplifier's local
+reference MIM hangs on VREF through its PMOS, and the kit's ``cap_cmim``
+puts a 55 mohm resistor in series with the capacitor, a time constant of a
+few femtoseconds, which the undamped trapezoidal rule does not settle.
+
+First attempt: the damped rule (``xmu`` 0.4). Rerun alone, the fs_hot deck
+of that run completed in 16.6 CPU-minutes with no bit error, against 21.5
+with gear. The next fresh-clone run (commit 54908d2) then lost the pattern
+bench at ff_hot (1.683 us) and at a second corner (1.063 us), again on vref.
+
+Second attempt: gear for the whole run, still with KLU and a 2 ns step
+limit. The next fresh-clone run (commit 4a18df8) lost the pattern bench at
+sf_cold, at 652.245 ns with "trouble with node clk", as the inputs changed
+for the next cycle. Rerun to 680 ns by hand, the same deck stopped at the
+same step with Sparse in place of KLU, and went through with a 0.5 ns or 1 ns
+step limit or with input edges of 0.2 ns instead of 0.1 ns: the failure
+depends on the step history, not on one setting.
+
+Fix: the macro decks run as in the first cut, whose pattern bench never
+stopped in 15 runs: gear, Sparse and a 0.5 ns step limit, with only the
+power-up at reltol 1e-4 added. That costs about a third more CPU time in the
+pattern and power benches than the damped trapezoidal rule with a 2 ns
+limit, and is the reason the CI budget is missed (see ``cpu_time`` in
+``signoff/pending``).

@@ -5,22 +5,23 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Wire loads are estimated at 0.2 fF/um from the planned pitches (cell 2.5 um
-# wide, 3 um high, periphery 6 um) and are deleted once a block is drawn.
+# Wire loads of the schematic parts are estimated at 0.2 fF/um from the
+# drawn pitches: a column 7.2 um wide and 16 cells of 3.28 um high. The drawn
+# column carries its own bitlines and its share of every wordline, so a
+# wordline load stands only for columns that are not drawn.
 set fF_per_um 0.2
 set wire_um {
-    rwl     48
-    wwl     48
-    predec  60
-    strobe  60
-    colctl  60
-    dq      30
-    bitline 60
+    wordline 7.2
+    predec   60
+    strobe   60
+    colctl   115
+    dq       30
+    bitline  60
 }
 
-proc load {name} {
+proc load {name {count 1}} {
     global fF_per_um wire_um
-    return [format "%.1ff" [expr {[dict get $wire_um $name] * $fF_per_um}]]
+    return [format "%.1ff" [expr {$count * [dict get $wire_um $name] * $fF_per_um}]]
 }
 
 proc range {prefix count} {
@@ -37,16 +38,20 @@ proc banner {out file text} {
     puts $out ""
 }
 
-proc rows {out count tied} {
+# Row r's wordlines run across undrawn[r] columns that carry no wire of
+# their own.
+proc rows {out undrawn} {
     puts $out "* rows"
-    for {set r 0} {$r < $count} {incr r} {
+    for {set r 0} {$r < 16} {incr r} {
         puts $out "xrow$r pa[expr {$r % 4}] pb[expr {$r / 4}] rden wren rwl$r wwl$r VDD VPP VSS andret_row"
     }
     puts $out ""
-    puts $out "* estimated wordline wires"
-    for {set r 0} {$r < $count} {incr r} {
-        puts $out "crwl$r rwl$r VSS [load rwl]"
-        puts $out "cwwl$r wwl$r VSS [load wwl]"
+    if {[tcl::mathfunc::max {*}$undrawn] == 0} return
+    puts $out "* estimated wordline wires over undrawn columns"
+    for {set r 0} {$r < 16} {incr r} {
+        set count [lindex $undrawn $r]
+        puts $out "crwl$r rwl$r VSS [load wordline $count]"
+        puts $out "cwwl$r wwl$r VSS [load wordline $count]"
     }
     puts $out ""
 }
@@ -75,7 +80,7 @@ puts $out "* control"
 puts $out "xctl CLK [range A 4] [range D 16] WE RE SAE [range aq 4] [range dq 16] rden wren pchb wden saeg VDD VSS andret_control"
 puts $out ""
 predecoders $out
-rows $out 16 0
+rows $out [lrepeat 16 0]
 puts $out "* columns"
 for {set c 0} {$c < 16} {incr c} {
     puts $out "xcol$c [range wwl 16] [range rwl 16] pchb wden saeg dq$c VREF Q$c VDD VSS andret_column"
@@ -91,14 +96,14 @@ close $out
 # andret_slice
 # ---------------------------------------------------------------------------
 
-# Column 0 and row 0 are whole. Rows 1 to 15 keep their decoders, so the
-# predecode and strobe lines carry their real loads, but their wordlines end
-# in wire loads only; the column's other wordlines are held low by tie cells.
-# The 15 other columns appear as 15 cells on row 0 and as their periphery on
-# the column control lines and VREF, so the strobes and VREF see the macro's
-# loads and the sense window matches the macro's.
+# Column 0 is whole on all 16 rows, so every cell of it is written and read
+# through its own row. The 15 other columns appear as their row-0 cell and
+# their periphery on the column control lines and VREF, so the strobes and
+# VREF see the macro's loads and the sense window matches the macro's. The
+# other rows' wordlines carry the wire of those 15 columns but not their
+# cells.
 set out [open $root/cells/andret_slice.spice w]
-banner $out andret_slice.spice "critical slice: column 0 and row 0"
+banner $out andret_slice.spice "critical slice: column 0 and the rows"
 puts $out ".subckt andret_slice CLK [range A 4] D0 WE RE SAE VREF Q0 VDD VPP VSS"
 puts $out ""
 puts $out "* control, other data inputs low"
@@ -108,25 +113,17 @@ for {set c 1} {$c < 16} {incr c} { lappend data dlo }
 puts $out "xctl CLK [range A 4] [join $data] WE RE SAE [range aq 4] [range dq 16] rden wren pchb wden saeg VDD VSS andret_control"
 puts $out ""
 predecoders $out
-rows $out 16 1
-puts $out "* column 0, wordlines 1 to 15 tied low"
-set wwl [list wwl0]
-set rwl [list rwl0]
-for {set r 1} {$r < 16} {incr r} {
-    puts $out "xtw$r tw$r VDD VSS sg13g2_tielo"
-    puts $out "xtr$r tr$r VDD VSS sg13g2_tielo"
-    lappend wwl tw$r
-    lappend rwl tr$r
-}
-puts $out "xcol [join $wwl] [join $rwl] pchb wden saeg dq0 VREF Q0 VDD VSS andret_column"
+rows $out [lrepeat 16 15]
+puts $out "* column 0 on all 16 wordlines"
+puts $out "xcol [range wwl 16] [range rwl 16] pchb wden saeg dq0 VREF Q0 VDD VSS andret_column"
 puts $out "cdq0 dq0 VSS [load dq]"
 puts $out ""
 puts $out "* columns 1 to 15: the row-0 cell and the periphery of each, on its own"
 puts $out "* bitlines as in the macro, each bitline with its wire load"
 for {set c 1} {$c < 16} {incr c} {
-    puts $out "xload$c wwl0 rwl0 lwbl$c lrbl$c VSS andret_bitcell"
+    puts $out "xload$c wwl0 rwl0 lwbl$c lrbl$c lsn$c VSS andret_bitcell"
     puts $out "xlpc$c pchb lrbl$c VDD andret_precharge"
-    puts $out "xlsa$c saeg lrbl$c VREF lq$c VDD VSS andret_sense_amp"
+    puts $out "xlsa$c saeg lrbl$c VREF lvrefl$c lq$c VDD VSS andret_sense_amp"
     puts $out "xlwd$c dlo wden lwbl$c VDD VSS andret_write_driver"
     puts $out "clwbl$c lwbl$c VSS [load bitline]"
     puts $out "clrbl$c lrbl$c VSS [load bitline]"

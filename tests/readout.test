@@ -45,4 +45,15 @@ test garbled_figure {a value that is no number fails} -body {
     read_values [case column_garbled.log] [read_names 2]
 } -returnCodes error -match glob -result {figure rbl_1 is not a number*}
 
+# two reads at VDD 1.08 V: a one with 80 mV at the sense edge and 180 mV at
+# the inputs, a zero with 150 mV at the edge and 40 mV at the inputs
+test input_known_answer {margins at the amplifier's inputs replace those at the sense edge} -body {
+    set values [read_values [case column_inputs.log] [concat [read_names 2] [input_names 2]]]
+    list [judge_reads $values {1 0} 1.08] [judge_reads [at_inputs $values 2] {1 0} 1.08]
+} -result {{0 80.0} {0 40.0}}
+
+test input_missing {a read with no input figures fails} -body {
+    read_values [case column_reads.log] [concat [read_names 1] [input_names 1]]
+} -returnCodes error -result {figure input_rbl_0 is missing}
+
 cleanupTests

@@ -40,4 +40,38 @@ test pattern_length {the pattern holds 100 cycles and reads each word three time
     list [llength $sequence] [llength [lsearch -all -index 0 $sequence R]]
 } -result {100 48}
 
+test selected_windows {a row is selected from the rise of each of its accesses for one cycle} -body {
+    set sequence [list [cycle I] [cycle W 3 1] [cycle R 3] [cycle R 2] [cycle B 3 0]]
+    list [selected $sequence 3 W] [selected $sequence 3 R] [selected $sequence 2 W]
+} -result {{{40 60} {100 120}} {{60 80}} {}}
+
+test selected_holds {a sequence with a hold has no selection windows} -body {
+    selected [list [cycle I] [cycle R 0 0 1]] 0 R
+} -returnCodes error -result {selected: sequence has holds}
+
+test powerup_order {the power-up sequence carries its ramps as the first hold, then writes and reads each value} -body {
+    set sequence [powerup_sequence]
+    list [lindex $sequence 0 3] [lrange [expected_q $sequence] 2 4]
+} -result {1 {1 1 0}}
+
+test retention_holds {three holds read a zero, a one and a zero, each after a park at the opposite data} -body {
+    set sequence [retention_sequence]
+    set expected [expected_q $sequence]
+    set found {}
+    foreach cycle {21 26 31} {
+        set index [expr {$cycle - 1}]
+        lappend found [lindex $sequence $index 3] [lindex $expected $index] [lindex $sequence [expr {$index - 1}] 2]
+    }
+    set found
+} -result {1 0 1 1 1 0 1 0 1}
+
+test retention_neighbours {words 1 to 15 hold ones again after the last hold} -body {
+    set memory [dict create]
+    foreach entry [retention_sequence] {
+        lassign $entry op address data
+        if {$op in {W B}} { dict set memory $address $data }
+    }
+    lmap word {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { dict get $memory $word }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
 cleanupTests

@@ -1,0 +1,143 @@
+* powerup.sp: power-up in either supply order
+* Written by benches/decks.tcl; edit the script, not this file.
+
+.include ../cells/andret_slice.spice
+
+* supplies, brought up at reltol 1e-4 (see the run below)
+.option reltol=1e-4
+.param vpp=3.3 tsae=3n
+vvdd  vdd  0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
+vvpp  vpp  0 pwl(0 0 {tvpp} 0 {tvpp+20n} {vpp})
+vdrv  vdrv 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
+
+* reference through its source resistance, up with the supply
+vref  vrefs 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd-0.15})
+rref  vrefs vref 1k
+
+* inputs through kit inverters
+xclk clk clk_s vdrv 0 sg13g2_inv_4
+vclk clk_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {20e-9+1*hold_us*1e-6} {vdd} {20.1e-9+1*hold_us*1e-6} 0 {30e-9+1*hold_us*1e-6} 0 {30.1e-9+1*hold_us*1e-6} {vdd} {40e-9+1*hold_us*1e-6} {vdd} {40.1e-9+1*hold_us*1e-6} 0 {50e-9+1*hold_us*1e-6} 0 {50.1e-9+1*hold_us*1e-6} {vdd} {60e-9+1*hold_us*1e-6} {vdd} {60.1e-9+1*hold_us*1e-6} 0 {70e-9+1*hold_us*1e-6} 0 {70.1e-9+1*hold_us*1e-6} {vdd} {80e-9+1*hold_us*1e-6} {vdd} {80.1e-9+1*hold_us*1e-6} 0 {90e-9+1*hold_us*1e-6} 0 {90.1e-9+1*hold_us*1e-6} {vdd} {100e-9+1*hold_us*1e-6} {vdd} {100.1e-9+1*hold_us*1e-6} 0 {110e-9+1*hold_us*1e-6} 0 {110.1e-9+1*hold_us*1e-6} {vdd})
+xa0 a0 a0_s vdrv 0 sg13g2_inv_1
+va0 a0_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
+xa1 a1 a1_s vdrv 0 sg13g2_inv_1
+va1 a1_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
+xa2 a2 a2_s vdrv 0 sg13g2_inv_1
+va2 a2_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
+xa3 a3 a3_s vdrv 0 sg13g2_inv_1
+va3 a3_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
+xd0 d0 d0_s vdrv 0 sg13g2_inv_1
+vd0 d0_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {32e-9+1*hold_us*1e-6} {vdd} {32.1e-9+1*hold_us*1e-6} 0 {52e-9+1*hold_us*1e-6} 0 {52.1e-9+1*hold_us*1e-6} {vdd})
+xwe we we_s vdrv 0 sg13g2_inv_1
+vwe we_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {32e-9+1*hold_us*1e-6} {vdd} {32.1e-9+1*hold_us*1e-6} 0 {52e-9+1*hold_us*1e-6} 0 {52.1e-9+1*hold_us*1e-6} {vdd} {72e-9+1*hold_us*1e-6} {vdd} {72.1e-9+1*hold_us*1e-6} 0 {92e-9+1*hold_us*1e-6} 0 {92.1e-9+1*hold_us*1e-6} {vdd})
+xre re re_s vdrv 0 sg13g2_inv_1
+vre re_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {52e-9+1*hold_us*1e-6} {vdd} {52.1e-9+1*hold_us*1e-6} 0 {72e-9+1*hold_us*1e-6} 0 {72.1e-9+1*hold_us*1e-6} {vdd} {92e-9+1*hold_us*1e-6} {vdd} {92.1e-9+1*hold_us*1e-6} 0)
+xsae sae sae_s vdrv 0 sg13g2_inv_1
+vsae sae_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {20e-9+1*hold_us*1e-6+tsae} {vdd} {20.1e-9+1*hold_us*1e-6+tsae} 0 {30e-9+1*hold_us*1e-6} 0 {30.1e-9+1*hold_us*1e-6} {vdd} {40e-9+1*hold_us*1e-6+tsae} {vdd} {40.1e-9+1*hold_us*1e-6+tsae} 0 {50e-9+1*hold_us*1e-6} 0 {50.1e-9+1*hold_us*1e-6} {vdd} {60e-9+1*hold_us*1e-6+tsae} {vdd} {60.1e-9+1*hold_us*1e-6+tsae} 0 {70e-9+1*hold_us*1e-6} 0 {70.1e-9+1*hold_us*1e-6} {vdd} {80e-9+1*hold_us*1e-6+tsae} {vdd} {80.1e-9+1*hold_us*1e-6+tsae} 0 {90e-9+1*hold_us*1e-6} 0 {90.1e-9+1*hold_us*1e-6} {vdd} {100e-9+1*hold_us*1e-6+tsae} {vdd} {100.1e-9+1*hold_us*1e-6+tsae} 0 {110e-9+1*hold_us*1e-6} 0 {110.1e-9+1*hold_us*1e-6} {vdd})
+
+xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
+
+* outputs into a kit buffer and 10 fF
+xbq0 q0_o q0 vdrv 0 sg13g2_buf_1
+cbq0 q0_o 0 10f
+
+.param vdd_first=1 hold_us=0.3
+.param tvdd={(1-vdd_first)*200n} tvpp={vdd_first*200n}
+.save v(clk) v(vdd) v(vpp) v(q0) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+.tran 0.1n {120e-9+1*hold_us*1e-6} 0 2n uic
+
+.control
+stop when time > 250n
+run
+option reltol=1e-3 
+delete all
+resume
+meas tran vdd_level max v(vdd)
+let half = vdd_level/2
+set half = "$&half"
+meas tran settled_clk when v(clk)=$half rise=1
+let settled = settled_clk + 10n
+set settled = "$&settled"
+meas tran write_one_clk when v(clk)=$half rise=2
+let write_one = write_one_clk + 0
+set write_one = "$&write_one"
+meas tran finish_clk when v(clk)=$half rise=5
+let finish = finish_clk + 19n
+set finish = "$&finish"
+meas tran row0_peak max v(xdut.wwl0) from=$settled to=$write_one
+let wwl_peak_mv = row0_peak*1000
+meas tran row1_peak max v(xdut.wwl1) from=$settled to=$finish
+meas tran row2_peak max v(xdut.wwl2) from=$settled to=$finish
+meas tran row3_peak max v(xdut.wwl3) from=$settled to=$finish
+meas tran row4_peak max v(xdut.wwl4) from=$settled to=$finish
+meas tran row5_peak max v(xdut.wwl5) from=$settled to=$finish
+meas tran row6_peak max v(xdut.wwl6) from=$settled to=$finish
+meas tran row7_peak max v(xdut.wwl7) from=$settled to=$finish
+meas tran row8_peak max v(xdut.wwl8) from=$settled to=$finish
+meas tran row9_peak max v(xdut.wwl9) from=$settled to=$finish
+meas tran row10_peak max v(xdut.wwl10) from=$settled to=$finish
+meas tran row11_peak max v(xdut.wwl11) from=$settled to=$finish
+meas tran row12_peak max v(xdut.wwl12) from=$settled to=$finish
+meas tran row13_peak max v(xdut.wwl13) from=$settled to=$finish
+meas tran row14_peak max v(xdut.wwl14) from=$settled to=$finish
+meas tran row15_peak max v(xdut.wwl15) from=$settled to=$finish
+let wwl_others = row1_peak
+if row2_peak gt wwl_others
+  let wwl_others = row2_peak
+end
+if row3_peak gt wwl_others
+  let wwl_others = row3_peak
+end
+if row4_peak gt wwl_others
+  let wwl_others = row4_peak
+end
+if row5_peak gt wwl_others
+  let wwl_others = row5_peak
+end
+if row6_peak gt wwl_others
+  let wwl_others = row6_peak
+end
+if row7_peak gt wwl_others
+  let wwl_others = row7_peak
+end
+if row8_peak gt wwl_others
+  let wwl_others = row8_peak
+end
+if row9_peak gt wwl_others
+  let wwl_others = row9_peak
+end
+if row10_peak gt wwl_others
+  let wwl_others = row10_peak
+end
+if row11_peak gt wwl_others
+  let wwl_others = row11_peak
+end
+if row12_peak gt wwl_others
+  let wwl_others = row12_peak
+end
+if row13_peak gt wwl_others
+  let wwl_others = row13_peak
+end
+if row14_peak gt wwl_others
+  let wwl_others = row14_peak
+end
+if row15_peak gt wwl_others
+  let wwl_others = row15_peak
+end
+if wwl_others*1000 gt wwl_peak_mv
+  let wwl_peak_mv = wwl_others*1000
+end
+let read_errors = 0
+meas tran one_judge_clk when v(clk)=$half rise=3
+let one_judge = one_judge_clk + 19n
+set one_judge = "$&one_judge"
+meas tran one_q find v(q0) at=$one_judge
+let read_errors = read_errors + (one_q lt 0.7*vdd_level)
+meas tran zero_judge_clk when v(clk)=$half rise=5
+let zero_judge = zero_judge_clk + 19n
+set zero_judge = "$&zero_judge"
+meas tran zero_q find v(q0) at=$zero_judge
+let read_errors = read_errors + (zero_q gt 0.3*vdd_level)
+echo "wwl_peak_mv = $&wwl_peak_mv"
+echo "read_errors = $&read_errors"
+.endc
+.end

@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------------------
+# draw.py    draws the column and row blocks to GDS
+# ---------------------------------------------------------------------------
+
+# klayout -zz -r layout/draw.py [-rd block=andret_column]
+# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+
+import os
+import sys
+import traceback
+
+import pya
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+OUTPUT = os.path.join(ROOT, "build", "layout")
+sys.path.insert(0, HERE)
+
+
+def column(layout):
+    from column import draw_column
+    return draw_column(layout)
+
+
+def row(layout):
+    from row import draw_row
+    return draw_row(layout)
+
+
+BLOCKS = {
+    "andret_column": column,
+    "andret_row":    row,
+}
+
+
+def draw(name):
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = BLOCKS[name](layout)
+    if isinstance(top, tuple):
+        top = top[0]
+    if top.name != name:
+        raise RuntimeError("top cell is %s, not %s" % (top.name, name))
+    layout.cleanup()
+    options = pya.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    path = os.path.join(OUTPUT, name + ".gds")
+    layout.write(path, options)
+    print("wrote %s (%.2f x %.2f um)" % (path, top.dbbox().width(), top.dbbox().height()))
+
+
+def main():
+    if pya.Library.library_by_name("SG13_dev") is None:
+        print("SG13_dev is missing: set KLAYOUT_PATH to the kit's libs.tech/klayout")
+        return 1
+    chosen = globals().get("block")
+    names = [chosen] if chosen else list(BLOCKS)
+    unknown = [name for name in names if name not in BLOCKS]
+    if unknown:
+        print("unknown block %s, choose from %s" % (unknown[0], " ".join(BLOCKS)))
+        return 1
+    os.makedirs(OUTPUT, exist_ok=True)
+
+    failed = []
+    for name in names:
+        try:
+            draw(name)
+        except Exception:
+            traceback.print_exc()
+            failed.append(name)
+    if failed:
+        print("failed: %s" % " ".join(failed))
+        return 1
+    return 0
+
+
+sys.exit(main())

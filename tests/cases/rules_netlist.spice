@@ -1,0 +1,3 @@
+* a netlist holding the test layouts' one cell
+.subckt case A VSS
+.ends case
