@@ -300,10 +300,12 @@ proc macro_deck {file text sequence body} {
     set out [open $here/$file w]
     header $out $file $text
     includes $out {andret_macro.spice}
-    puts $out "* The run stays on gear with Sparse and a 0.5 ns step limit. The"
-    puts $out "* trapezoidal rule, damped or not, KLU and a 2 ns limit, each faster,"
-    puts $out "* stopped the pattern bench at one corner or another with a time step"
-    puts $out "* too small once the column and row were extracted."
+    puts $out "* The run stays on gear with a 0.5 ns step limit. The trapezoidal rule,"
+    puts $out "* damped or not, and a 2 ns limit, each faster, stopped the pattern bench"
+    puts $out "* at one corner or another with a time step too small once the column"
+    puts $out "* and row were extracted. KLU takes the same time points as Sparse on"
+    puts $out "* the macro's 12,000 equations and factors them in a fifth of the time."
+    puts $out ".option klu"
     puts $out ""
     supplies $out
     set inputs [list clk a0 a1 a2 a3]

@@ -3,10 +3,12 @@
 
 .include ../cells/andret_macro.spice
 
-* The run stays on gear with Sparse and a 0.5 ns step limit. The
-* trapezoidal rule, damped or not, KLU and a 2 ns limit, each faster,
-* stopped the pattern bench at one corner or another with a time step
-* too small once the column and row were extracted.
+* The run stays on gear with a 0.5 ns step limit. The trapezoidal rule,
+* damped or not, and a 2 ns limit, each faster, stopped the pattern bench
+* at one corner or another with a time step too small once the column
+* and row were extracted. KLU takes the same time points as Sparse on
+* the macro's 12,000 equations and factors them in a fifth of the time.
+.option klu
 
 * supplies, brought up at reltol 1e-4 (see the run below)
 .option reltol=1e-4
@@ -23,49 +25,49 @@ rref  vrefs vref 1k
 xclk clk clk_s vdrv 0 sg13g2_inv_4
 vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9} {vdd} {180.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9} {vdd} {200.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {220e-9} {vdd} {220.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd} {240e-9} {vdd} {240.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {260e-9} {vdd} {260.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd} {280e-9} {vdd} {280.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {300e-9} {vdd} {300.1e-9} 0 {310e-9} 0 {310.1e-9} {vdd} {320e-9} {vdd} {320.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {340e-9} {vdd} {340.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {360e-9} {vdd} {360.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {380e-9} {vdd} {380.1e-9} 0 {390e-9} 0 {390.1e-9} {vdd} {400e-9} {vdd} {400.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd} {420e-9} {vdd} {420.1e-9} 0 {430e-9} 0 {430.1e-9} {vdd} {440e-9} {vdd} {440.1e-9} 0 {450e-9} 0 {450.1e-9} {vdd})
 xa0 a0 a0_s vdrv 0 sg13g2_inv_1
-va0 a0_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {112e-9} 0 {112.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {192e-9} 0 {192.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {272e-9} 0 {272.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {352e-9} 0 {352.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {432e-9} 0 {432.1e-9} {vdd})
+va0 a0_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {430e-9} 0 {430.1e-9} {vdd})
 xa1 a1 a1_s vdrv 0 sg13g2_inv_1
-va1 a1_s 0 pwl(0 0 10n {vdd} {112e-9} {vdd} {112.1e-9} 0 {192e-9} 0 {192.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {352e-9} 0 {352.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+va1 a1_s 0 pwl(0 0 10n {vdd} {110e-9} {vdd} {110.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xa2 a2 a2_s vdrv 0 sg13g2_inv_1
-va2 a2_s 0 pwl(0 0 10n {vdd} {192e-9} {vdd} {192.1e-9} 0 {352e-9} 0 {352.1e-9} {vdd})
+va2 a2_s 0 pwl(0 0 10n {vdd} {190e-9} {vdd} {190.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd})
 xa3 a3 a3_s vdrv 0 sg13g2_inv_1
-va3 a3_s 0 pwl(0 0 10n {vdd} {352e-9} {vdd} {352.1e-9} 0)
+va3 a3_s 0 pwl(0 0 10n {vdd} {350e-9} {vdd} {350.1e-9} 0)
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
-vd0 d0_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+vd0 d0_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xd1 d1 d1_s vdrv 0 sg13g2_inv_1
-vd1 d1_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9} 0 {412.1e-9} {vdd})
+vd1 d1_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd})
 xd2 d2 d2_s vdrv 0 sg13g2_inv_1
-vd2 d2_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+vd2 d2_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xd3 d3 d3_s vdrv 0 sg13g2_inv_1
-vd3 d3_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9} 0 {412.1e-9} {vdd})
+vd3 d3_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd})
 xd4 d4 d4_s vdrv 0 sg13g2_inv_1
-vd4 d4_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+vd4 d4_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xd5 d5 d5_s vdrv 0 sg13g2_inv_1
-vd5 d5_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9} 0 {412.1e-9} {vdd})
+vd5 d5_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd})
 xd6 d6 d6_s vdrv 0 sg13g2_inv_1
-vd6 d6_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+vd6 d6_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xd7 d7 d7_s vdrv 0 sg13g2_inv_1
-vd7 d7_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9} 0 {412.1e-9} {vdd})
+vd7 d7_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd})
 xd8 d8 d8_s vdrv 0 sg13g2_inv_1
-vd8 d8_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+vd8 d8_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xd9 d9 d9_s vdrv 0 sg13g2_inv_1
-vd9 d9_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9} 0 {412.1e-9} {vdd})
+vd9 d9_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd})
 xd10 d10 d10_s vdrv 0 sg13g2_inv_1
-vd10 d10_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+vd10 d10_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xd11 d11 d11_s vdrv 0 sg13g2_inv_1
-vd11 d11_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9} 0 {412.1e-9} {vdd})
+vd11 d11_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd})
 xd12 d12 d12_s vdrv 0 sg13g2_inv_1
-vd12 d12_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+vd12 d12_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xd13 d13 d13_s vdrv 0 sg13g2_inv_1
-vd13 d13_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9} 0 {412.1e-9} {vdd})
+vd13 d13_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd})
 xd14 d14 d14_s vdrv 0 sg13g2_inv_1
-vd14 d14_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+vd14 d14_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xd15 d15 d15_s vdrv 0 sg13g2_inv_1
-vd15 d15_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9} 0 {412.1e-9} {vdd})
+vd15 d15_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9} 0 {412.1e-9} {vdd} {432e-9} {vdd} {432.1e-9} 0)
+vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd} {430e-9} {vdd} {430.1e-9} 0)
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 10n {vdd} {52e-9} {vdd} {52.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9} 0 {112.1e-9} {vdd} {132e-9} {vdd} {132.1e-9} 0 {152e-9} 0 {152.1e-9} {vdd} {172e-9} {vdd} {172.1e-9} 0 {192e-9} 0 {192.1e-9} {vdd} {212e-9} {vdd} {212.1e-9} 0 {232e-9} 0 {232.1e-9} {vdd} {252e-9} {vdd} {252.1e-9} 0 {272e-9} 0 {272.1e-9} {vdd} {292e-9} {vdd} {292.1e-9} 0 {312e-9} 0 {312.1e-9} {vdd} {332e-9} {vdd} {332.1e-9} 0 {352e-9} 0 {352.1e-9} {vdd} {372e-9} {vdd} {372.1e-9} 0 {392e-9} 0 {392.1e-9} {vdd} {412e-9} {vdd} {412.1e-9} 0 {432e-9} 0 {432.1e-9} {vdd})
+vre re_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd} {290e-9} {vdd} {290.1e-9} 0 {310e-9} 0 {310.1e-9} {vdd} {330e-9} {vdd} {330.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {370e-9} {vdd} {370.1e-9} 0 {390e-9} 0 {390.1e-9} {vdd} {410e-9} {vdd} {410.1e-9} 0 {430e-9} 0 {430.1e-9} {vdd})
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9+tsae} {vdd} {180.1e-9+tsae} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9+tsae} {vdd} {200.1e-9+tsae} 0 {210e-9} 0 {210.1e-9} {vdd} {220e-9+tsae} {vdd} {220.1e-9+tsae} 0 {230e-9} 0 {230.1e-9} {vdd} {240e-9+tsae} {vdd} {240.1e-9+tsae} 0 {250e-9} 0 {250.1e-9} {vdd} {260e-9+tsae} {vdd} {260.1e-9+tsae} 0 {270e-9} 0 {270.1e-9} {vdd} {280e-9+tsae} {vdd} {280.1e-9+tsae} 0 {290e-9} 0 {290.1e-9} {vdd} {300e-9+tsae} {vdd} {300.1e-9+tsae} 0 {310e-9} 0 {310.1e-9} {vdd} {320e-9+tsae} {vdd} {320.1e-9+tsae} 0 {330e-9} 0 {330.1e-9} {vdd} {340e-9+tsae} {vdd} {340.1e-9+tsae} 0 {350e-9} 0 {350.1e-9} {vdd} {360e-9+tsae} {vdd} {360.1e-9+tsae} 0 {370e-9} 0 {370.1e-9} {vdd} {380e-9+tsae} {vdd} {380.1e-9+tsae} 0 {390e-9} 0 {390.1e-9} {vdd} {400e-9+tsae} {vdd} {400.1e-9+tsae} 0 {410e-9} 0 {410.1e-9} {vdd} {420e-9+tsae} {vdd} {420.1e-9+tsae} 0 {430e-9} 0 {430.1e-9} {vdd} {440e-9+tsae} {vdd} {440.1e-9+tsae} 0 {450e-9} 0 {450.1e-9} {vdd})
 

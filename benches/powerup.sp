@@ -26,11 +26,11 @@ va2 a2_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
 xa3 a3 a3_s vdrv 0 sg13g2_inv_1
 va3 a3_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
-vd0 d0_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {32e-9+1*hold_us*1e-6} {vdd} {32.1e-9+1*hold_us*1e-6} 0 {52e-9+1*hold_us*1e-6} 0 {52.1e-9+1*hold_us*1e-6} {vdd})
+vd0 d0_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {30e-9+1*hold_us*1e-6} {vdd} {30.1e-9+1*hold_us*1e-6} 0 {50e-9+1*hold_us*1e-6} 0 {50.1e-9+1*hold_us*1e-6} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {32e-9+1*hold_us*1e-6} {vdd} {32.1e-9+1*hold_us*1e-6} 0 {52e-9+1*hold_us*1e-6} 0 {52.1e-9+1*hold_us*1e-6} {vdd} {72e-9+1*hold_us*1e-6} {vdd} {72.1e-9+1*hold_us*1e-6} 0 {92e-9+1*hold_us*1e-6} 0 {92.1e-9+1*hold_us*1e-6} {vdd})
+vwe we_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {30e-9+1*hold_us*1e-6} {vdd} {30.1e-9+1*hold_us*1e-6} 0 {50e-9+1*hold_us*1e-6} 0 {50.1e-9+1*hold_us*1e-6} {vdd} {70e-9+1*hold_us*1e-6} {vdd} {70.1e-9+1*hold_us*1e-6} 0 {90e-9+1*hold_us*1e-6} 0 {90.1e-9+1*hold_us*1e-6} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {52e-9+1*hold_us*1e-6} {vdd} {52.1e-9+1*hold_us*1e-6} 0 {72e-9+1*hold_us*1e-6} 0 {72.1e-9+1*hold_us*1e-6} {vdd} {92e-9+1*hold_us*1e-6} {vdd} {92.1e-9+1*hold_us*1e-6} 0)
+vre re_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {50e-9+1*hold_us*1e-6} {vdd} {50.1e-9+1*hold_us*1e-6} 0 {70e-9+1*hold_us*1e-6} 0 {70.1e-9+1*hold_us*1e-6} {vdd} {90e-9+1*hold_us*1e-6} {vdd} {90.1e-9+1*hold_us*1e-6} 0)
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {20e-9+1*hold_us*1e-6+tsae} {vdd} {20.1e-9+1*hold_us*1e-6+tsae} 0 {30e-9+1*hold_us*1e-6} 0 {30.1e-9+1*hold_us*1e-6} {vdd} {40e-9+1*hold_us*1e-6+tsae} {vdd} {40.1e-9+1*hold_us*1e-6+tsae} 0 {50e-9+1*hold_us*1e-6} 0 {50.1e-9+1*hold_us*1e-6} {vdd} {60e-9+1*hold_us*1e-6+tsae} {vdd} {60.1e-9+1*hold_us*1e-6+tsae} 0 {70e-9+1*hold_us*1e-6} 0 {70.1e-9+1*hold_us*1e-6} {vdd} {80e-9+1*hold_us*1e-6+tsae} {vdd} {80.1e-9+1*hold_us*1e-6+tsae} 0 {90e-9+1*hold_us*1e-6} 0 {90.1e-9+1*hold_us*1e-6} {vdd} {100e-9+1*hold_us*1e-6+tsae} {vdd} {100.1e-9+1*hold_us*1e-6+tsae} 0 {110e-9+1*hold_us*1e-6} 0 {110.1e-9+1*hold_us*1e-6} {vdd})
 

@@ -18,19 +18,19 @@ rref  vrefs vref 1k
 xclk clk clk_s vdrv 0 sg13g2_inv_4
 vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd})
 xa0 a0 a0_s vdrv 0 sg13g2_inv_1
-va0 a0_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd})
+va0 a0_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd})
 xa1 a1 a1_s vdrv 0 sg13g2_inv_1
-va1 a1_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd})
+va1 a1_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd})
 xa2 a2 a2_s vdrv 0 sg13g2_inv_1
-va2 a2_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd})
+va2 a2_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd})
 xa3 a3 a3_s vdrv 0 sg13g2_inv_1
-va3 a3_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd})
+va3 a3_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
-vd0 d0_s 0 pwl(0 0 10n {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9} 0 {112.1e-9} {vdd})
+vd0 d0_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd} {92e-9} {vdd} {92.1e-9} 0 {112e-9} 0 {112.1e-9} {vdd} {132e-9} {vdd} {132.1e-9} 0 {152e-9} 0 {152.1e-9} {vdd})
+vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 10n {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0)
+vre re_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0)
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd})
 

@@ -18,19 +18,19 @@ rref  vrefs vref 1k
 xclk clk clk_s vdrv 0 sg13g2_inv_4
 vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9} {vdd} {180.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9} {vdd} {200.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {220e-9} {vdd} {220.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd} {240e-9} {vdd} {240.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {260e-9} {vdd} {260.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd} {280e-9} {vdd} {280.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {300e-9} {vdd} {300.1e-9} 0 {310e-9} 0 {310.1e-9} {vdd} {320e-9} {vdd} {320.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {340e-9} {vdd} {340.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {360e-9} {vdd} {360.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {380e-9} {vdd} {380.1e-9} 0 {390e-9} 0 {390.1e-9} {vdd} {400e-9} {vdd} {400.1e-9} 0 {410e-9} 0 {410.1e-9} {vdd} {420e-9+1*hold_us*1e-6} {vdd} {420.1e-9+1*hold_us*1e-6} 0 {430e-9+1*hold_us*1e-6} 0 {430.1e-9+1*hold_us*1e-6} {vdd} {440e-9+1*hold_us*1e-6} {vdd} {440.1e-9+1*hold_us*1e-6} 0 {450e-9+1*hold_us*1e-6} 0 {450.1e-9+1*hold_us*1e-6} {vdd} {460e-9+1*hold_us*1e-6} {vdd} {460.1e-9+1*hold_us*1e-6} 0 {470e-9+1*hold_us*1e-6} 0 {470.1e-9+1*hold_us*1e-6} {vdd} {480e-9+1*hold_us*1e-6} {vdd} {480.1e-9+1*hold_us*1e-6} 0 {490e-9+1*hold_us*1e-6} 0 {490.1e-9+1*hold_us*1e-6} {vdd} {500e-9+1*hold_us*1e-6} {vdd} {500.1e-9+1*hold_us*1e-6} 0 {510e-9+1*hold_us*1e-6} 0 {510.1e-9+1*hold_us*1e-6} {vdd} {520e-9+2*hold_us*1e-6} {vdd} {520.1e-9+2*hold_us*1e-6} 0 {530e-9+2*hold_us*1e-6} 0 {530.1e-9+2*hold_us*1e-6} {vdd} {540e-9+2*hold_us*1e-6} {vdd} {540.1e-9+2*hold_us*1e-6} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {560e-9+2*hold_us*1e-6} {vdd} {560.1e-9+2*hold_us*1e-6} 0 {570e-9+2*hold_us*1e-6} 0 {570.1e-9+2*hold_us*1e-6} {vdd} {580e-9+2*hold_us*1e-6} {vdd} {580.1e-9+2*hold_us*1e-6} 0 {590e-9+2*hold_us*1e-6} 0 {590.1e-9+2*hold_us*1e-6} {vdd} {600e-9+2*hold_us*1e-6} {vdd} {600.1e-9+2*hold_us*1e-6} 0 {610e-9+2*hold_us*1e-6} 0 {610.1e-9+2*hold_us*1e-6} {vdd} {620e-9+3*hold_us*1e-6} {vdd} {620.1e-9+3*hold_us*1e-6} 0 {630e-9+3*hold_us*1e-6} 0 {630.1e-9+3*hold_us*1e-6} {vdd} {640e-9+3*hold_us*1e-6} {vdd} {640.1e-9+3*hold_us*1e-6} 0 {650e-9+3*hold_us*1e-6} 0 {650.1e-9+3*hold_us*1e-6} {vdd})
 xa0 a0 a0_s vdrv 0 sg13g2_inv_1
-va0 a0_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {52e-9} 0 {52.1e-9} {vdd} {72e-9} {vdd} {72.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {112e-9} {vdd} {112.1e-9} 0 {132e-9} 0 {132.1e-9} {vdd} {152e-9} {vdd} {152.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {192e-9} {vdd} {192.1e-9} 0 {212e-9} 0 {212.1e-9} {vdd} {232e-9} {vdd} {232.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {272e-9} {vdd} {272.1e-9} 0 {292e-9} 0 {292.1e-9} {vdd} {312e-9} {vdd} {312.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9+1*hold_us*1e-6} 0 {412.1e-9+1*hold_us*1e-6} {vdd} {492e-9+1*hold_us*1e-6} {vdd} {492.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
+va0 a0_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {270e-9} {vdd} {270.1e-9} 0 {290e-9} 0 {290.1e-9} {vdd} {310e-9} {vdd} {310.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9+1*hold_us*1e-6} 0 {410.1e-9+1*hold_us*1e-6} {vdd} {490e-9+1*hold_us*1e-6} {vdd} {490.1e-9+1*hold_us*1e-6} 0 {510e-9+2*hold_us*1e-6} 0 {510.1e-9+2*hold_us*1e-6} {vdd} {590e-9+2*hold_us*1e-6} {vdd} {590.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
 xa1 a1 a1_s vdrv 0 sg13g2_inv_1
-va1 a1_s 0 pwl(0 0 10n {vdd} {52e-9} {vdd} {52.1e-9} 0 {92e-9} 0 {92.1e-9} {vdd} {132e-9} {vdd} {132.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {212e-9} {vdd} {212.1e-9} 0 {252e-9} 0 {252.1e-9} {vdd} {292e-9} {vdd} {292.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {492e-9+1*hold_us*1e-6} {vdd} {492.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
+va1 a1_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd} {290e-9} {vdd} {290.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {490e-9+1*hold_us*1e-6} {vdd} {490.1e-9+1*hold_us*1e-6} 0 {510e-9+2*hold_us*1e-6} 0 {510.1e-9+2*hold_us*1e-6} {vdd} {590e-9+2*hold_us*1e-6} {vdd} {590.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
 xa2 a2 a2_s vdrv 0 sg13g2_inv_1
-va2 a2_s 0 pwl(0 0 10n {vdd} {92e-9} {vdd} {92.1e-9} 0 {172e-9} 0 {172.1e-9} {vdd} {252e-9} {vdd} {252.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {492e-9+1*hold_us*1e-6} {vdd} {492.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
+va2 a2_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {490e-9+1*hold_us*1e-6} {vdd} {490.1e-9+1*hold_us*1e-6} 0 {510e-9+2*hold_us*1e-6} 0 {510.1e-9+2*hold_us*1e-6} {vdd} {590e-9+2*hold_us*1e-6} {vdd} {590.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
 xa3 a3 a3_s vdrv 0 sg13g2_inv_1
-va3 a3_s 0 pwl(0 0 10n {vdd} {172e-9} {vdd} {172.1e-9} 0 {332e-9} 0 {332.1e-9} {vdd} {492e-9+1*hold_us*1e-6} {vdd} {492.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
+va3 a3_s 0 pwl(0 0 10n {vdd} {170e-9} {vdd} {170.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {490e-9+1*hold_us*1e-6} {vdd} {490.1e-9+1*hold_us*1e-6} 0 {510e-9+2*hold_us*1e-6} 0 {510.1e-9+2*hold_us*1e-6} {vdd} {590e-9+2*hold_us*1e-6} {vdd} {590.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
-vd0 d0_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {352e-9} 0 {352.1e-9} {vdd} {392e-9} {vdd} {392.1e-9} 0 {412e-9+1*hold_us*1e-6} 0 {412.1e-9+1*hold_us*1e-6} {vdd} {472e-9+1*hold_us*1e-6} {vdd} {472.1e-9+1*hold_us*1e-6} 0 {492e-9+1*hold_us*1e-6} 0 {492.1e-9+1*hold_us*1e-6} {vdd} {532e-9+2*hold_us*1e-6} {vdd} {532.1e-9+2*hold_us*1e-6} 0 {552e-9+2*hold_us*1e-6} 0 {552.1e-9+2*hold_us*1e-6} {vdd} {592e-9+2*hold_us*1e-6} {vdd} {592.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
+vd0 d0_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9+1*hold_us*1e-6} 0 {410.1e-9+1*hold_us*1e-6} {vdd} {470e-9+1*hold_us*1e-6} {vdd} {470.1e-9+1*hold_us*1e-6} 0 {490e-9+1*hold_us*1e-6} 0 {490.1e-9+1*hold_us*1e-6} {vdd} {530e-9+2*hold_us*1e-6} {vdd} {530.1e-9+2*hold_us*1e-6} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {590e-9+2*hold_us*1e-6} {vdd} {590.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {352e-9} 0 {352.1e-9} {vdd} {372e-9} {vdd} {372.1e-9} 0 {412e-9+1*hold_us*1e-6} 0 {412.1e-9+1*hold_us*1e-6} {vdd} {432e-9+1*hold_us*1e-6} {vdd} {432.1e-9+1*hold_us*1e-6} 0 {452e-9+1*hold_us*1e-6} 0 {452.1e-9+1*hold_us*1e-6} {vdd} {472e-9+1*hold_us*1e-6} {vdd} {472.1e-9+1*hold_us*1e-6} 0 {512e-9+2*hold_us*1e-6} 0 {512.1e-9+2*hold_us*1e-6} {vdd} {532e-9+2*hold_us*1e-6} {vdd} {532.1e-9+2*hold_us*1e-6} 0 {552e-9+2*hold_us*1e-6} 0 {552.1e-9+2*hold_us*1e-6} {vdd} {572e-9+2*hold_us*1e-6} {vdd} {572.1e-9+2*hold_us*1e-6} 0 {612e-9+3*hold_us*1e-6} 0 {612.1e-9+3*hold_us*1e-6} {vdd})
+vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {370e-9} {vdd} {370.1e-9} 0 {410e-9+1*hold_us*1e-6} 0 {410.1e-9+1*hold_us*1e-6} {vdd} {430e-9+1*hold_us*1e-6} {vdd} {430.1e-9+1*hold_us*1e-6} 0 {450e-9+1*hold_us*1e-6} 0 {450.1e-9+1*hold_us*1e-6} {vdd} {470e-9+1*hold_us*1e-6} {vdd} {470.1e-9+1*hold_us*1e-6} 0 {510e-9+2*hold_us*1e-6} 0 {510.1e-9+2*hold_us*1e-6} {vdd} {530e-9+2*hold_us*1e-6} {vdd} {530.1e-9+2*hold_us*1e-6} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {570e-9+2*hold_us*1e-6} {vdd} {570.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 10n {vdd} {352e-9} {vdd} {352.1e-9} 0 {372e-9} 0 {372.1e-9} {vdd} {412e-9+1*hold_us*1e-6} {vdd} {412.1e-9+1*hold_us*1e-6} 0 {432e-9+1*hold_us*1e-6} 0 {432.1e-9+1*hold_us*1e-6} {vdd} {452e-9+1*hold_us*1e-6} {vdd} {452.1e-9+1*hold_us*1e-6} 0 {472e-9+1*hold_us*1e-6} 0 {472.1e-9+1*hold_us*1e-6} {vdd} {512e-9+2*hold_us*1e-6} {vdd} {512.1e-9+2*hold_us*1e-6} 0 {532e-9+2*hold_us*1e-6} 0 {532.1e-9+2*hold_us*1e-6} {vdd} {552e-9+2*hold_us*1e-6} {vdd} {552.1e-9+2*hold_us*1e-6} 0 {572e-9+2*hold_us*1e-6} 0 {572.1e-9+2*hold_us*1e-6} {vdd} {612e-9+3*hold_us*1e-6} {vdd} {612.1e-9+3*hold_us*1e-6} 0 {632e-9+3*hold_us*1e-6} 0 {632.1e-9+3*hold_us*1e-6} {vdd})
+vre re_s 0 pwl(0 0 10n {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {vdd} {410e-9+1*hold_us*1e-6} {vdd} {410.1e-9+1*hold_us*1e-6} 0 {430e-9+1*hold_us*1e-6} 0 {430.1e-9+1*hold_us*1e-6} {vdd} {450e-9+1*hold_us*1e-6} {vdd} {450.1e-9+1*hold_us*1e-6} 0 {470e-9+1*hold_us*1e-6} 0 {470.1e-9+1*hold_us*1e-6} {vdd} {510e-9+2*hold_us*1e-6} {vdd} {510.1e-9+2*hold_us*1e-6} 0 {530e-9+2*hold_us*1e-6} 0 {530.1e-9+2*hold_us*1e-6} {vdd} {550e-9+2*hold_us*1e-6} {vdd} {550.1e-9+2*hold_us*1e-6} 0 {570e-9+2*hold_us*1e-6} 0 {570.1e-9+2*hold_us*1e-6} {vdd} {610e-9+3*hold_us*1e-6} {vdd} {610.1e-9+3*hold_us*1e-6} 0 {630e-9+3*hold_us*1e-6} 0 {630.1e-9+3*hold_us*1e-6} {vdd})
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9+tsae} {vdd} {180.1e-9+tsae} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9+tsae} {vdd} {200.1e-9+tsae} 0 {210e-9} 0 {210.1e-9} {vdd} {220e-9+tsae} {vdd} {220.1e-9+tsae} 0 {230e-9} 0 {230.1e-9} {vdd} {240e-9+tsae} {vdd} {240.1e-9+tsae} 0 {250e-9} 0 {250.1e-9} {vdd} {260e-9+tsae} {vdd} {260.1e-9+tsae} 0 {270e-9} 0 {270.1e-9} {vdd} {280e-9+tsae} {vdd} {280.1e-9+tsae} 0 {290e-9} 0 {290.1e-9} {vdd} {300e-9+tsae} {vdd} {300.1e-9+tsae} 0 {310e-9} 0 {310.1e-9} {vdd} {320e-9+tsae} {vdd} {320.1e-9+tsae} 0 {330e-9} 0 {330.1e-9} {vdd} {340e-9+tsae} {vdd} {340.1e-9+tsae} 0 {350e-9} 0 {350.1e-9} {vdd} {360e-9+tsae} {vdd} {360.1e-9+tsae} 0 {370e-9} 0 {370.1e-9} {vdd} {380e-9+tsae} {vdd} {380.1e-9+tsae} 0 {390e-9} 0 {390.1e-9} {vdd} {400e-9+tsae} {vdd} {400.1e-9+tsae} 0 {410e-9} 0 {410.1e-9} {vdd} {420e-9+1*hold_us*1e-6+tsae} {vdd} {420.1e-9+1*hold_us*1e-6+tsae} 0 {430e-9+1*hold_us*1e-6} 0 {430.1e-9+1*hold_us*1e-6} {vdd} {440e-9+1*hold_us*1e-6+tsae} {vdd} {440.1e-9+1*hold_us*1e-6+tsae} 0 {450e-9+1*hold_us*1e-6} 0 {450.1e-9+1*hold_us*1e-6} {vdd} {460e-9+1*hold_us*1e-6+tsae} {vdd} {460.1e-9+1*hold_us*1e-6+tsae} 0 {470e-9+1*hold_us*1e-6} 0 {470.1e-9+1*hold_us*1e-6} {vdd} {480e-9+1*hold_us*1e-6+tsae} {vdd} {480.1e-9+1*hold_us*1e-6+tsae} 0 {490e-9+1*hold_us*1e-6} 0 {490.1e-9+1*hold_us*1e-6} {vdd} {500e-9+1*hold_us*1e-6+tsae} {vdd} {500.1e-9+1*hold_us*1e-6+tsae} 0 {510e-9+1*hold_us*1e-6} 0 {510.1e-9+1*hold_us*1e-6} {vdd} {520e-9+2*hold_us*1e-6+tsae} {vdd} {520.1e-9+2*hold_us*1e-6+tsae} 0 {530e-9+2*hold_us*1e-6} 0 {530.1e-9+2*hold_us*1e-6} {vdd} {540e-9+2*hold_us*1e-6+tsae} {vdd} {540.1e-9+2*hold_us*1e-6+tsae} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {560e-9+2*hold_us*1e-6+tsae} {vdd} {560.1e-9+2*hold_us*1e-6+tsae} 0 {570e-9+2*hold_us*1e-6} 0 {570.1e-9+2*hold_us*1e-6} {vdd} {580e-9+2*hold_us*1e-6+tsae} {vdd} {580.1e-9+2*hold_us*1e-6+tsae} 0 {590e-9+2*hold_us*1e-6} 0 {590.1e-9+2*hold_us*1e-6} {vdd} {600e-9+2*hold_us*1e-6+tsae} {vdd} {600.1e-9+2*hold_us*1e-6+tsae} 0 {610e-9+2*hold_us*1e-6} 0 {610.1e-9+2*hold_us*1e-6} {vdd} {620e-9+3*hold_us*1e-6+tsae} {vdd} {620.1e-9+3*hold_us*1e-6+tsae} 0 {630e-9+3*hold_us*1e-6} 0 {630.1e-9+3*hold_us*1e-6} {vdd} {640e-9+3*hold_us*1e-6+tsae} {vdd} {640.1e-9+3*hold_us*1e-6+tsae} 0 {650e-9+3*hold_us*1e-6} 0 {650.1e-9+3*hold_us*1e-6} {vdd})
 

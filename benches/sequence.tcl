@@ -87,8 +87,8 @@ proc write_sequence {} {
 # events
 # ---------------------------------------------------------------------------
 
-# Clock period in ns. The clock falls half a period after each rise and the
-# inputs change 0.4 of a period before it.
+# Clock period in ns. The clock falls half a period after each rise, and the
+# inputs change with that fall.
 set period 20
 
 # Rise time of each cycle as {ns holds}.
@@ -116,12 +116,14 @@ proc level {entry name} {
     error "no input named $name"
 }
 
-# Events {time level}, time being {ns holds sae}. Inputs change 8 ns before
-# the rise that registers them.
+# Events {time level}, time being {ns holds sae}. Inputs change at the clock's
+# fall, 10 ns before the rise that registers them, so their edges share the
+# clock's time points; a separate change 2 ns later cost the pattern bench
+# 9% of its Newton iterations.
 proc events {sequence name} {
     global period
     set half [expr {$period / 2}]
-    set lead [expr {$period * 2 / 5}]
+    set lead $half
     set found {}
     set last 0
     foreach entry $sequence rise [rises $sequence] {

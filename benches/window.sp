@@ -30,7 +30,7 @@ vd0 d0_s 0 pwl(0 0 10n {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
 vwe we_s 0 pwl(0 0 10n {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0)
+vre re_s 0 pwl(0 0 10n {vdd} {18e-9} {vdd} {18.1e-9} 0)
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 10n {vdd} {12e-9+tsae} {vdd} {12.1e-9+tsae} 0 {18e-9} 0 {18.1e-9} {vdd} {24e-9+tsae} {vdd} {24.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd})
 

@@ -26,9 +26,9 @@ va2 a2_s 0 pwl(0 0 10n {vdd})
 xa3 a3 a3_s vdrv 0 sg13g2_inv_1
 va3 a3_s 0 pwl(0 0 10n {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
-vd0 d0_s 0 pwl(0 0 10n {vdd} {52e-9} {vdd} {52.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd})
+vd0 d0_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 10n {vdd} {32e-9} {vdd} {32.1e-9} 0 {72e-9} 0 {72.1e-9} {vdd})
+vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
 vre re_s 0 pwl(0 0 10n {vdd})
 xsae sae sae_s vdrv 0 sg13g2_inv_1

@@ -11,9 +11,9 @@ test expected_known {Q follows reads and holds through other cycles} -body {
     expected_q [list [cycle I] [cycle W 3 0x1234] [cycle R 3] [cycle I] [cycle B 3 1] [cycle R 3]]
 } -result [list -1 -1 0x1234 0x1234 0x1234 1]
 
-test input_before_rise {an input changes 8 ns before the rise that registers it} -body {
+test input_before_rise {an input changes 10 ns before the rise that registers it} -body {
     events [list [cycle I] [cycle W 0 0]] we
-} -result {{{32 0 0} 1}}
+} -result {{{30 0 0} 1}}
 
 test clock_edges {the clock rises on each cycle and falls 10 ns later} -body {
     events [list [cycle I] [cycle I 0 0 1]] clk
