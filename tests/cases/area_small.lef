@@ -1,0 +1,10 @@
+VERSION 5.7 ;
+MACRO RM_TEST_1P_64x4_c1
+  CLASS BLOCK ;
+  SIZE 40.0 BY 10.0 ;
+END RM_TEST_1P_64x4_c1
+MACRO RM_TEST_1P_32x4_c1
+  CLASS BLOCK ;
+  SIZE 30.0 BY 10.0 ;
+END RM_TEST_1P_32x4_c1
+END LIBRARY
