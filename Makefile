@@ -46,6 +46,12 @@ check:
 	tclsh tests/all.tcl
 	$(MAKE) signoff
 
+# The model's typical tables come from the model bench's tt run.
+.PHONY: tables
+tables: all
+	signoff sim signoff/andret.toml model --corner tt -j 1
+	cp build/signoff/andret.sim.model/spec/model/tt/tables_tt.txt model/tables_tt.txt
+
 # Range crossings, outside CI: each block's shortest bench once at each
 # crossing of benches/crossings.toml. One make job a bench, serial inside it,
 # since a bench's runs share one folder. Logs go to build/crossings/. The read
@@ -73,6 +79,23 @@ crossings-%: all
 	        cp $$run/run.log build/crossings/$*-$$(basename $$run).run.log; \
 	    done; \
 	done
+
+# Datasheet plots, outside CI. They need gnuplot (Debian gnuplot-nox). The
+# signoff runs below leave the decks that scripts/plots.tcl reruns with
+# their waveforms written out; the PNG files land in doc/.
+.PHONY: plots
+plots: all
+	signoff sim signoff/andret.toml write --corner ss_cold -j 1
+	signoff sim signoff/andret.toml read --corner ss_cold -j 1
+	signoff sim signoff/andret.toml model --corner ff_hot -j 1
+	tclsh scripts/plots.tcl
+
+# Refresh controller: its reset test and bench in Icarus, then its stock
+# OpenROAD flow. Neither needs the built layout.
+.PHONY: logic
+logic:
+	signoff sim signoff/andret.toml refresh --corner tt -j 1
+	signoff sim signoff/andret.toml flow --corner tt -j 1
 
 clean:
 	rm -rf build

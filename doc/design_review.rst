@@ -113,9 +113,10 @@ A7     The sense margin was printed at SAEG's 50% point,      risk              
                                                                                  with the drawn column extracted (RBL wiring 12.6 fF) it is   ``signoff/slice.toml``; ``column_mc`` prints ``input_mv``.
                                                                                  above 59 mV at every corner, so the amplifier was not        The retention bench prints MR's threshold beside the zero's
                                                                                  changed.                                                     peak SN (row ``zero_kick``).
-D1     Nothing compared the refresh period with the model's   breaks a row       The model bench is to read the period from the RTL and       Not built yet: listed in ``signoff/pending`` (model,
-       retention, and a planted fault could not move a                           print the margin, with the model fault aimed at it.          refresh and ``fault_circuit_model`` rows).
-       figure that the model takes from the same column.
+D1     Nothing compared the refresh period with the model's   breaks a row       The model bench reads ``PERIOD`` from the controller's RTL   Own row ``refresh_margin`` (``model.refresh_margin_us``, at
+       retention, and a planted fault could not move a                           and prints retention / 2 - P. The circuit fault is aimed at  least 0 at ff_hot and fs_hot); the fault ``mw_thin_oxide``
+       figure that the model takes from the same column.                         that margin, and the refresh bench checks every row's        (fails ``refresh_margin``); ``refresh_bench`` with its
+                                                                                 interval against P.                                          interval monitor and the fault ``row_counter_wraps``.
 D2     Under a layout fault only labelled nets can be         breaks a row       The column's top cell labels sn0 to sn15, rbl, wbl and       The layout fault ``turned_bit_cell`` in
        probed, so benches reaching inner nodes would stop.                       vrefl on metal, and SN and the local reference are ports of  ``signoff/slice.toml`` (fails ``lvs``).
                                                                                  the bit cell and the amplifier.

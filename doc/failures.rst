@@ -4,8 +4,8 @@ Andret design failures
 
 Each design failure met while building the macro is noted below with its
 cause and fix. Every note says which simulation showed it, and whether its
-figures come from schematic netlists or from the drawn column and row
-extracted by signoff. None comes from the model.
+figures come from schematic netlists, from the drawn column and row
+extracted by signoff, or from the model.
 
 1 No operating point for the slice
 ==================================
@@ -191,3 +191,55 @@ power-up at reltol 1e-4 added. That costs about a third more CPU time in the
 pattern and power benches than the damped trapezoidal rule with a 2 ns
 limit, and is the reason the CI budget is missed (see ``cpu_time`` in
 ``signoff/pending``).
+
+10 Model droop off the column by 13 mV at typical
+================================================
+
+The first model stepped each storage node by its own leakage alone. Against
+the extracted column's 10 us holds in the model bench, its droop was off by
+12.9 mV at tt and 5.9 mV at ff_hot. The column moves every storage node of a
+bitline by 13 to 24 mV at each WBL edge, through MW's overlap, and a write
+moves the cells beside the written one by about 3.5% of the written step,
+through their shared wiring (extracted column). A one written into row 0
+lifts row 1's zero by about 42 mV.
+
+Fix: the model bench measures both effects on the extracted column at each
+corner and writes them into the table file (``wbl_rise_mv``,
+``wbl_fall_mv``, ``pair_coupling``, ``across_coupling``), and the model
+applies them. The error is now 0.01 to 1.3 mV over the five corners (model
+against extracted column, model bench design runs).
+
+11 Table runs without an operating point
+========================================
+
+The model bench's table deck first left the cells it did not measure, and
+RBL, floating. The operating point failed at every corner, and ngspice's
+transient fallback put about 2 pS on the storage node, larger than MW's
+leakage at the cold corners (extracted column).
+
+Fix: the table deck holds every other storage node and RBL with sources, so
+the operating point is unique. In the same bench, ngspice 45 returned a
+``meas ... when ... fall=1 td=T`` crossing from before T when T fell inside
+the edge (55 ns in place of 61 ns at ss_cold), so that search starts 0.5 ns
+before the edge.
+
+12 CI over its CPU budget
+=========================
+
+The fresh-clone ``.ci/run`` of commit 7645b08 took 243.3 CPU-minutes and
+36.7 minutes on 8 cores, against the plan's 180 (drawn slice) and 210 (model
+and logic in). The pattern bench took 33 CPU-minutes a corner against 20.
+Note 9 records the first three attempts on it. A 215 ns run of its tt deck
+(extracted column and row, rusage) took 2052 time points, 356 of them
+rejected, and 8680 Newton iterations, with 12,280 equations: 72% of the time
+went to device loads, 20% to Sparse's factoring, and the time points
+gathered at the clock's two edges and at the input change 2 ns after the
+fall, with only 2 a nanosecond in between.
+
+Fourth attempt: KLU on the macro decks and the inputs moved to the clock's
+fall. On the same 215 ns run KLU took the same time points and iterations
+and cut the factoring from 34.7 to 7.7 s (20% of the run), and moving the
+inputs cut the iterations by 9%. The whole pattern bench then took 20.2 to
+21.3 CPU-minutes a corner at ff_hot and sf_cold with no bit error, with four
+other runs sharing the machine (design runs, extracted column and row).
+

@@ -175,14 +175,38 @@ with their reasons: the model, the refresh controller with its flow, the circuit
 the logic fault and the datasheet are not built yet. The range crossings were run outside CI and are recorded in
 `doc/crossings.rst`.
 
-## 4 Refresh
+## 4 Model and refresh
 
-The refresh controller is not built yet. It must follow two rules. A due refresh takes two consecutive cycles, a
-read and its write-back, while a ready output is held low, so a user write can never fall between them, and user
-read data is kept in a register of its own, because the refresh read replaces Q. The refresh period is half the
-shortest retention that the model gives with the 3-sigma write-transistor leakage (about 3.5 times nominal), and
-the interval between refreshes of a row, including any wait for user accesses, is at most 10 µs, the hold that the
-retention and mismatch rows cover.
+`model/andret_macro.sv` is a real-number SystemVerilog model of the macro with its ports. Each storage node is a real,
+stepped every 10 ns by dV/dt = −(I_MW(SN, WBL) + I_G(SN)) / C_SN(SN) from tables against SN. A write sets the row to
+the corner's written level plus its WWL-fall step, and moves the cells beside it and the rest of its column by the
+coupling that the extracted column shows. A read resolves Q against the corner's two read thresholds after the
+corner's access time, and a level between them reads as X. Every number comes from a table file that the model bench
+(`benches/model.tcl`) writes at each corner from short runs of the extracted column. The bench then holds a one and a
+zero for 10 µs with WBL opposite in the model (Icarus) and on the extracted column (ngspice), and prints the
+difference of their droops (row `model_droop`). It also prints the model's retention with the write transistor's
+leakage at 3σ of the kit's mismatch, and the margin retention / 2 − P, which the own row `refresh_margin` holds at
+0 or more at the hot corners. `model/tables_tt.txt` is written by `make tables` from the bench's tt run.
+
+`rtl/andret_refresh.sv` sits between the user and the macro on the same clock. Its period P is `PERIOD = 480`
+cycles, 9.6 µs at 50 MHz, so a row falls due every 30 cycles, on a free-running timer. A due refresh takes two
+consecutive cycles, a read of the row and its write-back with the macro's Q through the controller's multiplexer,
+while `ready` is low. A user request waits at most two cycles, and 2 cycles in 30 (6.7%) go to refresh. User read
+data is held in `user_q`, which a refresh read never changes. Every row is written back exactly P apart whatever
+the user does, which is below the 10 µs hold that the retention and mismatch rows cover.
+
+A stopped clock stops refresh too, and lengthens the interval of every row by the length of the stop. Within the
+10 µs that the transistor rows cover, the clock may therefore stop for at most 0.4 µs (20 cycles). A longer stop
+relies on the model's retention alone (at least 200 µs at every corner with the 3σ leakage, the longest hold the
+bench searches), which no transistor row covers, so the data should be written again after it.
+
+The controller has a self-checking testbench around the model in Icarus (`tb/refresh_tb.sv`: seeded random traffic
+over more than three periods, every user read checked against a reference memory, every row's interval checked
+against P, and a user write asked for between a refresh read and its write-back). The model's leakage is scaled in
+that bench so that a zero left for 1.75 P reads wrongly, so a missed refresh loses data that the bench sees. A reset
+test fails on any unknown output. `flow/run.tcl` takes the controller through the kit's stock OpenROAD flow on
+ihp-sg13g2 with the slow and fast libraries and a 5% derate, with the macro's clock to Q, multiplexer and input
+setup constrained as one path.
 
 ## 5 Building and testing
 
