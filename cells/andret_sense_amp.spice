@@ -19,17 +19,21 @@ xcr  VREFL VSS       cap_cmim     w=4.3u l=4.3u
 * tail and input pair
 * wide tail, so the pair sets the decision time
 xmt  tail SAE   VSS  VSS sg13_lv_nmos w=2.0u l=0.13u
-* 0.32 um^2 each, about 30 mV offset at 3 sigma
+* 0.32 um^2 each, 29 mV offset at 3 sigma by the kit's coefficients.
+* Kept small: SAE kicks RBL and VREFL apart by about 35 mV per um of width
+* at ff_hot, faster than a wider pair gains in offset (sense_offset row).
 xmia fa   RBL   tail VSS sg13_lv_nmos w=1.2u l=0.27u
 xmib fb   VREFL tail VSS sg13_lv_nmos w=1.2u l=0.27u
 
 * regenerative latch
-* 0.25 um NMOS has 0.15 V less threshold than 0.13 um at ss_cold
-xmna outa outb  fa   VSS sg13_lv_nmos w=1.0u l=0.25u
-xmnb outb outa  fb   VSS sg13_lv_nmos w=1.0u l=0.25u
-* moderate, loaded by one NAND input each
-xmpa outa outb  VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
-xmpb outb outa  VDD  VDD sg13_lv_pmos w=0.8u l=0.13u
+* 0.25 um NMOS has 0.15 V less threshold than 0.13 um at ss_cold.
+* 0.75 um^2 each: at 1.0 um wide these carried over half the amplifier's
+* offset variance, since the pair's gain into fa and fb is only about 1.
+xmna outa outb  fa   VSS sg13_lv_nmos w=3.0u l=0.25u
+xmnb outb outa  fb   VSS sg13_lv_nmos w=3.0u l=0.25u
+* loaded by one NAND input each; 1.6 um halves their share of the offset
+xmpa outa outb  VDD  VDD sg13_lv_pmos w=1.6u l=0.13u
+xmpb outb outa  VDD  VDD sg13_lv_pmos w=1.6u l=0.13u
 
 * reset to VDD while SAE is low
 * small, restores well inside the low clock phase

@@ -17,9 +17,9 @@ from layers import LAYERS, PIN_LAYERS
 
 PAIR_W    = 1.2     # xmia, xmib
 PAIR_L    = 0.27
-LATCH_N_W = 1.0     # xmna, xmnb
+LATCH_N_W = 3.0     # xmna, xmnb
 LATCH_N_L = 0.25
-LATCH_P_W = 0.8     # xmpa, xmpb
+LATCH_P_W = 1.6     # xmpa, xmpb
 LATCH_P_L = 0.13
 RESET_W   = 0.5     # xmra to xmrd
 TAIL_W    = 2.0     # xmt, two fingers

@@ -212,7 +212,9 @@ setup constrained as one path.
 
 The project needs these tools on PATH: `signoff` (the sign-off command, installed with the machine), ngspice 45 with
 the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, the Python named by `$PYTHON_EXE` with the
-`klayout` module, `tclsh` with tcltest, `make` and `git`. `.ci/run` installs Tcl and make when they are missing.
+`klayout` module, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys and OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, `tclsh` with tcltest, `make` and `git`. `.ci/run` installs Tcl and make when they are missing, and
+checks for the rest. `make plots`, outside CI, also needs gnuplot (Debian `gnuplot-nox`).
 
 The commands are listed in the following table.
 
@@ -221,6 +223,9 @@ The commands are listed in the following table.
 | `make pattern`   | main job, the pattern bench on the whole macro at typical                           |
 | `make check`     | test command: draws the slice, regenerates netlists and decks, runs `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | outside CI: each block's shortest bench at the range crossings of `benches/crossings.toml`, logs in `build/crossings/` |
+| `make logic`     | the refresh controller's reset test and self-checking bench in Icarus, then its OpenROAD flow |
+| `make tables`    | the model bench at tt, and its table file copied to `model/tables_tt.txt` for the controller's bench |
+| `make plots`     | outside CI: reruns the write and read benches at ss_cold and the model bench at ff_hot, and draws the datasheet's plots into `doc/` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the last line is
 SIGNOFF OPEN.
