@@ -16,12 +16,12 @@ vrefs vrefs 0 pwl(0 0 10n {vdd-0.15})
 rref  vrefs vref 1k
 
 * RBL is fed through a copy of the amplifier's own reference network (1 kohm,
-* always-on PMOS, 25 fF MIM), so both inputs see the same source impedance
+* always-on PMOS, 9 um^2 MIM), so both inputs see the same source impedance
 * and the same kickback, and the offset found is the amplifier's own.
 vrbls rbls  0 pwl(0 0 10n {vdd-0.15+delta})
 rrbl  rbls  rbl_s 1k
 xmrb  rbl   0 rbl_s vdd sg13_lv_pmos w=0.3u l=0.5u
-xcrb  rbl   0 cap_cmim w=4.3u l=4.3u
+xcrb  rbl   0 cap_cmim w=3.0u l=3.0u
 
 * SAE through a kit inverter, high at tsae
 xsae  sae   sae_s vdrv 0 sg13g2_inv_1

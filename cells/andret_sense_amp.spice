@@ -13,24 +13,27 @@
 * stopped mismatch runs of the slice with a time step too small on VREF.
 * 17 to 24 kohm from 1.32 to 1.08 V at -40 C, 0.6 ns against a 10 ns reset
 xmrr VREFL VSS   VREF VDD sg13_lv_pmos w=0.3u l=0.5u
-* 18.5 um^2, 25 fF at the low cap corner, near the RBL load
-xcr  VREFL VSS       cap_cmim     w=4.3u l=4.3u
+* 9 um^2, about 14 fF at typical, about half of RBL's load, so SAE kicks
+* the reference further down than RBL. That lifts the zero's margin at the
+* inputs (with the 1.2 um pair at fast, 125 C and the slow MIM, from 68 to
+* 117 mV against 25 fF), while the one's stays near VDD.
+xcr  VREFL VSS       cap_cmim     w=3.0u l=3.0u
 
 * tail and input pair
-* wide tail, so the pair sets the decision time
-xmt  tail SAE   VSS  VSS sg13_lv_nmos w=2.0u l=0.13u
-* 0.32 um^2 each, 29 mV offset at 3 sigma by the kit's coefficients.
-* Kept small: SAE kicks RBL and VREFL apart by about 35 mV per um of width
-* at ff_hot, faster than a wider pair gains in offset (sense_offset row).
-xmia fa   RBL   tail VSS sg13_lv_nmos w=1.2u l=0.27u
-xmib fb   VREFL tail VSS sg13_lv_nmos w=1.2u l=0.27u
+* wide against the pair, so the pair sets the decision time
+xmt  tail SAE   VSS  VSS sg13_lv_nmos w=3.0u l=0.13u
+* 1.08 um^2 each. With the latch below, the amplifier's offset is within
+* 27 mV at 3 sigma (sa_offset, tt). Each um of width costs about 20 mV of
+* the zero's input margin at ff_hot, so the pair is no wider than that.
+xmia fa   RBL   tail VSS sg13_lv_nmos w=4.0u l=0.27u
+xmib fb   VREFL tail VSS sg13_lv_nmos w=4.0u l=0.27u
 
 * regenerative latch
 * 0.25 um NMOS has 0.15 V less threshold than 0.13 um at ss_cold.
-* 0.75 um^2 each: at 1.0 um wide these carried over half the amplifier's
+* 2.0 um^2 each: at 1.0 um wide these carried over half the amplifier's
 * offset variance, since the pair's gain into fa and fb is only about 1.
-xmna outa outb  fa   VSS sg13_lv_nmos w=3.0u l=0.25u
-xmnb outb outa  fb   VSS sg13_lv_nmos w=3.0u l=0.25u
+xmna outa outb  fa   VSS sg13_lv_nmos w=8.0u l=0.25u
+xmnb outb outa  fb   VSS sg13_lv_nmos w=8.0u l=0.25u
 * loaded by one NAND input each; 1.6 um halves their share of the offset
 xmpa outa outb  VDD  VDD sg13_lv_pmos w=1.6u l=0.13u
 xmpb outb outa  VDD  VDD sg13_lv_pmos w=1.6u l=0.13u

@@ -108,12 +108,11 @@ A6     At a write-to-read change the data register moved      no timing margin  
        the write driver's data stack before WDEN turned the                      slave latch opened only by the driven WDEN line falling, so  (``read.wbl_excursion_mv``, at most 50 mV, every corner).
        driver off, and WBL fell by 0.46 V (schematic, tt).                       the data cannot move while the driver is on.
 A7     The sense margin was printed at SAEG's 50% point,      risk               The benches print the differential at the amplifier's own    Own rows ``sense_input``, ``sense_input_slow``,
-       outside the reference isolation and before the                            inputs when the latch outputs part by 10% of VDD. The        ``sense_input_hold`` (at least 74 mV, the 30 mV margin
-       kickback.                                                                 amplifier alone, 30 samples at tt, has a 3-sigma offset of   plus the 44 mV offset), ``column_input`` in
-                                                                                 44 mV, not the pair's 29 mV: the latch NMOS were widened     ``signoff/slice.toml``; ``column_mc`` prints ``input_mv``.
-                                                                                 from 1.0 to 3.0 um and the latch PMOS from 0.8 to 1.6 um,    The retention bench prints MR's threshold beside the
-                                                                                 and the input rows were raised to 74 mV (doc/failures.rst,   zero's peak SN (row ``zero_kick``).
-                                                                                 note 13).
+       outside the reference isolation and before the                            inputs when the latch outputs part by 10% of VDD. The        ``sense_input_hold`` (at least 59 mV, the 30 mV margin
+       kickback.                                                                 amplifier alone had a 3-sigma offset of 57 mV, not 29 mV;    plus the 29 mV offset), ``column_input`` in
+                                                                                 it was resized (pair 4.0/0.27 um, latch NMOS 8.0/0.25 um)    ``signoff/slice.toml``; ``column_mc`` prints ``input_mv``.
+                                                                                 with a 3.0 x 3.0 um local MIM that keeps the zero's margin   The retention bench prints MR's threshold beside the
+                                                                                 (doc/failures.rst, note 13).                                 zero's peak SN (row ``zero_kick``).
 D1     Nothing compared the refresh period with the model's   breaks a row       The model bench reads ``PERIOD`` from the controller's RTL   Own row ``refresh_margin`` (``model.refresh_margin_us``, at
        retention, and a planted fault could not move a                           and prints retention / 2 - P. The circuit fault is aimed at  least 0 at ff_hot and fs_hot); the fault ``mw_thin_oxide``
        figure that the model takes from the same column.                         that margin, and the refresh bench checks every row's        (fails ``refresh_margin``); ``refresh_bench`` with its
@@ -121,11 +120,10 @@ D1     Nothing compared the refresh period with the model's   breaks a row      
 D2     Under a layout fault only labelled nets can be         breaks a row       The column's top cell labels sn0 to sn15, rbl, wbl and       The layout fault ``turned_bit_cell`` in
        probed, so benches reaching inner nodes would stop.                       vrefl on metal, and SN and the local reference are ports of  ``signoff/slice.toml`` (fails ``lvs``).
                                                                                  the bit cell and the amplifier.
-D3     The kit's mismatch coefficients give the pair a 29 mV  risk               Budgets use 3.9, 2.2 and 7.0 mV um for lv NMOS, lv PMOS and  Row ``sense_offset`` (``sa_offset`` bench, 30 samples, tt;
-       3-sigma offset, the whole allowance before kickback.                      hv NMOS. The amplifier's own offset is measured by a         pending, unmet); rows ``sense_input`` and ``zero_kick``
-                                                                                 fixed-seed mismatch run of the amplifier alone; three        above; ``column_mismatch``.
-                                                                                 sizings did not bring it to 29 mV with the input rows met,
-                                                                                 so it stays pending at 44 mV.
+D3     The kit's mismatch coefficients give the pair a 29 mV  risk               Budgets use 3.9, 2.2 and 7.0 mV um for lv NMOS, lv PMOS and  Own row ``sense_offset`` (``sa_offset`` bench, 30 samples,
+       3-sigma offset, the whole allowance before kickback.                      hv NMOS. The amplifier's own offset is measured by a         tt, both ends of mean +- 3 sigma); rows ``sense_input``
+                                                                                 fixed-seed mismatch run of the amplifier alone and held to   and ``zero_kick`` above; ``column_mismatch``.
+                                                                                 29 mV.
 D4     The pattern bench had no lever on device evaluations   risk to CI         See A1. The pattern bench stays one deck.                    ``.ci/run`` CPU time; README CPU table.
        or time points.
 D5     The hardest write (ss, -40 C, 1.32 V, 3.0 V) and the   risk               Added to the crossings. The strobe ratio and window at ss,   ``doc/crossings.rst``; rows ``strobe_ratio_slow`` and

@@ -248,39 +248,41 @@ other runs sharing the machine (design runs, extracted column and row).
 ================================================
 
 The plan gave the input pair (1.2/0.27 um) a 3-sigma offset of 29 mV by the
-kit's coefficients, and the input rows asked for 59 mV, the 30 mV decision
+kit's coefficients, and the input rows ask for 59 mV, the 30 mV decision
 margin plus that offset. A fixed-seed mismatch run of the amplifier alone
 (``sa_offset`` bench, 30 samples at tt, schematic) gave -56.7 to +54.2 mV
-at 3 sigma (sigma 18.5 mV), so the 77.7 mV at the inputs left only 23 mV.
-Cause: the pair's gain into fa and fb is only about 1 at VREF's common
-mode, so the latch behind it adds its own offset. Run with one device pair
-mismatched at a time, the latch NMOS (1.0/0.25 um) carried 54% of the
-variance, the pair 35% and the latch PMOS (0.8/0.13 um) 4%.
+at 3 sigma about the mean (sigma 18.5 mV). Cause: the pair's gain into fa
+and fb is only about 1 at VREF's common mode, so the latch behind it adds
+its own offset. Rerun with one device group mismatched at a time, the latch
+NMOS (1.0/0.25 um) carried 54% of the variance, the pair 35% and the latch
+PMOS (0.8/0.13 um) 4%.
 
-Three sizings were run, each with the amplifier drawn again, the
-``sa_offset`` bench at tt and the slice's ``column_alone`` bench at tt,
-ss_cold and ff_hot on the extracted column:
+Each sizing below was drawn, and run on the ``sa_offset`` bench at tt and
+on the slice's ``column_alone`` bench at tt, ss_cold and ff_hot (extracted
+column), giving the offset and the worst input differential:
 
-- pair 3.0/0.27, latch NMOS 6.0/0.25, latch PMOS 1.6/0.2 um: -29.1 to
-  +13.4 mV, but 24.9 mV at the inputs at ff_hot, and one Gat.b error in
-  the drawn column;
-- pair 2.0/0.27, latch NMOS 4.0/0.25, latch PMOS 1.6/0.13 um: -35.8 to
-  +33.5 mV, and 53.0 mV at the inputs at ff_hot;
-- pair 1.2/0.27, latch NMOS 3.0/0.25, latch PMOS 1.6/0.13 um: -43.0 to
-  +41.0 mV, 87.1 mV at the inputs (``column_alone``) and 80.4 mV on the
-  macro's read bench (ff_hot, the worst corner).
+===============================================  =================  ==========
+Pair, latch NMOS, latch PMOS, local MIM (um)     offset (mV)        input (mV)
+===============================================  =================  ==========
+1.2/0.27, 1.0/0.25, 0.8/0.13, 4.3 x 4.3          -56.7 to +54.2     79.7
+3.0/0.27, 6.0/0.25, 1.6/0.20, 4.3 x 4.3          -29.1 to +13.4     24.9
+2.0/0.27, 4.0/0.25, 1.6/0.13, 4.3 x 4.3          -35.8 to +33.5     53.0
+1.2/0.27, 3.0/0.25, 1.6/0.13, 4.3 x 4.3          -43.0 to +41.0     87.1
+1.2/0.27, 3.0/0.25, 1.6/0.13, 3.0 x 3.0          not rerun          132.3
+4.0/0.27, 8.0/0.25, 1.6/0.13, 3.0 x 3.0, tail 3  -27.0 to +24.8     78.2
+===============================================  =================  ==========
 
-A wider pair kicks RBL and the amplifier's local reference apart when SAE
-rises, by about 35 mV per um of width at ff_hot, faster than its offset
-falls with the square root of its area. So no pair width gives 29 mV and
-the margin together; a smaller offset needs the kickback matched between
-the two inputs, or a preamplifier, and the amplifier drawn again.
+With the 25 fF local MIM a wider pair cost the zero's margin faster than it
+gained in offset. The range crossings then showed the cause: at fast MOS,
+125 C and the slow MIM the zero's input fell to 67.7 mV (1.2/3.0 sizing,
+read bench), since the MIM holds the reference against SAE's kick while RBL
+moves. A 3.0 x 3.0 um MIM (about 14 fF) lets the reference be kicked further
+than RBL, which lifted that crossing to 116.6 mV and left room for the
+wider pair.
 
-Fix: the third sizing is kept. The input rows (``sense_input``,
-``sense_input_slow``, ``sense_input_hold``, ``column_input``) now ask for
-74 mV, the 30 mV margin plus the measured 44 mV, so the plan's margin
-holds. The row ``sense_offset`` stays unmet and pending at 44 mV, with
-the three sizings as its attempts. With the trapezoidal rule the slice's
-row bench then stopped at tt with a time step too small on VREF while the
-16 columns' latches powered up; the slice runs with the gear rule, as the
-macro does.
+Fix: the last sizing (pair 4.0/0.27 um, latch NMOS 8.0/0.25 um, latch PMOS
+1.6/0.13 um, tail 3.0 um, MIM 3.0 x 3.0 um): -27.0 to +24.8 mV, and the
+input rows held at 59 mV (design runs, extracted column). With the
+trapezoidal rule the slice's row bench stopped at tt with a time step too
+small on VREF while the 16 columns' latches powered up; the slice now runs
+with the gear rule, as the macro does.

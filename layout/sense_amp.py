@@ -15,20 +15,20 @@ from layers import LAYERS, PIN_LAYERS
 # device sizes (um)
 # ---------------------------------------------------------------------------
 
-PAIR_W    = 1.2     # xmia, xmib
+PAIR_W    = 4.0     # xmia, xmib
 PAIR_L    = 0.27
-LATCH_N_W = 3.0     # xmna, xmnb
+LATCH_N_W = 8.0     # xmna, xmnb
 LATCH_N_L = 0.25
 LATCH_P_W = 1.6     # xmpa, xmpb
 LATCH_P_L = 0.13
 RESET_W   = 0.5     # xmra to xmrd
-TAIL_W    = 2.0     # xmt, two fingers
+TAIL_W    = 3.0     # xmt, two fingers
 SR_W      = 0.8     # NAND latch
 OUT_P_W   = 1.2
 OUT_N_W   = 0.6
 REF_W     = 0.3     # xmrr
 REF_L     = 0.5
-CAP_SIDE  = 4.3     # xcr
+CAP_SIDE  = 3.0     # xcr
 MIN_L     = 0.13
 
 # ---------------------------------------------------------------------------

@@ -36,7 +36,7 @@ Inputs are captured at CLK rise. The control block delays CLK through a replica 
 path before it opens a wordline, so no row sees a stale address. The read wordline is high during the high clock
 phase, and the bitlines are precharged during the low phase. The external SAE is gated with the registered read
 (RE and not WE), so only a read cycle fires the sense amplifiers, and an SR latch holds Q through write and idle
-cycles. Every sense amplifier takes VREF through an always-on PMOS of about 20 kΩ onto a local 25 fF MIM, which keeps the
+cycles. Every sense amplifier takes VREF through an always-on PMOS of about 20 kΩ onto a local 14 fF MIM, which keeps the
 kickback of 16 amplifiers off the shared line. The write drivers are enabled while the strobe is high or the clock is
 low, so they release WBL at every CLK rise and hold it through a stopped clock. Each data bit is a master latch closed
 at CLK rise and a slave latch that opens only once the driven WDEN line has fallen, so a driver's data never moves
