@@ -5,7 +5,7 @@ Andret crossings
 The corners of ``signoff/andret.limits.toml`` hold process, supply and
 temperature together. The ranges also allow their crossings, and each block's
 shortest bench was run once at each of them with ``make crossings``, outside
-CI, on 2026-12-25 with the circuits and benches of commit 1545720. The
+CI, on 2026-12-25 with the circuits and benches of commit 0549715. The
 crossings are the extra corners of
 ``benches/crossings.toml``; each run is ``signoff sim`` of one bench at one
 crossing, and its log is kept in ``build/crossings/``. Every figure below
@@ -44,21 +44,23 @@ are given in the following table; the limits are those of ``read_access``
 (4 ns), ``sense_input`` (59 mV), ``sense_window`` (1.5 ns), ``strobe_ratio``
 (1.3) and ``wbl_release`` (50 mV).
 
-=======================  ===========  =============  =========  ==========  ===========  =====  ========  ======
-Crossing                 access (ns)  CLK to Q (ns)  zero (mV)  input (mV)  window (ns)  ratio  WBL (mV)  result
-=======================  ===========  =============  =========  ==========  ===========  =====  ========  ======
-slow_hot                 2.34         3.78           166        92.4        1.83         1.72   0.77      pass
-fast_cold                2.72         3.32           162        83.0        2.52         1.72   1.18      pass
-fast_hot_low_vpp30       2.57         3.50           155        92.1        2.26         1.71   0.64      pass
-fast_hot_low_vpp36       2.57         3.50           155        92.0        2.26         1.71   0.60      pass
-fast_hot_passives_slow   2.69         3.36           145        64.4        2.47         1.71   0.73      pass
-slow_cold_passives_fast  2.35         3.80           175        105.5       1.82         1.78   1.56      pass
-=======================  ===========  =============  =========  ==========  ===========  =====  ========  ======
+=========================  ===========  =============  =========  ==========  ===========  =====  ========  ======
+Crossing                   access (ns)  CLK to Q (ns)  zero (mV)  input (mV)  window (ns)  ratio  WBL (mV)  result
+=========================  ===========  =============  =========  ==========  ===========  =====  ========  ======
+slow_hot                   2.41         3.85           156        80.0        1.84         1.72   0.77      pass
+fast_cold                  2.74         3.34           153        86.0        2.52         1.71   1.19      pass
+fast_hot_low_vpp30         2.61         3.54           136        93.3        2.27         1.71   0.62      pass
+fast_hot_low_vpp36         2.61         3.54           136        93.3        2.27         1.71   0.66      pass
+fast_hot_passives_slow     2.71         3.38           118        68.6        2.48         1.71   0.76      pass
+slow_cold_passives_fast    2.44         3.89           170        84.5        1.84         1.78   1.55      pass
+=========================  ===========  =============  =========  ==========  ===========  =====  ========  ======
 
-The smallest input differential, 64.4 mV, is at fast MOS and hot with the
-slow MIM, where the local reference's larger MIM is kicked less than the
-bitline. It is 5 mV above the 59 mV of the 30 mV margin and the pair's
-29 mV offset at 3 sigma.
+The smallest input differential, 68.6 mV, is at fast MOS and hot with the
+slow MIM, where the larger local MIM holds the amplifier's reference up
+against SAE's kick while RBL moves. It is 9.6 mV above the 59 mV of the 30 mV margin and the
+amplifier's 29 mV offset at 3 sigma. With the first cut's 25 fF local MIM
+this crossing gave 64.4 mV, and 67.7 mV once the latch was widened, which
+led to the present 3.0 x 3.0 um MIM (``doc/failures.rst``, note 13).
 
 3 Retention
 ===========
@@ -69,19 +71,18 @@ error (``retention``), the input differential must reach 59 mV
 (``sense_input_hold``) and the zero's peak storage node while RWL is high
 must stay 50 mV below MR's threshold less 51 mV (``zero_kick``).
 
-=========================  ======  ==========  ==========  ===========  ==========  ==========  ======
-Crossing                   errors  one droop   zero rise   kick margin  MR thresh.  input       result
-                                   (mV)        (mV)        (mV)         (mV)        (mV)
-=========================  ======  ==========  ==========  ===========  ==========  ==========  ======
-fast_hot_low_vpp30         0       27.1        35.3        178          239         96.8        pass
-fast_hot_low_vpp36         0       25.1        45.1        183          239         96.9        pass
-fast_hot_passives_slow     0       60.2        39.2        173          233         71.4        pass
-=========================  ======  ==========  ==========  ===========  ==========  ==========  ======
+=========================  ======  ==============  ==============  ================  ===============  ==========  ======
+Crossing                   errors  one droop (mV)  zero rise (mV)  kick margin (mV)  MR thresh. (mV)  input (mV)  result
+=========================  ======  ==============  ==============  ================  ===============  ==========  ======
+fast_hot_low_vpp30         0       26.9            39.0            180               239              98.5        pass
+fast_hot_low_vpp36         0       24.8            47.3            184               239              98.6        pass
+fast_hot_passives_slow     0       60.5            41.1            174               233              77.6        pass
+=========================  ======  ==============  ==============  ================  ===============  ==========  ======
 
-The one droops least at 1.08 V (25 to 27 mV, against 60 mV at 1.32 V), since
+The one droops least at 1.08 V (25 to 27 mV, against 60.5 mV at 1.32 V), since
 MR's gate current falls steeply with the stored level, so fast and hot at low
 supply is not the shortest retention of a one here. The zero rises more with
-the 3.6 V boost than with 3.0 V (45 against 35 mV).
+the 3.6 V boost than with 3.0 V (47.3 against 39.0 mV).
 
 4 Write
 =======
@@ -93,17 +94,17 @@ of ``write_one_settle``. The results are given in the following table.
 =========================  ============  ==============  ======
 Crossing                   WWL peak (V)  one short (mV)  result
 =========================  ============  ==============  ======
-slow_hot                   3.00          0.475           pass
+slow_hot                   3.00          0.476           pass
 fast_cold                  3.63          0.001           pass
-slow_cold_passives_fast    3.03          0.002           pass
-hardest_write              3.03          0.067           pass
-shifter_cold               3.63          0.000           pass
-shifter_hot                3.64          0.031           pass
+slow_cold_passives_fast    3.03          0.003           pass
+hardest_write              3.03          0.056           pass
+shifter_cold               3.63          0.001           pass
+shifter_hot                3.64          0.027           pass
 =========================  ============  ==============  ======
 
 At the hardest write (ss, -40 C, VDD 1.32 V, VPP 3.0 V), where the boost
 leaves the write transistor the least overdrive against the largest swing,
-the one lands within 0.1 mV of VDD.
+the one lands within 0.06 mV of VDD.
 
 5 Power-up
 ==========
@@ -113,10 +114,10 @@ then writes and reads a one and a zero. The results are given in the
 following table, against the 100 mV of ``powerup_wordlines`` and the no-error
 of ``powerup_access``; each figure is the worse of the two supply orders.
 
-=========================  ======================  ===========  ======
-Crossing                   highest WWL (mV)        read errors  result
-=========================  ======================  ===========  ======
-fast_cold                  2.41                    0            pass
-shifter_cold               1.38                    0            pass
-shifter_hot                1.95                    0            pass
-=========================  ======================  ===========  ======
+=========================  ================  ===========  ======
+Crossing                   highest WWL (mV)  read errors  result
+=========================  ================  ===========  ======
+fast_cold                  2.41              0            pass
+shifter_cold               1.37              0            pass
+shifter_hot                1.95              0            pass
+=========================  ================  ===========  ======
