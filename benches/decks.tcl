@@ -357,7 +357,16 @@ macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
     puts $out "let vdd_uw = -vdd_current*vdd_level*1e6"
     puts $out "let vpp_uw = -vpp_current*vpp_level*1e6"
     puts $out "let total_uw = vdd_uw + vpp_uw"
-    foreach name {vdd_uw vpp_uw total_uw} {
+    puts $out "* the last four of the five idle cycles, clock running"
+    set from [expr {(22 + 1 + 1) * 20}]
+    set to [expr {$from + 4 * 20}]
+    puts $out "meas tran idle_vdd_current avg i(vvdd) from=${from}n to=${to}n"
+    puts $out "meas tran idle_vpp_current avg i(vvpp) from=${from}n to=${to}n"
+    puts $out "let idle_uw = -(idle_vdd_current*vdd_level + idle_vpp_current*vpp_level)*1e6"
+    puts $out "* Refresh alone: one read and one write-back every 30 cycles, taken as"
+    puts $out "* two cycles of the alternating pattern, and 28 idle cycles."
+    puts $out "let refresh_only_uw = (2*total_uw + 28*idle_uw)/30"
+    foreach name {vdd_uw vpp_uw total_uw idle_uw refresh_only_uw} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"

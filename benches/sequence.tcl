@@ -47,6 +47,8 @@ proc power_sequence {} {
             lappend cycles [cycle W $word [expr {[checkerboard $k] ^ ($k % 4 ? 0xFFFF : 0)}]]
         }
     }
+    # five idle cycles with the clock running, for the power between refreshes
+    for {set k 0} {$k < 5} {incr k} { lappend cycles [cycle I] }
     return $cycles
 }
 
