@@ -7,17 +7,16 @@ of 16 bits, for a 50 MHz clock from -40 to 125 C, VDD 1.08 to 1.32 V and VPP
 3.0 to 3.6 V.
 
 Each figure below names the run that made it. The CI run is the fresh-clone
-run of ``.ci/run`` recorded in section 3 of ``README.md``. The design runs
-are ``signoff sim`` runs of one bench at one corner, made on 2026-12-25 on
-the working tree after commit 7f2980f, with their folders under
-``build/signoff/andret.sim.BENCH``. Benches that instantiate
-``andret_column`` or ``andret_row`` simulate both as extracted from the drawn
-layout (capacitance only), with the control block, predecoders and load
-columns as schematic, and their figures are marked *extracted*. A figure
-marked *schematic* involves no drawn block, and one marked *model* comes
-from the real-number SystemVerilog model. Entries marked *open* were not
-available when this datasheet was written, and are filled in from the final
-CI run.
+run of ``.ci/run`` recorded in section 3 of ``README.md``, whose build folder
+holds every bench's runs under ``build/signoff/andret``. The design runs are
+``signoff sim`` runs of one bench at one corner, made on 2026-12-25 by
+``make plots`` on commit 0549715, whose circuits and benches are those of the
+CI run, with their folders under ``build/signoff/andret.sim.BENCH``. Benches
+that instantiate ``andret_column`` or ``andret_row`` simulate both as
+extracted from the drawn layout (capacitance only), with the control block,
+predecoders and load columns as schematic, and their figures are marked
+*extracted*. A figure marked *schematic* involves no drawn block, and one
+marked *model* comes from the real-number SystemVerilog model.
 
 1 Design
 ========
@@ -59,7 +58,7 @@ and the bitlines are precharged in the low phase. SAE is gated with the
 registered read (RE and not WE) into SAEG, so only a read fires the sense
 amplifiers, and an SR latch holds Q through write and idle cycles. Each sense
 amplifier takes VREF through an always-on PMOS of about 20 kohm onto a local
-25 fF MIM, which keeps the kickback of 16 amplifiers off the shared line. The
+14 fF MIM, which keeps the kickback of 16 amplifiers off the shared line. The
 write drivers release WBL at every CLK rise and hold it while the clock is
 stopped low.
 
@@ -70,7 +69,7 @@ Block                   Count  Content
 ======================  =====  ===============================================================
 andret_bitcell          256    MW, MR, MS and the SN MIM
 andret_precharge        16     PMOS on RBL
-andret_sense_amp        16     StrongARM with 1.2/0.27 um NMOS pair, NAND SR latch, VREF PMOS and MIM
+andret_sense_amp        16     StrongARM with 4.0/0.27 um NMOS pair, NAND SR latch, VREF PMOS and MIM
 andret_write_driver     16     tri-state inverter on WBL
 andret_row              16     read NAND3 and inverter to RWL, write NAND3, HV level shifter and inverter to WWL
 andret_predecoder       2      2-to-4 decoder of core devices
@@ -121,11 +120,11 @@ Parameter                        Value        Corner              Source
 ===============================  ===========  ==================  =======================================
 clock period                     20 ns                            specification
 SAE after CLK rise               3.0 ns       every corner        bench timing (``tsae``)
-CLK 50% to RWL 50%               1.45 ns      ss_cold, -40 C      read, design run, extracted
-RWL 50% to SAEG 50%              1.82 ns      ss_cold, -40 C      read, design run, extracted
-RWL 50% to Q 50% (access)        2.35 ns      ss_cold, -40 C      read, design run, extracted
-CLK 50% to Q 50%, slowest        3.80 ns      ss_cold, -40 C      read, design run, extracted
-CLK 50% to Q 50%, fastest        3.36 ns      ff_hot              read, CI run, extracted
+CLK 50% to RWL 50%               1.45 ns      ss_cold, -40 C      read, CI run, extracted
+RWL 50% to SAEG 50%              1.84 ns      ss_cold, -40 C      read, CI run, extracted
+RWL 50% to Q 50% (access)        2.43 ns      ss_cold, -40 C      read, CI run, extracted
+CLK 50% to Q 50%, slowest        3.88 ns      ss_cold, -40 C      read, CI run, extracted
+CLK 50% to Q 50%, fastest        3.38 ns      ff_hot              read, CI run, extracted
 CLK to register clock            0.115 ns     ss_cold, -40 C      write deck rerun, schematic
 CLK to data latch closing        0.201 ns     ss_cold, -40 C      write deck rerun, schematic
 setup of A, WE, RE               0.83 ns      slow Liberty        sg13g2_dfrbpq_1 setup_rising
@@ -157,16 +156,16 @@ Figure                               Value        Corner     Source
 ===================================  ===========  =========  ===========================================
 refresh period P                     9.6 us       all        ``rtl/andret_refresh.sv``
 row interval                         0.6 us       all        P / 16
-model retention, 3-sigma leakage     200 us       ff_hot     model bench, design run, model
-model retention, 3-sigma leakage     200 us       fs_hot     model bench, design run, model
-refresh margin (retention / 2 - P)   90.4 us      ff_hot     model bench, design run, model
+model retention, 3-sigma leakage     200 us       ff_hot     model bench, CI run, model
+model retention, 3-sigma leakage     200 us       fs_hot     model bench, CI run, model
+refresh margin (retention / 2 - P)   90.4 us      ff_hot     model bench, CI run, model
 ===================================  ===========  =========  ===========================================
 
 The model searches retention only up to 200 us and prints that cap when
 both values still read, so 200 us and the margin of 90.4 us are lower
 bounds at both hot corners. The
-leakage factor at 3 sigma, measured by the bench on MW, was 2.4 at both
-hot corners.
+leakage factor at 3 sigma, measured by the bench on MW, was 2.44 at ff_hot
+and 2.42 at fs_hot (CI run).
 
 4 Results
 =========
@@ -176,41 +175,133 @@ margin, the distance to its limit that is negative when the row is missed.
 The table is printed by ``tclsh scripts/results.tcl build/signoff/andret``
 from the values that signoff writes in ``spec/values.csv`` of a whole run.
 The Netlist column says whether the bench simulates the drawn blocks
-extracted, and whether it is one of the project's command benches.
+extracted, and whether it is one of the project's command benches. The
+table below is that script's output on the CI run, whose verdict was
+SIGNOFF PASS; the mismatch row is given for each of its 30 samples at both
+corners, and the offset row at both ends of its mean +- 3 sigma.
 
-At the time of writing no whole run had been made on this tree, so the
-table below holds only the design runs of the write and read benches at
-ss_cold and of the offset bench at tt (``tclsh scripts/results.tcl
-build/signoff/andret.sim.write build/signoff/andret.sim.read
-build/signoff/andret.sim.sa_offset``). The read bench was run at ss_cold for
-every row it serves, so rows whose corners are tt, ff_hot, sf_cold and
-fs_hot appear here at ss_cold. The table is open until it is printed from
-the final CI run.
-
-.. results table: replace with the output of scripts/results.tcl on the final CI run
-
-===================  ========================  =========  ===============  =========  =============  =========
-Row                  Condition                 Value      Limit            Margin     Status         Netlist
-===================  ========================  =========  ===============  =========  =============  =========
-read_access          ss_cold temp=-40          2.351 ns   at most 4.0 ns   1.649 ns   met            extracted
-read_access          ss_cold temp=125          2.337 ns   at most 4.0 ns   1.663 ns   met            extracted
-read_access_stretch  ss_cold temp=-40          2.351 ns   at most 2.5 ns   0.149 ns   met (stretch)  extracted
-read_access_stretch  ss_cold temp=125          2.337 ns   at most 2.5 ns   0.1631 ns  met (stretch)  extracted
-write_one_settle     ss_cold                   0 mV       at most 60 mV    60 mV      met            extracted
-sense_window         ss_cold temp=-40          1.822 ns   at least 1.5 ns  0.3221 ns  met            extracted
-sense_window         ss_cold temp=125          1.827 ns   at least 1.5 ns  0.3272 ns  met            extracted
-strobe_ratio         ss_cold                   1.777      at least 1.3     0.4774     met            extracted
-strobe_ratio_slow    ss_cold temp=-40          1.777      at least 1.3     0.4774     met            extracted
-strobe_ratio_slow    ss_cold temp=125          1.724      at least 1.3     0.4244     met            extracted
-wbl_release          ss_cold                   1.557 mV   at most 50 mV    48.44 mV   met            extracted
-wbl_release_slow     ss_cold temp=-40          1.557 mV   at most 50 mV    48.44 mV   met            extracted
-wbl_release_slow     ss_cold temp=125          0.77 mV    at most 50 mV    49.23 mV   met            extracted
-sense_input          ss_cold                   98.78 mV   at least 59 mV   39.78 mV   met            extracted
-sense_input_slow     ss_cold temp=-40          98.78 mV   at least 59 mV   39.78 mV   met            extracted
-sense_input_slow     ss_cold temp=125          92.43 mV   at least 59 mV   33.43 mV   met            extracted
-sense_offset         tt, 3sigma of 30 samples  -56.69 mV  at most 29 mV    85.69 mV   met            schematic
-sense_offset         tt, 3sigma of 30 samples  54.19 mV   at most 29 mV    -25.19 mV  missed         schematic
-===================  ========================  =========  ===============  =========  =============  =========
+===================  ========================  ============  ====================  ============  =============  ===================
+Row                  Condition                 Value         Limit                 Margin        Status         Netlist
+===================  ========================  ============  ====================  ============  =============  ===================
+pattern_typical      tt                        0 bits        at most 0 bits        0 bits        met            extracted
+pattern              tt                        0 bits        at most 0 bits        0 bits        met            extracted
+pattern              ss_cold                   0 bits        at most 0 bits        0 bits        met            extracted
+pattern              ff_hot                    0 bits        at most 0 bits        0 bits        met            extracted
+pattern              sf_cold                   0 bits        at most 0 bits        0 bits        met            extracted
+pattern              fs_hot                    0 bits        at most 0 bits        0 bits        met            extracted
+retention            ff_hot hold_us=10         0 bits        at most 0 bits        0 bits        met            extracted
+retention_40us       ff_hot hold_us=40         0 bits        at most 0 bits        0 bits        met (stretch)  extracted
+read_access          ss_cold temp=-40          2.43 ns       at most 4.0 ns        1.57 ns       met            extracted
+read_access          ss_cold temp=125          2.409 ns      at most 4.0 ns        1.591 ns      met            extracted
+read_access_stretch  ss_cold temp=-40          2.43 ns       at most 2.5 ns        0.0696 ns     met (stretch)  extracted
+read_access_stretch  ss_cold temp=125          2.409 ns      at most 2.5 ns        0.0908 ns     met (stretch)  extracted
+write_one_settle     ss_cold                   0.001 mV      at most 60 mV         60 mV         met            extracted
+column_mismatch      ff_hot sample 1           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 2           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 3           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 4           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 5           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 6           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 7           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 8           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 9           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 10          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 11          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 12          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 13          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 14          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 15          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 16          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 17          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 18          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 19          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 20          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 21          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 22          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 23          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 24          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 25          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 26          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 27          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 28          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 29          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ff_hot sample 30          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 1          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 2          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 3          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 4          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 5          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 6          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 7          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 8          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 9          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 10         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 11         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 12         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 13         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 14         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 15         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 16         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 17         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 18         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 19         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 20         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 21         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 22         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 23         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 24         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 25         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 26         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 27         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 28         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 29         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch      ss_cold sample 30         0 bits        at most 0 bits        0 bits        met            command, extracted
+power                tt                        192.3 uW      at most 200 uW        7.687 uW      met            extracted
+model_droop          tt                        0.338 mV      at most 25 mV         24.66 mV      met            command, extracted
+model_droop          ss_cold                   0.012 mV      at most 25 mV         24.99 mV      met            command, extracted
+model_droop          ff_hot                    1.019 mV      at most 25 mV         23.98 mV      met            command, extracted
+model_droop          sf_cold                   0.037 mV      at most 25 mV         24.96 mV      met            command, extracted
+model_droop          fs_hot                    1.319 mV      at most 25 mV         23.68 mV      met            command, extracted
+refresh_bench        tt                        0 errors      at most 0 errors      0 errors      met            command, no circuit
+refresh_reset        tt                        0 outputs     at most 0 outputs     0 outputs     met            command, no circuit
+flow_slack_slow      tt                        0.442 ns      at least 0 ns         0.442 ns      met            command, no circuit
+flow_slack_fast      tt                        0.117 ns      at least 0 ns         0.117 ns      met            command, no circuit
+flow_violations      tt                        0 violations  at most 0 violations  0 violations  met            command, no circuit
+sense_window         ss_cold temp=-40          1.836 ns      at least 1.5 ns       0.336 ns      met            extracted
+sense_window         ss_cold temp=125          1.842 ns      at least 1.5 ns       0.3424 ns     met            extracted
+strobe_ratio         tt                        1.734         at least 1.3          0.4345        met            extracted
+strobe_ratio         ff_hot                    1.707         at least 1.3          0.4067        met            extracted
+strobe_ratio         sf_cold                   1.755         at least 1.3          0.4553        met            extracted
+strobe_ratio         fs_hot                    1.7           at least 1.3          0.4002        met            extracted
+strobe_ratio_slow    ss_cold temp=-40          1.777         at least 1.3          0.4771        met            extracted
+strobe_ratio_slow    ss_cold temp=125          1.724         at least 1.3          0.424         met            extracted
+wbl_release          tt                        1.183 mV      at most 50 mV         48.82 mV      met            extracted
+wbl_release          ff_hot                    0.76 mV       at most 50 mV         49.24 mV      met            extracted
+wbl_release          sf_cold                   1.088 mV      at most 50 mV         48.91 mV      met            extracted
+wbl_release          fs_hot                    1.015 mV      at most 50 mV         48.98 mV      met            extracted
+wbl_release_slow     ss_cold temp=-40          1.553 mV      at most 50 mV         48.45 mV      met            extracted
+wbl_release_slow     ss_cold temp=125          0.771 mV      at most 50 mV         49.23 mV      met            extracted
+sense_input          tt                        80.72 mV      at least 59 mV        21.72 mV      met            extracted
+sense_input          ff_hot                    89.76 mV      at least 59 mV        30.76 mV      met            extracted
+sense_input          sf_cold                   77.99 mV      at least 59 mV        18.99 mV      met            extracted
+sense_input          fs_hot                    86.6 mV       at least 59 mV        27.6 mV       met            extracted
+sense_input_slow     ss_cold temp=-40          72.87 mV      at least 59 mV        13.87 mV      met            extracted
+sense_input_slow     ss_cold temp=125          80 mV         at least 59 mV        21 mV         met            extracted
+sense_offset         tt, 3sigma of 30 samples  -27.03 mV     -29 to 29 mV          1.968 mV      met            schematic
+sense_offset         tt, 3sigma of 30 samples  24.85 mV      -29 to 29 mV          4.153 mV      met            schematic
+sense_input_hold     ff_hot hold_us=10         94.78 mV      at least 59 mV        35.78 mV      met            extracted
+zero_kick            ff_hot hold_us=10         167.6 mV      at least 50 mV        117.6 mV      met            extracted
+powerup_wordlines    tt vdd_first=0            2.045 mV      at most 100 mV        97.96 mV      met            extracted
+powerup_wordlines    tt vdd_first=1            2.044 mV      at most 100 mV        97.96 mV      met            extracted
+powerup_wordlines    ss_cold vdd_first=0       1.247 mV      at most 100 mV        98.75 mV      met            extracted
+powerup_wordlines    ss_cold vdd_first=1       1.247 mV      at most 100 mV        98.75 mV      met            extracted
+powerup_access       tt vdd_first=0            0 bits        at most 0 bits        0 bits        met            extracted
+powerup_access       tt vdd_first=1            0 bits        at most 0 bits        0 bits        met            extracted
+powerup_access       ss_cold vdd_first=0       0 bits        at most 0 bits        0 bits        met            extracted
+powerup_access       ss_cold vdd_first=1       0 bits        at most 0 bits        0 bits        met            extracted
+refresh_margin       ff_hot                    90.4 us       at least 0 us         90.4 us       met            command, extracted
+refresh_margin       fs_hot                    90.4 us       at least 0 us         90.4 us       met            command, extracted
+===================  ========================  ============  ====================  ============  =============  ===================
 
 5 Write transistor and storage node
 ===================================
@@ -223,8 +314,8 @@ only to VDD less its threshold, raised by body effect, and would leak more
 from SN when hot. MW is therefore an sg13_hv_nmos with a 0.6 um channel,
 whose thick oxide and higher threshold cut the hot leakage, and its wordline
 is level-shifted to VPP so that it still passes a full core-level one. At ss_cold (-40 C, VDD
-1.08 V, VPP 3.0 V) a stored one is within 0.000 mV of VDD 3 ns after the
-WWL rise (write bench, design run, extracted), against the specification's
+1.08 V, VPP 3.0 V) a stored one is within 0.001 mV of VDD 3 ns after the
+WWL rise (write bench, CI run, extracted), against the specification's
 60 mV.
 
 The boost has three costs. Every row carries a cross-coupled HV level
@@ -241,19 +332,17 @@ fall and the level 2 ns after it is down on the extracted column, and are
 printed by ``tclsh scripts/results.tcl -steps FILES``. The charge is the step
 times C_SN at the level after the step.
 
-The figures below come from the model bench's design runs at every corner,
-on the extracted column.
-
-.. step table: replace with scripts/results.tcl -steps on the model bench's tables of the final CI run
+The figures below come from the model bench's CI runs at every corner, on
+the extracted column.
 
 =======  =======  =========  ===========  ========  =========  ===========
 Corner   One (V)  Step (mV)  Charge (fC)  Zero (V)  Step (mV)  Charge (fC)
 =======  =======  =========  ===========  ========  =========  ===========
-tt       1.19381  -84.84     -0.805       -0.00509  -79.96     -0.742
-ss_cold  1.07575  -67.33     -0.678       -0.00486  -106.83    -1.055
-ff_hot   1.31241  -89.79     -0.799       -0.00547  -113.73    -0.995
-sf_cold  1.07469  -84.90     -0.805       -0.00452  -131.31    -1.219
+ff_hot   1.31241  -89.78     -0.799       -0.00547  -113.72    -0.995
 fs_hot   1.07431  -89.42     -0.848       -0.00466  -129.24    -1.203
+sf_cold  1.07469  -84.90     -0.805       -0.00452  -131.31    -1.219
+ss_cold  1.07575  -67.33     -0.678       -0.00486  -106.83    -1.055
+tt       1.19381  -84.84     -0.805       -0.00509  -79.96     -0.742
 =======  =======  =========  ===========  ========  =========  ===========
 
 5.2 Storage node capacitor
@@ -272,10 +361,10 @@ at ff_hot are given in the following table.
 =======================================  ========  =================================
 Figure                                   Value     Source
 =======================================  ========  =================================
-one's droop over a 10 us hold            64.0 mV   retention, CI run, extracted
-zero's rise over a 10 us hold            44.9 mV   retention, CI run, extracted
-one's droop over a 40 us hold            186 mV    retention, CI run, extracted
-zero's peak SN while RWL is high         14.9 mV   retention, CI run, extracted
+one's droop over a 10 us hold            64.5 mV   retention, CI run, extracted
+zero's rise over a 10 us hold            47.3 mV   retention, CI run, extracted
+one's droop over a 40 us hold            187 mV    retention, CI run, extracted
+zero's peak SN while RWL is high         14.0 mV   retention, CI run, extracted
 MR's threshold (100 nA x W/L)            233 mV    retention, CI run, schematic
 =======================================  ========  =================================
 
@@ -289,28 +378,29 @@ reference network, so both inputs see the same source and kickback. A
 bisection on the input differential, 12 steps from +-100 mV after both ends
 are shown to decide opposite ways, finds the differential at the
 amplifier's own pins just before SAE rises at which the decision turns. The
-results are given in the following table.
+results of the CI run are given in the following table.
 
 ===================================  ==================  ==================================
 Figure                               Value               Source
 ===================================  ==================  ==================================
-samples                              30                  sa_offset, design run, tt
-mean offset                          -1.25 mV            schematic
-standard deviation                   18.5 mV             schematic
-mean - 3 sigma to mean + 3 sigma     -56.7 to +54.2 mV   schematic
-offset without mismatch              2.86 mV             schematic, nominal models
-CPU time                             2.6 s a sample      one ngspice thread
+samples                              30                  sa_offset, CI run, tt
+mean offset                          -1.09 mV            schematic
+standard deviation                   8.65 mV             schematic
+mean - 3 sigma to mean + 3 sigma     -27.0 to +24.8 mV   schematic
+smallest and largest sample          -17.3 and +10.9 mV  schematic
+CPU time                             3 s a sample        one ngspice thread
 ===================================  ==================  ==================================
 
-The 3-sigma offset of 54 mV is almost twice the 29 mV that the
-``sense_offset`` row allows and that the ``sense_input`` rows assume, so that
-row is missed. The 29
-mV is the input pair's threshold mismatch alone (3.9 mV um over the square
-root of 1.2 x 0.27 um^2, at 3 sigma for two devices). The spread was split by
-rerunning the same 30 samples by hand with the kit's mismatch switched off
-(``mm_ok=0``) on every device of the amplifier but one group. The latch
-NMOS pair (1.0/0.25 um), which sits on the input pair's drains, contributes
-more than the input pair itself, as given in the following table.
+Both ends lie within the 29 mV that the ``sense_offset`` row allows and
+that the ``sense_input`` rows assume. The amplifier was resized to get
+there. In its first sizing (input pair 1.2/0.27 um, latch NMOS 1.0/0.25 um,
+latch PMOS 0.8/0.13 um) the same bench gave -56.7 to +54.2 mV (sigma
+18.5 mV). The spread of that sizing was split by rerunning the same 30
+samples by hand with the kit's mismatch switched off (``mm_ok=0``) on every
+device of the amplifier but one group, as given in the following table. The
+latch NMOS pair, which sits on the input pair's drains, contributed more
+than the input pair itself, since the pair's gain into its drains is only
+about 1.
 
 ==============================  ============  ==================
 Devices left mismatched         Sigma (mV)    Share of variance
@@ -321,34 +411,46 @@ latch PMOS xmpa, xmpb           4.1           5%
 reset PMOS xmra to xmrd         1.6           1%
 tail and reference PMOS         0.1           0%
 none                            0.1           0%
-all (the 30 samples above)      18.5          100%
+all (the 30 samples)            18.5          100%
 ==============================  ============  ==================
 
-The
-``column_mismatch`` row, which reads a whole column with every device
-mismatched at ff_hot and ss_cold, had no read error in 30 samples at either
-corner (CI run), with a worst input differential of 74 mV.
+The present amplifier has a 4.0/0.27 um input pair, 8.0/0.25 um latch NMOS,
+1.6/0.13 um latch PMOS and a 3.0 um tail. A wider pair kicks RBL and the
+local reference apart when SAE rises, so the local MIM was cut from
+4.3 x 4.3 um to 3.0 x 3.0 um, which lets the reference be kicked further
+than RBL and gives the zero its margin back. The sizings tried and their
+figures are in ``doc/failures.rst``, note 13. The ``column_mismatch`` row,
+which reads a whole column with every device mismatched at ff_hot and
+ss_cold, had no read error in 30 samples at either corner (CI run), with a
+worst input differential of 76.2 mV (ss_cold).
 
 7 Power
 =======
 
 Power at 50 MHz comes from the power bench, which runs the whole macro at tt
 with one access per cycle, alternating write and read, and averages the
-supply currents over 16 cycles. Power with refresh only is estimated from
-it, since no bench runs the macro idle. A refresh is two accesses, a read and
-a write-back, every 30 cycles, so its share is 2/30 of the power bench's
-figure. This leaves out the clock, registers and precharge of the 28 cycles
-between refreshes. The figures are given in the following table.
+supply currents over 16 cycles. It then runs five idle cycles with the clock
+running and averages the last four, which gives the power of the clock,
+registers, precharge and leakage between accesses. Power with refresh only
+is one read and one write-back every 30 cycles, taken as two cycles of the
+alternating pattern, and 28 idle cycles: (2 x 192.3 + 28 x 47.1) / 30 uW. The
+figures are given in the following table.
 
 ================================  =========  ======  ================================
 Condition                         Power      Corner  Source
 ================================  =========  ======  ================================
-50 MHz, write and read alternate  161.5 uW   tt      power, CI run, extracted
-of which VDD                      142.1 uW   tt      power, CI run, extracted
-of which VPP                      19.4 uW    tt      power, CI run, extracted
-refresh accesses only             10.8 uW    tt      estimate, 2/30 of 161.5 uW
-idle clock between refreshes      open       tt      not simulated
+50 MHz, write and read alternate  192.3 uW   tt      power, CI run, extracted
+of which VDD                      173.2 uW   tt      power, CI run, extracted
+of which VPP                      19.1 uW    tt      power, CI run, extracted
+50 MHz, idle, clock running       47.1 uW    tt      power, CI run, extracted
+refresh only, 50 MHz clock        56.8 uW    tt      power, CI run, extracted
 ================================  =========  ======  ================================
+
+The power is 7.7 uW inside the specification's 200 uW. It was 161.5 uW in
+the CI run of commit 7645b08, with the first sizing of the sense amplifier.
+Between the two runs the amplifier was enlarged and the decks' inputs were
+moved from 2 ns after the clock's fall to the fall itself; how the rise
+splits between the two was not measured.
 
 8 Area
 ======
@@ -371,23 +473,24 @@ printed by ``tclsh scripts/area.tcl`` and given in the following table.
 ===============================  ==========  ========  ==============================================
 Item                             Area (um2)  um2/bit   Source
 ===============================  ==========  ========  ==============================================
-andret_column (7.20 x 79.49 um)  572.33                drawn GDS
+andret_column (7.20 x 90.59 um)  652.25                drawn GDS
 andret_row (23.61 x 6.56 um)     154.88                drawn GDS
 bit cell (4.96 x 3.28 um)        16.3        16.3      drawn GDS (cell pitch)
 andret_control                   2338                  estimate from schematic
 andret_predecoder, both          145                   estimate from schematic
-array and rows                   12911       50.4      estimate, 162.42 x 79.49 um
-macro                            15394       60.1      estimate
+array and rows                   14714       57.5      estimate, 162.42 x 90.59 um
+macro                            17197       67.2      estimate
 RM_IHPSG13_1P_256x8_c3_bm_bist   17547       8.6       kit LEF, 236.8 x 74.1 um, 2048 bits
 latch array, 256 bits            15842       61.9      estimate from kit LEF sizes
 ===============================  ==========  ========  ==============================================
 
-The macro is about 2.6 times the 6,000 um^2 planned, because the bit cell is
+The macro is about 2.9 times the 6,000 um^2 planned, because the bit cell is
 4.96 x 3.28 um rather than 2.5 x 3 um (TopMetal1 width and spacing of 1.64 um
 around each cell's strap from the MIM to SN) and the column's periphery is
-27 um tall. It is about the size of the latch array. The kit's smallest SRAM
-macro is 14% larger than the estimated Andret macro, but it holds 2048 bits,
-at a seventh of Andret's area per bit.
+38 um tall, most of it the sense amplifier sized for offset. It is 9% larger
+than the latch array. The kit's smallest SRAM macro is 2% larger than the
+estimated Andret macro, but it holds 2048 bits, at an eighth of Andret's
+area per bit.
 
 9 Plots
 =======
@@ -400,23 +503,24 @@ waveforms written out. The slice layout is drawn by ``layout/picture.py``.
 .. figure:: write_settle.png
 
    Write of a one over a zero at ss_cold (-40 C, VDD 1.08 V, VPP 3.0 V),
-   write bench, design run, extracted column and row. SN reaches VDD within
+   write bench, design run on commit 0549715, extracted column and row. SN reaches VDD within
    1 ns of the WWL rise and drops by the coupling step as WWL falls.
 
 .. figure:: read_access.png
 
-   Read of a one and of a zero at ss_cold, -40 C, read bench, design run,
+   Read of a one and of a zero at ss_cold, -40 C, read bench, design run on commit 0549715,
    extracted column and row. The traces are CLK, RWL0, SAE, SAEG, RBL,
    VREF, the amplifier's local reference VREFL and Q0.
 
 .. figure:: retention_droop.png
 
    Stored one and zero over a 10 us hold at ff_hot, model against the
-   extracted column, from a design run of the model bench at ff_hot. Its
-   ``model_droop`` figure, the larger of the two differences after the
-   hold, was 4.3 mV against the specification's 25 mV.
+   extracted column, from a design run of the model bench at ff_hot on
+   commit 0549715. Its ``model_droop`` figure, the larger of the two
+   differences after the hold, was 1.02 mV against the specification's
+   25 mV.
 
 .. figure:: slice_layout.png
 
    The drawn slice, row 0 on the left of the column, from the GDS of
-   ``layout/draw.py``.
+   ``layout/draw.py`` on commit 0549715.

@@ -18,9 +18,13 @@ No.    Failing case                                           Severity          
 R1     Ungated SAE fires all 16 sense amplifiers on write     breaks function    SAE is gated with the registered read (RE and not WE) into   ``pattern`` bench: Q is judged at the end of every cycle,
        and idle cycles, and Q is overwritten with zeros.                         SAEG inside ``andret_control``.                              so a change in a write, idle or WE-and-RE cycle is a bit
                                                                                                                                               error (rows ``pattern_typical`` and ``pattern``).
-R2     Kickback of 16 sense amplifiers sags the shared        breaks function    A kit ``cap_cmim`` of at least 25 fF on every sense          ``pattern`` prints ``vref_sag_mv``; ``read`` and
-       VREF (1 kohm source) by more than the read margin.                        amplifier's VREF input.                                      ``retention`` print the sense margins. The slice carries
-                                                                                                                                              the 15 other sense amplifiers on VREF.
+R2     Kickback of 16 sense amplifiers sags the shared VREF   breaks function    A kit ``cap_cmim`` behind about 20 kohm on every sense       ``pattern`` prints ``vref_sag_mv``, with no bit error at
+       (1 kohm source) by more than the read margin.                             amplifier's VREF input: 25 fF in the first cut, 14 fF (3.0   any corner; ``read`` and ``retention`` print the sense
+                                                                                 x 3.0 um) since the amplifier was resized for offset         margins at the amplifier's own inputs (rows
+                                                                                 (doc/failures.rst, note 13). With the larger pair and        ``sense_input``, ``sense_input_slow``,
+                                                                                 smaller MIM the sag at SAE rose from 47 to 113 mV at ff_hot  ``sense_input_hold``). The slice carries the 15 other
+                                                                                 (CI runs of 7645b08 and 516a67c); each amplifier sees it     sense amplifiers on VREF.
+                                                                                 only through its isolation.
 R3     A fixed SAE time makes access time the bench's own     breaks a row       One SAE delay for every corner; each timed read follows a    ``read`` bench (row ``read_access``), with ``one_margin_mv``
        number, and a read of unchanged data gives Q no                           read of the opposite data.                                   and ``zero_margin_mv`` printed.
        edge to measure.
@@ -91,9 +95,12 @@ A1     CI took 242 to 325 CPU-minutes, past the 120-minute    breaks CI         
                                                                                  from the column alone and its sense window from a 30 ns
                                                                                  slice deck, and the retention holds allow 100 ns steps. The
                                                                                  trapezoidal rule, KLU and a 2 ns step limit in the pattern
-                                                                                 bench (up to 23% faster) each let it stop at some corner,
-                                                                                 and were dropped. The budget is missed; ``cpu_time`` in
-                                                                                 ``signoff/pending`` gives the figure and the attempts.
+                                                                                 bench each let it stop at some corner. KLU on the macro
+                                                                                 decks with the inputs moved to the clock's fall kept every
+                                                                                 corner (doc/failures.rst, note 12): the fresh-clone CI of
+                                                                                 516a67c took 199.4 CPU-minutes and 26.9 minutes on 8 cores.
+                                                                                 The pattern bench is still 23.8 CPU-minutes a corner
+                                                                                 against 20 (``bench_budgets`` in ``signoff/pending``).
 A2     The strobe replica's ratio to the register and         risk               The read deck swings every address bit (word 15 to 0) in a   Own rows ``strobe_ratio`` and ``strobe_ratio_slow``
        predecoder path (at least 1.3) was never measured.                        write cycle and prints CLK to WREN over CLK to the last      (``read.strobe_ratio``, at least 1.3, every corner).
                                                                                  predecoder output.

@@ -82,7 +82,7 @@ The drawn areas, from signoff's `CELL.area_um2` in the CI run of section 3, are 
 
 | Block         | Size (µm)      | Area (µm²) |
 |---------------|----------------|------------|
-| andret_column | 7.20 × 79.49   | 572.33     |
+| andret_column | 7.20 × 90.59   | 652.25     |
 | andret_row    | 23.61 × 6.56   | 154.88     |
 | bit cell      | 4.96 × 3.28    | 16.3       |
 
@@ -95,11 +95,13 @@ predecoders, the slice's 15 load columns (row-0 cells and periphery) and the wir
 
 ## 3 Results
 
-Every figure below was made by one run of `.ci/run` in a fresh clone of commit 7645b08 on 2026-12-25, with HOME
-empty: `make check`, then `signoff run` on `signoff/andret.toml` and `signoff/slice.toml`. It ended SIGNOFF OPEN for
-`andret` and SIGNOFF PASS for `slice`, and took 243.3 CPU-minutes and 36 min 42 s on 8 cores. Every bench that instantiates `andret_column` or `andret_row`
-simulated their netlists extracted from the drawn layout (capacitance only), and the rest of the macro or slice as
-schematic with estimated wire loads. The rows are listed in the following table.
+Every figure below was made by one run of `.ci/run` in a fresh clone of commit 516a67c on 2026-12-25, with HOME
+empty: `make check`, then `signoff run` on `signoff/andret.toml` and `signoff/slice.toml`. It ended SIGNOFF PASS for
+both, with nothing pending from signoff, and took 199.4 CPU-minutes and 26 min 52 s on 8 cores, against the plan's
+210 CPU-minutes and 30 minutes. Every bench that instantiates `andret_column` or `andret_row` simulated their netlists
+extracted from the drawn layout (capacitance only), and the rest of the macro or slice as schematic with estimated
+wire loads. The amplifier's offset comes from the amplifier alone, as schematic. The rows are listed in the following
+table, and every row at every corner, with its margin, is in section 4 of `doc/datasheet.rst`.
 
 | Row                  | Limit          | Figure                                  | Corner                               |
 |----------------------|----------------|-----------------------------------------|--------------------------------------|
@@ -107,42 +109,52 @@ schematic with estimated wire loads. The rows are listed in the following table.
 | pattern              | 0 bit errors   | 0, 0, 0, 0, 0 of 1328 bits | tt, ss_cold, ff_hot, sf_cold, fs_hot |
 | retention            | 0 read errors  | 0 | ff_hot, 10 µs |
 | retention_40us       | 0 read errors  | 0 (stretch) | ff_hot, 40 µs |
-| read_access          | ≤ 4 ns         | 2.35 ns (2.34 ns at 125 °C) | ss_cold, −40 °C |
-| read_access_stretch  | ≤ 2.5 ns       | 2.35 ns (stretch) | ss_cold, −40 °C |
-| write_one_settle     | ≤ 60 mV        | 0.000 mV | ss_cold |
+| read_access          | ≤ 4 ns         | 2.43 ns (2.41 ns at 125 °C) | ss_cold, −40 °C |
+| read_access_stretch  | ≤ 2.5 ns       | 2.43 ns (stretch) | ss_cold, −40 °C |
+| write_one_settle     | ≤ 60 mV        | 0.001 mV | ss_cold |
 | column_mismatch      | 0 read errors  | 0 and 0 in 30 samples each | ff_hot, ss_cold |
-| power                | ≤ 200 µW       | 161.5 µW (142.1 VDD, 19.4 VPP) | tt |
-| sense_window         | ≥ 1.5 ns       | 1.82 ns | ss_cold, −40 and 125 °C |
+| power                | ≤ 200 µW       | 192.3 µW (173.2 VDD, 19.1 VPP); 56.8 µW with refresh only | tt |
+| model_droop          | ≤ 25 mV        | 1.32 mV (worst) | every corner, model against extracted column |
+| refresh_bench        | 0 errors       | 0 | model, Icarus |
+| refresh_reset        | 0 unknown outputs | 0 | Icarus |
+| flow_slack_slow      | ≥ 0 ns         | 0.442 ns | slow library, 5% derate |
+| flow_slack_fast      | ≥ 0 ns         | 0.117 ns | fast library, 5% derate |
+| flow_violations      | 0              | 0 | routed controller |
+| sense_window         | ≥ 1.5 ns       | 1.84 ns | ss_cold, −40 and 125 °C |
 | strobe_ratio (_slow) | ≥ 1.3          | 1.70 (worst) | every corner |
-| wbl_release (_slow)  | ≤ 50 mV        | 1.56 mV (worst) | every corner |
-| sense_input (_slow)  | ≥ 59 mV        | 77.7 mV (worst) | every corner |
-| sense_input_hold     | ≥ 59 mV        | 84.5 mV | ff_hot, 10 µs |
-| zero_kick            | ≥ 50 mV        | 167 mV | ff_hot, 10 µs |
+| wbl_release (_slow)  | ≤ 50 mV        | 1.55 mV (worst) | every corner |
+| sense_input (_slow)  | ≥ 59 mV        | 72.9 mV (worst) | every corner |
+| sense_offset         | within ±29 mV  | −27.0 to +24.8 mV (3σ about the mean, 30 samples) | tt, schematic |
+| sense_input_hold     | ≥ 59 mV        | 94.8 mV | ff_hot, 10 µs |
+| zero_kick            | ≥ 50 mV        | 168 mV | ff_hot, 10 µs |
 | powerup_wordlines    | ≤ 100 mV       | 2.05 mV (worst) | tt, ss_cold, both orders |
 | powerup_access       | 0 read errors  | 0 | tt, ss_cold, both orders |
+| refresh_margin       | ≥ 0 µs         | 90.4 µs (a lower bound) | ff_hot, fs_hot, model |
 | column_reads         | 0 read errors  | 0 | tt, ss_cold, ff_hot |
-| column_input         | ≥ 59 mV        | 79.7 mV (worst) | tt, ss_cold, ff_hot |
-| row_wwl_rise         | ≤ 1 ns         | 0.28 ns (worst) | tt, ss_cold, ff_hot |
-| kit_rule_latchup     | ≤ 20 µm        | 7.18 µm | drawn GDS |
+| column_input         | ≥ 59 mV        | 78.2 mV (worst) | tt, ss_cold, ff_hot |
+| row_wwl_rise         | ≤ 1 ns         | 0.34 ns (worst) | tt, ss_cold, ff_hot |
+| kit_rule_latchup     | ≤ 20 µm        | 13.52 µm | drawn GDS |
 | kit_rule_wide_metal  | 0 violations   | 0 | drawn GDS |
 
-Both drawn blocks have no DRC error in the kit's deck and match their schematics in LVS. The benches also print the
-figures behind the review's findings, given in the following table from the same run.
+Both drawn blocks have no DRC error in the kit's deck and match their schematics in LVS. The three planted faults of
+`signoff/andret.toml` (`row_driver_on_vdd`, `mw_thin_oxide`, `row_counter_wraps`) and the one of `signoff/slice.toml`
+(`turned_bit_cell`) were each caught by the row they name. The benches also print the figures behind the review's
+findings, given in the following table from the same run.
 
 | Figure                                   | Value      | Corner          | Bench      |
 |------------------------------------------|------------|-----------------|------------|
-| highest unselected RWL                   | 89 mV | ff_hot (worst) | pattern |
+| highest unselected RWL                   | 90 mV | ff_hot (worst) | pattern |
 | highest unselected WWL                   | 187 mV | ff_hot (worst) | pattern |
-| VREF sag at SAE                          | 47.0 mV | ff_hot (worst) | pattern |
-| one's droop over a 10 µs hold            | 64.0 mV | ff_hot | retention |
-| zero's rise over a 10 µs hold            | 44.9 mV | ff_hot | retention |
-| zero's peak SN while RWL is high         | 14.9 mV | ff_hot, 10 µs | retention |
+| VREF sag at SAE                          | 113 mV | ff_hot (worst) | pattern |
+| one's droop over a 10 µs hold            | 64.5 mV | ff_hot | retention |
+| zero's rise over a 10 µs hold            | 47.3 mV | ff_hot | retention |
+| zero's peak SN while RWL is high         | 14.0 mV | ff_hot, 10 µs | retention |
 | MR's threshold (100 nA × W/L, VDS = VDD) | 233 mV | ff_hot | retention |
-| one's droop over a 40 µs hold            | 186 mV | ff_hot | retention |
-| CLK 50% to Q 50%                         | 3.36 to 3.80 ns | ff_hot to ss_cold_temp_-40 | read |
-| worst zero margin at SAEG                | 143 mV | ff_hot | read |
-| worst column margin at SAEG, 30 samples  | 146 mV (195 mV) | ff_hot (ss_cold) | column_mc |
-| worst column input differential, 30 samples | 74 mV (108 mV) | ff_hot (ss_cold) | column_mc |
+| one's droop over a 40 µs hold            | 187 mV | ff_hot | retention |
+| CLK 50% to Q 50%                         | 3.38 to 3.88 ns | ff_hot to ss_cold_temp_-40 | read |
+| worst zero margin at SAEG                | 119 mV | ff_hot | read |
+| worst column margin at SAEG, 30 samples  | 127 mV (187 mV) | ff_hot (ss_cold) | column_mc |
+| worst column input differential, 30 samples | 79.9 mV (76.2 mV) | ff_hot (ss_cold) | column_mc |
 
 The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV once the column was extracted. Each row's
 WWL and RWL run 0.43 µm apart on Metal3 across the columns. On a 420 ns run of the pattern deck at ff_hot, by hand, each
@@ -151,29 +163,37 @@ WWL figure comes from was not traced. The slice shows about a sixteenth of this 
 are schematic. No bit error follows at any corner, but the spacing of the two lines is the first thing to widen when
 the cell is drawn again.
 
+The sense amplifier was resized in this run's commit, for an offset within the 29 mV that the input rows assume
+(`doc/failures.rst`, note 13): its input pair is 4.0/0.27 µm and its latch NMOS 8.0/0.25 µm, and its local MIM was
+cut to 3.0 × 3.0 µm so that the zero keeps its margin. The larger amplifier comes with more power (192.3 µW against 161.5 µW in
+the run before, commit 7645b08, whose decks changed their inputs 2 ns after the clock's fall), column height (90.59 against 79.49 µm) and VREF sag (113 against 47.0 mV at ff_hot).
+The sag is on the shared VREF line, which each amplifier sees only through its 20 kΩ isolation; no row holds it, and no read erred at any
+corner with it.
+
 The CPU time of each bench in that run is given in the following table, as the sum of the wall times of its
-single-thread runs on 8 cores, against the plan's budget for one run.
+single-thread runs on 8 cores (from each run's command and log file times), against the plan's budget for one run.
 
 | Bench      | Runs | Each (min) | All (min) | Budget each (min) |
 |------------|------|------------|-----------|-------------------|
-| pattern    |    5 |      32.95 |     164.8 |                20 |
-| power      |    1 |       8.28 |       8.3 |                 4 |
-| retention  |    2 |       5.98 |      12.0 |                 6 |
-| read       |    6 |       1.83 |      11.0 |                 2 |
-| write      |    1 |       1.08 |       1.1 |                 2 |
-| powerup    |    4 |       1.63 |       6.5 |                 1 |
-| column_mc  |   60 |       0.63 |      37.8 |               0.4 |
+| pattern    |    5 |      23.80 |     119.0 |                20 |
+| power      |    1 |       5.92 |       5.9 |                 4 |
+| retention  |    2 |       5.80 |      11.6 |                 6 |
+| read       |    6 |       1.73 |      10.4 |                 2 |
+| write      |    1 |       1.03 |       1.0 |                 2 |
+| powerup    |    4 |       1.39 |       5.6 |                 1 |
+| column_mc  |   60 |       0.56 |      33.6 |               0.4 |
+| sa_offset  |   30 |       0.05 |       1.4 |                   |
+| model      |    5 |       1.55 |       7.7 |                   |
+| refresh    |    1 |       0.18 |       0.2 |                   |
+| flow       |    1 |       1.10 |       1.1 |                   |
 
-The whole run stays above the plan's 180 CPU-minutes and 30 minutes. The pattern bench is the cause, at 33 CPU-minutes
-a corner against 20: the trapezoidal rule, KLU and a 2 ns step limit brought it to about 17 CPU-minutes a corner, but each let one corner or another stop with a time step
-too small once the column and row were extracted (`doc/failures.rst`, note 9), so it runs as in the first cut. This
-stands in `signoff/pending` as `cpu_time`. The mismatch bench is also above its 0.4 CPU-minutes a sample, mostly in the
-slice deck that measures each sample's sense window.
+The whole run is within the plan's 210 CPU-minutes and 30 minutes. The pattern, power, powerup and mismatch benches
+stay above their own budgets, the pattern bench most, at 23.8 CPU-minutes a corner against 20, after the four attempts
+of `doc/failures.rst`, notes 9 and 12; this stands in `signoff/pending` as `bench_budgets`. The mismatch bench's time
+is mostly in the slice deck that measures each sample's sense window.
 
-The sense amplifier's offset is untrimmed. Items that are not met or not built yet are listed in `signoff/pending`,
-with their reasons: the model, the refresh controller with its flow, the circuit fault that must move a model figure,
-the logic fault and the datasheet are not built yet. The range crossings were run outside CI and are recorded in
-`doc/crossings.rst`.
+The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
+(the same as this run's), and are recorded in `doc/crossings.rst`; none failed.
 
 ## 4 Model and refresh
 
