@@ -10,8 +10,9 @@ Each figure below names the run that made it. The CI run is the fresh-clone
 run of ``.ci/run`` recorded in section 3 of ``README.md``, whose build folder
 holds every bench's runs under ``build/signoff/andret``. The design runs are
 ``signoff sim`` runs of one bench at one corner, made on 2026-12-25 by
-``make plots`` on commit 0549715, whose circuits and benches are those of the
-CI run, with their folders under ``build/signoff/andret.sim.BENCH``. Benches
+``make plots`` on commit 0549715, whose circuits and plotted benches are
+those of the CI run, with their folders under
+``build/signoff/andret.sim.BENCH``. Benches
 that instantiate ``andret_column`` or ``andret_row`` simulate both as
 extracted from the drawn layout (capacitance only), with the control block,
 predecoders and load columns as schematic, and their figures are marked

@@ -23,7 +23,7 @@ R2     Kickback of 16 sense amplifiers sags the shared VREF   breaks function   
                                                                                  x 3.0 um) since the amplifier was resized for offset         margins at the amplifier's own inputs (rows
                                                                                  (doc/failures.rst, note 13). With the larger pair and        ``sense_input``, ``sense_input_slow``,
                                                                                  smaller MIM the sag at SAE rose from 47 to 113 mV at ff_hot  ``sense_input_hold``). The slice carries the 15 other
-                                                                                 (CI runs of 7645b08 and 516a67c); each amplifier sees it     sense amplifiers on VREF.
+                                                                                 (CI runs of 7645b08 and ece5fe2); each amplifier sees it     sense amplifiers on VREF.
                                                                                  only through its isolation.
 R3     A fixed SAE time makes access time the bench's own     breaks a row       One SAE delay for every corner; each timed read follows a    ``read`` bench (row ``read_access``), with ``one_margin_mv``
        number, and a read of unchanged data gives Q no                           read of the opposite data.                                   and ``zero_margin_mv`` printed.
@@ -41,14 +41,17 @@ R7     The mismatch row ran the full hold on the slice for    breaks a row and  
        could not absorb a 3-sigma write transistor.                              corner; droop budgets tightened.
 R8     One WBL cannot be held opposite both a one and a       breaks a row       Separate holds for each data value, each judging only the    ``retention`` bench, three holds.
        zero in one hold.                                                         cell under test.
-R9     Refresh was set from retention at typical, and the     breaks function    Refresh at half the shortest model retention over all        Corner ``fs_hot`` runs ``pattern``. The model and refresh
-       fast, hot, low-VDD, high-VPP crossing was in no                           corners; corner ``fs_hot`` added.                            rows are not built yet and stand in ``signoff/pending``.
-       corner.
+R9     Refresh was set from retention at typical, and the     breaks function    Refresh at half the shortest model retention over all        Corner ``fs_hot`` runs ``pattern``; own row
+       fast, hot, low-VDD, high-VPP crossing was in no                           corners; corner ``fs_hot`` added. The controller's P is 9.6  ``refresh_margin`` (``model.refresh_margin_us`` at ff_hot
+       corner.                                                                   us (480 cycles), and the model's retention with 3-sigma      and fs_hot); ``refresh_bench``.
+                                                                                 leakage is at least 200 us at every corner.
 R10    The strobe delay was sized at the fast corner only,    risk               Strobe from a replica of the register and predecoder path,   ``pattern`` prints ``rwl_unselected_mv`` and
        so a stale address can glitch an unselected                               at least 1.3 times that path at every corner.                ``wwl_unselected_mv`` at every corner; own rows
        wordline at slow corners.                                                                                                              ``strobe_ratio`` and ``strobe_ratio_slow`` (A2).
-R11    One C_SN and one coupling step in the model miss the   breaks a row       The model integrates tables of dV/dt against SN for each     Row ``model_droop``, not built yet, in ``signoff/pending``.
-       droop row by 30 to 75 mV.                                                 WBL level and a step for each stored level.
+R11    One C_SN and one coupling step in the model miss the   breaks a row       The model integrates tables of dV/dt against SN for each     Row ``model_droop`` at every corner (``model`` bench, at
+       droop row by 30 to 75 mV.                                                 WBL level and a step for each stored level, with the         most 1.32 mV in the CI run).
+                                                                                 bitline and neighbour coupling measured on the extracted
+                                                                                 column (doc/failures.rst, note 10).
 =====  =====================================================  =================  ===========================================================  ==========================================================
 
 2 Second review
@@ -60,12 +63,13 @@ were checked against the design as built; the table gives the outcome.
 =====  =====================================================  =================  ===========================================================  ==========================================================
 No.    Failing case                                           Severity           Outcome                                                      Covered by
 =====  =====================================================  =================  ===========================================================  ==========================================================
-S1     The refresh controller has no rule for user            breaks function    Not built yet. The controller must hold a ready output low   ``signoff/pending`` rows of the refresh controller.
-       accesses, so a write-back can restore old data over                       for the two consecutive cycles of a refresh (read, then
-       a user write, and a refresh read replaces Q.                              write-back) and keep user read data in its own register.
-S2     Refresh at half the nominal model retention is too     breaks function    Not built yet. The model's retention must use the 3-sigma    ``signoff/pending`` rows of the model and refresh
-       slow for a 3-sigma leaky write transistor.                                write-transistor leakage, and the refresh interval,          controller.
-                                                                                 including any wait for user accesses, is capped at the
+S1     The refresh controller has no rule for user accesses,  breaks function    Built. ``rtl/andret_refresh.sv`` holds ``ready`` low for     Row ``refresh_bench`` (``tb/refresh_tb.sv``: seeded random
+       so a write-back can restore old data over a user                          the two consecutive cycles of a refresh (read, then          traffic, every read checked, a user write asked for
+       write, and a refresh read replaces Q.                                     write-back of the macro's Q through its multiplexer) and     between a refresh read and its write-back); row
+                                                                                 keeps user read data in ``user_q``.                          ``refresh_reset``.
+S2     Refresh at half the nominal model retention is too     breaks function    Built. The model bench computes retention with MW's leakage  Own row ``refresh_margin``; the interval monitor of
+       slow for a 3-sigma leaky write transistor.                                at 3 sigma, and the controller writes every row back         ``tb/refresh_tb.sv`` (row ``refresh_bench``); the fault
+                                                                                 exactly P = 9.6 us apart whatever the user does, below the   ``row_counter_wraps``.
                                                                                  10 us hold that the retention and mismatch rows cover.
 S3     Slice and column benches could fire SAE at a bench     breaks a row       Fixed. The slice contains the real control block,            Own row ``sense_window`` (``read.window_ns`` at ss_cold,
        time while RWL follows CLK through the control                            predecoders and the other columns' periphery as loads, so    -40 and 125 C); ``column_mc`` prints the window it used.
@@ -98,8 +102,8 @@ A1     CI took 242 to 325 CPU-minutes, past the 120-minute    breaks CI         
                                                                                  bench each let it stop at some corner. KLU on the macro
                                                                                  decks with the inputs moved to the clock's fall kept every
                                                                                  corner (doc/failures.rst, note 12): the fresh-clone CI of
-                                                                                 516a67c took 199.4 CPU-minutes and 26.9 minutes on 8 cores.
-                                                                                 The pattern bench is still 23.8 CPU-minutes a corner
+                                                                                 ece5fe2 took 192.0 CPU-minutes and 25.8 minutes on 8 cores.
+                                                                                 The pattern bench is still 22.9 CPU-minutes a corner
                                                                                  against 20 (``bench_budgets`` in ``signoff/pending``).
 A2     The strobe replica's ratio to the register and         risk               The read deck swings every address bit (word 15 to 0) in a   Own rows ``strobe_ratio`` and ``strobe_ratio_slow``
        predecoder path (at least 1.3) was never measured.                        write cycle and prints CLK to WREN over CLK to the last      (``read.strobe_ratio``, at least 1.3, every corner).

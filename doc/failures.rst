@@ -193,7 +193,7 @@ limit, and is the reason the CI budget is missed (see ``cpu_time`` in
 ``signoff/pending``).
 
 10 Model droop off the column by 13 mV at typical
-================================================
+=================================================
 
 The first model stepped each storage node by its own leakage alone. Against
 the extracted column's 10 us holds in the model bench, its droop was off by
@@ -243,10 +243,10 @@ inputs cut the iterations by 9%. The whole pattern bench then took 20.2 to
 21.3 CPU-minutes a corner at ff_hot and sf_cold with no bit error, with four
 other runs sharing the machine (design runs, extracted column and row).
 
-The fresh-clone ``.ci/run`` of commit 516a67c, with the model, the
-controller, its flow and the resized sense amplifier in, took 199.4
-CPU-minutes and 26.9 minutes on 8 cores, within the plan's 210 and 30. The
-pattern bench still takes 23.8 CPU-minutes a corner against its 20, and the
+The fresh-clone ``.ci/run`` of commit ece5fe2, with the model, the
+controller, its flow and the resized sense amplifier in, took 192.0
+CPU-minutes and 25.8 minutes on 8 cores, within the plan's 210 and 30. The
+pattern bench still takes 22.9 CPU-minutes a corner against its 20, and the
 power, power-up and mismatch benches also stay above their own budgets;
 they are listed in ``signoff/pending`` as ``bench_budgets``.
 

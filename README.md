@@ -95,9 +95,9 @@ predecoders, the slice's 15 load columns (row-0 cells and periphery) and the wir
 
 ## 3 Results
 
-Every figure below was made by one run of `.ci/run` in a fresh clone of commit 516a67c on 2026-12-25, with HOME
+Every figure below was made by one run of `.ci/run` in a fresh clone of commit ece5fe2 on 2026-12-25, with HOME
 empty: `make check`, then `signoff run` on `signoff/andret.toml` and `signoff/slice.toml`. It ended SIGNOFF PASS for
-both, with nothing pending from signoff, and took 199.4 CPU-minutes and 26 min 52 s on 8 cores, against the plan's
+both, with nothing pending from signoff, and took 192.0 CPU-minutes and 25 min 50 s on 8 cores, against the plan's
 210 CPU-minutes and 30 minutes. Every bench that instantiates `andret_column` or `andret_row` simulated their netlists
 extracted from the drawn layout (capacitance only), and the rest of the macro or slice as schematic with estimated
 wire loads. The amplifier's offset comes from the amplifier alone, as schematic. The rows are listed in the following
@@ -163,7 +163,7 @@ WWL figure comes from was not traced. The slice shows about a sixteenth of this 
 are schematic. No bit error follows at any corner, but the spacing of the two lines is the first thing to widen when
 the cell is drawn again.
 
-The sense amplifier was resized in this run's commit, for an offset within the 29 mV that the input rows assume
+The sense amplifier was resized before this run (commit 0549715), for an offset within the 29 mV that the input rows assume
 (`doc/failures.rst`, note 13): its input pair is 4.0/0.27 µm and its latch NMOS 8.0/0.25 µm, and its local MIM was
 cut to 3.0 × 3.0 µm so that the zero keeps its margin. The larger amplifier comes with more power (192.3 µW against 161.5 µW in
 the run before, commit 7645b08, whose decks changed their inputs 2 ns after the clock's fall), column height (90.59 against 79.49 µm) and VREF sag (113 against 47.0 mV at ff_hot).
@@ -175,25 +175,25 @@ single-thread runs on 8 cores (from each run's command and log file times), agai
 
 | Bench      | Runs | Each (min) | All (min) | Budget each (min) |
 |------------|------|------------|-----------|-------------------|
-| pattern    |    5 |      23.80 |     119.0 |                20 |
-| power      |    1 |       5.92 |       5.9 |                 4 |
-| retention  |    2 |       5.80 |      11.6 |                 6 |
-| read       |    6 |       1.73 |      10.4 |                 2 |
-| write      |    1 |       1.03 |       1.0 |                 2 |
-| powerup    |    4 |       1.39 |       5.6 |                 1 |
-| column_mc  |   60 |       0.56 |      33.6 |               0.4 |
-| sa_offset  |   30 |       0.05 |       1.4 |                   |
-| model      |    5 |       1.55 |       7.7 |                   |
-| refresh    |    1 |       0.18 |       0.2 |                   |
-| flow       |    1 |       1.10 |       1.1 |                   |
+| pattern    |    5 |      22.94 |     114.7 |                20 |
+| power      |    1 |       6.40 |       6.4 |                 4 |
+| retention  |    2 |       5.99 |      12.0 |                 6 |
+| read       |    6 |       1.63 |       9.8 |                 2 |
+| write      |    1 |       0.92 |       0.9 |                 2 |
+| powerup    |    4 |       1.05 |       4.2 |                 1 |
+| column_mc  |   60 |       0.55 |      32.7 |               0.4 |
+| sa_offset  |   30 |       0.04 |       1.2 |                   |
+| model      |    5 |       1.46 |       7.3 |                   |
+| refresh    |    1 |       0.21 |       0.2 |                   |
+| flow       |    1 |       1.05 |       1.0 |                   |
 
 The whole run is within the plan's 210 CPU-minutes and 30 minutes. The pattern, power, powerup and mismatch benches
-stay above their own budgets, the pattern bench most, at 23.8 CPU-minutes a corner against 20, after the four attempts
+stay above their own budgets, the pattern bench most, at 22.9 CPU-minutes a corner against 20, after the four attempts
 of `doc/failures.rst`, notes 9 and 12; this stands in `signoff/pending` as `bench_budgets`. The mismatch bench's time
 is mostly in the slice deck that measures each sample's sense window.
 
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
-(the same as this run's), and are recorded in `doc/crossings.rst`; none failed.
+(the same as this run's but for the power bench's idle cycles), and are recorded in `doc/crossings.rst`; none failed.
 
 ## 4 Model and refresh
 
