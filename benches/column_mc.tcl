@@ -5,60 +5,13 @@
 
 set here [file dirname [file normalize [info script]]]
 source $here/readout.tcl
+source $here/ngspice.tcl
 
-foreach name {DIR HEADER NETLIST VDD VPP} {
-    if {![info exists env(SIGNOFF_$name)]} {
-        error "SIGNOFF_$name is not set"
-    }
-    set [string tolower $name] $env(SIGNOFF_$name)
-}
-set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-# Any error line, or an ngspice exit code, stops the sample.
-proc simulate {name body} {
-    global dir header netlist stdcells vdd vpp
-    set deck [file join $dir $name.sp]
-    set out [open $deck w]
-    puts $out "* $name"
-    puts $out ".include $header"
-    puts $out ".include $netlist"
-    puts $out ".include $stdcells"
-    puts $out $body
-    puts $out ".param vdd=$vdd vpp=$vpp"
-    puts $out ".end"
-    close $out
-    if {[catch {exec ngspice -b $deck > [file join $dir $name.log] 2>@1} message]} {
-        error "ngspice failed on $name: $message"
-    }
-    set text [slurp [file join $dir $name.log]]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!?\s*$|aborted} $line]} {
-            error "$name: $line"
-        }
-    }
-    return $text
-}
+signoff_env {DIR HEADER NETLIST VDD VPP}
 
 # ---------------------------------------------------------------------------
 # post-hold levels and sense window
 # ---------------------------------------------------------------------------
-
-# A deck of benches/ without its title line and .end, the slice's include
-# pointing at the project's cells.
-proc deck_body {name} {
-    global here
-    set body [slurp $here/$name.sp]
-    set body [string map [list ../cells/ [file dirname $here]/cells/] $body]
-    set body [join [lrange [split $body \n] 1 end] \n]
-    return [regsub -line {^\.end\s*$} $body ""]
-}
 
 set levels [read_values [simulate hold [deck_body hold]] {one_after zero_after}]
 set window [read_values [simulate window [deck_body window]] {rwl_delay_ns window_ns}]

@@ -7,14 +7,9 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source $here/readout.tcl
 source $here/model_figures.tcl
+source $here/ngspice.tcl
 
-foreach name {DIR HEADER NETLIST VDD VPP CORNER TEMP} {
-    if {![info exists env(SIGNOFF_$name)]} {
-        error "SIGNOFF_$name is not set"
-    }
-    set [string tolower $name] $env(SIGNOFF_$name)
-}
-set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+signoff_env {DIR HEADER NETLIST VDD VPP CORNER TEMP}
 
 # MW's threshold mismatch from the kit's 7.0 mV um for sg13_hv_nmos
 set mw_width   0.3
@@ -24,52 +19,6 @@ set sigma_vt   [expr {7.0e-3 / sqrt($mw_width * $mw_length)}]
 # Retention is searched up to this hold. P is at most 10 us, so a longer
 # retention changes no verdict, and it is printed as the cap itself.
 set retention_cap_us 200
-
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-# Any error line, or an ngspice exit code, stops the bench. The notes that
-# ngspice writes to stderr go to their own file, because interleaved with
-# stdout they broke printed figures in two.
-proc simulate {name body} {
-    global dir header netlist stdcells vdd vpp
-    set deck [file join $dir $name.sp]
-    set out [open $deck w]
-    puts $out "* $name"
-    puts $out ".include $header"
-    puts $out ".include $netlist"
-    puts $out ".include $stdcells"
-    puts $out $body
-    puts $out ".param vdd=$vdd vpp=$vpp"
-    puts $out ".end"
-    close $out
-    set log [file join $dir $name.log]
-    set notes [file join $dir $name.err]
-    if {[catch {exec ngspice -b $deck > $log 2> $notes} message]} {
-        error "ngspice failed on $name: $message"
-    }
-    set text [slurp $log]
-    foreach line [split "$text\n[slurp $notes]" \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|failed!?\s*$|aborted} $line]} {
-            error "$name: $line"
-        }
-    }
-    return $text
-}
-
-# A deck of benches/ without its title line and .end, the slice's include
-# pointing at the project's cells.
-proc deck_body {name} {
-    global here
-    set body [slurp $here/$name.sp]
-    set body [string map [list ../cells/ [file dirname $here]/cells/] $body]
-    set body [join [lrange [split $body \n] 1 end] \n]
-    return [regsub -line {^\.end\s*$} $body ""]
-}
 
 proc number {values name} {
     return [dict get $values $name]

@@ -54,7 +54,7 @@ proc rerun {config bench run name saves vectors} {
         error "ngspice failed in $work: $message"
     }
     foreach line [split [slurp $log] \n] {
-        if {[regexp -nocase {^\s*error\b|timestep too small|aborted} $line]} {
+        if {[regexp -nocase {^\s*error\y|timestep too small|aborted} $line]} {
             error "$work: $line"
         }
     }
