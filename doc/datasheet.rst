@@ -59,7 +59,8 @@ and the bitlines are precharged in the low phase. SAE is gated with the
 registered read (RE and not WE) into SAEG, so only a read fires the sense
 amplifiers, and an SR latch holds Q through write and idle cycles. Each sense
 amplifier takes VREF through an always-on PMOS of about 20 kohm onto a local
-14 fF MIM, which keeps the kickback of 16 amplifiers off the shared line. The
+3.0 x 3.0 um MIM (about 14 fF by the kit's capacitance per area), which
+keeps the kickback of 16 amplifiers off the shared line. The
 write drivers release WBL at every CLK rise and hold it while the clock is
 stopped low.
 
@@ -113,7 +114,8 @@ capture each input (sg13g2_dfrbpq_1 for A, WE and RE, and the master
 sg13g2_dlhq_1 latch that closes at CLK rise for D). The macro's own clock
 buffer delays the edge at those cells, and that delay at ss_cold is added
 to the hold time at the pins. It was measured by hand on a rerun of the
-write bench's ss_cold deck with the control block's clock nets saved. No
+write bench's ss_cold deck with the control block's clock nets saved, on
+the tree after commit 7f2980f (schematic control block, unchanged since). No
 credit is taken for it in the setup time.
 
 ===============================  ===========  ==================  =======================================
@@ -349,11 +351,13 @@ tt       1.19381  -84.84     -0.805       -0.00509  -79.96     -0.742
 5.2 Storage node capacitor
 --------------------------
 
-Without a capacitor C_SN is about 1.8 fF for a one and 1.1 fF for a zero,
-mostly MR's gate. The kit's thin-oxide models carry gate tunnelling, and
-MR's gate current of about 1 nA/um^2 at 1.3 V would drain a one in a few
-microseconds at ff_hot, at a rate that does not shrink with MR's size. The
-kit MIM of 1.8 x 2.2 um over each cell adds about 6 fF. Since the droop
+Without a capacitor C_SN would be about 1.8 fF for a one and 1.1 fF for a
+zero, mostly MR's gate (the plan's estimate, not simulated here). The kit's
+thin-oxide models carry gate tunnelling, and MR's gate current of about
+1 nA/um^2 at 1.3 V (the plan's figure) would drain a one in a few
+microseconds at ff_hot, at a rate that does not shrink with MR's size. With
+the kit MIM of 1.8 x 2.2 um over each cell, C_SN is 9.28 fF at 0 V and
+9.49 fF at 1.2 V (model bench's tt table, CI run, extracted column). Since the droop
 rate is the gate current over C_SN, the MIM slows a one's droop about four
 times, and it shrinks the WWL-fall step and RWL's kick on a stored zero
 through MR's overlap in about the same ratio. The resulting hold figures
@@ -396,7 +400,7 @@ Both ends lie within the 29 mV that the ``sense_offset`` row allows and
 that the ``sense_input`` rows assume. The amplifier was resized to get
 there. In its first sizing (input pair 1.2/0.27 um, latch NMOS 1.0/0.25 um,
 latch PMOS 0.8/0.13 um) the same bench gave -56.7 to +54.2 mV (sigma
-18.5 mV). The spread of that sizing was split by rerunning the same 30
+18.5 mV; design run on the tree after commit 7f2980f, schematic). The spread of that sizing was split by rerunning the same 30
 samples by hand with the kit's mismatch switched off (``mm_ok=0``) on every
 device of the amplifier but one group, as given in the following table. The
 latch NMOS pair, which sits on the input pair's drains, contributed more

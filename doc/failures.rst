@@ -293,3 +293,19 @@ input rows held at 59 mV (design runs, extracted column). With the
 trapezoidal rule the slice's row bench stopped at tt with a time step too
 small on VREF while the 16 columns' latches powered up; the slice now runs
 with the gear rule, as the macro does.
+
+14 Error lines of ngspice not found by the command benches
+==========================================================
+
+The model and mismatch benches stop on any line of ngspice's output that
+says a run failed. Their pattern began ``^\s*(error|fatal)\b``, but in a Tcl
+regular expression ``\b`` is a backspace, not a word boundary, so a line
+such as ``Error: unknown subckt`` passed unseen; the other parts of the
+pattern (time step too small, failed measures, aborted runs) did work. The
+plot script had the same pattern. The project's own test of the search,
+written when the two benches' runner was made one file, found it.
+
+Fix: ``\y``, Tcl's word boundary, in ``benches/ngspice.tcl`` (now shared by
+both benches) and in ``scripts/plots.tcl``; ``tests/ngspice.test`` holds a
+line of each kind. No such line stood in the model or mismatch runs of the
+CI run of ece5fe2 (searched in every log and stderr file).

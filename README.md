@@ -36,7 +36,7 @@ Inputs are captured at CLK rise. The control block delays CLK through a replica 
 path before it opens a wordline, so no row sees a stale address. The read wordline is high during the high clock
 phase, and the bitlines are precharged during the low phase. The external SAE is gated with the registered read
 (RE and not WE), so only a read cycle fires the sense amplifiers, and an SR latch holds Q through write and idle
-cycles. Every sense amplifier takes VREF through an always-on PMOS of about 20 kΩ onto a local 14 fF MIM, which keeps the
+cycles. Every sense amplifier takes VREF through an always-on PMOS of about 20 kΩ onto a local 3.0 × 3.0 µm MIM (about 14 fF by the kit's capacitance per area), which keeps the
 kickback of 16 amplifiers off the shared line. The write drivers are enabled while the strobe is high or the clock is
 low, so they release WBL at every CLK rise and hold it through a stopped clock. Each data bit is a master latch closed
 at CLK rise and a slave latch that opens only once the driven WDEN line has fallen, so a driver's data never moves
@@ -156,8 +156,8 @@ findings, given in the following table from the same run.
 | worst column margin at SAEG, 30 samples  | 127 mV (187 mV) | ff_hot (ss_cold) | column_mc |
 | worst column input differential, 30 samples | 79.9 mV (76.2 mV) | ff_hot (ss_cold) | column_mc |
 
-The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV once the column was extracted. Each row's
-WWL and RWL run 0.43 µm apart on Metal3 across the columns. On a 420 ns run of the pattern deck at ff_hot, by hand, each
+The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV (schematic, CI run of a6d58fc) once the column was extracted. Each row's
+WWL and RWL run 0.43 µm apart on Metal3 across the columns. On a 420 ns run of the pattern deck at ff_hot, by hand on commit 7f2980f with the extracted column and row, each
 row's RWL peaked at about 55 mV 1.1 ns after CLK in a write of its own row, as that row's WWL rose to VPP; where the
 WWL figure comes from was not traced. The slice shows about a sixteenth of this coupling, since its other 15 columns
 are schematic. No bit error follows at any corner, but the spacing of the two lines is the first thing to widen when
@@ -218,7 +218,7 @@ the user does, which is below the 10 µs hold that the retention and mismatch ro
 A stopped clock stops refresh too, and lengthens the interval of every row by the length of the stop. Within the
 10 µs that the transistor rows cover, the clock may therefore stop for at most 0.4 µs (20 cycles). A longer stop
 relies on the model's retention alone (at least 200 µs at every corner with the 3σ leakage, the longest hold the
-bench searches), which no transistor row covers, so the data should be written again after it.
+bench searches; model, CI run of section 3), which no transistor row covers, so the data should be written again after it.
 
 The controller has a self-checking testbench around the model in Icarus (`tb/refresh_tb.sv`: seeded random traffic
 over more than three periods, every user read checked against a reference memory, every row's interval checked
