@@ -1,4 +1,7 @@
 * column_alone.sp: the drawn column writes and reads a one and a zero
+* ---------------------------------------------------------------------------
+* column_alone.sp   drawn column, write and read alone
+* ---------------------------------------------------------------------------
 
 .param vpp=3.3
 

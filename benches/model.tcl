@@ -259,13 +259,13 @@ lassign [read_levels reads0 $levels {access_1 access_2 access_3 access_4}] value
 if {[lrange $bits 0 4] ne {0 1 0 1 0}} {
     error "the column read the held levels as [lrange $bits 0 4]"
 }
-set access_ns {}
+set clk_to_q_ns {}
 for {set k 1} {$k < 5} {incr k} {
     set access [number $values access_$k]
     if {$access <= 0 || $access >= 20} {
         error "read $k changed Q $access ns after its cycle start"
     }
-    if {$access_ns eq "" || $access > $access_ns} { set access_ns $access }
+    if {$clk_to_q_ns eq "" || $access > $clk_to_q_ns} { set clk_to_q_ns $access }
 }
 lassign [split_levels [lrange $levels 5 end] [lrange $bits 5 end]] zero_max one_min
 foreach run {1 2} {
@@ -291,7 +291,7 @@ dict set values pair_coupling [format %.5f $pair_coupling]
 dict set values across_coupling [format %.5f $across_coupling]
 dict set values read_one_min  [format %.5f $one_min]
 dict set values read_zero_max [format %.5f $zero_max]
-dict set values access_ns     [format %.3f $access_ns]
+dict set values clk_to_q_ns   [format %.3f $clk_to_q_ns]
 set header [list \
     "tables_$corner.txt    corner tables of the Andret model" \
     "Written by benches/model.tcl at $corner from the extracted column; do not edit by hand." \
@@ -350,7 +350,7 @@ foreach {name value} [list \
         column_zero_droop_mv [expr {([number $column zero_after] - [number $column zero_start]) * 1000}] \
         model_one_droop_mv   [expr {([number $model one_after] - [number $model one_start]) * 1000}] \
         model_zero_droop_mv  [expr {([number $model zero_after] - [number $model zero_start]) * 1000}] \
-        access_ns            $access_ns \
+        clk_to_q_ns          $clk_to_q_ns \
         read_one_min_mv      [expr {$one_min * 1000}] \
         read_zero_max_mv     [expr {$zero_max * 1000}]] {
     puts "$name = [format %.3f $value]"

@@ -147,7 +147,7 @@ proc cap_at {points level} {
 
 set table_keys {corner vdd vpp temp level_one level_zero step_one_mv step_zero_mv charge_one_fc
                 charge_zero_fc wbl_rise_mv wbl_fall_mv pair_coupling across_coupling read_one_min
-                read_zero_max access_ns}
+                read_zero_max clk_to_q_ns}
 
 # The text of a corner's table file. values holds every key of table_keys,
 # and each of points is {SN I_gate I_low I_high C}, the currents at SN with

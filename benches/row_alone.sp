@@ -1,4 +1,7 @@
 * row_alone.sp: the drawn row drives its wordlines into 16 drawn columns
+* ---------------------------------------------------------------------------
+* row_alone.sp      drawn row driving 16 drawn columns
+* ---------------------------------------------------------------------------
 
 .param vpp=3.3
 

@@ -2,9 +2,6 @@
 # draw.py    draws the column and row blocks to GDS
 # ---------------------------------------------------------------------------
 
-# klayout -zz -r layout/draw.py [-rd block=andret_column]
-# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-
 import os
 import sys
 import traceback

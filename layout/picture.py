@@ -2,9 +2,6 @@
 # picture.py    renders the drawn slice to PNG for the README
 # ---------------------------------------------------------------------------
 
-# klayout -zz -r layout/picture.py
-# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-
 import os
 
 import pya

@@ -2,9 +2,6 @@
 # sense_amp.py    andret_sense_amp layout, one per column
 # ---------------------------------------------------------------------------
 
-# klayout -zz -r layout/sense_amp.py
-# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-
 import os
 
 import pya

@@ -129,7 +129,7 @@ module andret_hold_tb;
         string mode;
 
         #1;
-        if (dut.access_ns >= 9.0) $fatal(1, "access time %.3f ns leaves Q unsettled at the check", dut.access_ns);
+        if (dut.clk_to_q_ns >= 9.0) $fatal(1, "CLK to Q of %.3f ns leaves Q unsettled at the check", dut.clk_to_q_ns);
         if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "+vdd is missing");
         if (!$value$plusargs("vpp=%f", vpp)) $fatal(1, "+vpp is missing");
         vref = vdd - 0.15;

@@ -42,7 +42,7 @@ module andret_macro #(
     real   across_coupling;
     real   read_one_min;
     real   read_zero_max;
-    real   access_ns;
+    real   clk_to_q_ns;
     real   leak_scale;
 
     int    points;
@@ -109,7 +109,7 @@ module andret_macro #(
                 else if (key == "step_zero_mv")  begin step_zero     = value * 1e-3;  seen = seen | (1 << 6); end
                 else if (key == "read_one_min")  begin read_one_min  = value;         seen = seen | (1 << 7); end
                 else if (key == "read_zero_max") begin read_zero_max = value;         seen = seen | (1 << 8); end
-                else if (key == "access_ns")     begin access_ns     = value;         seen = seen | (1 << 9); end
+                else if (key == "clk_to_q_ns")   begin clk_to_q_ns   = value;         seen = seen | (1 << 9); end
                 else if (key == "wbl_rise_mv")   begin wbl_rise      = value * 1e-3;  seen = seen | (1 << 10); end
                 else if (key == "wbl_fall_mv")   begin wbl_fall      = value * 1e-3;  seen = seen | (1 << 11); end
                 else if (key == "pair_coupling")   begin pair_coupling   = value; seen = seen | (1 << 12); end
@@ -212,8 +212,8 @@ module andret_macro #(
         if (!$value$plusargs("andret_tables=%s", path)) path = "model/tables_tt.txt";
         if (!$value$plusargs("andret_leak_scale=%f", leak_scale)) leak_scale = 1.0;
         load_tables(path);
-        $display("andret_macro: corner %s from %s, access %.3f ns, leakage scale %.3f",
-                 corner, path, access_ns, leak_scale);
+        $display("andret_macro: corner %s from %s, CLK to Q %.3f ns, leakage scale %.3f",
+                 corner, path, clk_to_q_ns, leak_scale);
 
         // Cells power up discharged through MW, so an unwritten row reads zero.
         for (int index = 0; index < ROWS * BITS; index++) sn[index] = 0.0;
@@ -225,12 +225,12 @@ module andret_macro #(
     end
 
     // -----------------------------------------------------------------------
-    // access
+    // read
     // -----------------------------------------------------------------------
 
-    // SAE and VREF are not used. The access time and the read thresholds
+    // SAE and VREF are not used. CLK to Q and the read thresholds
     // come from column runs with the corner's own SAE delay and VREF.
-    // The lint cannot see that the access time read from the table is
+    // The lint cannot see that the CLK-to-Q time read from the table is
     // never zero.
     /* verilator lint_off ZERODLY */
     always @(posedge CLK) begin
@@ -265,16 +265,16 @@ module andret_macro #(
                 for (int b = 0; b < BITS; b++)
                     if (D[b] === 1'b0 || D[b] === 1'b1) wbl[b] = D[b];
             end else if (WE !== 1'b0) begin
-                Q <= #(access_ns) 'x;
+                Q <= #(clk_to_q_ns) 'x;
             end else if (RE === 1'b1) begin
                 if ($isunknown(A)) value = 'x;
                 else begin
                     row = int'(A);
                     for (int b = 0; b < BITS; b++) value[b] = resolve(sn[row * BITS + b]);
                 end
-                Q <= #(access_ns) value;
+                Q <= #(clk_to_q_ns) value;
             end else if (RE !== 1'b0) begin
-                Q <= #(access_ns) 'x;
+                Q <= #(clk_to_q_ns) 'x;
             end
         end
     end

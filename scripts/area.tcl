@@ -319,14 +319,17 @@ proc main {} {
         "estimate, kit cells at LEF size plus own transistors at NAND2 area each, density $density"
     line "andret_predecoder x2" [format "%.0f" [expr {2 * $predecoder}]] um^2 "estimate, as andret_control"
 
-    # macro: 16 columns abutted, the 16 rows as 8 side-by-side pairs on the
-    # left, control and predecoders as a strip across the full width
-    set width_macro [expr {16 * $block_width(andret_column) + 2 * $block_width(andret_row)}]
-    set core [expr {$width_macro * $block_height(andret_column)}]
+    # macro: 16 columns abutted, the 16 rows as 8 side-by-side pairs beside
+    # the cells, and the control and predecoders at their estimated area.
+    # The rows span only the cells, so the corner beside the column
+    # periphery is not counted; the control block can stand there.
+    set columns [expr {16 * $area(andret_column)}]
+    set rows [expr {16 * $area(andret_row)}]
+    set core [expr {$columns + $rows}]
     set macro [expr {$core + $control + 2 * $predecoder}]
-    line "macro, array and rows" [format "%.0f" $core] um^2 \
-        "estimate, [format %.2f $width_macro] x [format %.2f $block_height(andret_column)] um from the drawn blocks"
-    line "macro" [format "%.0f" $macro] um^2 "estimate, array and rows plus control and predecoders"
+    line "macro, columns and rows" [format "%.0f" $core] um^2 \
+        "estimate, 16 drawn columns and 16 drawn rows, no empty corner"
+    line "macro" [format "%.0f" $macro] um^2 "estimate, columns and rows plus control and predecoders"
     line "macro per bit" [format "%.1f" [expr {$macro / 256.0}]] um^2 "estimate, 256 bits"
 
     # kit SRAM
@@ -335,11 +338,11 @@ proc main {} {
     line "kit SRAM" [format "%.0f" $sram] um^2 "$name, LEF SIZE $width x $height um, $bits bits"
     line "kit SRAM per bit" [format "%.1f" [expr {$sram / $bits}]] um^2 "$name"
 
-    # latch array: a latch a bit, a 16:1 read mux of five MUX4 a bit of Q,
-    # an AND2 word enable a word
-    set latches [estimate [dict create sg13g2_dlhq_1 256 sg13g2_mux4_1 80 sg13g2_and2_1 16] $cells $density]
+    # latch array: the kit's smallest latch a bit, a 16:1 read mux of five
+    # MUX4 a bit of Q, an AND2 word enable a word
+    set latches [estimate [dict create sg13g2_dlhrq_1 256 sg13g2_mux4_1 80 sg13g2_and2_1 16] $cells $density]
     line "latch array" [format "%.0f" $latches] um^2 \
-        "estimate, 256 dlhq_1, 80 mux4_1 read mux, 16 and2_1 word enables, density $density"
+        "estimate, 256 dlhrq_1, 80 mux4_1 read mux, 16 and2_1 word enables, density $density"
     line "latch array per bit" [format "%.1f" [expr {$latches / 256.0}]] um^2 "estimate, 256 bits"
 }
 

@@ -98,10 +98,16 @@ proc read_rows {path {rows {}}} {
     return $rows
 }
 
+# The model bench's figures come from the real-number model, whose tables
+# it measures on the circuit it simulates.
+set model_benches {model}
+
 # How each bench's circuit is simulated: "extracted" where its deck, or a
 # file the deck includes, or its command's cell list names a drawn block,
-# else "schematic"; a command bench says "command" first.
+# else "schematic"; a command bench says "command" first, and a model
+# bench "model, tables from" the circuit.
 proc bench_sources {path} {
+    global model_benches
     set root [file dirname [file dirname $path]]
     set drawn {}
     set benches [dict create]
@@ -143,6 +149,7 @@ proc bench_sources {path} {
             if {[regexp "\\m$cell\\M" $text]} { set found extracted }
         }
         if {$kind ne "" && ![dict exists $entry cell]} { set found "no circuit" }
+        if {$name in $model_benches} { set kind "model, tables from " }
         dict set sources $name "$kind$found"
     }
     return $sources

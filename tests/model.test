@@ -152,7 +152,7 @@ test droop_missing {a missing level fails} -body {
 proc table_values {} {
     return [dict create corner tt vdd 1.2 vpp 3.3 temp 25 level_one 1.19 level_zero -0.005 \
         step_one_mv -85 step_zero_mv -80 charge_one_fc -0.81 charge_zero_fc -0.74 \
-        wbl_rise_mv 14 wbl_fall_mv -13 pair_coupling 0.03 across_coupling 0.02 read_one_min 0.46 read_zero_max 0.45 access_ns 3.6]
+        wbl_rise_mv 14 wbl_fall_mv -13 pair_coupling 0.03 across_coupling 0.02 read_one_min 0.46 read_zero_max 0.45 clk_to_q_ns 3.6]
 }
 
 proc table_points {} {
@@ -172,9 +172,9 @@ test table_point_line {MW's currents are the totals less the gate current} -body
     lindex [regexp -all -inline -line {^point.*$} $text] 1
 } -result {point   0.500   1.0000e-14  -1.0000e-14   2.0000e-14   9.4000e-15}
 
-test table_missing_value {a missing access time fails} -body {
-    format_tables [dict remove [table_values] access_ns] [table_points] {title}
-} -returnCodes error -result {table value access_ns is missing}
+test table_missing_value {a missing CLK-to-Q time fails} -body {
+    format_tables [dict remove [table_values] clk_to_q_ns] [table_points] {title}
+} -returnCodes error -result {table value clk_to_q_ns is missing}
 
 test table_garbled_value {a level that is no number fails} -body {
     format_tables [dict replace [table_values] level_one 1.19V] [table_points] {title}
@@ -196,11 +196,11 @@ proc model_reads {name text} {
 
 test model_reads_table {the model loads a table file written here} -body {
     model_reads good.txt [format_tables [table_values] [table_points] {title}]
-} -match glob -result {andret_macro: corner tt from *, access 3.600 ns, leakage scale 1.000*}
+} -match glob -result {andret_macro: corner tt from *, CLK to Q 3.600 ns, leakage scale 1.000*}
 
-test model_missing_entry {the model stops on a table without its access time} -body {
+test model_missing_entry {the model stops on a table without its CLK-to-Q time} -body {
     set text [format_tables [table_values] [table_points] {title}]
-    model_reads missing.txt [regsub -line {^access_ns.*$} $text ""]
+    model_reads missing.txt [regsub -line {^clk_to_q_ns.*$} $text ""]
 } -returnCodes error -match glob -result {*lacks entries*}
 
 test model_garbled_line {the model stops on a garbled point} -body {

@@ -50,7 +50,7 @@ band    ff_hot                    1.15 V    1.0 to 1.2 V     0.05 V    met (stre
 
 test bench_sources {drawn blocks found through includes and cell lists, not by prefix} -body {
     bench_sources $cases/results_sources.toml
-} -result {through_include extracted plain schematic search {command, extracted} logic {command, no circuit}}
+} -result {through_include extracted plain schematic search {command, extracted} model {model, tables from extracted} logic {command, no circuit}}
 
 test step_table_known {a corner's levels, steps and charges in order} -body {
     lindex [split [step_table [list $cases/results_tables_hot.txt]] \n] 3

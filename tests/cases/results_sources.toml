@@ -17,5 +17,10 @@ cell    = ["leaf",
            "drawn_block"]
 
 [[bench]]
+name    = "model"
+command = "tclsh model.tcl"
+cell    = ["drawn_block"]
+
+[[bench]]
 name     = "logic"
 command  = "tclsh logic.tcl"

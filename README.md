@@ -198,10 +198,10 @@ The sense amplifier's offset is untrimmed. The range crossings were run outside 
 ## 4 Model and refresh
 
 `model/andret_macro.sv` is a real-number SystemVerilog model of the macro with its ports. Each storage node is a real,
-stepped every 10 ns by dV/dt = −(I_MW(SN, WBL) + I_G(SN)) / C_SN(SN) from tables against SN. A write sets the row to
+stepped by dV/dt = −(I_MW(SN, WBL) + I_G(SN)) / C_SN(SN) from tables against SN, every 10 ns in the 10 µs holds and every 50 ns in the retention search. A write sets the row to
 the corner's written level plus its WWL-fall step, and moves the cells beside it and the rest of its column by the
 coupling that the extracted column shows. A read resolves Q against the corner's two read thresholds after the
-corner's access time, and a level between them reads as X. Every number comes from a table file that the model bench
+corner's CLK-to-Q time, and a level between them reads as X. Every number comes from a table file that the model bench
 (`benches/model.tcl`) writes at each corner from short runs of the extracted column. The bench then holds a one and a
 zero for 10 µs with WBL opposite in the model (Icarus) and on the extracted column (ngspice), and prints the
 difference of their droops (row `model_droop`). It also prints the model's retention with the write transistor's
@@ -247,5 +247,7 @@ The commands are listed in the following table.
 | `make tables`    | the model bench at tt, and its table file copied to `model/tables_tt.txt` for the controller's bench |
 | `make plots`     | outside CI: reruns the write and read benches at ss_cold and the model bench at ff_hot, and draws the datasheet's plots into `doc/` |
 
-Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the last line is
-SIGNOFF OPEN.
+Only a run whose last line is SIGNOFF PASS is signed off. A failing item of signoff's own that is listed in
+`signoff/pending` (a key such as `andret:spec:ROW`) turns the last line into SIGNOFF OPEN. The project's own open
+items stand in the same file under keys with no colon. signoff does not judge them, so they leave
+the last line as it is, and `.ci/run` prints the whole list.
