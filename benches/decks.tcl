@@ -338,35 +338,43 @@ macro_deck pattern.sp "checkerboard, inverse and walking ones on the macro" $pat
     puts $out ".end"
 }
 
+# Average current and power of each supply over a window, as
+# PREFIXvdd_uw and so on. VREF's source sits behind its 1 kOhm, so its power
+# is taken at the source and kept out of the row's total of VDD and VPP.
+proc supply_power {out prefix from to} {
+    foreach {supply source level} {vdd vvdd vdd_level vpp vvpp vpp_level vref vref vref_level} {
+        puts $out "meas tran ${prefix}${supply}_current avg i($source) from=$from to=$to"
+        puts $out "let ${prefix}${supply}_ua = -${prefix}${supply}_current*1e6"
+        puts $out "let ${prefix}${supply}_uw = ${prefix}${supply}_ua*$level"
+    }
+    puts $out "let ${prefix}total_uw = ${prefix}vdd_uw + ${prefix}vpp_uw"
+}
+
 set power [power_sequence]
 macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
     set stop [expr {([llength $sequence] + 1) * 20}]
-    puts $out ".save v(clk) v(vdd) v(vpp) i(vvdd) i(vvpp)"
+    puts $out ".save v(clk) v(vdd) v(vpp) v(vrefs) i(vvdd) i(vvpp) i(vref)"
     puts $out ".tran 0.1n ${stop}n 0 0.5n uic"
-    puts $out ""
     puts $out ""
     puts $out ".control"
     power_up $out 15n
-    puts $out "* whole cycles after the first four"
     set from [expr {(4 + 1) * 20}]
-    set to [expr {$from + 16 * 20}]
     puts $out "meas tran vdd_level find v(vdd) at=${from}n"
     puts $out "meas tran vpp_level find v(vpp) at=${from}n"
-    puts $out "meas tran vdd_current avg i(vvdd) from=${from}n to=${to}n"
-    puts $out "meas tran vpp_current avg i(vvpp) from=${from}n to=${to}n"
-    puts $out "let vdd_uw = -vdd_current*vdd_level*1e6"
-    puts $out "let vpp_uw = -vpp_current*vpp_level*1e6"
-    puts $out "let total_uw = vdd_uw + vpp_uw"
+    puts $out "meas tran vref_level find v(vrefs) at=${from}n"
+    puts $out ""
+    puts $out "* whole cycles after the first four"
+    supply_power $out "" ${from}n [expr {$from + 16 * 20}]n
+    puts $out ""
     puts $out "* the last four of the five idle cycles, clock running"
     set from [expr {(22 + 1 + 1) * 20}]
-    set to [expr {$from + 4 * 20}]
-    puts $out "meas tran idle_vdd_current avg i(vvdd) from=${from}n to=${to}n"
-    puts $out "meas tran idle_vpp_current avg i(vvpp) from=${from}n to=${to}n"
-    puts $out "let idle_uw = -(idle_vdd_current*vdd_level + idle_vpp_current*vpp_level)*1e6"
+    supply_power $out idle_ ${from}n [expr {$from + 4 * 20}]n
+    puts $out "let idle_uw = idle_total_uw"
+    puts $out ""
     puts $out "* Refresh alone: one read and one write-back every 30 cycles, taken as"
     puts $out "* two cycles of the alternating pattern, and 28 idle cycles."
     puts $out "let refresh_only_uw = (2*total_uw + 28*idle_uw)/30"
-    foreach name {vdd_uw vpp_uw total_uw idle_uw refresh_only_uw} {
+    foreach name {vdd_uw vpp_uw total_uw vdd_ua vpp_ua vref_ua vref_uw idle_uw idle_vref_ua refresh_only_uw} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"

@@ -360,4 +360,4 @@ foreach {name value} [list \
 # the controller's RTL is missing.
 set period_us [refresh_period_us $root/rtl/andret_refresh.sv]
 puts "period_us = [format %.3f $period_us]"
-puts "refresh_margin_us = [format %.3f [expr {$retention_us / 2.0 - $period_us}]]"
+puts "refresh_margin_us = [format %.3f [refresh_margin_us $retention_us $period_us]]"

@@ -28,6 +28,18 @@ proc refresh_period_us {path} {
     return [expr {$cycles * 0.02}]
 }
 
+# The margin is taken against the 10 us hold that the transistor rows show
+# as well as half the model's retention. The retention search stops at
+# 200 us at the hot corners, which alone would pass any period up to 100 us.
+proc refresh_margin_us {retention_us period_us {hold_us 10.0}} {
+    foreach {name value} [list retention $retention_us period $period_us hold $hold_us] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "refresh margin: $name '$value' is not a positive number of us"
+        }
+    }
+    return [expr {min($retention_us / 2.0, $hold_us) - $period_us}]
+}
+
 # ---------------------------------------------------------------------------
 # read thresholds
 # ---------------------------------------------------------------------------

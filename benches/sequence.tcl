@@ -37,14 +37,17 @@ proc pattern_sequence {} {
     return $cycles
 }
 
+# Writes go to word 0 and reads to word 15, so every address register and
+# both predecoders switch every cycle. Word 15 holds ones, the read that
+# discharges every RBL, and the written data is inverted on each write, so
+# every WBL and every written cell swings.
 proc power_sequence {} {
-    set cycles [list [cycle I]]
-    for {set k 0} {$k < 21} {incr k} {
-        set word [expr {($k / 2) % 16}]
+    set cycles [list [cycle I] [cycle W 15 0xFFFF]]
+    for {set k 0} {$k < 20} {incr k} {
         if {$k % 2} {
-            lappend cycles [cycle R $word]
+            lappend cycles [cycle R 15]
         } else {
-            lappend cycles [cycle W $word [expr {[checkerboard $k] ^ ($k % 4 ? 0xFFFF : 0)}]]
+            lappend cycles [cycle W 0 [expr {$k % 4 ? 0xAAAA : 0x5555}]]
         }
     }
     # five idle cycles with the clock running, for the power between refreshes

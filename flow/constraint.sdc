@@ -26,10 +26,13 @@ set macro_q_min 3.0
 # The macro's inputs land in kit dfrbpq_1 registers and dlhq_1 latches
 # behind its own buf_8 and inv_4 on the clock. Setup is the worst entry of
 # the slow library's setup tables (0.83 ns) rounded up. Hold is the worst
-# hold entry (0.31 ns) plus that buffer and inverter (0.28 ns), all from the
-# slow library, which is the larger at either corner.
+# hold entry (0.31 ns) plus the clock's path through that buffer and
+# inverter, rounded up to 0.1 ns. flow/run.tcl times the path with OpenSTA
+# at the slow library (flow/macro_clock.tcl) before each run and passes it
+# in ANDRET_MACRO_CLOCK_NS. The slow library is the larger at either corner.
 set macro_setup 1.0
-set macro_hold  0.6
+set macro_clock $::env(ANDRET_MACRO_CLOCK_NS)
+set macro_hold  [expr {ceil((0.31 + $macro_clock) * 10) / 10.0}]
 
 # one register input and its wire at the macro's edge
 set macro_load 0.015
@@ -55,5 +58,5 @@ set_input_delay  -max $user_budget -clock clk $user_inputs
 set_input_delay  -min 0.0          -clock clk $user_inputs
 set_output_delay -max $user_budget -clock clk $user_outputs
 set_output_delay -min 0.0          -clock clk $user_outputs
-set_input_delay  0.0 -clock clk [get_ports rst_n]
+set_input_delay  0.0 -clock clk [get_ports {por_n rst_n}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]

@@ -76,3 +76,17 @@ proc check_slacks {slacks json} {
         }
     }
 }
+
+# The macro's clock path in ns, from the one result line of
+# flow/macro_clock.tcl. A delay outside 0 to 2 ns is a broken run.
+proc macro_clock_ns {text} {
+    set found [regexp -all -line -inline {^macro_clock_ns = (\S+)$} $text]
+    if {[llength $found] != 2} {
+        error "no single macro_clock_ns line in the timing run"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || $value <= 0 || $value >= 2} {
+        error "macro_clock_ns is not a delay in ns: $value"
+    }
+    return $value
+}

@@ -30,6 +30,21 @@ file delete -force $work
 file mkdir $work
 
 # ---------------------------------------------------------------------------
+# macro clock path
+# ---------------------------------------------------------------------------
+
+# The hold at the macro's inputs in constraint.sdc takes this delay.
+set env(ANDRET_CLOCK_WORK) $work
+set clock "OpenSTA stopped"
+if {[catch {exec sta -no_init -exit $here/macro_clock.tcl 2>@1} output]
+        || [catch {macro_clock_ns $output} clock]} {
+    puts stderr "the macro clock timing failed: $clock\n$output"
+    exit 1
+}
+set env(ANDRET_MACRO_CLOCK_NS) $clock
+puts [format "macro clock path %.3f ns at the slow library" $clock]
+
+# ---------------------------------------------------------------------------
 # stock flow
 # ---------------------------------------------------------------------------
 

@@ -21,6 +21,7 @@ module refresh_tb;
 
     logic        clk = 1'b0;
     logic        sae = 1'b0;
+    logic        por_n = 1'b0;
     logic        rst_n = 1'b0;
     logic [3:0]  user_a = '0;
     logic [15:0] user_d = '0;
@@ -66,6 +67,7 @@ module refresh_tb;
     int intervals  = 0;
     int changes    = 0;
     int lost       = 0;
+    int resets     = 0;
 
     task automatic fail(input string kind, input string text);
         failures++;
@@ -77,9 +79,13 @@ module refresh_tb;
     // -----------------------------------------------------------------------
 
     // A write presented while ready is low is the controller's write-back,
-    // and the macro performs it at the next rising edge.
+    // and the macro performs it at the next rising edge. Once a row has been
+    // written back after the power-on reset, every later write-back of it
+    // must come exactly PERIOD cycles after the one before, through any
+    // user reset.
     int         cycle = 0;
     int         last_writeback[ROWS];
+    bit         seen[ROWS];
     bit         overdue[ROWS];
     int         longest = 0;
     int         writebacks = 0;
@@ -89,20 +95,28 @@ module refresh_tb;
     bit         monitor_on = 1'b0;
 
     always @(negedge clk) begin
-        writeback_due = rst_n && !ready && mem_we === 1'b1;
+        writeback_due = por_n && !ready && mem_we === 1'b1;
         writeback_row = mem_a;
-        if (rst_n && !ready) refresh_row = mem_a;
+        if (por_n && !ready && (mem_we === 1'b1 || mem_re === 1'b1)) refresh_row = mem_a;
     end
 
     always @(posedge clk) begin
         cycle++;
         if (monitor_on) begin
             if (writeback_due) begin
+                int interval;
+                interval = cycle - last_writeback[writeback_row];
                 writebacks++;
-                if (cycle - last_writeback[writeback_row] > longest)
-                    longest = cycle - last_writeback[writeback_row];
+                if (seen[writeback_row] && interval > longest)
+                    longest = interval;
+                if (seen[writeback_row] && interval != dut.PERIOD) begin
+                    intervals++;
+                    fail("interval", $sformatf("row %0d written back after %0d cycles, not %0d",
+                                               writeback_row, interval, dut.PERIOD));
+                end
                 last_writeback[writeback_row] = cycle;
-                overdue[writeback_row] = 1'b0;
+                seen[writeback_row]           = 1'b1;
+                overdue[writeback_row]        = 1'b0;
             end
             for (int r = 0; r < ROWS; r++)
                 if (!overdue[r] && cycle - last_writeback[r] > dut.PERIOD) begin
@@ -110,6 +124,28 @@ module refresh_tb;
                     intervals++;
                     fail("interval", $sformatf("row %0d not written back for over %0d cycles", r, dut.PERIOD));
                 end
+        end
+    end
+
+    // The schedule restarts with the power-on reset alone.
+    task automatic monitor_start();
+        for (int r = 0; r < ROWS; r++) begin
+            last_writeback[r] = cycle;
+            seen[r]           = 1'b0;
+            overdue[r]        = 1'b0;
+        end
+        monitor_on = 1'b1;
+    endtask
+
+    // In a user reset ready stays low, and the macro sees nothing but the
+    // refresh, whatever the user presents. Both edges are checked, so a
+    // reset that spans a single rising edge is seen.
+    always @(clk) begin
+        if (por_n && !rst_n) begin
+            if (ready !== 1'b0)
+                fail("reset", "ready is not low in a user reset");
+            if ((mem_we !== 1'b0 || mem_re !== 1'b0) && !(dut.refresh_read || dut.refresh_write))
+                fail("reset", $sformatf("the macro sees we=%b re=%b a=%0d in a user reset", mem_we, mem_re, mem_a));
         end
     end
 
@@ -148,12 +184,20 @@ module refresh_tb;
                 fail("mismatch", $sformatf("row %0d read %h, expected %h", row, user_q, expected));
             end
         end
-        if (!checked && held_valid && user_q !== held_q) begin
+        if (!checked && held_valid && rst_n && user_q !== held_q) begin
             changes++;
             fail("user_q changed", $sformatf("%h became %h with no user read due", held_q, user_q));
         end
         held_q     = user_q;
-        held_valid = rst_n;
+        held_valid = rst_n && por_n;
+    end
+
+    // A reset clears user_q and drops a read in flight.
+    always @(negedge rst_n or negedge por_n) begin
+        held_valid = 1'b0;
+        due_cycle.delete();
+        due_data.delete();
+        due_row.delete();
     end
 
     // -----------------------------------------------------------------------
@@ -261,6 +305,76 @@ module refresh_tb;
     endtask
 
     // -----------------------------------------------------------------------
+    // resets
+    // -----------------------------------------------------------------------
+
+    // Power-on reset with the user reset, asserted and released in either
+    // order. The schedule restarts at row 0, so a row may have waited up to
+    // twice the period and its data counts as lost.
+    task automatic power_on(input bit user_first);
+        monitor_on = 1'b0;
+        #3;
+        if (user_first) rst_n = 1'b0; else por_n = 1'b0;
+        #7;
+        if (user_first) por_n = 1'b0; else rst_n = 1'b0;
+        for (int r = 0; r < ROWS; r++) written[r] = 1'b0;
+        repeat (3) @(posedge clk);
+        #4;
+        if (user_first) rst_n = 1'b1; else por_n = 1'b1;
+        if (!user_first) monitor_start();
+        repeat (2) @(posedge clk);
+        #6;
+        if (user_first) por_n = 1'b1; else rst_n = 1'b1;
+        if (user_first) monitor_start();
+        @(posedge clk);
+        #1;
+    endtask
+
+    // A user reset that starts in one phase of a refresh: 0 while the row's
+    // read is presented, 1 in its write-back, 2 in a user cycle between two
+    // refreshes. It spans 0, 1 or 3 rising edges. One edge from the read is
+    // the reset between the read and its write-back. A write is presented
+    // throughout and must not reach the macro, and the rows around the
+    // refresh are read back afterwards.
+    int spans[3] = '{0, 1, 3};
+
+    task automatic user_reset(input int phase, input int edges);
+        logic [3:0] row;
+        int         waits;
+        waits = 0;
+        do begin
+            @(posedge clk);
+            #1;
+            waits++;
+        end while (!(phase == 0 && !ready && mem_re === 1'b1) &&
+                   !(phase == 1 && !ready && mem_we === 1'b1) &&
+                   !(phase == 2 && ready && dut.timer == 3) && waits <= dut.PERIOD);
+        if (waits > dut.PERIOD) begin
+            fail("no refresh", $sformatf("phase %0d not found in %0d cycles", phase, dut.PERIOD));
+            return;
+        end
+        row = refresh_row;
+        resets++;
+
+        if (edges == 1) #12; else #5;
+        rst_n   = 1'b0;
+        user_we = 1'b1;
+        user_re = 1'b0;
+        user_a  = row;
+        user_d  = ~reference[row];
+        repeat (edges) @(posedge clk);
+        #5;
+        user_we = 1'b0;
+        #1 rst_n = 1'b1;
+        @(posedge clk);
+        #1;
+
+        read_row(row);
+        read_row(row - 1'b1);
+        read_row(row + 1'b1);
+    endtask
+
+    // -----------------------------------------------------------------------
     // sequence
     // -----------------------------------------------------------------------
 
@@ -270,11 +384,9 @@ module refresh_tb;
         void'($value$plusargs("seed=%d", seed));
         $display("refresh_tb: period %0d cycles, seed %0d", dut.PERIOD, seed);
 
-        // reset
+        // power-on with the user reset released first
         repeat (3) @(posedge clk);
-        #1 rst_n = 1'b1;
-        for (int r = 0; r < ROWS; r++) last_writeback[r] = cycle;
-        monitor_on = 1'b1;
+        power_on(1'b1);
 
         // every row written once
         for (int r = 0; r < ROWS; r++) write_row(4'(r), $random(seed));
@@ -287,6 +399,20 @@ module refresh_tb;
             write_during_refresh(1);
             write_during_refresh(0);
         end
+
+        // user resets in every phase of a refresh
+        for (int phase = 0; phase < 3; phase++) begin
+            foreach (spans[k]) begin
+                user_reset(phase, spans[k]);
+                random_traffic(ROWS, 1'b1);
+            end
+        end
+
+        // a second power-on, the power-on reset released first, and every
+        // row written again
+        power_on(1'b0);
+        for (int r = 0; r < ROWS; r++) write_row(4'(r), $random(seed));
+        random_traffic(dut.PERIOD, 1'b1);
 
         // The last row holds the inverse of every other row, so each
         // write-back leaves all its bits facing the opposite bitline level.
@@ -302,8 +428,8 @@ module refresh_tb;
 
         $display("reads checked %0d, write-backs %0d, longest write-back interval %0d cycles",
                  reads, writebacks, longest);
-        $display("mismatches %0d, unknown reads %0d, interval violations %0d, user_q changes %0d, lost requests %0d",
-                 mismatches, unknowns, intervals, changes, lost);
+        $display("user resets %0d, mismatches %0d, unknown reads %0d, interval violations %0d, user_q changes %0d, lost requests %0d",
+                 resets, mismatches, unknowns, intervals, changes, lost);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -7,6 +7,7 @@
 module reset_tb;
 
     logic        clk = 1'b0;
+    logic        por_n;
     logic        rst_n;
     logic [3:0]  user_a;
     logic [15:0] user_d;
@@ -53,31 +54,38 @@ module reset_tb;
     // stimulus
     // -----------------------------------------------------------------------
 
-    // Reset is asserted before the first clock edge, so only the
-    // asynchronous path can clear the registers in the first check.
+    // The power-on reset is asserted alone before the first clock edge, so
+    // only its asynchronous path can clear the registers in the first
+    // check. The user reset then joins it, and the two are released one at
+    // a time, so the schedule runs for a whole step with the user side
+    // still held.
+    task automatic clocks(input int count, input string when);
+        repeat (count) begin
+            #10 clk = 1'b1;
+            #5 check(when);
+            #5 clk = 1'b0;
+        end
+    endtask
+
     initial begin
         user_a  = '0;
         user_d  = '0;
         user_we = 1'b0;
         user_re = 1'b0;
         mem_q   = '0;
-        rst_n   = 1'b0;
+        por_n   = 1'b0;
+        rst_n   = 1'b1;
 
-        #5 check("in reset before any clock");
+        #5 check("in the power-on reset before any clock");
 
-        repeat (3) begin
-            #10 clk = 1'b1;
-            #10 clk = 1'b0;
-        end
-        check("in reset with the clock running");
+        rst_n = 1'b0;
+        clocks(3, "in both resets with the clock running");
+
+        por_n = 1'b1;
+        clocks(dut.STEP + 4, "in the user reset alone, refresh running");
+
         rst_n = 1'b1;
-
-        // idle for a whole refresh step and a little more
-        repeat (dut.STEP + 4) begin
-            #10 clk = 1'b1;
-            #5 check("after reset, inputs idle");
-            #5 clk = 1'b0;
-        end
+        clocks(dut.STEP + 4, "after reset, inputs idle");
 
         $display("reset_unknowns = %0d", $countones(unknown));
         $finish;

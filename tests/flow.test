@@ -86,4 +86,28 @@ test agree_missing {finish metrics without the hold slack fail} -body {
     check_slacks [corner_slacks [case flow_slack.rpt]] {"finish__timing__setup__ws": 9.1315}
 } -returnCodes error -result {metric finish__timing__hold__ws is missing}
 
+# ---------------------------------------------------------------------------
+# macro clock path
+# ---------------------------------------------------------------------------
+
+test clock_known_answer {the result line of the timing run, not the path lines} -body {
+    macro_clock_ns "CLK to xdatam0/GATE 0.224 ns\nCLK to xregister0/CLK 0.137 ns\nmacro_clock_ns = 0.224"
+} -result 0.224
+
+test clock_missing {a run that printed no result fails} -body {
+    macro_clock_ns "CLK to xdatam0/GATE 0.224 ns"
+} -returnCodes error -result {no single macro_clock_ns line in the timing run}
+
+test clock_twice {two result lines fail} -body {
+    macro_clock_ns "macro_clock_ns = 0.224\nmacro_clock_ns = 0.137"
+} -returnCodes error -result {no single macro_clock_ns line in the timing run}
+
+test clock_garbled {a delay with its unit typed in fails} -body {
+    macro_clock_ns "macro_clock_ns = 0.224ns"
+} -returnCodes error -result {macro_clock_ns is not a delay in ns: 0.224ns}
+
+test clock_picoseconds {224, a delay in ps, fails} -body {
+    macro_clock_ns "macro_clock_ns = 224"
+} -returnCodes error -result {macro_clock_ns is not a delay in ns: 224}
+
 cleanupTests

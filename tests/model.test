@@ -41,6 +41,30 @@ test period_twice {two PERIOD lines fail} -body {
 } -returnCodes error -match glob -result {refresh period: more than one PERIOD line*}
 
 # ---------------------------------------------------------------------------
+# refresh margin
+# ---------------------------------------------------------------------------
+
+test margin_hold_bound {200 us of retention is bounded by the 10 us hold: 0.4 us at P = 9.6 us} -body {
+    format %.3f [refresh_margin_us 200.0 9.6]
+} -result 0.400
+
+test margin_retention_bound {16 us of retention halves to 8 us, below the hold} -body {
+    format %.3f [refresh_margin_us 16.0 9.6]
+} -result -1.600
+
+test margin_period_past_hold {512 cycles, 10.24 us, miss the hold} -body {
+    expr {[refresh_margin_us 200.0 10.24] < 0}
+} -result 1
+
+test margin_garbled {a retention with a unit typed into it fails} -body {
+    refresh_margin_us 200us 9.6
+} -returnCodes error -result {refresh margin: retention '200us' is not a positive number of us}
+
+test margin_missing {an empty period fails} -body {
+    refresh_margin_us 200.0 {}
+} -returnCodes error -result {refresh margin: period '' is not a positive number of us}
+
+# ---------------------------------------------------------------------------
 # read thresholds
 # ---------------------------------------------------------------------------
 
