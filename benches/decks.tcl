@@ -363,12 +363,11 @@ macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
     puts $out "meas tran vpp_level find v(vpp) at=${from}n"
     puts $out "meas tran vref_level find v(vrefs) at=${from}n"
     puts $out ""
-    puts $out "* whole cycles after the first four"
-    supply_power $out "" ${from}n [expr {$from + 16 * 20}]n
+    puts $out "* two whole periods of the pattern after the first four cycles"
+    supply_power $out "" ${from}n [expr {$from + 8 * 20}]n
     puts $out ""
-    puts $out "* the last four of the five idle cycles, clock running"
-    set from [expr {(22 + 1 + 1) * 20}]
-    supply_power $out idle_ ${from}n [expr {$from + 4 * 20}]n
+    puts $out "* the last two of the three idle cycles, clock running"
+    supply_power $out idle_ [expr {$stop - 2 * 20}]n ${stop}n
     puts $out "let idle_uw = idle_total_uw"
     puts $out ""
     puts $out "* Refresh alone: one read and one write-back every 30 cycles, taken as"

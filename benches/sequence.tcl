@@ -43,15 +43,15 @@ proc pattern_sequence {} {
 # every WBL and every written cell swings.
 proc power_sequence {} {
     set cycles [list [cycle I] [cycle W 15 0xFFFF]]
-    for {set k 0} {$k < 20} {incr k} {
+    for {set k 0} {$k < 10} {incr k} {
         if {$k % 2} {
             lappend cycles [cycle R 15]
         } else {
             lappend cycles [cycle W 0 [expr {$k % 4 ? 0xAAAA : 0x5555}]]
         }
     }
-    # five idle cycles with the clock running, for the power between refreshes
-    for {set k 0} {$k < 5} {incr k} { lappend cycles [cycle I] }
+    # three idle cycles with the clock running, for the power between refreshes
+    for {set k 0} {$k < 3} {incr k} { lappend cycles [cycle I] }
     return $cycles
 }
 

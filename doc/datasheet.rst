@@ -145,12 +145,37 @@ macro on the same clock. Its period is ``PERIOD = 480`` cycles of 20 ns,
 refresh takes two consecutive cycles, a read and the write-back of its Q,
 with ready held low, so a user request waits at most two cycles and 2 of
 every 30 cycles (6.7%) go to refresh. The interval between refreshes of a row
-is at most 9.6 us including waits, below the 10 us hold that the retention
-and mismatch rows cover. The period must also stay below half the model's
-retention with the write transistor's leakage at 3 sigma, which the
-project's own ``refresh_margin`` row checks at the hot corners. A stopped clock stops refresh, so the
-clock may stop only while every row stays within the period of its last
-refresh.
+is exactly 9.6 us, below the 10 us hold that the retention and mismatch
+rows cover. The period must also stay below half the model's retention with
+the write transistor's leakage at 3 sigma. The project's own
+``refresh_margin`` row checks min(retention / 2, 10 us) - P at the hot
+corners.
+
+PERIOD is checked at elaboration. It must be a multiple of 16, give every
+row at least 3 cycles, and PERIOD x 20 ns must be at most 10 us, so the
+accepted values run from 48 to 496 cycles in steps of 16.
+
+The controller's resets and handshake are given in the following table.
+Both resets are asynchronous and active low.
+
+=========  =========  ===========================================================
+Port       Direction  Function
+=========  =========  ===========================================================
+por_n      input      power-on reset, clears the refresh schedule and user side
+rst_n      input      user reset, clears user_q and a read in flight only
+ready      output     high when the request presented in this cycle is taken
+=========  =========  ===========================================================
+
+Refresh goes on through rst_n with ready low, so every row keeps its exact
+interval. por_n restarts the schedule at row 0, which leaves some rows up to
+2 P without a write-back, so it is asserted only at power-up, before any
+data is written. The two resets may be released in either order. A request
+must be held until ready is high at a rising edge.
+
+A stopped clock stops refresh and lengthens every row's interval by the
+stop. The clock may stop for at most 10 us - P, 0.4 us or 20 cycles, where
+10 us is the hold of the ``retention`` row at ff_hot (extracted), the
+longest hold that any transistor row covers.
 
 The refresh figures are given in the following table.
 
@@ -162,6 +187,7 @@ row interval                         0.6 us       all        P / 16
 model retention, 3-sigma leakage     200 us       ff_hot     model bench, CI run, model
 model retention, 3-sigma leakage     200 us       fs_hot     model bench, CI run, model
 refresh margin (retention / 2 - P)   90.4 us      ff_hot     model bench, CI run, model
+clock stop, longest                  0.4 us       all        10 us ``retention`` hold less P
 ===================================  ===========  =========  ===========================================
 
 The model searches retention only up to 200 us and prints that cap when

@@ -309,3 +309,32 @@ Fix: ``\y``, Tcl's word boundary, in ``benches/ngspice.tcl`` (now shared by
 both benches) and in ``scripts/plots.tcl``; ``tests/ngspice.test`` holds a
 line of each kind. No such line stood in the model or mismatch runs of the
 CI run of ece5fe2 (searched in every log and stderr file).
+
+15 Reset restarted the refresh schedule
+=======================================
+
+The controller's one reset, rst_n, cleared the refresh timer and row
+counter with the user side. A reset during a refresh therefore started the
+schedule again at row 0, and the rows behind the restart point waited up to
+twice the period. In the self-checking bench around the model (Icarus, tt
+tables), one reset in row 15's refresh read left row 15 931 cycles
+(18.6 us) between write-backs, and the model then read its stored zero as
+ffff. The bench did not see it, because it reset only once, before any
+data was written. PERIOD was not checked either: 500 ran at 496, 32 never
+raised ready, 16 did not elaborate, and 512 passed every row with
+P = 10.24 us, beyond the 10 us that the transistor rows cover, because the
+bench checked intervals against P itself and ``refresh_margin`` took half
+the model's retention, which its search caps at 200 us.
+
+Fix: a power-on reset por_n clears the schedule, and rst_n clears only
+``user_q`` and a read in flight. Refresh goes on through rst_n with ready
+low, and the macro sees nothing from the user while it is asserted. PERIOD
+must be a multiple of 16, give each row at least 3 cycles, and PERIOD x
+20 ns must be at most 10 us, each checked at elaboration
+(``tests/period.test`` elaborates 512, 500, 32 and 16, which must fail).
+``refresh_margin`` is now min(retention / 2, 10 us) - P. The bench resets
+in the read, in the write-back, across the edge between them and in a user
+cycle, releases por_n and rst_n in either order, and fails any write-back
+interval other than exactly P. The old reset (schedule cleared by rst_n)
+fails it with interval violations, and a ready that stays high in rst_n
+fails its reset check (both tried by hand on copies of the RTL).

@@ -74,4 +74,20 @@ test retention_neighbours {words 1 to 15 hold ones again after the last hold} -b
     lmap word {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { dict get $memory $word }
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
+test power_complementary {from the first access to the idle tail, each cycle flips all four address bits} -body {
+    set cycles [lrange [power_sequence] 1 end-3]
+    set steady 0
+    foreach previous [lrange $cycles 0 end-1] next [lrange $cycles 1 end] {
+        if {([lindex $previous 1] ^ [lindex $next 1]) != 15} { incr steady }
+    }
+    list [llength $cycles] $steady
+} -result {11 0}
+
+test power_data {writes go to word 0 with 0x5555 and 0xAAAA in turn, and reads to word 15 of ones} -body {
+    lmap cycle [lrange [power_sequence] 1 5] {
+        lassign $cycle op address data
+        format "%s %d %04X" $op $address $data
+    }
+} -result {{W 15 FFFF} {W 0 5555} {R 15 0000} {W 0 AAAA} {R 15 0000}}
+
 cleanupTests

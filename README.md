@@ -205,8 +205,10 @@ corner's access time, and a level between them reads as X. Every number comes fr
 (`benches/model.tcl`) writes at each corner from short runs of the extracted column. The bench then holds a one and a
 zero for 10 µs with WBL opposite in the model (Icarus) and on the extracted column (ngspice), and prints the
 difference of their droops (row `model_droop`). It also prints the model's retention with the write transistor's
-leakage at 3σ of the kit's mismatch, and the margin retention / 2 − P, which the own row `refresh_margin` holds at
-0 or more at the hot corners. `model/tables_tt.txt` is written by `make tables` from the bench's tt run.
+leakage at 3σ of the kit's mismatch, and the margin min(retention / 2, 10 µs) − P, which the own row
+`refresh_margin` holds at 0 or more at the hot corners. The 10 µs is the longest hold that the transistor rows cover
+(`retention` and `column_mismatch` at ff_hot, extracted), because the model's retention search stops at 200 µs and
+would otherwise pass any period up to 100 µs. `model/tables_tt.txt` is written by `make tables` from the bench's tt run.
 
 `rtl/andret_refresh.sv` sits between the user and the macro on the same clock. Its period P is `PERIOD = 480`
 cycles, 9.6 µs at 50 MHz, so a row falls due every 30 cycles, on a free-running timer. A due refresh takes two
@@ -215,18 +217,42 @@ while `ready` is low. A user request waits at most two cycles, and 2 cycles in 3
 data is held in `user_q`, which a refresh read never changes. Every row is written back exactly P apart whatever
 the user does, which is below the 10 µs hold that the retention and mismatch rows cover.
 
-A stopped clock stops refresh too, and lengthens the interval of every row by the length of the stop. Within the
-10 µs that the transistor rows cover, the clock may therefore stop for at most 0.4 µs (20 cycles). A longer stop
-relies on the model's retention alone (at least 200 µs at every corner with the 3σ leakage, the longest hold the
-bench searches; model, CI run of section 3), which no transistor row covers, so the data should be written again after it.
+PERIOD is checked when the controller is elaborated. It must be a multiple of the 16 rows, give each row at least
+3 cycles (a read, a write-back and one user cycle), and PERIOD × 20 ns must be at most 10 µs. Any other value stops
+elaboration with an error, so the longest period is 496 cycles (9.92 µs) and the shortest 48.
+
+The controller has two asynchronous resets, active low, listed in the following table.
+
+| Port    | Clears                                          | Refresh during the reset            |
+|---------|-------------------------------------------------|-------------------------------------|
+| `por_n` | the refresh schedule (timer and row) and the user side | stopped, and restarted at row 0 |
+| `rst_n` | the user side only (`user_q` and a read in flight) | goes on, with `ready` low        |
+
+`por_n` is asserted once, at power-up, while the macro holds no data. A restart of the schedule leaves the rows
+behind the restart point up to twice P without a write-back, so `por_n` must never be used to reset a running
+system that keeps its data; `rst_n` is the reset for that. The two may be asserted and released in either order.
+The user must present a request and hold it until `ready` is high at a rising edge. A request presented while
+`ready` is low, in a refresh cycle or in a reset, is not taken and must be presented again.
+
+A stopped clock stops refresh too, and lengthens the interval of every row by the length of the stop. The clock may
+therefore stop for at most 10 µs − P, 0.4 µs (20 cycles), where 10 µs is the hold of the `retention` row (ff_hot,
+extracted), the longest that a transistor row covers. A longer stop relies on the model's retention alone (at least
+200 µs at every corner with the 3σ leakage, the longest hold the bench searches; model, CI run of section 3), which no
+transistor row covers, so the data should be written again after it.
 
 The controller has a self-checking testbench around the model in Icarus (`tb/refresh_tb.sv`: seeded random traffic
-over more than three periods, every user read checked against a reference memory, every row's interval checked
-against P, and a user write asked for between a refresh read and its write-back). The model's leakage is scaled in
-that bench so that a zero left for 1.75 P reads wrongly, so a missed refresh loses data that the bench sees. A reset
-test fails on any unknown output. `flow/run.tcl` takes the controller through the kit's stock OpenROAD flow on
+over more than three periods, every user read checked against a reference memory, every row's write-back interval
+checked to be exactly P, and a user write asked for between a refresh read and its write-back). User resets fall in
+each phase of a refresh (the read, the write-back and a user cycle), within one cycle, across one rising edge (from a
+read into its write-back) and across three, with a write presented that the macro must never see. Two power-on resets
+release `por_n` and `rst_n` in either order. The model's leakage is scaled in that bench so that a zero left for
+1.75 P reads wrongly, so a missed refresh loses data that the bench sees. A reset test fails on any unknown output,
+with `por_n` alone, both resets, and `rst_n` alone while refresh runs. `tests/period.test` elaborates PERIOD = 512,
+500, 32 and 16, each of which must fail, and 480, 496 and 48, which must pass. `flow/run.tcl` takes the controller through the kit's stock OpenROAD flow on
 ihp-sg13g2 with the slow and fast libraries and a 5% derate, with the macro's clock to Q, multiplexer and input
-setup constrained as one path.
+setup constrained as one path. The hold at the macro's inputs is the slow library's worst register hold (0.31 ns)
+plus the macro's own clock path to its input registers and latches, rounded up to 0.1 ns. The script times that path
+with OpenSTA at the slow library before each run (`flow/macro_clock.tcl`, 0.224 ns on this tree, so 0.6 ns).
 
 ## 5 Building and testing
 
