@@ -338,12 +338,17 @@ macro_deck pattern.sp "checkerboard, inverse and walking ones on the macro" $pat
     puts $out ".end"
 }
 
-# Average current and power of each supply over a window, as
+# Average current and power of each supply over a window in ns, as
 # PREFIXvdd_uw and so on. VREF's source sits behind its 1 kOhm, so its power
 # is taken at the source and kept out of the row's total of VDD and VPP.
-proc supply_power {out prefix from to} {
+# ngspice averages a window past the end of the run to zero without a
+# word, so the window is checked against the run here.
+proc supply_power {out prefix from to stop} {
+    if {!(0 <= $from && $from < $to && $to <= $stop)} {
+        error "power window $from to $to ns is not inside the $stop ns run"
+    }
     foreach {supply source level} {vdd vvdd vdd_level vpp vvpp vpp_level vref vref vref_level} {
-        puts $out "meas tran ${prefix}${supply}_current avg i($source) from=$from to=$to"
+        puts $out "meas tran ${prefix}${supply}_current avg i($source) from=${from}n to=${to}n"
         puts $out "let ${prefix}${supply}_ua = -${prefix}${supply}_current*1e6"
         puts $out "let ${prefix}${supply}_uw = ${prefix}${supply}_ua*$level"
     }
@@ -364,10 +369,10 @@ macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
     puts $out "meas tran vref_level find v(vrefs) at=${from}n"
     puts $out ""
     puts $out "* two whole periods of the pattern after the first four cycles"
-    supply_power $out "" ${from}n [expr {$from + 8 * 20}]n
+    supply_power $out "" $from [expr {$from + 8 * 20}] $stop
     puts $out ""
-    puts $out "* the last two of the three idle cycles, clock running"
-    supply_power $out idle_ [expr {$stop - 2 * 20}]n ${stop}n
+    puts $out "* the second of the two idle cycles, clock running"
+    supply_power $out idle_ [expr {$stop - 20}] $stop $stop
     puts $out "let idle_uw = idle_total_uw"
     puts $out ""
     puts $out "* Refresh alone: one read and one write-back every 30 cycles, taken as"

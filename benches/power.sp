@@ -35,37 +35,37 @@ va3 a3_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd}
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
 vd0 d0_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd})
 xd1 d1 d1_s vdrv 0 sg13g2_inv_1
-vd1 d1_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd1 d1_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd})
 xd2 d2 d2_s vdrv 0 sg13g2_inv_1
 vd2 d2_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd})
 xd3 d3 d3_s vdrv 0 sg13g2_inv_1
-vd3 d3_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd3 d3_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd})
 xd4 d4 d4_s vdrv 0 sg13g2_inv_1
 vd4 d4_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd})
 xd5 d5 d5_s vdrv 0 sg13g2_inv_1
-vd5 d5_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd5 d5_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd})
 xd6 d6 d6_s vdrv 0 sg13g2_inv_1
 vd6 d6_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd})
 xd7 d7 d7_s vdrv 0 sg13g2_inv_1
-vd7 d7_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd7 d7_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd})
 xd8 d8 d8_s vdrv 0 sg13g2_inv_1
 vd8 d8_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd})
 xd9 d9 d9_s vdrv 0 sg13g2_inv_1
-vd9 d9_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd9 d9_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd})
 xd10 d10 d10_s vdrv 0 sg13g2_inv_1
 vd10 d10_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd})
 xd11 d11 d11_s vdrv 0 sg13g2_inv_1
-vd11 d11_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd11 d11_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd})
 xd12 d12 d12_s vdrv 0 sg13g2_inv_1
 vd12 d12_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd})
 xd13 d13 d13_s vdrv 0 sg13g2_inv_1
-vd13 d13_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd13 d13_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd})
 xd14 d14 d14_s vdrv 0 sg13g2_inv_1
 vd14 d14_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd})
 xd15 d15 d15_s vdrv 0 sg13g2_inv_1
-vd15 d15_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd15 d15_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd})
+vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {210e-9} {vdd} {210.1e-9} 0 {230e-9} 0 {230.1e-9} {vdd} {250e-9} {vdd} {250.1e-9} 0 {270e-9} 0 {270.1e-9} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
 vre re_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd} {230e-9} {vdd} {230.1e-9} 0 {250e-9} 0 {250.1e-9} {vdd})
 xsae sae sae_s vdrv 0 sg13g2_inv_1
@@ -132,14 +132,14 @@ let vref_ua = -vref_current*1e6
 let vref_uw = vref_ua*vref_level
 let total_uw = vdd_uw + vpp_uw
 
-* the last two of the three idle cycles, clock running
-meas tran idle_vdd_current avg i(vvdd) from=280n to=320n
+* the second of the two idle cycles, clock running
+meas tran idle_vdd_current avg i(vvdd) from=300n to=320n
 let idle_vdd_ua = -idle_vdd_current*1e6
 let idle_vdd_uw = idle_vdd_ua*vdd_level
-meas tran idle_vpp_current avg i(vvpp) from=280n to=320n
+meas tran idle_vpp_current avg i(vvpp) from=300n to=320n
 let idle_vpp_ua = -idle_vpp_current*1e6
 let idle_vpp_uw = idle_vpp_ua*vpp_level
-meas tran idle_vref_current avg i(vref) from=280n to=320n
+meas tran idle_vref_current avg i(vref) from=300n to=320n
 let idle_vref_ua = -idle_vref_current*1e6
 let idle_vref_uw = idle_vref_ua*vref_level
 let idle_total_uw = idle_vdd_uw + idle_vpp_uw

@@ -40,18 +40,20 @@ proc pattern_sequence {} {
 # Writes go to word 0 and reads to word 15, so every address register and
 # both predecoders switch every cycle. Word 15 holds ones, the read that
 # discharges every RBL, and the written data is inverted on each write, so
-# every WBL and every written cell swings.
+# every WBL and every written cell swings. The bench averages cycles 5 to
+# 12, and cycle 13 is still a write because its inputs change 10 ns before
+# its rise, inside cycle 12.
 proc power_sequence {} {
     set cycles [list [cycle I] [cycle W 15 0xFFFF]]
-    for {set k 0} {$k < 10} {incr k} {
+    for {set k 0} {$k < 11} {incr k} {
         if {$k % 2} {
             lappend cycles [cycle R 15]
         } else {
             lappend cycles [cycle W 0 [expr {$k % 4 ? 0xAAAA : 0x5555}]]
         }
     }
-    # three idle cycles with the clock running, for the power between refreshes
-    for {set k 0} {$k < 3} {incr k} { lappend cycles [cycle I] }
+    # two idle cycles with the clock running, for the power between refreshes
+    lappend cycles [cycle I] [cycle I]
     return $cycles
 }
 

@@ -187,12 +187,15 @@ row interval                         0.6 us       all        P / 16
 model retention, 3-sigma leakage     200 us       ff_hot     model bench, CI run, model
 model retention, 3-sigma leakage     200 us       fs_hot     model bench, CI run, model
 refresh margin (retention / 2 - P)   90.4 us      ff_hot     model bench, CI run, model
+refresh margin, hold-bounded         0.4 us       ff_hot     model bench, design run of d594304, model
 clock stop, longest                  0.4 us       all        10 us ``retention`` hold less P
 ===================================  ===========  =========  ===========================================
 
 The model searches retention only up to 200 us and prints that cap when
 both values still read, so 200 us and the margin of 90.4 us are lower
-bounds at both hot corners. The
+bounds at both hot corners. The CI run took the margin as retention / 2 - P.
+The row now takes min(retention / 2, 10 us) - P, which gave 0.4 us at ff_hot
+in a design run of the model bench, the same as the longest clock stop. The
 leakage factor at 3 sigma, measured by the bench on MW, was 2.44 at ff_hot
 and 2.42 at fs_hot (CI run).
 

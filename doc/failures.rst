@@ -338,3 +338,48 @@ cycle, releases por_n and rst_n in either order, and fails any write-back
 interval other than exactly P. The old reset (schedule cleared by rst_n)
 fails it with interval violations, and a ready that stays high in rst_n
 fails its reset check (both tried by hand on copies of the RTL).
+
+16 Read wordline lifts its own write wordline
+=============================================
+
+The pattern bench's highest unselected WWL was 187 mV at ff_hot and 134 mV
+at tt (CI run of ece5fe2), against 12.2 mV on the schematic column, and its
+source was not traced. A short deck of the pattern bench's parts at ff_hot
+(nine cycles: rows 2 and 9 written with ones, each read twice, row 2
+written with zeros between), with the extracted column and row and every
+wordline saved, placed it in each row's own read. As the row's RWL rises,
+its WWL peaks 0.03 to 0.05 ns after RWL's 50% point, at 181 to 187 mV, and
+stays above 100 mV for 0.14 to 0.15 ns. Every other unselected WWL stays
+below 39 mV in that run, its highest 0.8 ns after the clock rise of the
+first write. The deck printed the same 187 mV as the pattern bench.
+
+Cause: each row's RWL and WWL run 0.43 um apart on Metal3 across the
+columns, 0.74 fF per column and 0.16 fF in the row, about 12 fF in all.
+RWL rises to VDD in about 0.1 ns, faster than WWL's hold-low NMOS
+(1.0/0.45 um thick oxide) can hold it. Two reruns of the same deck
+confirmed it. With only each row's RWL-to-WWL capacitor removed from the
+extracted column and row netlists, the read peak fell to 10 mV. With the
+hold-low NMOS doubled to 2.0/0.45 um in the extracted row netlist, it fell
+to 117 mV.
+
+Cost: the storage node's leakage out of a one (SN at 1.2 V, WBL at 0 V,
+ff, 125 C, DC on the schematic cell) is 65 pA with WWL at 0 V, most of it
+MR's gate current, 500 pA at 200 mV and 1.27 nA at 250 mV, and the node
+holds 5.0 fF. Integrated over the measured bump, the leakage above its
+level at rest takes 4.7 to 5.2 uV from a stored one in each read of its row,
+1.2 to 1.3 mV over 10 us of reads every other cycle (250 reads), against
+the one's 64.5 mV droop over a 10 us hold (CI run). No bit error follows
+at any corner. With the doubled NMOS the loss would be 1.2 to 1.3 uV a
+read, 0.3 mV over 10 us.
+
+Fix: not mended here. A wider hold-low NMOS is a change of the drawn row,
+with a second thick-oxide finger, more load on lvlb behind the weak
+level-shifter PMOS, and every bench on the row to be run again, for about
+1 mV in 10 us. The dense core redraws the wordlines, and the spacing of
+RWL to WWL (or a shield between them) is the mend to be made there. The
+own row ``wwl_unselected`` now holds the peak to 250 mV at every corner.
+At that peak the same bump shape would take 3.4 mV over 10 us of reads, a
+tenth of the 35.8 mV by which the one's input after a 10 us hold clears
+its 59 mV row (``sense_input_hold``, CI run), with SN's loss counted one
+to one at the input. A clock-running 10 us hold, about 90 CPU-minutes on
+the slice, is not run in CI.

@@ -75,13 +75,13 @@ test retention_neighbours {words 1 to 15 hold ones again after the last hold} -b
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test power_complementary {from the first access to the idle tail, each cycle flips all four address bits} -body {
-    set cycles [lrange [power_sequence] 1 end-3]
+    set cycles [lrange [power_sequence] 1 end-2]
     set steady 0
     foreach previous [lrange $cycles 0 end-1] next [lrange $cycles 1 end] {
         if {([lindex $previous 1] ^ [lindex $next 1]) != 15} { incr steady }
     }
     list [llength $cycles] $steady
-} -result {11 0}
+} -result {12 0}
 
 test power_data {writes go to word 0 with 0x5555 and 0xAAAA in turn, and reads to word 15 of ones} -body {
     lmap cycle [lrange [power_sequence] 1 5] {

@@ -158,10 +158,15 @@ findings, given in the following table from the same run.
 
 The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV (schematic, CI run of a6d58fc) once the column was extracted. Each row's
 WWL and RWL run 0.43 µm apart on Metal3 across the columns. On a 420 ns run of the pattern deck at ff_hot, by hand on commit 7f2980f with the extracted column and row, each
-row's RWL peaked at about 55 mV 1.1 ns after CLK in a write of its own row, as that row's WWL rose to VPP; where the
-WWL figure comes from was not traced. The slice shows about a sixteenth of this coupling, since its other 15 columns
-are schematic. No bit error follows at any corner, but the spacing of the two lines is the first thing to widen when
-the cell is drawn again.
+row's RWL peaked at about 55 mV 1.1 ns after CLK in a write of its own row, as that row's WWL rose to VPP. The WWL
+figure comes from the reverse coupling. A nine-cycle deck of the pattern bench's parts at ff_hot (by hand on commit
+d594304, extracted column and row) placed it in each row's own read, as its RWL rises: the row's WWL peaks at 181
+to 187 mV and stays above 100 mV for about 0.15 ns, and costs a stored one about 5 µV a read through MW's leakage,
+about 1.3 mV over 10 µs of reads every other cycle (`doc/failures.rst`, note 16). The own row `wwl_unselected`,
+added after the CI run, holds the highest unselected WWL to 250 mV at every corner (187 mV at ff_hot and 134 mV at
+tt in the CI run). The slice shows about a sixteenth of this coupling, since its other 15 columns are schematic.
+No bit error follows at any corner, but the spacing of the two lines is the first thing to widen when the cell is
+drawn again.
 
 The sense amplifier was resized before this run (commit 0549715), for an offset within the 29 mV that the input rows assume
 (`doc/failures.rst`, note 13): its input pair is 4.0/0.27 µm and its latch NMOS 8.0/0.25 µm, and its local MIM was
