@@ -462,29 +462,42 @@ worst input differential of 76.2 mV (ss_cold).
 =======
 
 Power at 50 MHz comes from the power bench, which runs the whole macro at tt
-with one access per cycle, alternating write and read, and averages the
-supply currents over 16 cycles. It then runs five idle cycles with the clock
-running and averages the last four, which gives the power of the clock,
-registers, precharge and leakage between accesses. Power with refresh only
-is one read and one write-back every 30 cycles, taken as two cycles of the
-alternating pattern, and 28 idle cycles: (2 x 192.3 + 28 x 47.1) / 30 uW. The
-figures are given in the following table.
+with one access per cycle. Writes to word 0 and reads of word 15 alternate,
+so every address register and both predecoders switch in every cycle. The
+written data is 0x5555 and 0xAAAA in turn, so every WBL swings, and word 15
+holds ones, so every read discharges its RBL. The bench averages the supply
+currents over two periods of that pattern (8 cycles), then runs two idle
+cycles with the clock running and averages the second. That gives the
+power of the clock, registers, precharge and leakage between accesses.
+Power with refresh only is one read and one write-back every 30 cycles,
+taken as two cycles of the alternating pattern, and 28 idle cycles. The
+current of the VREF source is reported beside the two supplies. It is not
+part of the specification's power, which counts VDD and VPP.
 
-================================  =========  ======  ================================
-Condition                         Power      Corner  Source
-================================  =========  ======  ================================
-50 MHz, write and read alternate  192.3 uW   tt      power, CI run, extracted
-of which VDD                      173.2 uW   tt      power, CI run, extracted
-of which VPP                      19.1 uW    tt      power, CI run, extracted
-50 MHz, idle, clock running       47.1 uW    tt      power, CI run, extracted
-refresh only, 50 MHz clock        56.8 uW    tt      power, CI run, extracted
-================================  =========  ======  ================================
+The figures of the CI run (commit ece5fe2), whose bench stepped the address
+every two cycles, and of a design run of the present bench (commit a2f4e81,
+3.7 CPU-minutes) are given in the following table.
 
-The power is 7.7 uW inside the specification's 200 uW. It was 161.5 uW in
-the CI run of commit 7645b08, with the first sizing of the sense amplifier.
-Between the two runs the amplifier was enlarged and the decks' inputs were
-moved from 2 ns after the clock's fall to the fall itself; how the rise
-splits between the two was not measured.
+================================  =========  =========  ======  =================================
+Condition                         CI run     a2f4e81    Corner  Source
+================================  =========  =========  ======  =================================
+50 MHz, write and read alternate  192.3 uW   197.7 uW   tt      power, extracted
+of which VDD                      173.2 uW   178.2 uW   tt      power, extracted (148.5 uA)
+of which VPP                      19.1 uW    19.5 uW    tt      power, extracted (5.92 uA)
+VREF source, same cycles          not run    0.051 uA   tt      power, extracted (0.053 uW)
+50 MHz, idle, clock running       47.1 uW    47.0 uW    tt      power, extracted
+refresh only, 50 MHz clock        56.8 uW    57.1 uW    tt      power, extracted
+================================  =========  =========  ======  =================================
+
+The power is 2.3 uW inside the specification's 200 uW with every address
+bit switching in every cycle. Complementary addresses cost 5.4 uW over the
+CI run's pattern, almost all of it on VDD. An averaging window of 16 cycles
+on the same pattern gave 197.3 uW (design run), so the shorter window does
+not lower the figure. It was 161.5 uW in the CI run of commit 7645b08, with
+the first sizing of the sense amplifier. Between that run and ece5fe2 the
+amplifier was enlarged and the decks' inputs were moved from 2 ns after the
+clock's fall to the fall itself; how the rise splits between the two was
+not measured.
 
 8 Area
 ======

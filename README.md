@@ -197,6 +197,13 @@ stay above their own budgets, the pattern bench most, at 22.9 CPU-minutes a corn
 of `doc/failures.rst`, notes 9 and 12; this stands in `signoff/pending` as `bench_budgets`. The mismatch bench's time
 is mostly in the slice deck that measures each sample's sense window.
 
+Three rows changed after that run. The power bench now alternates complementary addresses (writes to word 0, reads
+of word 15), so every address register and both predecoders switch in every cycle, and reports the VREF source
+current beside the two supplies. It gave 197.7 µW at tt (178.2 µW VDD, 19.5 µW VPP; VREF 0.051 µA, kept out of the
+total) in 3.7 CPU-minutes, against 6.4 for the CI run's bench, on commit a2f4e81. `refresh_margin` is now min(retention / 2, 10 µs) − P, 0.4 µs at ff_hot (model
+bench, design run on commit d594304). `wwl_unselected` is a new row, described below the review figures, and has
+not been run by the pattern bench since.
+
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
 (the same as this run's but for the power bench's idle cycles), and are recorded in `doc/crossings.rst`; none failed.
 
