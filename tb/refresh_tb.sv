@@ -330,14 +330,14 @@ module refresh_tb;
         #1;
     endtask
 
+    int spans[3] = '{0, 1, 3};
+
     // A user reset that starts in one phase of a refresh: 0 while the row's
     // read is presented, 1 in its write-back, 2 in a user cycle between two
     // refreshes. It spans 0, 1 or 3 rising edges. One edge from the read is
     // the reset between the read and its write-back. A write is presented
     // throughout and must not reach the macro, and the rows around the
     // refresh are read back afterwards.
-    int spans[3] = '{0, 1, 3};
-
     task automatic user_reset(input int phase, input int edges);
         logic [3:0] row;
         int         waits;
