@@ -160,7 +160,7 @@ The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV (schem
 WWL and RWL run 0.43 µm apart on Metal3 across the columns. On a 420 ns run of the pattern deck at ff_hot, by hand on commit 7f2980f with the extracted column and row, each
 row's RWL peaked at about 55 mV 1.1 ns after CLK in a write of its own row, as that row's WWL rose to VPP. The WWL
 figure comes from the reverse coupling. A nine-cycle deck of the pattern bench's parts at ff_hot (by hand on commit
-d594304, extracted column and row) placed it in each row's own read, as its RWL rises: the row's WWL peaks at 181
+126adca, extracted column and row) placed it in each row's own read, as its RWL rises: the row's WWL peaks at 181
 to 187 mV and stays above 100 mV for about 0.15 ns, and costs a stored one about 5 µV a read through MW's leakage,
 about 1.3 mV over 10 µs of reads every other cycle (`doc/failures.rst`, note 16). The own row `wwl_unselected`,
 added after the CI run, holds the highest unselected WWL to 250 mV at every corner (187 mV at ff_hot and 134 mV at
@@ -200,9 +200,10 @@ is mostly in the slice deck that measures each sample's sense window.
 Three rows changed after that run. The power bench now alternates complementary addresses (writes to word 0, reads
 of word 15), so every address register and both predecoders switch in every cycle, and reports the VREF source
 current beside the two supplies. It gave 197.7 µW at tt (178.2 µW VDD, 19.5 µW VPP; VREF 0.051 µA, kept out of the
-total) in 3.7 CPU-minutes, against 6.4 for the CI run's bench, on commit a2f4e81. `refresh_margin` is now min(retention / 2, 10 µs) − P, 0.4 µs at ff_hot (model
-bench, design run on commit d594304). `wwl_unselected` is a new row, described below the review figures, and has
-not been run by the pattern bench since.
+total) in 3.7 CPU-minutes, against 6.4 for the CI run's bench, on commit a2f4e81. `refresh_margin` is now
+min(retention / 2, 10 µs) − P, 0.4 µs at ff_hot (model bench, design run on commit d594304). `wwl_unselected` is a
+new row, described below the review figures. The pattern bench gave it 187.1 mV at ff_hot against 250 mV, with no
+bit error (design run on commit b634f59, 23.2 CPU-minutes).
 
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
 (the same as this run's but for the power bench's idle cycles), and are recorded in `doc/crossings.rst`; none failed.
@@ -260,11 +261,14 @@ read into its write-back) and across three, with a write presented that the macr
 release `por_n` and `rst_n` in either order. The model's leakage is scaled in that bench so that a zero left for
 1.75 P reads wrongly, so a missed refresh loses data that the bench sees. A reset test fails on any unknown output,
 with `por_n` alone, both resets, and `rst_n` alone while refresh runs. `tests/period.test` elaborates PERIOD = 512,
-500, 32 and 16, each of which must fail, and 480, 496 and 48, which must pass. `flow/run.tcl` takes the controller through the kit's stock OpenROAD flow on
-ihp-sg13g2 with the slow and fast libraries and a 5% derate, with the macro's clock to Q, multiplexer and input
-setup constrained as one path. The hold at the macro's inputs is the slow library's worst register hold (0.31 ns)
-plus the macro's own clock path to its input registers and latches, rounded up to 0.1 ns. The script times that path
-with OpenSTA at the slow library before each run (`flow/macro_clock.tcl`, 0.224 ns on this tree, so 0.6 ns).
+500, 32 and 16, each of which must fail, and 480, 496 and 48, which must pass.
+
+`flow/run.tcl` takes the controller through the kit's stock OpenROAD flow on ihp-sg13g2 with the slow and fast
+libraries and a 5% derate, with the macro's clock to Q, multiplexer and input setup constrained as one path. The hold
+at the macro's inputs is the slow library's worst register hold (0.31 ns) plus the macro's own clock path to its
+input registers and latches, rounded up to 0.1 ns. The script times that path with OpenSTA at the slow library
+before each run (`flow/macro_clock.tcl`). It gave 0.224 ns, so a hold of 0.6 ns, and slacks of 0.370 ns (slow) and
+0.112 ns (fast) with `por_n` added, in a design run of the flow bench on commit 126adca (1.2 CPU-minutes).
 
 ## 5 Building and testing
 
