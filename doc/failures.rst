@@ -347,7 +347,8 @@ at tt (CI run of ece5fe2), against 12.2 mV on the schematic column, and its
 source was not traced. A short deck of the pattern bench's parts at ff_hot
 (nine cycles: rows 2 and 9 written with ones, each read twice, row 2
 written with zeros between), with the extracted column and row and every
-wordline saved, placed it in each row's own read. As the row's RWL rises,
+wordline saved, placed it in each row's own read (by hand on commit
+126adca, about 2.5 CPU-minutes a run). As the row's RWL rises,
 its WWL peaks 0.03 to 0.05 ns after RWL's 50% point, at 181 to 187 mV, and
 stays above 100 mV for 0.14 to 0.15 ns. Every other unselected WWL stays
 below 39 mV in that run, its highest 0.8 ns after the clock rise of the
@@ -377,9 +378,10 @@ with a second thick-oxide finger, more load on lvlb behind the weak
 level-shifter PMOS, and every bench on the row to be run again, for about
 1 mV in 10 us. The dense core redraws the wordlines, and the spacing of
 RWL to WWL (or a shield between them) is the mend to be made there. The
-own row ``wwl_unselected`` now holds the peak to 250 mV at every corner.
-At that peak the same bump shape would take 3.4 mV over 10 us of reads, a
-tenth of the 35.8 mV by which the one's input after a 10 us hold clears
+own row ``wwl_unselected`` now holds the peak to 250 mV at every corner,
+and the pattern bench gave it 187.1 mV at ff_hot (design run on commit
+b634f59). At 250 mV the same bump shape would take 3.4 mV over 10 us of
+reads, a tenth of the 35.8 mV by which the one's input after a 10 us hold clears
 its 59 mV row (``sense_input_hold``, CI run), with SN's loss counted one
 to one at the input. A clock-running 10 us hold, about 90 CPU-minutes on
 the slice, is not run in CI.
