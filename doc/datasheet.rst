@@ -496,7 +496,7 @@ on the same pattern gave 197.3 uW (design run), so the shorter window does
 not lower the figure. It was 161.5 uW in the CI run of commit 7645b08, with
 the first sizing of the sense amplifier. Between that run and ece5fe2 the
 amplifier was enlarged and the decks' inputs were moved from 2 ns after the
-clock's fall to the fall itself; how the rise splits between the two was
+clock's fall to the fall itself. How the rise splits between the two was
 not measured.
 
 8 Area

@@ -199,8 +199,8 @@ is mostly in the slice deck that measures each sample's sense window.
 
 Three rows changed after that run. The power bench now alternates complementary addresses (writes to word 0, reads
 of word 15), so every address register and both predecoders switch in every cycle, and reports the VREF source
-current beside the two supplies. It gave 197.7 µW at tt (178.2 µW VDD, 19.5 µW VPP; VREF 0.051 µA, kept out of the
-total) in 3.7 CPU-minutes, against 6.4 for the CI run's bench, on commit a2f4e81. `refresh_margin` is now
+current beside the two supplies. It gave 197.7 µW at tt (178.2 µW VDD and 19.5 µW VPP, with VREF's 0.051 µA kept out of
+the total) in 3.7 CPU-minutes, against 6.4 for the CI run's bench, on commit a2f4e81. `refresh_margin` is now
 min(retention / 2, 10 µs) − P, 0.4 µs at ff_hot (model bench, design run on commit d594304). `wwl_unselected` is a
 new row, described below the review figures. The pattern bench gave it 187.1 mV at ff_hot against 250 mV, with no
 bit error (design run on commit b634f59, 23.2 CPU-minutes).
@@ -243,7 +243,7 @@ The controller has two asynchronous resets, active low, listed in the following 
 
 `por_n` is asserted once, at power-up, while the macro holds no data. A restart of the schedule leaves the rows
 behind the restart point up to twice P without a write-back, so `por_n` must never be used to reset a running
-system that keeps its data; `rst_n` is the reset for that. The two may be asserted and released in either order.
+system that keeps its data. `rst_n` is the reset for that. The two may be asserted and released in either order.
 The user must present a request and hold it until `ready` is high at a rising edge. A request presented while
 `ready` is low, in a refresh cycle or in a reset, is not taken and must be presented again.
 
