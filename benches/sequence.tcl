@@ -37,18 +37,23 @@ proc pattern_sequence {} {
     return $cycles
 }
 
+# Writes go to word 0 and reads to word 15, so every address register and
+# both predecoders switch every cycle. Word 15 holds ones, the read that
+# discharges every RBL, and the written data is inverted on each write, so
+# every WBL and every written cell swings. The bench averages cycles 5 to
+# 12, and cycle 13 is still a write because its inputs change 10 ns before
+# its rise, inside cycle 12.
 proc power_sequence {} {
-    set cycles [list [cycle I]]
-    for {set k 0} {$k < 21} {incr k} {
-        set word [expr {($k / 2) % 16}]
+    set cycles [list [cycle I] [cycle W 15 0xFFFF]]
+    for {set k 0} {$k < 11} {incr k} {
         if {$k % 2} {
-            lappend cycles [cycle R $word]
+            lappend cycles [cycle R 15]
         } else {
-            lappend cycles [cycle W $word [expr {[checkerboard $k] ^ ($k % 4 ? 0xFFFF : 0)}]]
+            lappend cycles [cycle W 0 [expr {$k % 4 ? 0xAAAA : 0x5555}]]
         }
     }
-    # five idle cycles with the clock running, for the power between refreshes
-    for {set k 0} {$k < 5} {incr k} { lappend cycles [cycle I] }
+    # two idle cycles with the clock running, for the power between refreshes
+    lappend cycles [cycle I] [cycle I]
     return $cycles
 }
 

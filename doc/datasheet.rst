@@ -145,12 +145,37 @@ macro on the same clock. Its period is ``PERIOD = 480`` cycles of 20 ns,
 refresh takes two consecutive cycles, a read and the write-back of its Q,
 with ready held low, so a user request waits at most two cycles and 2 of
 every 30 cycles (6.7%) go to refresh. The interval between refreshes of a row
-is at most 9.6 us including waits, below the 10 us hold that the retention
-and mismatch rows cover. The period must also stay below half the model's
-retention with the write transistor's leakage at 3 sigma, which the
-project's own ``refresh_margin`` row checks at the hot corners. A stopped clock stops refresh, so the
-clock may stop only while every row stays within the period of its last
-refresh.
+is exactly 9.6 us, below the 10 us hold that the retention and mismatch
+rows cover. The period must also stay below half the model's retention with
+the write transistor's leakage at 3 sigma. The project's own
+``refresh_margin`` row checks min(retention / 2, 10 us) - P at the hot
+corners.
+
+PERIOD is checked at elaboration. It must be a multiple of 16, give every
+row at least 3 cycles, and PERIOD x 20 ns must be at most 10 us, so the
+accepted values run from 48 to 496 cycles in steps of 16.
+
+The controller's resets and handshake are given in the following table.
+Both resets are asynchronous and active low.
+
+=========  =========  ===========================================================
+Port       Direction  Function
+=========  =========  ===========================================================
+por_n      input      power-on reset, clears the refresh schedule and user side
+rst_n      input      user reset, clears user_q and a read in flight only
+ready      output     high when the request presented in this cycle is taken
+=========  =========  ===========================================================
+
+Refresh goes on through rst_n with ready low, so every row keeps its exact
+interval. por_n restarts the schedule at row 0, which leaves some rows up to
+2 P without a write-back, so it is asserted only at power-up, before any
+data is written. The two resets may be released in either order. A request
+must be held until ready is high at a rising edge.
+
+A stopped clock stops refresh and lengthens every row's interval by the
+stop. The clock may stop for at most 10 us - P, 0.4 us or 20 cycles, where
+10 us is the hold of the ``retention`` row at ff_hot (extracted), the
+longest hold that any transistor row covers.
 
 The refresh figures are given in the following table.
 
@@ -162,11 +187,15 @@ row interval                         0.6 us       all        P / 16
 model retention, 3-sigma leakage     200 us       ff_hot     model bench, CI run, model
 model retention, 3-sigma leakage     200 us       fs_hot     model bench, CI run, model
 refresh margin (retention / 2 - P)   90.4 us      ff_hot     model bench, CI run, model
+refresh margin, hold-bounded         0.4 us       ff_hot     model bench, design run of d594304, model
+clock stop, longest                  0.4 us       all        10 us ``retention`` hold less P
 ===================================  ===========  =========  ===========================================
 
 The model searches retention only up to 200 us and prints that cap when
 both values still read, so 200 us and the margin of 90.4 us are lower
-bounds at both hot corners. The
+bounds at both hot corners. The CI run took the margin as retention / 2 - P.
+The row now takes min(retention / 2, 10 us) - P, which gave 0.4 us at ff_hot
+in a design run of the model bench, the same as the longest clock stop. The
 leakage factor at 3 sigma, measured by the bench on MW, was 2.44 at ff_hot
 and 2.42 at fs_hot (CI run).
 
@@ -433,29 +462,42 @@ worst input differential of 76.2 mV (ss_cold).
 =======
 
 Power at 50 MHz comes from the power bench, which runs the whole macro at tt
-with one access per cycle, alternating write and read, and averages the
-supply currents over 16 cycles. It then runs five idle cycles with the clock
-running and averages the last four, which gives the power of the clock,
-registers, precharge and leakage between accesses. Power with refresh only
-is one read and one write-back every 30 cycles, taken as two cycles of the
-alternating pattern, and 28 idle cycles: (2 x 192.3 + 28 x 47.1) / 30 uW. The
-figures are given in the following table.
+with one access per cycle. Writes to word 0 and reads of word 15 alternate,
+so every address register and both predecoders switch in every cycle. The
+written data is 0x5555 and 0xAAAA in turn, so every WBL swings, and word 15
+holds ones, so every read discharges its RBL. The bench averages the supply
+currents over two periods of that pattern (8 cycles), then runs two idle
+cycles with the clock running and averages the second. That gives the
+power of the clock, registers, precharge and leakage between accesses.
+Power with refresh only is one read and one write-back every 30 cycles,
+taken as two cycles of the alternating pattern, and 28 idle cycles. The
+current of the VREF source is reported beside the two supplies. It is not
+part of the specification's power, which counts VDD and VPP.
 
-================================  =========  ======  ================================
-Condition                         Power      Corner  Source
-================================  =========  ======  ================================
-50 MHz, write and read alternate  192.3 uW   tt      power, CI run, extracted
-of which VDD                      173.2 uW   tt      power, CI run, extracted
-of which VPP                      19.1 uW    tt      power, CI run, extracted
-50 MHz, idle, clock running       47.1 uW    tt      power, CI run, extracted
-refresh only, 50 MHz clock        56.8 uW    tt      power, CI run, extracted
-================================  =========  ======  ================================
+The figures of the CI run (commit ece5fe2), whose bench stepped the address
+every two cycles, and of a design run of the present bench (commit a2f4e81,
+3.7 CPU-minutes) are given in the following table.
 
-The power is 7.7 uW inside the specification's 200 uW. It was 161.5 uW in
-the CI run of commit 7645b08, with the first sizing of the sense amplifier.
-Between the two runs the amplifier was enlarged and the decks' inputs were
-moved from 2 ns after the clock's fall to the fall itself; how the rise
-splits between the two was not measured.
+================================  =========  =========  ======  =================================
+Condition                         CI run     a2f4e81    Corner  Source
+================================  =========  =========  ======  =================================
+50 MHz, write and read alternate  192.3 uW   197.7 uW   tt      power, extracted
+of which VDD                      173.2 uW   178.2 uW   tt      power, extracted (148.5 uA)
+of which VPP                      19.1 uW    19.5 uW    tt      power, extracted (5.92 uA)
+VREF source, same cycles          not run    0.051 uA   tt      power, extracted (0.053 uW)
+50 MHz, idle, clock running       47.1 uW    47.0 uW    tt      power, extracted
+refresh only, 50 MHz clock        56.8 uW    57.1 uW    tt      power, extracted
+================================  =========  =========  ======  =================================
+
+The power is 2.3 uW inside the specification's 200 uW with every address
+bit switching in every cycle. Complementary addresses cost 5.4 uW over the
+CI run's pattern, almost all of it on VDD. An averaging window of 16 cycles
+on the same pattern gave 197.3 uW (design run), so the shorter window does
+not lower the figure. It was 161.5 uW in the CI run of commit 7645b08, with
+the first sizing of the sense amplifier. Between that run and ece5fe2 the
+amplifier was enlarged and the decks' inputs were moved from 2 ns after the
+clock's fall to the fall itself. How the rise splits between the two was
+not measured.
 
 8 Area
 ======

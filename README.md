@@ -158,10 +158,15 @@ findings, given in the following table from the same run.
 
 The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV (schematic, CI run of a6d58fc) once the column was extracted. Each row's
 WWL and RWL run 0.43 µm apart on Metal3 across the columns. On a 420 ns run of the pattern deck at ff_hot, by hand on commit 7f2980f with the extracted column and row, each
-row's RWL peaked at about 55 mV 1.1 ns after CLK in a write of its own row, as that row's WWL rose to VPP; where the
-WWL figure comes from was not traced. The slice shows about a sixteenth of this coupling, since its other 15 columns
-are schematic. No bit error follows at any corner, but the spacing of the two lines is the first thing to widen when
-the cell is drawn again.
+row's RWL peaked at about 55 mV 1.1 ns after CLK in a write of its own row, as that row's WWL rose to VPP. The WWL
+figure comes from the reverse coupling. A nine-cycle deck of the pattern bench's parts at ff_hot (by hand on commit
+126adca, extracted column and row) placed it in each row's own read, as its RWL rises: the row's WWL peaks at 181
+to 187 mV and stays above 100 mV for about 0.15 ns, and costs a stored one about 5 µV a read through MW's leakage,
+about 1.3 mV over 10 µs of reads every other cycle (`doc/failures.rst`, note 16). The own row `wwl_unselected`,
+added after the CI run, holds the highest unselected WWL to 250 mV at every corner (187 mV at ff_hot and 134 mV at
+tt in the CI run). The slice shows about a sixteenth of this coupling, since its other 15 columns are schematic.
+No bit error follows at any corner, but the spacing of the two lines is the first thing to widen when the cell is
+drawn again.
 
 The sense amplifier was resized before this run (commit 0549715), for an offset within the 29 mV that the input rows assume
 (`doc/failures.rst`, note 13): its input pair is 4.0/0.27 µm and its latch NMOS 8.0/0.25 µm, and its local MIM was
@@ -192,6 +197,14 @@ stay above their own budgets, the pattern bench most, at 22.9 CPU-minutes a corn
 of `doc/failures.rst`, notes 9 and 12; this stands in `signoff/pending` as `bench_budgets`. The mismatch bench's time
 is mostly in the slice deck that measures each sample's sense window.
 
+Three rows changed after that run. The power bench now alternates complementary addresses (writes to word 0, reads
+of word 15), so every address register and both predecoders switch in every cycle, and reports the VREF source
+current beside the two supplies. It gave 197.7 µW at tt (178.2 µW VDD and 19.5 µW VPP, with VREF's 0.051 µA kept out of
+the total) in 3.7 CPU-minutes, against 6.4 for the CI run's bench, on commit a2f4e81. `refresh_margin` is now
+min(retention / 2, 10 µs) − P, 0.4 µs at ff_hot (model bench, design run on commit d594304). `wwl_unselected` is a
+new row, described below the review figures. The pattern bench gave it 187.1 mV at ff_hot against 250 mV, with no
+bit error (design run on commit b634f59, 23.2 CPU-minutes).
+
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
 (the same as this run's but for the power bench's idle cycles), and are recorded in `doc/crossings.rst`; none failed.
 
@@ -205,8 +218,10 @@ corner's CLK-to-Q time, and a level between them reads as X. Every number comes 
 (`benches/model.tcl`) writes at each corner from short runs of the extracted column. The bench then holds a one and a
 zero for 10 µs with WBL opposite in the model (Icarus) and on the extracted column (ngspice), and prints the
 difference of their droops (row `model_droop`). It also prints the model's retention with the write transistor's
-leakage at 3σ of the kit's mismatch, and the margin retention / 2 − P, which the own row `refresh_margin` holds at
-0 or more at the hot corners. `model/tables_tt.txt` is written by `make tables` from the bench's tt run.
+leakage at 3σ of the kit's mismatch, and the margin min(retention / 2, 10 µs) − P, which the own row
+`refresh_margin` holds at 0 or more at the hot corners. The 10 µs is the longest hold that the transistor rows cover
+(`retention` and `column_mismatch` at ff_hot, extracted), because the model's retention search stops at 200 µs and
+would otherwise pass any period up to 100 µs. `model/tables_tt.txt` is written by `make tables` from the bench's tt run.
 
 `rtl/andret_refresh.sv` sits between the user and the macro on the same clock. Its period P is `PERIOD = 480`
 cycles, 9.6 µs at 50 MHz, so a row falls due every 30 cycles, on a free-running timer. A due refresh takes two
@@ -215,18 +230,45 @@ while `ready` is low. A user request waits at most two cycles, and 2 cycles in 3
 data is held in `user_q`, which a refresh read never changes. Every row is written back exactly P apart whatever
 the user does, which is below the 10 µs hold that the retention and mismatch rows cover.
 
-A stopped clock stops refresh too, and lengthens the interval of every row by the length of the stop. Within the
-10 µs that the transistor rows cover, the clock may therefore stop for at most 0.4 µs (20 cycles). A longer stop
-relies on the model's retention alone (at least 200 µs at every corner with the 3σ leakage, the longest hold the
-bench searches; model, CI run of section 3), which no transistor row covers, so the data should be written again after it.
+PERIOD is checked when the controller is elaborated. It must be a multiple of the 16 rows, give each row at least
+3 cycles (a read, a write-back and one user cycle), and PERIOD × 20 ns must be at most 10 µs. Any other value stops
+elaboration with an error, so the longest period is 496 cycles (9.92 µs) and the shortest 48.
+
+The controller has two asynchronous resets, active low, listed in the following table.
+
+| Port    | Clears                                          | Refresh during the reset            |
+|---------|-------------------------------------------------|-------------------------------------|
+| `por_n` | the refresh schedule (timer and row) and the user side | stopped, and restarted at row 0 |
+| `rst_n` | the user side only (`user_q` and a read in flight) | goes on, with `ready` low        |
+
+`por_n` is asserted once, at power-up, while the macro holds no data. A restart of the schedule leaves the rows
+behind the restart point up to twice P without a write-back, so `por_n` must never be used to reset a running
+system that keeps its data. `rst_n` is the reset for that. The two may be asserted and released in either order.
+The user must present a request and hold it until `ready` is high at a rising edge. A request presented while
+`ready` is low, in a refresh cycle or in a reset, is not taken and must be presented again.
+
+A stopped clock stops refresh too, and lengthens the interval of every row by the length of the stop. The clock may
+therefore stop for at most 10 µs − P, 0.4 µs (20 cycles), where 10 µs is the hold of the `retention` row (ff_hot,
+extracted), the longest that a transistor row covers. A longer stop relies on the model's retention alone (at least
+200 µs at every corner with the 3σ leakage, the longest hold the bench searches; model, CI run of section 3), which no
+transistor row covers, so the data should be written again after it.
 
 The controller has a self-checking testbench around the model in Icarus (`tb/refresh_tb.sv`: seeded random traffic
-over more than three periods, every user read checked against a reference memory, every row's interval checked
-against P, and a user write asked for between a refresh read and its write-back). The model's leakage is scaled in
-that bench so that a zero left for 1.75 P reads wrongly, so a missed refresh loses data that the bench sees. A reset
-test fails on any unknown output. `flow/run.tcl` takes the controller through the kit's stock OpenROAD flow on
-ihp-sg13g2 with the slow and fast libraries and a 5% derate, with the macro's clock to Q, multiplexer and input
-setup constrained as one path.
+over more than three periods, every user read checked against a reference memory, every row's write-back interval
+checked to be exactly P, and a user write asked for between a refresh read and its write-back). User resets fall in
+each phase of a refresh (the read, the write-back and a user cycle), within one cycle, across one rising edge (from a
+read into its write-back) and across three, with a write presented that the macro must never see. Two power-on resets
+release `por_n` and `rst_n` in either order. The model's leakage is scaled in that bench so that a zero left for
+1.75 P reads wrongly, so a missed refresh loses data that the bench sees. A reset test fails on any unknown output,
+with `por_n` alone, both resets, and `rst_n` alone while refresh runs. `tests/period.test` elaborates PERIOD = 512,
+500, 32 and 16, each of which must fail, and 480, 496 and 48, which must pass.
+
+`flow/run.tcl` takes the controller through the kit's stock OpenROAD flow on ihp-sg13g2 with the slow and fast
+libraries and a 5% derate, with the macro's clock to Q, multiplexer and input setup constrained as one path. The hold
+at the macro's inputs is the slow library's worst register hold (0.31 ns) plus the macro's own clock path to its
+input registers and latches, rounded up to 0.1 ns. The script times that path with OpenSTA at the slow library
+before each run (`flow/macro_clock.tcl`). It gave 0.224 ns, so a hold of 0.6 ns, and slacks of 0.370 ns (slow) and
+0.112 ns (fast) with `por_n` added, in a design run of the flow bench on commit 126adca (1.2 CPU-minutes).
 
 ## 5 Building and testing
 
