@@ -68,6 +68,15 @@ proc drivers {out names sequence} {
     puts $out ""
 }
 
+# SELF_TIMED is static for a run, low unless the parameter self_timed is 1.
+proc mode_driver {out} {
+    global core_rise
+    puts $out ".param self_timed=0"
+    puts $out "xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1"
+    puts $out "vself_timed self_timed_s 0 pwl($core_rise {vdd*(1-self_timed)})"
+    puts $out ""
+}
+
 proc outputs {out names} {
     puts $out "* outputs into a kit buffer and 10 fF"
     foreach name $names {
@@ -251,6 +260,24 @@ proc difference {out name kind at reference} {
     puts $out "let ${name}_${kind}_mv = ($high - $low)*1000"
 }
 
+# The replica wordline's peak in the one's read, which stays near VSS in the
+# SAE-pin mode. Once it rises, the replica's skew behind the data wordline
+# and its delay from RWL to DONE are printed too.
+proc replica {out} {
+    puts $out "let one_end = one_start + 10n"
+    puts $out "set one_end = \"\$&one_end\""
+    puts $out "meas tran replica_peak max v(xdut.xrep.rrwl) from=\$one_start to=\$one_end"
+    puts $out "let replica_rwl_mv = replica_peak*1000"
+    puts $out "if replica_peak gt half"
+    puts $out "  meas tran replica_rise when v(xdut.xrep.rrwl)=\$half rise=1 td=\$one_start"
+    puts $out "  meas tran replica_done when v(xdut.done)=\$half rise=1 td=\$one_start"
+    puts $out "  let replica_skew_ns = (replica_rise - one_rwl)*1e9"
+    puts $out "  let replica_delay_ns = (replica_done - one_rwl)*1e9"
+    puts $out "  echo \"replica_skew_ns = \$&replica_skew_ns\""
+    puts $out "  echo \"replica_delay_ns = \$&replica_delay_ns\""
+    puts $out "end"
+}
+
 # Worst of several figures, by max or min.
 proc worst {out name order args} {
     set compare [expr {$order eq "max" ? "gt" : "lt"}]
@@ -312,9 +339,10 @@ proc macro_deck {file text sequence body} {
     for {set b 0} {$b < 16} {incr b} { lappend inputs d$b }
     lappend inputs we re sae
     drivers $out $inputs $sequence
+    mode_driver $out
     set q {}
     for {set b 0} {$b < 16} {incr b} { lappend q q$b }
-    puts $out "xdut [lrange $inputs 0 end-3] we re sae vref [join $q] vdd vpp 0 andret_macro"
+    puts $out "xdut [join $inputs] self_timed vref [join $q] vdd vpp 0 andret_macro"
     puts $out ""
     outputs $out $q
     eval $body
@@ -384,7 +412,8 @@ proc slice_deck {file text sequence body} {
     includes $out {andret_slice.spice}
     supplies $out
     drivers $out {clk a0 a1 a2 a3 d0 we re sae} $sequence
-    puts $out "xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice"
+    mode_driver $out
+    puts $out "xdut clk a0 a1 a2 a3 d0 we re sae self_timed vref q0 vdd vpp 0 andret_slice"
     puts $out ""
     outputs $out q0
     eval $body
@@ -441,14 +470,25 @@ slice_deck retention.sp "three holds of hold_us with the clock stopped" $retenti
 
 set read [read_sequence]
 slice_deck read.sp "read access, strobe ratio and write bitline release" $read {
-    puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl $vrefl $latch v(xdut.saeg) v(xdut.rwl0)"
+    puts $out ".save v(clk) v(vdd) v(vref) v(sae) v(q0) $sn $rbl $vrefl $latch v(xdut.saeg) v(xdut.rwl0)"
     puts $out ".save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)"
+    puts $out ".save v(xdut.xrep.rrwl) v(xdut.xrep.rrbl) v(xdut.done)"
     puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
     power_up $out 15n
     find_cycles $out
     strobe_ratio $out 3
+
+    # Q of every read at the end of its cycle
+    puts $out "let read_errors = 0"
+    foreach {name cycle expected} {first 4 0 one 6 1 zero 8 0} {
+        cycle_time $out ${name}_judge $cycle 19n
+        puts $out "meas tran ${name}_level find v(q0) at=\$${name}_judge"
+        set wrong [expr {$expected ? "lt 0.7" : "gt 0.3"}]
+        puts $out "let read_errors = read_errors + (${name}_level $wrong*vdd_level)"
+    }
+
     foreach {name cycle edge} {one 6 rise zero 8 fall} {
         cycle_time $out ${name}_start $cycle 0
         puts $out "meas tran ${name}_rwl when v(xdut.rwl0)=\$half rise=1 td=\$${name}_start"
@@ -463,8 +503,10 @@ slice_deck read.sp "read access, strobe ratio and write bitline release" $read {
     worst $out input_mv min one_input_mv zero_input_mv
     worst $out wbl_excursion_mv max one_release_mv zero_release_mv
     puts $out "let window_ns = (one_sense - one_rwl)*1e9"
-    foreach name {access_ns one_access_ns zero_access_ns clk_to_q_ns one_margin_mv zero_margin_mv
-                  one_input_mv zero_input_mv input_mv window_ns strobe_ratio wbl_excursion_mv} {
+    set names {read_errors access_ns one_access_ns zero_access_ns clk_to_q_ns one_margin_mv zero_margin_mv
+               one_input_mv zero_input_mv input_mv window_ns strobe_ratio wbl_excursion_mv replica_rwl_mv}
+    foreach name $names {
+        if {$name eq "replica_rwl_mv"} { replica $out }
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"

@@ -34,7 +34,11 @@ vre re_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {50e-9+1*hold_us*1e-6} {vdd} {50.1e
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {20e-9+1*hold_us*1e-6+tsae} {vdd} {20.1e-9+1*hold_us*1e-6+tsae} 0 {30e-9+1*hold_us*1e-6} 0 {30.1e-9+1*hold_us*1e-6} {vdd} {40e-9+1*hold_us*1e-6+tsae} {vdd} {40.1e-9+1*hold_us*1e-6+tsae} 0 {50e-9+1*hold_us*1e-6} 0 {50.1e-9+1*hold_us*1e-6} {vdd} {60e-9+1*hold_us*1e-6+tsae} {vdd} {60.1e-9+1*hold_us*1e-6+tsae} 0 {70e-9+1*hold_us*1e-6} 0 {70.1e-9+1*hold_us*1e-6} {vdd} {80e-9+1*hold_us*1e-6+tsae} {vdd} {80.1e-9+1*hold_us*1e-6+tsae} 0 {90e-9+1*hold_us*1e-6} 0 {90.1e-9+1*hold_us*1e-6} {vdd} {100e-9+1*hold_us*1e-6+tsae} {vdd} {100.1e-9+1*hold_us*1e-6+tsae} 0 {110e-9+1*hold_us*1e-6} 0 {110.1e-9+1*hold_us*1e-6} {vdd})
 
-xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
+.param self_timed=0
+xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1
+vself_timed self_timed_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd*(1-self_timed)})
+
+xdut clk a0 a1 a2 a3 d0 we re sae self_timed vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1

@@ -34,14 +34,19 @@ vre re_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd}
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd})
 
-xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
+.param self_timed=0
+xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1
+vself_timed self_timed_s 0 pwl(0 0 10n {vdd*(1-self_timed)})
+
+xdut clk a0 a1 a2 a3 d0 we re sae self_timed vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1
 cbq0 q0_o 0 10f
 
-.save v(clk) v(vdd) v(vref) v(q0) v(xdut.xcol.sn0) v(xdut.xcol.rbl) v(xdut.xcol.vrefl) v(xdut.xcol.xsa_outa) v(xdut.xcol.xsa_outb) v(xdut.saeg) v(xdut.rwl0)
+.save v(clk) v(vdd) v(vref) v(sae) v(q0) v(xdut.xcol.sn0) v(xdut.xcol.rbl) v(xdut.xcol.vrefl) v(xdut.xcol.xsa_outa) v(xdut.xcol.xsa_outb) v(xdut.saeg) v(xdut.rwl0)
 .save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)
+.save v(xdut.xrep.rrwl) v(xdut.xrep.rrbl) v(xdut.done)
 .tran 0.1n 180n 0 0.5n uic
 
 .control
@@ -72,6 +77,22 @@ if ratio_pb3 gt ratio_address
   let ratio_address = ratio_pb3
 end
 let strobe_ratio = (ratio_strobe - ratio_start)/(ratio_address - ratio_start)
+let read_errors = 0
+meas tran first_judge_clk when v(clk)=$half rise=4
+let first_judge = first_judge_clk + 19n
+set first_judge = "$&first_judge"
+meas tran first_level find v(q0) at=$first_judge
+let read_errors = read_errors + (first_level gt 0.3*vdd_level)
+meas tran one_judge_clk when v(clk)=$half rise=6
+let one_judge = one_judge_clk + 19n
+set one_judge = "$&one_judge"
+meas tran one_level find v(q0) at=$one_judge
+let read_errors = read_errors + (one_level lt 0.7*vdd_level)
+meas tran zero_judge_clk when v(clk)=$half rise=8
+let zero_judge = zero_judge_clk + 19n
+set zero_judge = "$&zero_judge"
+meas tran zero_level find v(q0) at=$zero_judge
+let read_errors = read_errors + (zero_level gt 0.3*vdd_level)
 meas tran one_start_clk when v(clk)=$half rise=6
 let one_start = one_start_clk + 0
 set one_start = "$&one_start"
@@ -147,6 +168,7 @@ if zero_release_mv gt wbl_excursion_mv
   let wbl_excursion_mv = zero_release_mv
 end
 let window_ns = (one_sense - one_rwl)*1e9
+echo "read_errors = $&read_errors"
 echo "access_ns = $&access_ns"
 echo "one_access_ns = $&one_access_ns"
 echo "zero_access_ns = $&zero_access_ns"
@@ -159,5 +181,18 @@ echo "input_mv = $&input_mv"
 echo "window_ns = $&window_ns"
 echo "strobe_ratio = $&strobe_ratio"
 echo "wbl_excursion_mv = $&wbl_excursion_mv"
+let one_end = one_start + 10n
+set one_end = "$&one_end"
+meas tran replica_peak max v(xdut.xrep.rrwl) from=$one_start to=$one_end
+let replica_rwl_mv = replica_peak*1000
+if replica_peak gt half
+  meas tran replica_rise when v(xdut.xrep.rrwl)=$half rise=1 td=$one_start
+  meas tran replica_done when v(xdut.done)=$half rise=1 td=$one_start
+  let replica_skew_ns = (replica_rise - one_rwl)*1e9
+  let replica_delay_ns = (replica_done - one_rwl)*1e9
+  echo "replica_skew_ns = $&replica_skew_ns"
+  echo "replica_delay_ns = $&replica_delay_ns"
+end
+echo "replica_rwl_mv = $&replica_rwl_mv"
 .endc
 .end

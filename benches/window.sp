@@ -34,7 +34,11 @@ vre re_s 0 pwl(0 0 10n {vdd} {18e-9} {vdd} {18.1e-9} 0)
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 10n {vdd} {12e-9+tsae} {vdd} {12.1e-9+tsae} 0 {18e-9} 0 {18.1e-9} {vdd} {24e-9+tsae} {vdd} {24.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd})
 
-xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
+.param self_timed=0
+xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1
+vself_timed self_timed_s 0 pwl(0 0 10n {vdd*(1-self_timed)})
+
+xdut clk a0 a1 a2 a3 d0 we re sae self_timed vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1

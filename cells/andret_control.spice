@@ -3,8 +3,9 @@
 * ---------------------------------------------------------------------------
 
 .subckt andret_control CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10
-+ D11 D12 D13 D14 D15 WE RE SAE AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6
-+ DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 RDEN WREN PCHB WDEN SAEG VDD VSS
++ D11 D12 D13 D14 D15 WE RE SAE SELF_TIMED AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3
++ DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 RDEN WREN PCHB WDEN
++ SAEG TIMED DONE VDD VSS
 
 * ---------------------------------------------------------------------------
 * clock and tie
@@ -69,6 +70,10 @@ xdatas15  DQ15  data15  release      VDD VSS sg13g2_dlhq_1
 
 xwrite     write_q clock WE tie_high VDD VSS sg13g2_dfrbpq_1
 xread      read_q  clock RE tie_high VDD VSS sg13g2_dfrbpq_1
+
+* Registered, so a change in the low phase of a read can never fire SAE
+* from a replica bitline that has been low since RWL rose.
+xtimed     TIMED   clock SELF_TIMED tie_high VDD VSS sg13g2_dfrbpq_1
 
 * ---------------------------------------------------------------------------
 * strobe replica
@@ -142,8 +147,9 @@ xwdenn     wden_n   strobe  clock_n write_q VDD VSS sg13g2_o21ai_1
 * inv_4: 16 write drivers plus wire, about 70 fF, off within 0.1 ns at tt
 xwden      WDEN     wden_n  VDD VSS  sg13g2_inv_4
 
-* nand2_2 and inv_8: 16 sense clocks plus wire, about 140 fF
-xsensen    sense_n  SAE     read_sel VDD VSS sg13g2_nand2_2
-xsensebuf  SAEG     sense_n VDD VSS  sg13g2_inv_8
+* The SAE pin counts only on reads in the SAE-pin mode. The replica fires
+* only on reads in the self-timed mode, through RDEN and TIMED.
+xpinsel    pin_sel  TIMED   read_sel VDD VSS sg13g2_nor2b_1
+xsense     SAE pin_sel DONE clock SAEG VDD VSS andret_sense_gate
 
 .ends andret_control

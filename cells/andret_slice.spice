@@ -3,11 +3,11 @@
 * ---------------------------------------------------------------------------
 * Written by scripts/netlists.tcl; edit the script, not this file.
 
-.subckt andret_slice CLK A0 A1 A2 A3 D0 WE RE SAE VREF Q0 VDD VPP VSS
+.subckt andret_slice CLK A0 A1 A2 A3 D0 WE RE SAE SELF_TIMED VREF Q0 VDD VPP VSS
 
 * control, other data inputs low
 xdlo dlo VDD VSS sg13g2_tielo
-xctl CLK A0 A1 A2 A3 D0 dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo WE RE SAE aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 rden wren pchb wden saeg VDD VSS andret_control
+xctl CLK A0 A1 A2 A3 D0 dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo WE RE SAE SELF_TIMED aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 rden wren pchb wden saeg timed done VDD VSS andret_control
 
 * predecoders
 xpda aq0 aq1 pa0 pa1 pa2 pa3 VDD VSS andret_predecoder
@@ -27,6 +27,11 @@ cwren wren VSS 12.0f
 cpchb pchb VSS 23.0f
 cwden wden VSS 23.0f
 csaeg saeg VSS 23.0f
+
+* replica bitline for the self-timed mode
+xrep rden timed pchb done VDD VSS andret_replica
+ctimed timed VSS 23.0f
+cdone done VSS 23.0f
 
 * rows
 xrow0 pa0 pb0 rden wren rwl0 wwl0 VDD VPP VSS andret_row

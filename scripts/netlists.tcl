@@ -68,18 +68,28 @@ proc predecoders {out} {
     puts $out ""
 }
 
+# The replica stands at the far end of the wordlines, so TIMED and DONE run
+# the width of the array between it and the control block.
+proc replica {out} {
+    puts $out "* replica bitline for the self-timed mode"
+    puts $out "xrep rden timed pchb done VDD VSS andret_replica"
+    foreach net {timed done} { puts $out "c$net $net VSS [load colctl]" }
+    puts $out ""
+}
+
 # ---------------------------------------------------------------------------
 # andret_macro
 # ---------------------------------------------------------------------------
 
 set out [open $root/cells/andret_macro.spice w]
 banner $out andret_macro.spice "16 x 16 gain-cell macro"
-puts $out ".subckt andret_macro CLK [range A 4] [range D 16] WE RE SAE VREF [range Q 16] VDD VPP VSS"
+puts $out ".subckt andret_macro CLK [range A 4] [range D 16] WE RE SAE SELF_TIMED VREF [range Q 16] VDD VPP VSS"
 puts $out ""
 puts $out "* control"
-puts $out "xctl CLK [range A 4] [range D 16] WE RE SAE [range aq 4] [range dq 16] rden wren pchb wden saeg VDD VSS andret_control"
+puts $out "xctl CLK [range A 4] [range D 16] WE RE SAE SELF_TIMED [range aq 4] [range dq 16] rden wren pchb wden saeg timed done VDD VSS andret_control"
 puts $out ""
 predecoders $out
+replica $out
 rows $out [lrepeat 16 0]
 puts $out "* columns"
 for {set c 0} {$c < 16} {incr c} {
@@ -104,15 +114,16 @@ close $out
 # cells.
 set out [open $root/cells/andret_slice.spice w]
 banner $out andret_slice.spice "critical slice: column 0 and the rows"
-puts $out ".subckt andret_slice CLK [range A 4] D0 WE RE SAE VREF Q0 VDD VPP VSS"
+puts $out ".subckt andret_slice CLK [range A 4] D0 WE RE SAE SELF_TIMED VREF Q0 VDD VPP VSS"
 puts $out ""
 puts $out "* control, other data inputs low"
 puts $out "xdlo dlo VDD VSS sg13g2_tielo"
 set data [list D0]
 for {set c 1} {$c < 16} {incr c} { lappend data dlo }
-puts $out "xctl CLK [range A 4] [join $data] WE RE SAE [range aq 4] [range dq 16] rden wren pchb wden saeg VDD VSS andret_control"
+puts $out "xctl CLK [range A 4] [join $data] WE RE SAE SELF_TIMED [range aq 4] [range dq 16] rden wren pchb wden saeg timed done VDD VSS andret_control"
 puts $out ""
 predecoders $out
+replica $out
 rows $out [lrepeat 16 15]
 puts $out "* column 0 on all 16 wordlines"
 puts $out "xcol [range wwl 16] [range rwl 16] pchb wden saeg dq0 VREF Q0 VDD VSS andret_column"

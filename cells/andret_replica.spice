@@ -1,0 +1,81 @@
+* ---------------------------------------------------------------------------
+* andret_replica.spice    replica bitline for the self-timed sense enable
+* ---------------------------------------------------------------------------
+
+.subckt andret_replica RDEN TIMED PCHB DONE VDD VSS
+
+* ---------------------------------------------------------------------------
+* replica wordline
+* ---------------------------------------------------------------------------
+
+* copy of the row's read NAND3, RDEN on the top device as in the row; TIMED
+* keeps the replica idle in the SAE-pin mode
+xrpr  rsel  RDEN  VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ as the row
+xrpt  rsel  TIMED VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ as the row
+xrpa  rsel  VDD   VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ off, drain load of the row's third leg
+xrnr  rsel  RDEN  rs1 VSS sg13_lv_nmos w=1.5u l=0.13u  $ as the row
+xrnt  rs1   TIMED rs2 VSS sg13_lv_nmos w=1.5u l=0.13u  $ as the row
+xrna  rs2   VDD   VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ on, completes the row's 3-stack
+
+* copy of the row's RWL driver
+xrwp  rrwl  rsel  VDD VDD sg13_lv_pmos w=4.0u l=0.13u  $ as the row
+xrwn  rrwl  rsel  VSS VSS sg13_lv_nmos w=2.0u l=0.13u  $ as the row
+
+* A full wordline: 16 columns of 7.2 um at 0.2 fF/um and 16 read-select
+* gates, 2 of them in the replica cells below, so the replica RWL rises as
+* the data RWL does at its last column.
+crwl  rrwl  VSS   23.0f
+xgate0  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate1  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate2  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate3  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate4  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate5  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate6  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate7  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate8  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate9  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate10 VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate11 VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate12 VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+xgate13 VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
+
+* ---------------------------------------------------------------------------
+* replica bitline
+* ---------------------------------------------------------------------------
+
+* Two cells with MR's gate at VDD draw about twice a written one's current,
+* so a data one has fallen about half as far as the replica at the trip.
+xcell0  VSS rrwl VDD rrbl VDD VSS andret_bitcell
+xcell1  VSS rrwl VDD rrbl VDD VSS andret_bitcell
+
+* load cells, MR and MS off as unselected cells
+xload0  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload1  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload2  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload3  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload4  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload5  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload6  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload7  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload8  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload9  VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload10 VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload11 VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload12 VSS VSS VSS rrbl VSS VSS andret_bitcell
+xload13 VSS VSS VSS rrbl VSS VSS andret_bitcell
+
+xpre    PCHB rrbl VDD andret_precharge
+* bitline wire, 60 um as a data column's
+crbl    rrbl VSS  12.0f
+
+* ---------------------------------------------------------------------------
+* detector
+* ---------------------------------------------------------------------------
+
+* Skewed high, so DONE rises once the replica has fallen by about a third
+* of VDD.
+xdetp   DONE rrbl VDD VDD sg13_lv_pmos w=2.0u l=0.13u   $ drives the return line and the sense gate
+xdetn   DONE rrbl VSS VSS sg13_lv_nmos w=0.3u l=0.5u    $ weak, sets the high trip point
+
+.ends andret_replica
