@@ -76,6 +76,8 @@ andret_write_driver     16     tri-state inverter on WBL
 andret_row              16     read NAND3 and inverter to RWL, write NAND3, HV level shifter and inverter to WWL
 andret_predecoder       2      2-to-4 decoder of core devices
 andret_control          1      input registers and latches, strobe replica, PCHB, WDEN and SAE gate
+andret_sense_gate       1      AND-OR of the SAE pin and the replica, SAEG driver
+andret_replica          1      replica read wordline, 16 replica cells, precharge and detector
 ======================  =====  ===============================================================
 
 2 Ports
@@ -83,21 +85,22 @@ andret_control          1      input registers and latches, strobe replica, PCHB
 
 The ports are listed in the following table.
 
-=========  =========  ==========================================================================
-Port       Direction  Function
-=========  =========  ==========================================================================
-CLK        input      clock, high phase accesses, low phase precharges
-A[3:0]     input      word address, registered at CLK rise
-D[15:0]    input      write data, registered at CLK rise
-WE         input      write enable, registered, has priority over RE
-RE         input      read enable, registered
-SAE        input      sense-enable phase, 3 ns after CLK rise at every corner
-VREF       input      sense reference, VDD - 150 mV through 1 kohm
-Q[15:0]    output     read data, latched at SAE, unchanged by write and idle cycles
-VDD        supply     core, 1.08 to 1.32 V
-VPP        supply     write wordline, 3.0 to 3.6 V
-VSS        ground     substrate and wells
-=========  =========  ==========================================================================
+==========  =========  ========================================================================================
+Port        Direction  Function
+==========  =========  ========================================================================================
+CLK         input      clock, high phase accesses, low phase precharges
+A[3:0]      input      word address, registered at CLK rise
+D[15:0]     input      write data, registered at CLK rise
+WE          input      write enable, registered, has priority over RE
+RE          input      read enable, registered
+SAE         input      sense-enable phase, 3 ns after CLK rise at every corner, unused while SELF_TIMED is high
+SELF_TIMED  input      sense-enable source, registered at CLK rise, low for SAE and high for the replica column
+VREF        input      sense reference, VDD - 150 mV through 1 kohm
+Q[15:0]     output     read data, latched at SAE, unchanged by write and idle cycles
+VDD         supply     core, 1.08 to 1.32 V
+VPP         supply     write wordline, 3.0 to 3.6 V
+VSS         ground     substrate and wells
+==========  =========  ========================================================================================
 
 3 Timing
 ========
@@ -169,6 +172,70 @@ both values still read, so 200 us and the margin of 90.4 us are lower
 bounds at both hot corners. The
 leakage factor at 3 sigma, measured by the bench on MW, was 2.44 at ff_hot
 and 2.42 at fs_hot (CI run).
+
+3.3 Self-timed sense enable
+---------------------------
+
+SELF_TIMED chooses the source of the sense enable. It is registered at CLK
+rise like RE and WE, so a change takes effect from the next cycle. While it
+is low, the SAE pin fires the sense amplifiers on reads as in section 3.1,
+and every row of the specification is judged in this mode. While it is high,
+the SAE pin is ignored and a replica column fires them, so the macro needs
+only CLK and VREF.
+
+The replica (``andret_replica``) is a seventeenth column, placed at the far
+end of the wordlines from the row drivers. Its read wordline is driven from
+RDEN by a copy of a row's read NAND3 and RWL driver and carries the wire and
+gate load of a data wordline, so it rises with the data wordline at its last
+column. The registered SELF_TIMED is the NAND3's second input, so the replica
+wordline stays low in the SAE-pin mode. The replica bitline carries 16 cells
+like a data bitline and is precharged with the data bitlines. Two of the
+cells have MR's gate tied to VDD and discharge it at about twice the rate of
+a stored one, and the other 14 are load only. A skewed inverter raises DONE
+once the replica bitline has fallen by about a third of VDD.
+
+The sense gate (``andret_sense_gate``) is one AND-OR-invert gate and the
+inv_8 SAEG driver, so SAEG is SAE and a read in the SAE-pin mode, or DONE
+and CLK. The SAE pin passes the same two stages as before, with SAE on the
+top device, so the SAE-pin mode's access time is unchanged. CLK ends the
+self-timed pulse at its fall, because DONE stays high until the replica
+bitline has been precharged again. Note that SELF_TIMED must be registered.
+Taken straight from the pin, a change in the low phase of a read would fire
+SAEG from a replica bitline that has been low since RWL rose, when a zero's
+bitline has sagged far enough to read as a one.
+
+The read timing in both modes is given in the following table. The figures
+come from the read bench (``signoff sim signoff/andret.toml read``) at each
+corner with ``--at self_timed=0,1``, run on the tree of this section's
+commit with the column and row extracted. The input differential is the
+worst of the timed one and zero at the amplifier's own pins.
+
+TIMING_TABLE
+
+The self-timed CLK to Q is about 1 ns shorter than the SAE-pin mode's at
+every corner, and it tracks the cell: the window from RWL to SAEG stretches
+at the slow corner, where the SAE pin's fixed delay holds it constant. A
+stored one is all but fully discharged when SAEG rises. The zero's input
+differential is set by the kickback of SAE on RBL and the local reference,
+not by the window, so it is within a millivolt or two of the SAE-pin mode's.
+
+The replica's own mismatch moves SAEG. The ``spread`` bench draws 30
+fixed-seed mismatch samples of the replica and its detector alone (seeds 1
+to 30, with the corner's mismatch sections of the kit's MOS libraries),
+takes the earliest edge as the mean less 3 sigma of RDEN to DONE, and reads a
+one and a zero on the column alone, from their levels after a 10 us hold,
+with the slice's self-timed window shortened by that lead. The results are
+given in the following table (design runs on the same tree, column
+extracted).
+
+SPREAD_TABLE
+
+The SAE-pin mode is the one that the specification's rows cover, and the
+SAE pin can place the sense edge anywhere in the high phase, for example to
+margin a read in test. The self-timed mode needs no sense timing from the
+chip, saves about 1 ns of CLK to Q, and follows the cell over process,
+supply and temperature. The self-timed power is printed beside
+the power row's by the power bench.
 
 4 Results
 =========

@@ -309,3 +309,21 @@ Fix: ``\y``, Tcl's word boundary, in ``benches/ngspice.tcl`` (now shared by
 both benches) and in ``scripts/plots.tcl``; ``tests/ngspice.test`` holds a
 line of each kind. No such line stood in the model or mismatch runs of the
 CI run of ece5fe2 (searched in every log and stderr file).
+
+15 No operating point for a replica sample
+==========================================
+
+The first run of the spread bench at ss_cold (``signoff sim
+signoff/andret.toml spread --corner ss_cold``) stopped at its eleventh
+mismatch sample of the replica alone, where ngspice printed that dynamic
+gmin stepping had failed, a line that the command benches take as a failed
+run. The nominal replica and the first ten samples had found their
+operating point (schematic replica).
+
+Cause: the replica deck started from a DC operating point with the supplies
+up, and for that draw gmin stepping did not reach it.
+
+Fix: the replica deck powers its supplies up from zero in 1 ns and starts
+the transient from that state (``uic``), as the slice decks do, with RDEN
+rising 3 ns after the supplies. All 30 samples then ran at ss_cold.
+

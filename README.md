@@ -52,6 +52,7 @@ The ports are listed in the following table.
 | WE      | input     | write enable, registered, has priority over RE                         |
 | RE      | input     | read enable, registered                                                |
 | SAE     | input     | sense-enable phase, 3 ns after CLK rise at every corner                |
+| SELF_TIMED | input  | sense-enable source, registered, low for SAE and high for the replica column |
 | VREF    | input     | sense reference, VDD − 150 mV through 1 kΩ                             |
 | Q[15:0] | output    | read data, latched at SAE, unchanged by write and idle cycles          |
 | VDD     | supply    | core, 1.08 to 1.32 V                                                   |
