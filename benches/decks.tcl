@@ -482,7 +482,8 @@ slice_deck read.sp "read access, strobe ratio and write bitline release" $read {
 
     # Q of every read at the end of its cycle
     puts $out "let read_errors = 0"
-    foreach {name cycle expected} {first 4 0 one 6 1 zero 8 0} {
+    foreach {name cycle} {first 4 one 6 zero 8} {
+        set expected [lindex [expected_q $sequence] $cycle-1]
         cycle_time $out ${name}_judge $cycle 19n
         puts $out "meas tran ${name}_level find v(q0) at=\$${name}_judge"
         set wrong [expr {$expected ? "lt 0.7" : "gt 0.3"}]
@@ -503,10 +504,9 @@ slice_deck read.sp "read access, strobe ratio and write bitline release" $read {
     worst $out input_mv min one_input_mv zero_input_mv
     worst $out wbl_excursion_mv max one_release_mv zero_release_mv
     puts $out "let window_ns = (one_sense - one_rwl)*1e9"
-    set names {read_errors access_ns one_access_ns zero_access_ns clk_to_q_ns one_margin_mv zero_margin_mv
-               one_input_mv zero_input_mv input_mv window_ns strobe_ratio wbl_excursion_mv replica_rwl_mv}
-    foreach name $names {
-        if {$name eq "replica_rwl_mv"} { replica $out }
+    replica $out
+    foreach name {read_errors access_ns one_access_ns zero_access_ns clk_to_q_ns one_margin_mv zero_margin_mv
+                  one_input_mv zero_input_mv input_mv window_ns strobe_ratio wbl_excursion_mv replica_rwl_mv} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"

@@ -168,6 +168,18 @@ if zero_release_mv gt wbl_excursion_mv
   let wbl_excursion_mv = zero_release_mv
 end
 let window_ns = (one_sense - one_rwl)*1e9
+let one_end = one_start + 10n
+set one_end = "$&one_end"
+meas tran replica_peak max v(xdut.xrep.rrwl) from=$one_start to=$one_end
+let replica_rwl_mv = replica_peak*1000
+if replica_peak gt half
+  meas tran replica_rise when v(xdut.xrep.rrwl)=$half rise=1 td=$one_start
+  meas tran replica_done when v(xdut.done)=$half rise=1 td=$one_start
+  let replica_skew_ns = (replica_rise - one_rwl)*1e9
+  let replica_delay_ns = (replica_done - one_rwl)*1e9
+  echo "replica_skew_ns = $&replica_skew_ns"
+  echo "replica_delay_ns = $&replica_delay_ns"
+end
 echo "read_errors = $&read_errors"
 echo "access_ns = $&access_ns"
 echo "one_access_ns = $&one_access_ns"
@@ -181,18 +193,6 @@ echo "input_mv = $&input_mv"
 echo "window_ns = $&window_ns"
 echo "strobe_ratio = $&strobe_ratio"
 echo "wbl_excursion_mv = $&wbl_excursion_mv"
-let one_end = one_start + 10n
-set one_end = "$&one_end"
-meas tran replica_peak max v(xdut.xrep.rrwl) from=$one_start to=$one_end
-let replica_rwl_mv = replica_peak*1000
-if replica_peak gt half
-  meas tran replica_rise when v(xdut.xrep.rrwl)=$half rise=1 td=$one_start
-  meas tran replica_done when v(xdut.done)=$half rise=1 td=$one_start
-  let replica_skew_ns = (replica_rise - one_rwl)*1e9
-  let replica_delay_ns = (replica_done - one_rwl)*1e9
-  echo "replica_skew_ns = $&replica_skew_ns"
-  echo "replica_delay_ns = $&replica_delay_ns"
-end
 echo "replica_rwl_mv = $&replica_rwl_mv"
 .endc
 .end

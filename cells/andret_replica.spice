@@ -8,8 +8,8 @@
 * replica wordline
 * ---------------------------------------------------------------------------
 
-* copy of the row's read NAND3, RDEN on the top device as in the row; TIMED
-* keeps the replica idle in the SAE-pin mode
+* Copy of the row's read NAND3 with RDEN on the top device. TIMED takes the
+* place of PB, so the replica stays idle in the SAE-pin mode.
 xrpr  rsel  RDEN  VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ as the row
 xrpt  rsel  TIMED VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ as the row
 xrpa  rsel  VDD   VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ off, drain load of the row's third leg

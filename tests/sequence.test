@@ -74,4 +74,9 @@ test retention_neighbours {words 1 to 15 hold ones again after the last hold} -b
     lmap word {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { dict get $memory $word }
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
+test read_deck_reads {the read deck's three reads find a zero, a one and a zero} -body {
+    set expected [expected_q [read_sequence]]
+    list [lindex $expected 3] [lindex $expected 5] [lindex $expected 7] [lsearch -all -index 0 [read_sequence] R]
+} -result {0 1 0 {3 5 7}}
+
 cleanupTests
