@@ -206,16 +206,39 @@ bitline has sagged far enough to read as a one.
 
 The read timing in both modes is given in the following table. The figures
 come from the read bench (``signoff sim signoff/andret.toml read``) at each
-corner with ``--at self_timed=0,1``, run on the tree of this section's
-commit with the column and row extracted. The input differential is the
-worst of the timed one and zero at the amplifier's own pins.
+corner with ``--at self_timed=0,1``, design runs on the circuits of commit
+683607d with the column and row extracted. Window is RWL 50% to SAEG 50%,
+access is RWL 50% to Q 50%, and the input differential is the worse of the
+timed one and zero at the amplifier's own pins. All 12 runs read their
+three words without error. In the self-timed runs the replica wordline
+crossed 50% 8 to 12 ps after the data wordline, and DONE rose 0.19 ns
+(ff_hot) to 0.42 ns (ss_cold) after it. In the SAE-pin runs the replica
+wordline stayed below 0.4 mV.
 
-TIMING_TABLE
+========  =========  ===========  ============  ============  ============  ===========
+Corner    Temp (C)   Mode         Window (ns)   Access (ns)   CLK-Q (ns)    Input (mV)
+========  =========  ===========  ============  ============  ============  ===========
+tt        25         SAE pin      2.27          2.61          3.52          81.0
+tt        25         self-timed   0.48          0.82          1.74          81.4
+ss_cold   -40        SAE pin      1.83          2.43          3.89          72.7
+ss_cold   -40        self-timed   0.77          1.37          2.84          73.6
+ss_cold   125        SAE pin      1.84          2.42          3.87          80.2
+ss_cold   125        self-timed   0.78          1.36          2.81          81.0
+ff_hot    125        SAE pin      2.48          2.71          3.38          89.8
+ff_hot    125        self-timed   0.37          0.61          1.28          91.5
+sf_cold   -40        SAE pin      2.07          2.53          3.70          78.7
+sf_cold   -40        self-timed   0.63          1.09          2.26          79.0
+fs_hot    125        SAE pin      2.07          2.51          3.69          86.5
+fs_hot    125        self-timed   0.63          1.07          2.24          88.0
+========  =========  ===========  ============  ============  ============  ===========
 
-The self-timed CLK to Q is about 1 ns shorter than the SAE-pin mode's at
-every corner, and it tracks the cell: the window from RWL to SAEG stretches
-at the slow corner, where the SAE pin's fixed delay holds it constant. A
-stored one is all but fully discharged when SAEG rises. The zero's input
+The self-timed CLK to Q is 1.0 to 2.1 ns shorter than the SAE-pin mode's.
+Its window follows the cell, from 0.37 ns at ff_hot to 0.78 ns at ss_cold,
+where the SAE pin's fixed delay leaves the slow corner the shortest window.
+A stored one is all but fully discharged when SAEG rises. Note that the
+self-timed window is below the 1.5 ns that the ``sense_window`` row holds
+the SAE-pin mode to, since that budget is set for a weak one against a
+fixed edge. The zero's input
 differential is set by the kickback of SAE on RBL and the local reference,
 not by the window, so it is within a millivolt or two of the SAE-pin mode's.
 
@@ -225,10 +248,25 @@ to 30, with the corner's mismatch sections of the kit's MOS libraries),
 takes the earliest edge as the mean less 3 sigma of RDEN to DONE, and reads a
 one and a zero on the column alone, from their levels after a 10 us hold,
 with the slice's self-timed window shortened by that lead. The results are
-given in the following table (design runs on the same tree, column
-extracted).
+given in the following table (``signoff sim signoff/andret.toml spread``
+at each corner, design runs on the same circuits, column extracted). One
+run takes 1.4 CPU-minutes at ff_hot and 2.1 at ss_cold.
 
-SPREAD_TABLE
+=======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
+Corner   Nominal     Mean        Sigma    Lead   Window    Early window   Input  Margin  Errors
+         (ns)        (ns)        (ps)     (ns)   (ns)      (ns)           (mV)   (mV)    (bits)
+=======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
+ss_cold  0.625       0.627       12.3     0.035  0.816     0.781          81.5   192.0   0
+ff_hot   0.276       0.276       4.0      0.012  0.370     0.358          86.3   146.2   0
+=======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
+
+Nominal, mean and sigma are RDEN 50% to DONE 50% of the replica alone, and
+the lead is the nominal less the mean less 3 sigma. Window is RWL to SAEG on
+the slice in the self-timed mode from the window deck (a 12 ns clock), and
+the early window is that less the lead. Input is at the amplifier's pins and
+margin at the sense edge, the worse of the one and the zero. The spread
+moves SAEG by at most 35 ps, which the zero's kick-limited input does not
+notice, so the row ``selftimed_spread`` holds with 22 mV to spare.
 
 The SAE-pin mode is the one that the specification's rows cover, and the
 SAE pin can place the sense edge anywhere in the high phase, for example to
