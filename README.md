@@ -42,6 +42,13 @@ low, so they release WBL at every CLK rise and hold it through a stopped clock. 
 at CLK rise and a slave latch that opens only once the driven WDEN line has fallen, so a driver's data never moves
 while it drives. WBL floats outside write cycles and keeps the last written data while the clock is stopped.
 
+With SELF_TIMED high, the sense amplifiers are fired by a replica column in place of the SAE pin. The replica sits at
+the far end of the wordlines, and two of its 16 cells, with their read transistors held on, discharge a replica
+bitline that a skewed inverter watches. The choice is made inside the SAE gate itself (an AND-OR in place of the
+NAND2), so the SAE pin's path keeps its delay. SELF_TIMED is registered at CLK rise, and the replica's wordline is
+gated by it, so the replica stays idle in the SAE-pin mode. Section 3.3 of `doc/datasheet.rst` gives the timing of
+both modes at every corner.
+
 The ports are listed in the following table.
 
 | Port    | Direction | Function                                                               |
