@@ -64,7 +64,9 @@ for {set seed 1} {$seed <= $samples} {incr seed} {
 }
 set header $plain
 lassign [spread $delays] mean sigma earliest
-set lead_ns [expr {$nominal - $earliest}]
+
+# The sense edge is never taken later than the nominal replica's.
+set lead_ns [expr {max(0.0, $nominal - $earliest)}]
 
 # ---------------------------------------------------------------------------
 # column read at the earliest edge

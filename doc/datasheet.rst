@@ -261,7 +261,8 @@ ff_hot   0.276       0.276       4.0      0.012  0.370     0.358          86.3  
 =======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
 
 Nominal, mean and sigma are RDEN 50% to DONE 50% of the replica alone, and
-the lead is the nominal less the mean less 3 sigma. Window is RWL to SAEG on
+the lead is the nominal less the earliest edge (the mean less 3 sigma), or
+zero where the earliest edge is later than the nominal. Window is RWL to SAEG on
 the slice in the self-timed mode from the window deck (a 12 ns clock), and
 the early window is that less the lead. Input is at the amplifier's pins and
 margin at the sense edge, the worse of the one and the zero. The spread
