@@ -273,8 +273,8 @@ The SAE-pin mode is the one that the specification's rows cover, and the
 SAE pin can place the sense edge anywhere in the high phase, for example to
 margin a read in test. The self-timed mode needs no sense timing from the
 chip, saves about 1 ns of CLK to Q, and follows the cell over process,
-supply and temperature. The self-timed power is printed beside
-the power row's by the power bench.
+supply and temperature. It costs power, because the replica bitline is
+discharged on every read (section 7).
 
 4 Results
 =========
@@ -557,7 +557,31 @@ of which VPP                      19.1 uW    tt      power, CI run, extracted
 refresh only, 50 MHz clock        56.8 uW    tt      power, CI run, extracted
 ================================  =========  ======  ================================
 
-The power is 7.7 uW inside the specification's 200 uW. It was 161.5 uW in
+The power is 7.7 uW inside the specification's 200 uW.
+
+The self-timed mode was added after that run. The power bench was rerun at
+tt on the circuits of commit 683607d in both modes (``signoff sim
+signoff/andret.toml power --corner tt``, and again with ``--at
+self_timed=1``, design runs, extracted). The results are given in the
+following table.
+
+================================  =============  ==========  ======
+Condition                         SAE-pin mode   Self-timed  Corner
+================================  =============  ==========  ======
+50 MHz, write and read alternate  194.4 uW       198.6 uW    tt
+of which VDD                      175.2 uW       179.5 uW    tt
+of which VPP                      19.2 uW        19.2 uW     tt
+50 MHz, idle, clock running       49.0 uW        48.9 uW     tt
+refresh only, 50 MHz clock        58.7 uW        58.9 uW     tt
+================================  =============  ==========  ======
+
+The SAE-pin mode rose by 2.1 uW over the CI run, of which 1.9 uW also shows
+in the idle cycles, so it comes from what toggles with the clock: the
+SELF_TIMED register, the sense gate's clock input and the replica's
+precharge gate. The replica's wordline stays low in this mode. The
+self-timed mode adds 4.3 uW at one read every other cycle, the replica
+bitline's discharge and its wordline, and leaves 1.4 uW to the 200 uW
+limit, which binds only the SAE-pin mode. It was 161.5 uW in
 the CI run of commit 7645b08, with the first sizing of the sense amplifier.
 Between the two runs the amplifier was enlarged and the decks' inputs were
 moved from 2 ns after the clock's fall to the fall itself; how the rise
