@@ -581,7 +581,9 @@ SELF_TIMED register, the sense gate's clock input and the replica's
 precharge gate. The replica's wordline stays low in this mode. The
 self-timed mode adds 4.3 uW at one read every other cycle, the replica
 bitline's discharge and its wordline, and leaves 1.4 uW to the 200 uW
-limit, which binds only the SAE-pin mode. It was 161.5 uW in
+limit. The power row is judged in the SAE-pin mode. The plan's estimate of
+the replica's cost was 0.9 uW for the bitline alone, while its wordline
+(about 40 fF) and DONE (about 30 fF) swing on every read as well. It was 161.5 uW in
 the CI run of commit 7645b08, with the first sizing of the sense amplifier.
 Between the two runs the amplifier was enlarged and the decks' inputs were
 moved from 2 ns after the clock's fall to the fall itself; how the rise
