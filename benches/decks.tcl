@@ -469,7 +469,7 @@ slice_deck retention.sp "three holds of hold_us with the clock stopped" $retenti
 }
 
 set read [read_sequence]
-slice_deck read.sp "read access, strobe ratio and write bitline release" $read {
+slice_deck read.sp "read access in either sense-enable mode, strobe ratio, WBL release" $read {
     puts $out ".save v(clk) v(vdd) v(vref) v(sae) v(q0) $sn $rbl $vrefl $latch v(xdut.saeg) v(xdut.rwl0)"
     puts $out ".save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)"
     puts $out ".save v(xdut.xrep.rrwl) v(xdut.xrep.rrbl) v(xdut.done)"

@@ -1,4 +1,4 @@
-* read.sp: read access, strobe ratio and write bitline release
+* read.sp: read access in either sense-enable mode, strobe ratio, WBL release
 * Written by benches/decks.tcl; edit the script, not this file.
 
 .include ../cells/andret_slice.spice
