@@ -238,7 +238,14 @@ where the SAE pin's fixed delay leaves the slow corner the shortest window.
 A stored one is all but fully discharged when SAEG rises. Note that the
 self-timed window is below the 1.5 ns that the ``sense_window`` row holds
 the SAE-pin mode to, since that budget is set for a weak one against a
-fixed edge. The zero's input
+fixed edge.
+
+The whole macro was run in the self-timed mode once, by the pattern bench at
+tt with ``--at self_timed=1`` (design run on the same circuits, extracted).
+It wrote and read its 100 cycles with no error in 1328 checked bits, Q held
+through write, idle and WE-and-RE cycles, and the highest unselected RWL and
+WWL were 75.5 and 146.8 mV (66.1 and 133.2 mV in the SAE-pin mode's run of
+the same tree). The pattern rows stay in the SAE-pin mode. The zero's input
 differential is set by the kickback of SAE on RBL and the local reference,
 not by the window, so it is within a millivolt or two of the SAE-pin mode's.
 
