@@ -76,6 +76,8 @@ andret_write_driver     16     tri-state inverter on WBL
 andret_row              16     read NAND3 and inverter to RWL, write NAND3, HV level shifter and inverter to WWL
 andret_predecoder       2      2-to-4 decoder of core devices
 andret_control          1      input registers and latches, strobe replica, PCHB, WDEN and SAE gate
+andret_sense_gate       1      AND-OR of the SAE pin and the replica, SAEG driver
+andret_replica          1      replica read wordline, 16 replica cells, precharge and detector
 ======================  =====  ===============================================================
 
 2 Ports
@@ -83,21 +85,22 @@ andret_control          1      input registers and latches, strobe replica, PCHB
 
 The ports are listed in the following table.
 
-=========  =========  ==========================================================================
-Port       Direction  Function
-=========  =========  ==========================================================================
-CLK        input      clock, high phase accesses, low phase precharges
-A[3:0]     input      word address, registered at CLK rise
-D[15:0]    input      write data, registered at CLK rise
-WE         input      write enable, registered, has priority over RE
-RE         input      read enable, registered
-SAE        input      sense-enable phase, 3 ns after CLK rise at every corner
-VREF       input      sense reference, VDD - 150 mV through 1 kohm
-Q[15:0]    output     read data, latched at SAE, unchanged by write and idle cycles
-VDD        supply     core, 1.08 to 1.32 V
-VPP        supply     write wordline, 3.0 to 3.6 V
-VSS        ground     substrate and wells
-=========  =========  ==========================================================================
+==========  =========  ========================================================================================
+Port        Direction  Function
+==========  =========  ========================================================================================
+CLK         input      clock, high phase accesses, low phase precharges
+A[3:0]      input      word address, registered at CLK rise
+D[15:0]     input      write data, registered at CLK rise
+WE          input      write enable, registered, has priority over RE
+RE          input      read enable, registered
+SAE         input      sense-enable phase, 3 ns after CLK rise at every corner, unused while SELF_TIMED is high
+SELF_TIMED  input      sense-enable source, registered at CLK rise, low for SAE and high for the replica column
+VREF        input      sense reference, VDD - 150 mV through 1 kohm
+Q[15:0]     output     read data, latched at SAE, unchanged by write and idle cycles
+VDD         supply     core, 1.08 to 1.32 V
+VPP         supply     write wordline, 3.0 to 3.6 V
+VSS         ground     substrate and wells
+==========  =========  ========================================================================================
 
 3 Timing
 ========
@@ -198,6 +201,116 @@ The row now takes min(retention / 2, 10 us) - P, which gave 0.4 us at ff_hot
 in a design run of the model bench, the same as the longest clock stop. The
 leakage factor at 3 sigma, measured by the bench on MW, was 2.44 at ff_hot
 and 2.42 at fs_hot (CI run).
+
+3.3 Self-timed sense enable
+---------------------------
+
+SELF_TIMED chooses the source of the sense enable. It is registered at CLK
+rise like RE and WE, so a change takes effect from the next cycle. While it
+is low, the SAE pin fires the sense amplifiers on reads as in section 3.1,
+and every row of the specification is judged in this mode. While it is high,
+the SAE pin is ignored and a replica column fires them, so the macro needs
+only CLK and VREF.
+
+The replica (``andret_replica``) is a seventeenth column, placed at the far
+end of the wordlines from the row drivers. Its read wordline is driven from
+RDEN by a copy of a row's read NAND3 and RWL driver and carries the wire and
+gate load of a data wordline, so it rises with the data wordline at its last
+column. The registered SELF_TIMED is the NAND3's second input, so the replica
+wordline stays low in the SAE-pin mode. The replica bitline carries 16 cells
+like a data bitline and is precharged with the data bitlines. Two of the
+cells have MR's gate tied to VDD and discharge it at about twice the rate of
+a stored one, and the other 14 are load only. A skewed inverter raises DONE
+once the replica bitline has fallen by about a third of VDD.
+
+The sense gate (``andret_sense_gate``) is one AND-OR-invert gate and the
+inv_8 SAEG driver, so SAEG is SAE and a read in the SAE-pin mode, or DONE
+and CLK. The SAE pin passes the same two stages as before, with SAE on the
+top device, so the SAE-pin mode's access time is unchanged. CLK ends the
+self-timed pulse at its fall, because DONE stays high until the replica
+bitline has been precharged again. Note that SELF_TIMED must be registered.
+Taken straight from the pin, a change in the low phase of a read would fire
+SAEG from a replica bitline that has been low since RWL rose, when a zero's
+bitline has sagged far enough to read as a one.
+
+The read timing in both modes is given in the following table. The figures
+come from the read bench (``signoff sim signoff/andret.toml read``) at each
+corner with ``--at self_timed=0,1``, design runs on the circuits of commit
+683607d with the column and row extracted. Window is RWL 50% to SAEG 50%,
+access is RWL 50% to Q 50%, and the input differential is the worse of the
+timed one and zero at the amplifier's own pins. All 12 runs read their
+three words without error. In the self-timed runs the replica wordline
+crossed 50% 8 to 12 ps after the data wordline, and DONE rose 0.19 ns
+(ff_hot) to 0.42 ns (ss_cold) after it. In the SAE-pin runs the replica
+wordline stayed below 0.4 mV.
+
+========  =========  ===========  ============  ============  ============  ===========
+Corner    Temp (C)   Mode         Window (ns)   Access (ns)   CLK-Q (ns)    Input (mV)
+========  =========  ===========  ============  ============  ============  ===========
+tt        25         SAE pin      2.27          2.61          3.52          81.0
+tt        25         self-timed   0.48          0.82          1.74          81.4
+ss_cold   -40        SAE pin      1.83          2.43          3.89          72.7
+ss_cold   -40        self-timed   0.77          1.37          2.84          73.6
+ss_cold   125        SAE pin      1.84          2.42          3.87          80.2
+ss_cold   125        self-timed   0.78          1.36          2.81          81.0
+ff_hot    125        SAE pin      2.48          2.71          3.38          89.8
+ff_hot    125        self-timed   0.37          0.61          1.28          91.5
+sf_cold   -40        SAE pin      2.07          2.53          3.70          78.7
+sf_cold   -40        self-timed   0.63          1.09          2.26          79.0
+fs_hot    125        SAE pin      2.07          2.51          3.69          86.5
+fs_hot    125        self-timed   0.63          1.07          2.24          88.0
+========  =========  ===========  ============  ============  ============  ===========
+
+The self-timed CLK to Q is 1.0 to 2.1 ns shorter than the SAE-pin mode's.
+Its window follows the cell, from 0.37 ns at ff_hot to 0.78 ns at ss_cold,
+where the SAE pin's fixed delay leaves the slow corner the shortest window.
+A stored one is all but fully discharged when SAEG rises. Note that the
+self-timed window is below the 1.5 ns that the ``sense_window`` row holds
+the SAE-pin mode to, since that budget is set for a weak one against a
+fixed edge.
+
+The whole macro was run in the self-timed mode once, by the pattern bench at
+tt with ``--at self_timed=1`` (design run on the same circuits, extracted).
+It wrote and read its 100 cycles with no error in 1328 checked bits, Q held
+through write, idle and WE-and-RE cycles, and the highest unselected RWL and
+WWL were 75.5 and 146.8 mV (66.1 and 133.2 mV in the SAE-pin mode's run of
+the same tree). The pattern rows stay in the SAE-pin mode. The zero's input
+differential is set by the kickback of SAE on RBL and the local reference,
+not by the window, so it is within a millivolt or two of the SAE-pin mode's.
+
+The replica's own mismatch moves SAEG. The ``spread`` bench draws 30
+fixed-seed mismatch samples of the replica and its detector alone (seeds 1
+to 30, with the corner's mismatch sections of the kit's MOS libraries),
+takes the earliest edge as the mean less 3 sigma of RDEN to DONE, and reads a
+one and a zero on the column alone, from their levels after a 10 us hold,
+with the slice's self-timed window shortened by that lead. The results are
+given in the following table (``signoff sim signoff/andret.toml spread``
+at each corner, design runs on the same circuits, column extracted). One
+run takes 1.4 CPU-minutes at ff_hot and 2.1 at ss_cold.
+
+=======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
+Corner   Nominal     Mean        Sigma    Lead   Window    Early window   Input  Margin  Errors
+         (ns)        (ns)        (ps)     (ns)   (ns)      (ns)           (mV)   (mV)    (bits)
+=======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
+ss_cold  0.625       0.627       12.3     0.035  0.816     0.781          81.5   192.0   0
+ff_hot   0.276       0.276       4.0      0.012  0.370     0.358          86.3   146.2   0
+=======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
+
+Nominal, mean and sigma are RDEN 50% to DONE 50% of the replica alone, and
+the lead is the nominal less the earliest edge (the mean less 3 sigma), or
+zero where the earliest edge is later than the nominal. Window is RWL to SAEG on
+the slice in the self-timed mode from the window deck (a 12 ns clock), and
+the early window is that less the lead. Input is at the amplifier's pins and
+margin at the sense edge, the worse of the one and the zero. The spread
+moves SAEG by at most 35 ps, which the zero's kick-limited input does not
+notice, so the row ``selftimed_spread`` holds with 22 mV to spare.
+
+The SAE-pin mode is the one that the specification's rows cover, and the
+SAE pin can place the sense edge anywhere in the high phase, for example to
+margin a read in test. The self-timed mode needs no sense timing from the
+chip, saves about 1 ns of CLK to Q, and follows the cell over process,
+supply and temperature. It costs power, because the replica bitline is
+discharged on every read (section 7).
 
 4 Results
 =========
@@ -478,27 +591,7 @@ The figures of the CI run (commit ece5fe2), whose bench stepped the address
 every two cycles, and of a design run of the present bench (commit a2f4e81,
 3.7 CPU-minutes) are given in the following table.
 
-================================  =========  =========  ======  =================================
-Condition                         CI run     a2f4e81    Corner  Source
-================================  =========  =========  ======  =================================
-50 MHz, write and read alternate  192.3 uW   197.7 uW   tt      power, extracted
-of which VDD                      173.2 uW   178.2 uW   tt      power, extracted (148.5 uA)
-of which VPP                      19.1 uW    19.5 uW    tt      power, extracted (5.92 uA)
-VREF source, same cycles          not run    0.051 uA   tt      power, extracted (0.053 uW)
-50 MHz, idle, clock running       47.1 uW    47.0 uW    tt      power, extracted
-refresh only, 50 MHz clock        56.8 uW    57.1 uW    tt      power, extracted
-================================  =========  =========  ======  =================================
-
-The power is 2.3 uW inside the specification's 200 uW with every address
-bit switching in every cycle. Complementary addresses cost 5.4 uW over the
-CI run's pattern, almost all of it on VDD. An averaging window of 16 cycles
-on the same pattern gave 197.3 uW (design run), so the shorter window does
-not lower the figure. It was 161.5 uW in the CI run of commit 7645b08, with
-the first sizing of the sense amplifier. Between that run and ece5fe2 the
-amplifier was enlarged and the decks' inputs were moved from 2 ns after the
-clock's fall to the fall itself. How the rise splits between the two was
-not measured.
-
+================================  =========  =========  ======  ==========================
 8 Area
 ======
 

@@ -311,7 +311,7 @@ line of each kind. No such line stood in the model or mismatch runs of the
 CI run of ece5fe2 (searched in every log and stderr file).
 
 15 Reset restarted the refresh schedule
-=======================================
+================================
 
 The controller's one reset, rst_n, cleared the refresh timer and row
 counter with the user side. A reset during a refresh therefore started the
@@ -385,3 +385,21 @@ reads, a tenth of the 35.8 mV by which the one's input after a 10 us hold clears
 its 59 mV row (``sense_input_hold``, CI run), with SN's loss counted one
 to one at the input. A clock-running 10 us hold, about 90 CPU-minutes on
 the slice, is not run in CI.
+=======
+17 No operating point for a replica sample
+==========================================
+
+The first run of the spread bench at ss_cold (``signoff sim
+signoff/andret.toml spread --corner ss_cold``) stopped at its eleventh
+mismatch sample of the replica alone, where ngspice printed that dynamic
+gmin stepping had failed, a line that the command benches take as a failed
+run. The nominal replica and the first ten samples had found their
+operating point (schematic replica).
+
+Cause: the replica deck started from a DC operating point with the supplies
+up, and for that draw gmin stepping did not reach it.
+
+Fix: the replica deck powers its supplies up from zero in 1 ns and starts
+the transient from that state (``uic``), as the slice decks do, with RDEN
+rising 3 ns after the supplies. All 30 samples then ran at ss_cold.
+

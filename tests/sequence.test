@@ -90,4 +90,9 @@ test power_data {writes go to word 0 with 0x5555 and 0xAAAA in turn, and reads t
     }
 } -result {{W 15 FFFF} {W 0 5555} {R 15 0000} {W 0 AAAA} {R 15 0000}}
 
+test read_deck_reads {the read deck's three reads find a zero, a one and a zero} -body {
+    set expected [expected_q [read_sequence]]
+    list [lindex $expected 3] [lindex $expected 5] [lindex $expected 7] [lsearch -all -index 0 [read_sequence] R]
+} -result {0 1 0 {3 5 7}}
+
 cleanupTests
