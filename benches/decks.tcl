@@ -18,7 +18,11 @@ set boost_rise {0 0 10n}
 # ---------------------------------------------------------------------------
 
 proc header {out file text} {
+    set rule "* [string repeat - 75]"
     puts $out "* $file: $text"
+    puts $out $rule
+    puts $out [format "* %-17s %s" $file $text]
+    puts $out $rule
     puts $out "* Written by benches/decks.tcl; edit the script, not this file."
     puts $out ""
 }

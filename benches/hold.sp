@@ -1,4 +1,7 @@
 * hold.sp: storage levels after hold_us on the column alone
+* ---------------------------------------------------------------------------
+* hold.sp           storage levels after hold_us on the column alone
+* ---------------------------------------------------------------------------
 * Written by benches/decks.tcl; edit the script, not this file.
 
 * supplies, brought up at reltol 1e-4 (see the run below)

@@ -1,4 +1,7 @@
 * power.sp: macro power at 50 MHz, alternating write and read
+* ---------------------------------------------------------------------------
+* power.sp          macro power at 50 MHz, alternating write and read
+* ---------------------------------------------------------------------------
 * Written by benches/decks.tcl; edit the script, not this file.
 
 .include ../cells/andret_macro.spice

@@ -1,4 +1,7 @@
 * powerup.sp: power-up in either supply order
+* ---------------------------------------------------------------------------
+* powerup.sp        power-up in either supply order
+* ---------------------------------------------------------------------------
 * Written by benches/decks.tcl; edit the script, not this file.
 
 .include ../cells/andret_slice.spice

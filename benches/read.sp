@@ -1,4 +1,7 @@
 * read.sp: read access in either sense-enable mode, strobe ratio, WBL release
+* ---------------------------------------------------------------------------
+* read.sp           read access in either sense-enable mode, strobe ratio, WBL release
+* ---------------------------------------------------------------------------
 * Written by benches/decks.tcl; edit the script, not this file.
 
 .include ../cells/andret_slice.spice

@@ -1,4 +1,7 @@
 * retention.sp: three holds of hold_us with the clock stopped
+* ---------------------------------------------------------------------------
+* retention.sp      three holds of hold_us with the clock stopped
+* ---------------------------------------------------------------------------
 * Written by benches/decks.tcl; edit the script, not this file.
 
 .include ../cells/andret_slice.spice

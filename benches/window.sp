@@ -1,4 +1,7 @@
 * window.sp: RWL delay and sense window of the slice
+* ---------------------------------------------------------------------------
+* window.sp         RWL delay and sense window of the slice
+* ---------------------------------------------------------------------------
 * Written by benches/decks.tcl; edit the script, not this file.
 
 .include ../cells/andret_slice.spice

@@ -1,4 +1,7 @@
 * write.sp: a one written over a zero
+* ---------------------------------------------------------------------------
+* write.sp          a one written over a zero
+* ---------------------------------------------------------------------------
 * Written by benches/decks.tcl; edit the script, not this file.
 
 .include ../cells/andret_slice.spice
