@@ -383,8 +383,9 @@ proc slice_deck {file text sequence body} {
     header $out $file $text
     includes $out {andret_slice.spice}
     supplies $out
-    drivers $out {clk a0 a1 a2 a3 d0 we re sae} $sequence
-    puts $out "xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice"
+    drivers $out {clk a0 a1 a2 a3 d0 d15 we re sae} $sequence
+    puts $out "* DN, the data of the 15 load columns, takes bit 15 of each word"
+    puts $out "xdut clk a0 a1 a2 a3 d0 d15 we re sae vref q0 vdd vpp 0 andret_slice"
     puts $out ""
     outputs $out q0
     eval $body
@@ -443,6 +444,7 @@ set read [read_sequence]
 slice_deck read.sp "read access, strobe ratio and write bitline release" $read {
     puts $out ".save v(clk) v(vdd) v(vref) v(q0) $sn $rbl $vrefl $latch v(xdut.saeg) v(xdut.rwl0)"
     puts $out ".save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)"
+    puts $out ".save v(xdut.lrbl1) v(xdut.lq1)"
     puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
@@ -458,13 +460,19 @@ slice_deck read.sp "read access, strobe ratio and write bitline release" $read {
         margin $out $name
         release $out $name
     }
+
+    # zero beside ones, judged for margin only
+    cycle_time $out zero_beside_ones_start 10 0
+    margin $out zero_beside_ones
+
     worst $out access_ns max one_access_ns zero_access_ns
     worst $out clk_to_q_ns max one_clk_to_q_ns zero_clk_to_q_ns
-    worst $out input_mv min one_input_mv zero_input_mv
+    worst $out input_mv min one_input_mv zero_input_mv zero_beside_ones_input_mv
     worst $out wbl_excursion_mv max one_release_mv zero_release_mv
     puts $out "let window_ns = (one_sense - one_rwl)*1e9"
     foreach name {access_ns one_access_ns zero_access_ns clk_to_q_ns one_margin_mv zero_margin_mv
-                  one_input_mv zero_input_mv input_mv window_ns strobe_ratio wbl_excursion_mv} {
+                  zero_beside_ones_margin_mv one_input_mv zero_input_mv zero_beside_ones_input_mv
+                  input_mv window_ns strobe_ratio wbl_excursion_mv} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"
@@ -556,7 +564,7 @@ set window [window_sequence]
 slice_deck window.sp "RWL delay and sense window of the slice" $window {
     global period
     puts $out ".option method=trap klu"
-    puts $out ".save v(clk) v(vdd) v(xdut.saeg) v(xdut.rwl0)"
+    puts $out ".save v(clk) v(vdd) v(sae) v(xdut.saeg) v(xdut.rwl0)"
     puts $out ".tran 0.1n [expr {[llength $sequence] * $period + 6}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
@@ -565,9 +573,11 @@ slice_deck window.sp "RWL delay and sense window of the slice" $window {
     cycle_time $out read_start [llength $sequence] 0
     puts $out "meas tran read_rwl when v(xdut.rwl0)=\$half rise=1 td=\$read_start"
     puts $out "meas tran read_sense when v(xdut.saeg)=\$half rise=1 td=\$read_start"
+    puts $out "meas tran read_pin when v(sae)=\$half rise=1 td=\$read_start"
     puts $out "let rwl_delay_ns = (read_rwl - read_start)*1e9"
     puts $out "let window_ns = (read_sense - read_rwl)*1e9"
-    foreach name {rwl_delay_ns window_ns} {
+    puts $out "let sae_gate_ns = (read_sense - read_pin)*1e9"
+    foreach name {rwl_delay_ns window_ns sae_gate_ns} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"

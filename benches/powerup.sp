@@ -27,6 +27,8 @@ xa3 a3 a3_s vdrv 0 sg13g2_inv_1
 va3 a3_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
 vd0 d0_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {30e-9+1*hold_us*1e-6} {vdd} {30.1e-9+1*hold_us*1e-6} 0 {50e-9+1*hold_us*1e-6} 0 {50.1e-9+1*hold_us*1e-6} {vdd})
+xd15 d15 d15_s vdrv 0 sg13g2_inv_1
+vd15 d15_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
 vwe we_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {30e-9+1*hold_us*1e-6} {vdd} {30.1e-9+1*hold_us*1e-6} 0 {50e-9+1*hold_us*1e-6} 0 {50.1e-9+1*hold_us*1e-6} {vdd} {70e-9+1*hold_us*1e-6} {vdd} {70.1e-9+1*hold_us*1e-6} 0 {90e-9+1*hold_us*1e-6} 0 {90.1e-9+1*hold_us*1e-6} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
@@ -34,7 +36,8 @@ vre re_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {50e-9+1*hold_us*1e-6} {vdd} {50.1e
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {20e-9+1*hold_us*1e-6+tsae} {vdd} {20.1e-9+1*hold_us*1e-6+tsae} 0 {30e-9+1*hold_us*1e-6} 0 {30.1e-9+1*hold_us*1e-6} {vdd} {40e-9+1*hold_us*1e-6+tsae} {vdd} {40.1e-9+1*hold_us*1e-6+tsae} 0 {50e-9+1*hold_us*1e-6} 0 {50.1e-9+1*hold_us*1e-6} {vdd} {60e-9+1*hold_us*1e-6+tsae} {vdd} {60.1e-9+1*hold_us*1e-6+tsae} 0 {70e-9+1*hold_us*1e-6} 0 {70.1e-9+1*hold_us*1e-6} {vdd} {80e-9+1*hold_us*1e-6+tsae} {vdd} {80.1e-9+1*hold_us*1e-6+tsae} 0 {90e-9+1*hold_us*1e-6} 0 {90.1e-9+1*hold_us*1e-6} {vdd} {100e-9+1*hold_us*1e-6+tsae} {vdd} {100.1e-9+1*hold_us*1e-6+tsae} 0 {110e-9+1*hold_us*1e-6} 0 {110.1e-9+1*hold_us*1e-6} {vdd})
 
-xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
+* DN, the data of the 15 load columns, takes bit 15 of each word
+xdut clk a0 a1 a2 a3 d0 d15 we re sae vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1

@@ -16,7 +16,7 @@ rref  vrefs vref 1k
 
 * inputs through kit inverters
 xclk clk clk_s vdrv 0 sg13g2_inv_4
-vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd})
+vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9} {vdd} {180.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9} {vdd} {200.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd})
 xa0 a0 a0_s vdrv 0 sg13g2_inv_1
 va0 a0_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd})
 xa1 a1 a1_s vdrv 0 sg13g2_inv_1
@@ -27,14 +27,17 @@ xa3 a3 a3_s vdrv 0 sg13g2_inv_1
 va3 a3_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
 vd0 d0_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd15 d15 d15_s vdrv 0 sg13g2_inv_1
+vd15 d15_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd})
+vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0)
+vre re_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0)
 xsae sae sae_s vdrv 0 sg13g2_inv_1
-vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd})
+vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9+tsae} {vdd} {180.1e-9+tsae} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9+tsae} {vdd} {200.1e-9+tsae} 0 {210e-9} 0 {210.1e-9} {vdd})
 
-xdut clk a0 a1 a2 a3 d0 we re sae vref q0 vdd vpp 0 andret_slice
+* DN, the data of the 15 load columns, takes bit 15 of each word
+xdut clk a0 a1 a2 a3 d0 d15 we re sae vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1
@@ -42,7 +45,8 @@ cbq0 q0_o 0 10f
 
 .save v(clk) v(vdd) v(vref) v(q0) v(xdut.xcol.sn0) v(xdut.xcol.rbl) v(xdut.xcol.vrefl) v(xdut.xcol.xsa_outa) v(xdut.xcol.xsa_outb) v(xdut.saeg) v(xdut.rwl0)
 .save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)
-.tran 0.1n 180n 0 0.5n uic
+.save v(xdut.lrbl1) v(xdut.lq1)
+.tran 0.1n 220n 0 0.5n uic
 
 .control
 stop when time > 15n
@@ -130,6 +134,24 @@ set zero_release_end = "$&zero_release_end"
 meas tran zero_wbl_held find v(xdut.xcol.wbl) at=$zero_held_at
 meas tran zero_wbl_far max v(xdut.xcol.wbl) from=$zero_start to=$zero_release_end
 let zero_release_mv = (zero_wbl_far - zero_wbl_held)*1000
+meas tran zero_beside_ones_start_clk when v(clk)=$half rise=10
+let zero_beside_ones_start = zero_beside_ones_start_clk + 0
+set zero_beside_ones_start = "$&zero_beside_ones_start"
+meas tran zero_beside_ones_sense when v(xdut.saeg)=$half rise=1 td=$zero_beside_ones_start
+let zero_beside_ones_sense_at = zero_beside_ones_sense
+set zero_beside_ones_sense_at = "$&zero_beside_ones_sense_at"
+meas tran zero_beside_ones_margin_rbl find v(xdut.xcol.rbl) at=$zero_beside_ones_sense_at
+meas tran zero_beside_ones_margin_ref find v(vref) at=$zero_beside_ones_sense_at
+let zero_beside_ones_margin_mv = (zero_beside_ones_margin_rbl - zero_beside_ones_margin_ref)*1000
+let latch_split = abs(v(xdut.xcol.xsa_outa) - v(xdut.xcol.xsa_outb))
+let tenth = vdd_level/10
+set tenth = "$&tenth"
+meas tran zero_beside_ones_part when latch_split=$tenth rise=1 td=$zero_beside_ones_sense_at
+let zero_beside_ones_part_at = zero_beside_ones_part
+set zero_beside_ones_part_at = "$&zero_beside_ones_part_at"
+meas tran zero_beside_ones_input_rbl find v(xdut.xcol.rbl) at=$zero_beside_ones_part_at
+meas tran zero_beside_ones_input_ref find v(xdut.xcol.vrefl) at=$zero_beside_ones_part_at
+let zero_beside_ones_input_mv = (zero_beside_ones_input_rbl - zero_beside_ones_input_ref)*1000
 let access_ns = one_access_ns
 if zero_access_ns gt access_ns
   let access_ns = zero_access_ns
@@ -142,6 +164,9 @@ let input_mv = one_input_mv
 if zero_input_mv lt input_mv
   let input_mv = zero_input_mv
 end
+if zero_beside_ones_input_mv lt input_mv
+  let input_mv = zero_beside_ones_input_mv
+end
 let wbl_excursion_mv = one_release_mv
 if zero_release_mv gt wbl_excursion_mv
   let wbl_excursion_mv = zero_release_mv
@@ -153,8 +178,10 @@ echo "zero_access_ns = $&zero_access_ns"
 echo "clk_to_q_ns = $&clk_to_q_ns"
 echo "one_margin_mv = $&one_margin_mv"
 echo "zero_margin_mv = $&zero_margin_mv"
+echo "zero_beside_ones_margin_mv = $&zero_beside_ones_margin_mv"
 echo "one_input_mv = $&one_input_mv"
 echo "zero_input_mv = $&zero_input_mv"
+echo "zero_beside_ones_input_mv = $&zero_beside_ones_input_mv"
 echo "input_mv = $&input_mv"
 echo "window_ns = $&window_ns"
 echo "strobe_ratio = $&strobe_ratio"

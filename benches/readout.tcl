@@ -73,3 +73,30 @@ proc at_inputs {values count} {
     }
     return $moved
 }
+
+proc level_names {count} {
+    set names {}
+    for {set k 0} {$k < $count} {incr k} { lappend names level_$k }
+    return $names
+}
+
+# Storage levels at the start of the reads: the lowest of the ones and the
+# highest of the zeros, in volts. Both kinds must be present.
+proc start_levels {values expected} {
+    set one {}
+    set zero {}
+    set k 0
+    foreach bit $expected {
+        set level [dict get $values level_$k]
+        if {$bit} {
+            if {$one eq "" || $level < $one} { set one $level }
+        } else {
+            if {$zero eq "" || $level > $zero} { set zero $level }
+        }
+        incr k
+    }
+    if {$one eq "" || $zero eq ""} {
+        error "start_levels: reads of both a one and a zero are needed"
+    }
+    return [list $one $zero]
+}

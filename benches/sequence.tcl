@@ -20,6 +20,8 @@ proc checkerboard {word} {
 
 # Walking ones are written half by WE and half by WE with RE, and two idle
 # cycles follow, so Q is judged through every kind of cycle that must hold it.
+# A word of ones and a word of zeros end the pattern, read with every
+# address bit and every Q switching.
 proc pattern_sequence {} {
     set cycles [list [cycle I]]
     foreach invert {0 1} {
@@ -33,6 +35,7 @@ proc pattern_sequence {} {
     }
     lappend cycles [cycle I] [cycle I]
     for {set w 0} {$w < 16} {incr w} { lappend cycles [cycle R $w] }
+    lappend cycles [cycle W 15 0xFFFF] [cycle W 0 0] [cycle R 15] [cycle R 0]
     lappend cycles [cycle I]
     return $cycles
 }
@@ -77,8 +80,12 @@ proc window_sequence {} {
 # The write to word 15 and back to word 0 swings every address bit, for the
 # strobe's ratio to the address path. Each timed read follows a write of the
 # same data, so the write driver lets go of a driven bitline at its rise.
+# The timed one is read in a word of ones and the timed zero in a word of
+# zeros, the worst neighbours of each. The last read takes a zero beside 15
+# ones, the largest kick of the other amplifiers on VREF.
 proc read_sequence {} {
-    return [list [cycle I] [cycle W 15 0] [cycle W 0 0] [cycle R 0] [cycle W 0 1] [cycle R 0] [cycle W 0 0] [cycle R 0]]
+    return [list [cycle I] [cycle W 15 0] [cycle W 0 0] [cycle R 0] [cycle W 0 0xFFFF] [cycle R 0] [cycle W 0 0] [cycle R 0] \
+                [cycle W 0 0xFFFE] [cycle R 0]]
 }
 
 proc write_sequence {} {

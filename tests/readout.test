@@ -56,4 +56,22 @@ test input_missing {a read with no input figures fails} -body {
     read_values [case column_reads.log] [concat [read_names 1] [input_names 1]]
 } -returnCodes error -result {figure input_rbl_0 is missing}
 
+# start levels: ones at 1.10 and 1.05 V, zeros at 0.02 and 0.08 V
+test levels_known_answer {the lowest one and the highest zero} -body {
+    start_levels [dict create level_0 1.10 level_1 0.02 level_2 1.05 level_3 0.08] {1 0 1 0}
+} -result {1.05 0.08}
+
+test levels_either_order {the worst levels are found in both orders} -body {
+    list [start_levels [dict create level_0 1.05 level_1 0.08 level_2 1.10 level_3 0.02] {1 0 1 0}] \
+         [start_levels [dict create level_0 0.02 level_1 1.10 level_2 0.08 level_3 1.05] {0 1 0 1}]
+} -result {{1.05 0.08} {1.05 0.08}}
+
+test levels_one_kind {levels of ones alone fail} -body {
+    start_levels [dict create level_0 1.10 level_1 1.05] {1 1}
+} -returnCodes error -result {start_levels: reads of both a one and a zero are needed}
+
+test levels_missing {a read with no start level fails} -body {
+    read_values [case column_reads.log] [concat [read_names 1] [level_names 1]]
+} -returnCodes error -result {figure level_0 is missing}
+
 cleanupTests

@@ -35,10 +35,20 @@ test unknown_input {an input the macro does not have fails} -body {
     level [cycle I] x7
 } -returnCodes error -result {no input named x7}
 
-test pattern_length {the pattern holds 100 cycles and reads each word three times} -body {
+test pattern_length {the pattern holds 104 cycles and reads each word three times, words 0 and 15 four} -body {
     set sequence [pattern_sequence]
     list [llength $sequence] [llength [lsearch -all -index 0 $sequence R]]
-} -result {100 48}
+} -result {104 50}
+
+test pattern_full_words {the pattern ends by reading a word of ones and a word of zeros} -body {
+    lrange [expected_q [pattern_sequence]] end-2 end
+} -result {0xFFFF 0 0}
+
+test read_neighbours {the timed one is read among ones, the timed zero among zeros, the last zero beside ones} -body {
+    set sequence [read_sequence]
+    set expected [expected_q $sequence]
+    list [lindex $expected 5] [lindex $expected 7] [lindex $expected 9] [level [lindex $sequence 8] d0] [level [lindex $sequence 8] d15]
+} -result {0xFFFF 0 0xFFFE 0 1}
 
 test selected_windows {a row is selected from the rise of each of its accesses for one cycle} -body {
     set sequence [list [cycle I] [cycle W 3 1] [cycle R 3] [cycle R 2] [cycle B 3 0]]
