@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# column_mc.tcl    column written, held and read, one sample
+# column_mc.tcl    two columns written, held and read, one sample
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -75,32 +75,30 @@ proc pulses {starts from to} {
 # column deck
 # ---------------------------------------------------------------------------
 
-# Row k holds bit k of the checkerboard (inverted when invert is 1). The
-# zeros are written, then the ones, and the ones are held hold_ns with WBL
-# low and read. The zeros are then written again, held with WBL high and
-# read. So every cell starts its read from its own level after the hold, in
-# this sample's draw. The 15 other columns read ones when invert is 0 and
-# zeros when it is 1.
-proc column_deck {invert} {
+# Two whole columns are read in every cycle, column a holding the
+# checkerboard (ones in the even rows) and column b its inverse. The even
+# rows are held hold_ns, each write bitline at the level opposite its
+# column's even cells, and read. The odd rows are then written again, held
+# with both write bitlines turned over and read. So every cell is read once,
+# from its own level after the hold in this sample's draw, and every read of
+# a zero has 8 ones on its bitline. The 14 other columns read ones in the
+# even rows and zeros in the odd rows, so the reads cover a one and a zero
+# each beside ones and beside zeros.
+proc column_deck {} {
     global hold_ns period pin release rwl_delay_ns
-    set bits {}
-    for {set k 0} {$k < 16} {incr k} { lappend bits [expr {(($k % 2) == 0) ^ $invert}] }
-    set ones  [lsearch -all -exact $bits 1]
-    set zeros [lsearch -all -exact $bits 0]
 
-    # write and hold the ones
-    set first_hold 60
-    set first_reads [expr {$first_hold + $hold_ns}]
+    # write, hold and read the even rows
+    set first_reads [expr {60 + $hold_ns}]
     set starts {}
     for {set i 0} {$i < 8} {incr i} { lappend starts [expr {$first_reads + $i * $period}] }
 
-    # rewrite and hold the zeros
+    # write the odd rows again, hold and read them
     set rewrite [expr {[lindex $starts end] + $period + 5}]
     set second_hold [expr {$rewrite + 15}]
     set second_reads [expr {$second_hold + $hold_ns}]
     for {set i 0} {$i < 8} {incr i} { lappend starts [expr {$second_reads + $i * $period}] }
     set stop [expr {[lindex $starts end] + $period}]
-    set order [concat $ones $zeros]
+    set order {0 2 4 6 8 10 12 14 1 3 5 7 9 11 13 15}
 
     set lines {}
     lappend lines ".option reltol=1e-4 klu"
@@ -110,20 +108,23 @@ proc column_deck {invert} {
 
     # write path
     lappend lines [drive wden sg13g2_inv_1 {12 1}]
-    lappend lines [drive d sg13g2_inv_1 [list 35 1 $first_hold 0 [expr {$rewrite + 15}] 1]]
-    lappend lines [drive wrenz sg13g2_inv_1 [list 20 1 30 0 $rewrite 1 [expr {$rewrite + 10}] 0]]
-    lappend lines [drive wreno sg13g2_inv_1 {40 1 50 0}]
-    lappend lines "xrowz hi hi lo wrenz rwlz wwlz vdd vpp 0 andret_row"
+    lappend lines [drive da sg13g2_inv_1 [list 15 1 35 0 $second_hold 1]]
+    lappend lines [drive db sg13g2_inv_1 [list 35 1 $second_hold 0]]
+    lappend lines [drive dl sg13g2_inv_1 [list 35 1 [expr {$rewrite - 5}] 0]]
+    lappend lines [drive wrene sg13g2_inv_1 {20 1 30 0}]
+    lappend lines [drive wreno sg13g2_inv_1 [list 40 1 50 0 $rewrite 1 [expr {$rewrite + 10}] 0]]
+    lappend lines "xrowe hi hi lo wrene rwle wwle vdd vpp 0 andret_row"
     lappend lines "xrowo hi hi lo wreno rwlo wwlo vdd vpp 0 andret_row"
 
     # reads
+    foreach row $order start $starts {
+        lappend lines [drive rwl$row sg13g2_inv_1 [pulses [list $start] $rwl_delay_ns $release]]
+    }
     set rwl {}
     set wwl {}
-    foreach bit $bits k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        set start [lindex $starts [lsearch -exact $order $k]]
-        lappend lines [drive rwl$k sg13g2_inv_1 [pulses [list $start] $rwl_delay_ns $release]]
-        lappend rwl rwl$k
-        lappend wwl [expr {$bit ? "wwlo" : "wwlz"}]
+    for {set row 0} {$row < 16} {incr row} {
+        lappend rwl rwl$row
+        lappend wwl [expr {$row % 2 ? "wwlo" : "wwle"}]
     }
     lappend lines [drive nrwl sg13g2_inv_4 [pulses $starts $rwl_delay_ns $release]]
     lappend lines [drive pchb sg13g2_inv_4 [pulses $starts -0.2 [expr {$release + 0.5}]]]
@@ -132,17 +133,16 @@ proc column_deck {invert} {
     lappend lines "xread read_sel vdd 0 sg13g2_tiehi"
     lappend lines [sense_gate]
 
-    # column under test
-    lappend lines "xdut [join $wwl] [join $rwl] pchb wden saeg d vref q vdd 0 andret_column"
-    lappend lines "xbq qo q vdrv 0 sg13g2_buf_1" "cbq qo 0 10f"
+    # columns under test
+    foreach column {a b} {
+        lappend lines "x$column [join $wwl] [join $rwl] pchb wden saeg d$column vref q$column vdd 0 andret_column"
+        lappend lines "xb$column q${column}o q$column vdrv 0 sg13g2_buf_1" "cb$column q${column}o 0 10f"
+    }
 
     # The other columns' periphery, each with a cell on a common read
-    # wordline whose write bitline is tied to the data it holds. Half are
-    # written with each row driver, so both carry about 16 cells.
-    set level [expr {$invert ? "lo" : "hi"}]
-    for {set c 1} {$c < 16} {incr c} {
-        set line [expr {$c < 8 ? "wwlo" : "wwlz"}]
-        lappend lines "xload$c $line nrwl $level lrbl$c lsn$c 0 andret_bitcell"
+    # wordline, written with the odd rows from its own write bitline.
+    for {set c 2} {$c < 16} {incr c} {
+        lappend lines "xload$c wwlo nrwl dl lrbl$c lsn$c 0 andret_bitcell"
         lappend lines "xlpc$c pchb lrbl$c vdd andret_precharge"
         lappend lines "xlsa$c saeg lrbl$c vref lvrefl$c lq$c vdd 0 andret_sense_amp"
         lappend lines "clrbl$c lrbl$c 0 12f"
@@ -150,65 +150,65 @@ proc column_deck {invert} {
 
     # The holds are quiet, so the step limit is long. The reads are held
     # to their edges by the sources' breakpoints and the truncation error.
-    lappend lines ".save v(vdd) v(q) v(saeg) v(vref) v(xdut.rbl) v(xdut.vrefl) v(xdut.xsa_outa) v(xdut.xsa_outb) [join [lmap k $order {string cat v(xdut.sn$k) " " v(rwl$k)}]]"
-    lappend lines ".tran 0.1n ${stop}n 0 50n uic"
-    lappend lines ".control" "stop when time > 15n" "run" "option reltol=1e-3" "delete all" "resume"
+    set probes {}
+    foreach column {a b} {
+        lappend probes v(q$column) v(x$column.rbl) v(x$column.vrefl) v(x$column.xsa_outa) v(x$column.xsa_outb)
+        foreach row $order { lappend probes v(x$column.sn$row) }
+    }
+    lappend lines ".save v(vdd) v(saeg) v(vref) [join $probes] [join [lmap row $order {string cat v(rwl$row)}]]"
+    lappend lines ".tran 0.1n ${stop}n 0 1u uic"
+
+    # supplies up at reltol 1e-4, as in the slice decks
+    lappend lines ".control" "stop when time > 11n" "run" "option reltol=1e-3" "delete all" "resume"
     lappend lines "meas tran vdd_level max v(vdd)" "let half = vdd_level/2" "set half = \"\$&half\""
     lappend lines "let tenth = vdd_level/10" "set tenth = \"\$&tenth\""
-    lappend lines "let latch_split = abs(v(xdut.xsa_outa) - v(xdut.xsa_outb))"
+    foreach column {a b} {
+        lappend lines "let split_$column = abs(v(x$column.xsa_outa) - v(x$column.xsa_outb))"
+    }
     set expected {}
-    foreach k $order start $starts i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        lappend expected [lindex $bits $k]
-        lappend lines "meas tran level_$i find v(xdut.sn$k) at=${start}n"
-        lappend lines "meas tran q_$i find v(q) at=[expr {$start + $period - 0.3}]n"
-        lappend lines "meas tran rise_$i when v(rwl$k)=\$half rise=1 td=${start}n"
+    foreach first {1 0} {
+        foreach row $order start $starts i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+            lappend expected [expr {$i < 8 ? $first : 1 - $first}]
+        }
+    }
+    foreach row $order start $starts i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        lappend lines "meas tran rise_$i when v(rwl$row)=\$half rise=1 td=${start}n"
         lappend lines "meas tran sense_$i when v(saeg)=\$half rise=1 td=${start}n"
         lappend lines "let window_$i = (sense_$i - rise_$i)*1e9"
-        lappend lines "set sense = \"\$&sense_$i\""
-        lappend lines "meas tran rbl_$i find v(xdut.rbl) at=\$sense"
-        lappend lines "meas tran vref_$i find v(vref) at=\$sense"
-        lappend lines "meas tran part_$i when latch_split=\$tenth rise=1 td=\$sense"
-        lappend lines "set part = \"\$&part_$i\""
-        lappend lines "meas tran input_rbl_$i find v(xdut.rbl) at=\$part"
-        lappend lines "meas tran input_ref_$i find v(xdut.vrefl) at=\$part"
         lappend lines "echo \"window_$i = \$&window_$i\""
+        lappend lines "set sense = \"\$&sense_$i\""
+        foreach column {a b} offset {0 16} {
+            set k [expr {$i + $offset}]
+            lappend lines "meas tran level_$k find v(x$column.sn$row) at=${start}n"
+            lappend lines "meas tran q_$k find v(q$column) at=[expr {$start + $period - 0.3}]n"
+            lappend lines "meas tran rbl_$k find v(x$column.rbl) at=\$sense"
+            lappend lines "meas tran vref_$k find v(vref) at=\$sense"
+            lappend lines "meas tran part_$k when split_$column=\$tenth rise=1 td=\$sense"
+            lappend lines "set part = \"\$&part_$k\""
+            lappend lines "meas tran input_rbl_$k find v(x$column.rbl) at=\$part"
+            lappend lines "meas tran input_ref_$k find v(x$column.vrefl) at=\$part"
+        }
     }
     lappend lines ".endc"
     return [list [join $lines \n] $expected]
 }
 
 # ---------------------------------------------------------------------------
-# runs
+# run
 # ---------------------------------------------------------------------------
 
-set errors 0
-set worst {}
-set worst_input {}
-set levels {}
-set windows {}
-foreach invert {0 1} {
-    lassign [column_deck $invert] body expected
-    set names [concat [read_names 16] [input_names 16] [level_names 16]]
-    for {set i 0} {$i < 16} {incr i} { lappend names window_$i }
-    set values [read_values [simulate column$invert $body] $names]
-    lassign [judge_reads $values $expected $vdd] count margin
-    set input [lindex [judge_reads [at_inputs $values 16] $expected $vdd] 1]
-    incr errors $count
-    if {$worst eq "" || $margin < $worst} { set worst $margin }
-    if {$worst_input eq "" || $input < $worst_input} { set worst_input $input }
-    lassign [start_levels $values $expected] one zero
-    if {$levels eq ""} {
-        set levels [list $one $zero]
-    } else {
-        set levels [list [expr {min($one, [lindex $levels 0])}] [expr {max($zero, [lindex $levels 1])}]]
-    }
-    for {set i 0} {$i < 16} {incr i} { lappend windows [dict get $values window_$i] }
-}
-lassign $levels one_level zero_level
+lassign [column_deck] body expected
+set names [concat [read_names 32] [input_names 32] [level_names 32]]
+for {set i 0} {$i < 16} {incr i} { lappend names window_$i }
+set values [read_values [simulate column $body] $names]
+lassign [judge_reads $values $expected $vdd] errors margin
+set input [lindex [judge_reads [at_inputs $values 32] $expected $vdd] 1]
+lassign [start_levels $values $expected] one_level zero_level
+set windows [lmap i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {dict get $values window_$i}]
 
 puts "read_errors = $errors"
-puts "margin_mv = [format %.1f $worst]"
-puts "input_mv = [format %.1f $worst_input]"
+puts "margin_mv = [format %.1f $margin]"
+puts "input_mv = [format %.1f $input]"
 puts "one_level_mv = [format %.1f [expr {$one_level * 1000}]]"
 puts "zero_level_mv = [format %.1f [expr {$zero_level * 1000}]]"
 puts "window_ns = [format %.3f $window_ns]"

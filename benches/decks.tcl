@@ -383,9 +383,10 @@ proc slice_deck {file text sequence body} {
     header $out $file $text
     includes $out {andret_slice.spice}
     supplies $out
-    drivers $out {clk a0 a1 a2 a3 d0 d15 we re sae} $sequence
-    puts $out "* DN, the data of the 15 load columns, takes bit 15 of each word"
-    puts $out "xdut clk a0 a1 a2 a3 d0 d15 we re sae vref q0 vdd vpp 0 andret_slice"
+    set data {}
+    for {set b 0} {$b < 16} {incr b} { lappend data d$b }
+    drivers $out [list clk a0 a1 a2 a3 {*}$data we re sae] $sequence
+    puts $out "xdut clk a0 a1 a2 a3 [join $data] we re sae vref q0 vdd vpp 0 andret_slice"
     puts $out ""
     outputs $out q0
     eval $body
@@ -558,7 +559,8 @@ set boost_rise {0 0 10n}
 
 # The slice's RWL delay from CLK and its sense window, on a read after one
 # idle cycle that settles the strobe replica. It runs once for every mismatch
-# sample, so its clock runs at 12 ns, since the window follows CLK rise alone.
+# sample, so its clock runs at 12 ns, since the window follows CLK rise alone,
+# and it returns to reltol 1e-3 at 11 ns, once the supplies are flat.
 set period 12
 set window [window_sequence]
 slice_deck window.sp "RWL delay and sense window of the slice" $window {
@@ -568,7 +570,7 @@ slice_deck window.sp "RWL delay and sense window of the slice" $window {
     puts $out ".tran 0.1n [expr {[llength $sequence] * $period + 6}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
-    power_up $out 15n
+    power_up $out 11n
     find_cycles $out
     cycle_time $out read_start [llength $sequence] 0
     puts $out "meas tran read_rwl when v(xdut.rwl0)=\$half rise=1 td=\$read_start"

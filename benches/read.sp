@@ -27,6 +27,34 @@ xa3 a3 a3_s vdrv 0 sg13g2_inv_1
 va3 a3_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
 vd0 d0_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd1 d1 d1_s vdrv 0 sg13g2_inv_1
+vd1 d1_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd2 d2 d2_s vdrv 0 sg13g2_inv_1
+vd2 d2_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd3 d3 d3_s vdrv 0 sg13g2_inv_1
+vd3 d3_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd4 d4 d4_s vdrv 0 sg13g2_inv_1
+vd4 d4_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd5 d5 d5_s vdrv 0 sg13g2_inv_1
+vd5 d5_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd6 d6 d6_s vdrv 0 sg13g2_inv_1
+vd6 d6_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd7 d7 d7_s vdrv 0 sg13g2_inv_1
+vd7 d7_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd8 d8 d8_s vdrv 0 sg13g2_inv_1
+vd8 d8_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd9 d9 d9_s vdrv 0 sg13g2_inv_1
+vd9 d9_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd10 d10 d10_s vdrv 0 sg13g2_inv_1
+vd10 d10_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd11 d11 d11_s vdrv 0 sg13g2_inv_1
+vd11 d11_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd12 d12 d12_s vdrv 0 sg13g2_inv_1
+vd12 d12_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd13 d13 d13_s vdrv 0 sg13g2_inv_1
+vd13 d13_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+xd14 d14 d14_s vdrv 0 sg13g2_inv_1
+vd14 d14_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
 xd15 d15 d15_s vdrv 0 sg13g2_inv_1
 vd15 d15_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
@@ -36,8 +64,7 @@ vre re_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd}
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9+tsae} {vdd} {180.1e-9+tsae} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9+tsae} {vdd} {200.1e-9+tsae} 0 {210e-9} 0 {210.1e-9} {vdd})
 
-* DN, the data of the 15 load columns, takes bit 15 of each word
-xdut clk a0 a1 a2 a3 d0 d15 we re sae vref q0 vdd vpp 0 andret_slice
+xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re sae vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1

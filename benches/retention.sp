@@ -27,6 +27,34 @@ xa3 a3 a3_s vdrv 0 sg13g2_inv_1
 va3 a3_s 0 pwl(0 0 10n {vdd} {170e-9} {vdd} {170.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {490e-9+1*hold_us*1e-6} {vdd} {490.1e-9+1*hold_us*1e-6} 0 {510e-9+2*hold_us*1e-6} 0 {510.1e-9+2*hold_us*1e-6} {vdd} {590e-9+2*hold_us*1e-6} {vdd} {590.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
 vd0 d0_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9+1*hold_us*1e-6} 0 {410.1e-9+1*hold_us*1e-6} {vdd} {470e-9+1*hold_us*1e-6} {vdd} {470.1e-9+1*hold_us*1e-6} 0 {490e-9+1*hold_us*1e-6} 0 {490.1e-9+1*hold_us*1e-6} {vdd} {530e-9+2*hold_us*1e-6} {vdd} {530.1e-9+2*hold_us*1e-6} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {590e-9+2*hold_us*1e-6} {vdd} {590.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
+xd1 d1 d1_s vdrv 0 sg13g2_inv_1
+vd1 d1_s 0 pwl(0 0 10n {vdd})
+xd2 d2 d2_s vdrv 0 sg13g2_inv_1
+vd2 d2_s 0 pwl(0 0 10n {vdd})
+xd3 d3 d3_s vdrv 0 sg13g2_inv_1
+vd3 d3_s 0 pwl(0 0 10n {vdd})
+xd4 d4 d4_s vdrv 0 sg13g2_inv_1
+vd4 d4_s 0 pwl(0 0 10n {vdd})
+xd5 d5 d5_s vdrv 0 sg13g2_inv_1
+vd5 d5_s 0 pwl(0 0 10n {vdd})
+xd6 d6 d6_s vdrv 0 sg13g2_inv_1
+vd6 d6_s 0 pwl(0 0 10n {vdd})
+xd7 d7 d7_s vdrv 0 sg13g2_inv_1
+vd7 d7_s 0 pwl(0 0 10n {vdd})
+xd8 d8 d8_s vdrv 0 sg13g2_inv_1
+vd8 d8_s 0 pwl(0 0 10n {vdd})
+xd9 d9 d9_s vdrv 0 sg13g2_inv_1
+vd9 d9_s 0 pwl(0 0 10n {vdd})
+xd10 d10 d10_s vdrv 0 sg13g2_inv_1
+vd10 d10_s 0 pwl(0 0 10n {vdd})
+xd11 d11 d11_s vdrv 0 sg13g2_inv_1
+vd11 d11_s 0 pwl(0 0 10n {vdd})
+xd12 d12 d12_s vdrv 0 sg13g2_inv_1
+vd12 d12_s 0 pwl(0 0 10n {vdd})
+xd13 d13 d13_s vdrv 0 sg13g2_inv_1
+vd13 d13_s 0 pwl(0 0 10n {vdd})
+xd14 d14 d14_s vdrv 0 sg13g2_inv_1
+vd14 d14_s 0 pwl(0 0 10n {vdd})
 xd15 d15 d15_s vdrv 0 sg13g2_inv_1
 vd15 d15_s 0 pwl(0 0 10n {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
@@ -36,8 +64,7 @@ vre re_s 0 pwl(0 0 10n {vdd} {350e-9} {vdd} {350.1e-9} 0 {370e-9} 0 {370.1e-9} {
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9+tsae} {vdd} {180.1e-9+tsae} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9+tsae} {vdd} {200.1e-9+tsae} 0 {210e-9} 0 {210.1e-9} {vdd} {220e-9+tsae} {vdd} {220.1e-9+tsae} 0 {230e-9} 0 {230.1e-9} {vdd} {240e-9+tsae} {vdd} {240.1e-9+tsae} 0 {250e-9} 0 {250.1e-9} {vdd} {260e-9+tsae} {vdd} {260.1e-9+tsae} 0 {270e-9} 0 {270.1e-9} {vdd} {280e-9+tsae} {vdd} {280.1e-9+tsae} 0 {290e-9} 0 {290.1e-9} {vdd} {300e-9+tsae} {vdd} {300.1e-9+tsae} 0 {310e-9} 0 {310.1e-9} {vdd} {320e-9+tsae} {vdd} {320.1e-9+tsae} 0 {330e-9} 0 {330.1e-9} {vdd} {340e-9+tsae} {vdd} {340.1e-9+tsae} 0 {350e-9} 0 {350.1e-9} {vdd} {360e-9+tsae} {vdd} {360.1e-9+tsae} 0 {370e-9} 0 {370.1e-9} {vdd} {380e-9+tsae} {vdd} {380.1e-9+tsae} 0 {390e-9} 0 {390.1e-9} {vdd} {400e-9+tsae} {vdd} {400.1e-9+tsae} 0 {410e-9} 0 {410.1e-9} {vdd} {420e-9+1*hold_us*1e-6+tsae} {vdd} {420.1e-9+1*hold_us*1e-6+tsae} 0 {430e-9+1*hold_us*1e-6} 0 {430.1e-9+1*hold_us*1e-6} {vdd} {440e-9+1*hold_us*1e-6+tsae} {vdd} {440.1e-9+1*hold_us*1e-6+tsae} 0 {450e-9+1*hold_us*1e-6} 0 {450.1e-9+1*hold_us*1e-6} {vdd} {460e-9+1*hold_us*1e-6+tsae} {vdd} {460.1e-9+1*hold_us*1e-6+tsae} 0 {470e-9+1*hold_us*1e-6} 0 {470.1e-9+1*hold_us*1e-6} {vdd} {480e-9+1*hold_us*1e-6+tsae} {vdd} {480.1e-9+1*hold_us*1e-6+tsae} 0 {490e-9+1*hold_us*1e-6} 0 {490.1e-9+1*hold_us*1e-6} {vdd} {500e-9+1*hold_us*1e-6+tsae} {vdd} {500.1e-9+1*hold_us*1e-6+tsae} 0 {510e-9+1*hold_us*1e-6} 0 {510.1e-9+1*hold_us*1e-6} {vdd} {520e-9+2*hold_us*1e-6+tsae} {vdd} {520.1e-9+2*hold_us*1e-6+tsae} 0 {530e-9+2*hold_us*1e-6} 0 {530.1e-9+2*hold_us*1e-6} {vdd} {540e-9+2*hold_us*1e-6+tsae} {vdd} {540.1e-9+2*hold_us*1e-6+tsae} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {560e-9+2*hold_us*1e-6+tsae} {vdd} {560.1e-9+2*hold_us*1e-6+tsae} 0 {570e-9+2*hold_us*1e-6} 0 {570.1e-9+2*hold_us*1e-6} {vdd} {580e-9+2*hold_us*1e-6+tsae} {vdd} {580.1e-9+2*hold_us*1e-6+tsae} 0 {590e-9+2*hold_us*1e-6} 0 {590.1e-9+2*hold_us*1e-6} {vdd} {600e-9+2*hold_us*1e-6+tsae} {vdd} {600.1e-9+2*hold_us*1e-6+tsae} 0 {610e-9+2*hold_us*1e-6} 0 {610.1e-9+2*hold_us*1e-6} {vdd} {620e-9+3*hold_us*1e-6+tsae} {vdd} {620.1e-9+3*hold_us*1e-6+tsae} 0 {630e-9+3*hold_us*1e-6} 0 {630.1e-9+3*hold_us*1e-6} {vdd} {640e-9+3*hold_us*1e-6+tsae} {vdd} {640.1e-9+3*hold_us*1e-6+tsae} 0 {650e-9+3*hold_us*1e-6} 0 {650.1e-9+3*hold_us*1e-6} {vdd})
 
-* DN, the data of the 15 load columns, takes bit 15 of each word
-xdut clk a0 a1 a2 a3 d0 d15 we re sae vref q0 vdd vpp 0 andret_slice
+xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re sae vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1

@@ -27,6 +27,34 @@ xa3 a3 a3_s vdrv 0 sg13g2_inv_1
 va3 a3_s 0 pwl(0 0 10n {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
 vd0 d0_s 0 pwl(0 0 10n {vdd})
+xd1 d1 d1_s vdrv 0 sg13g2_inv_1
+vd1 d1_s 0 pwl(0 0 10n {vdd})
+xd2 d2 d2_s vdrv 0 sg13g2_inv_1
+vd2 d2_s 0 pwl(0 0 10n {vdd})
+xd3 d3 d3_s vdrv 0 sg13g2_inv_1
+vd3 d3_s 0 pwl(0 0 10n {vdd})
+xd4 d4 d4_s vdrv 0 sg13g2_inv_1
+vd4 d4_s 0 pwl(0 0 10n {vdd})
+xd5 d5 d5_s vdrv 0 sg13g2_inv_1
+vd5 d5_s 0 pwl(0 0 10n {vdd})
+xd6 d6 d6_s vdrv 0 sg13g2_inv_1
+vd6 d6_s 0 pwl(0 0 10n {vdd})
+xd7 d7 d7_s vdrv 0 sg13g2_inv_1
+vd7 d7_s 0 pwl(0 0 10n {vdd})
+xd8 d8 d8_s vdrv 0 sg13g2_inv_1
+vd8 d8_s 0 pwl(0 0 10n {vdd})
+xd9 d9 d9_s vdrv 0 sg13g2_inv_1
+vd9 d9_s 0 pwl(0 0 10n {vdd})
+xd10 d10 d10_s vdrv 0 sg13g2_inv_1
+vd10 d10_s 0 pwl(0 0 10n {vdd})
+xd11 d11 d11_s vdrv 0 sg13g2_inv_1
+vd11 d11_s 0 pwl(0 0 10n {vdd})
+xd12 d12 d12_s vdrv 0 sg13g2_inv_1
+vd12 d12_s 0 pwl(0 0 10n {vdd})
+xd13 d13 d13_s vdrv 0 sg13g2_inv_1
+vd13 d13_s 0 pwl(0 0 10n {vdd})
+xd14 d14 d14_s vdrv 0 sg13g2_inv_1
+vd14 d14_s 0 pwl(0 0 10n {vdd})
 xd15 d15 d15_s vdrv 0 sg13g2_inv_1
 vd15 d15_s 0 pwl(0 0 10n {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
@@ -36,8 +64,7 @@ vre re_s 0 pwl(0 0 10n {vdd} {18e-9} {vdd} {18.1e-9} 0)
 xsae sae sae_s vdrv 0 sg13g2_inv_1
 vsae sae_s 0 pwl(0 0 10n {vdd} {12e-9+tsae} {vdd} {12.1e-9+tsae} 0 {18e-9} 0 {18.1e-9} {vdd} {24e-9+tsae} {vdd} {24.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd})
 
-* DN, the data of the 15 load columns, takes bit 15 of each word
-xdut clk a0 a1 a2 a3 d0 d15 we re sae vref q0 vdd vpp 0 andret_slice
+xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re sae vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1
@@ -48,7 +75,7 @@ cbq0 q0_o 0 10f
 .tran 0.1n 30n 0 0.5n uic
 
 .control
-stop when time > 15n
+stop when time > 11n
 run
 option reltol=1e-3 
 delete all

@@ -3,10 +3,10 @@
 * ---------------------------------------------------------------------------
 * Written by scripts/netlists.tcl; edit the script, not this file.
 
-.subckt andret_slice CLK A0 A1 A2 A3 D0 DN WE RE SAE VREF Q0 VDD VPP VSS
+.subckt andret_slice CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE RE SAE VREF Q0 VDD VPP VSS
 
-* control, DN the data of columns 1 to 15
-xctl CLK A0 A1 A2 A3 D0 DN DN DN DN DN DN DN DN DN DN DN DN DN DN DN WE RE SAE aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 rden wren pchb wden saeg VDD VSS andret_control
+* control
+xctl CLK A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE RE SAE aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 rden wren pchb wden saeg VDD VSS andret_control
 
 * predecoders
 xpda aq0 aq1 pa0 pa1 pa2 pa3 VDD VSS andret_predecoder
@@ -84,8 +84,8 @@ xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 cdq0 dq0 VSS 6.0f
 
 * columns 1 to 15: the row-0 cell and the periphery of each, on its own
-* bitlines as in the macro, each bitline with its wire load, and written
-* from the registered DN as the macro's columns from their own data
+* bitlines as in the macro, each bitline with its wire load, and each
+* written from its own registered data bit
 xload1 wwl0 rwl0 lwbl1 lrbl1 lsn1 VSS andret_bitcell
 xlpc1 pchb lrbl1 VDD andret_precharge
 xlsa1 saeg lrbl1 VREF lvrefl1 lq1 VDD VSS andret_sense_amp

@@ -104,12 +104,10 @@ close $out
 # cells.
 set out [open $root/cells/andret_slice.spice w]
 banner $out andret_slice.spice "critical slice: column 0 and the rows"
-puts $out ".subckt andret_slice CLK [range A 4] D0 DN WE RE SAE VREF Q0 VDD VPP VSS"
+puts $out ".subckt andret_slice CLK [range A 4] [range D 16] WE RE SAE VREF Q0 VDD VPP VSS"
 puts $out ""
-puts $out "* control, DN the data of columns 1 to 15"
-set data [list D0]
-for {set c 1} {$c < 16} {incr c} { lappend data DN }
-puts $out "xctl CLK [range A 4] [join $data] WE RE SAE [range aq 4] [range dq 16] rden wren pchb wden saeg VDD VSS andret_control"
+puts $out "* control"
+puts $out "xctl CLK [range A 4] [range D 16] WE RE SAE [range aq 4] [range dq 16] rden wren pchb wden saeg VDD VSS andret_control"
 puts $out ""
 predecoders $out
 rows $out [lrepeat 16 15]
@@ -118,8 +116,8 @@ puts $out "xcol [range wwl 16] [range rwl 16] pchb wden saeg dq0 VREF Q0 VDD VSS
 puts $out "cdq0 dq0 VSS [load dq]"
 puts $out ""
 puts $out "* columns 1 to 15: the row-0 cell and the periphery of each, on its own"
-puts $out "* bitlines as in the macro, each bitline with its wire load, and written"
-puts $out "* from the registered DN as the macro's columns from their own data"
+puts $out "* bitlines as in the macro, each bitline with its wire load, and each"
+puts $out "* written from its own registered data bit"
 for {set c 1} {$c < 16} {incr c} {
     puts $out "xload$c wwl0 rwl0 lwbl$c lrbl$c lsn$c VSS andret_bitcell"
     puts $out "xlpc$c pchb lrbl$c VDD andret_precharge"
