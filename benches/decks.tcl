@@ -463,7 +463,7 @@ slice_deck read.sp "read access, strobe ratio and write bitline release" $read {
     }
 
     # zero beside ones, judged for margin only
-    cycle_time $out zero_beside_ones_start 10 0
+    cycle_time $out zero_beside_ones_start 4 0
     margin $out zero_beside_ones
 
     worst $out access_ns max one_access_ns zero_access_ns

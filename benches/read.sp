@@ -16,7 +16,7 @@ rref  vrefs vref 1k
 
 * inputs through kit inverters
 xclk clk clk_s vdrv 0 sg13g2_inv_4
-vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9} {vdd} {180.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9} {vdd} {200.1e-9} 0 {210e-9} 0 {210.1e-9} {vdd})
+vclk clk_s 0 pwl(0 0 10n {vdd} {20e-9} {vdd} {20.1e-9} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9} {vdd} {40.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9} {vdd} {60.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9} {vdd} {80.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9} {vdd} {100.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9} {vdd} {120.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9} {vdd} {140.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9} {vdd} {160.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd})
 xa0 a0 a0_s vdrv 0 sg13g2_inv_1
 va0 a0_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd})
 xa1 a1 a1_s vdrv 0 sg13g2_inv_1
@@ -28,41 +28,41 @@ va3 a3_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd}
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
 vd0 d0_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd1 d1 d1_s vdrv 0 sg13g2_inv_1
-vd1 d1_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd1 d1_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd2 d2 d2_s vdrv 0 sg13g2_inv_1
-vd2 d2_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd2 d2_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd3 d3 d3_s vdrv 0 sg13g2_inv_1
-vd3 d3_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd3 d3_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd4 d4 d4_s vdrv 0 sg13g2_inv_1
-vd4 d4_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd4 d4_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd5 d5 d5_s vdrv 0 sg13g2_inv_1
-vd5 d5_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd5 d5_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd6 d6 d6_s vdrv 0 sg13g2_inv_1
-vd6 d6_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd6 d6_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd7 d7 d7_s vdrv 0 sg13g2_inv_1
-vd7 d7_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd7 d7_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd8 d8 d8_s vdrv 0 sg13g2_inv_1
-vd8 d8_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd8 d8_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd9 d9 d9_s vdrv 0 sg13g2_inv_1
-vd9 d9_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd9 d9_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd10 d10 d10_s vdrv 0 sg13g2_inv_1
-vd10 d10_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd10 d10_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd11 d11 d11_s vdrv 0 sg13g2_inv_1
-vd11 d11_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd11 d11_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd12 d12 d12_s vdrv 0 sg13g2_inv_1
-vd12 d12_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd12 d12_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd13 d13 d13_s vdrv 0 sg13g2_inv_1
-vd13 d13_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd13 d13_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd14 d14 d14_s vdrv 0 sg13g2_inv_1
-vd14 d14_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd14 d14_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xd15 d15 d15_s vdrv 0 sg13g2_inv_1
-vd15 d15_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vd15 d15_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
-vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd} {170e-9} {vdd} {170.1e-9} 0 {190e-9} 0 {190.1e-9} {vdd})
+vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
-vre re_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0 {170e-9} 0 {170.1e-9} {vdd} {190e-9} {vdd} {190.1e-9} 0)
+vre re_s 0 pwl(0 0 10n {vdd} {70e-9} {vdd} {70.1e-9} 0 {90e-9} 0 {90.1e-9} {vdd} {110e-9} {vdd} {110.1e-9} 0 {130e-9} 0 {130.1e-9} {vdd} {150e-9} {vdd} {150.1e-9} 0)
 xsae sae sae_s vdrv 0 sg13g2_inv_1
-vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd} {180e-9+tsae} {vdd} {180.1e-9+tsae} 0 {190e-9} 0 {190.1e-9} {vdd} {200e-9+tsae} {vdd} {200.1e-9+tsae} 0 {210e-9} 0 {210.1e-9} {vdd})
+vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30.1e-9} {vdd} {40e-9+tsae} {vdd} {40.1e-9+tsae} 0 {50e-9} 0 {50.1e-9} {vdd} {60e-9+tsae} {vdd} {60.1e-9+tsae} 0 {70e-9} 0 {70.1e-9} {vdd} {80e-9+tsae} {vdd} {80.1e-9+tsae} 0 {90e-9} 0 {90.1e-9} {vdd} {100e-9+tsae} {vdd} {100.1e-9+tsae} 0 {110e-9} 0 {110.1e-9} {vdd} {120e-9+tsae} {vdd} {120.1e-9+tsae} 0 {130e-9} 0 {130.1e-9} {vdd} {140e-9+tsae} {vdd} {140.1e-9+tsae} 0 {150e-9} 0 {150.1e-9} {vdd} {160e-9+tsae} {vdd} {160.1e-9+tsae} 0 {170e-9} 0 {170.1e-9} {vdd})
 
 xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re sae vref q0 vdd vpp 0 andret_slice
 
@@ -73,7 +73,7 @@ cbq0 q0_o 0 10f
 .save v(clk) v(vdd) v(vref) v(q0) v(xdut.xcol.sn0) v(xdut.xcol.rbl) v(xdut.xcol.vrefl) v(xdut.xcol.xsa_outa) v(xdut.xcol.xsa_outb) v(xdut.saeg) v(xdut.rwl0)
 .save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)
 .save v(xdut.lrbl1) v(xdut.lq1)
-.tran 0.1n 220n 0 0.5n uic
+.tran 0.1n 180n 0 0.5n uic
 
 .control
 stop when time > 15n
@@ -161,7 +161,7 @@ set zero_release_end = "$&zero_release_end"
 meas tran zero_wbl_held find v(xdut.xcol.wbl) at=$zero_held_at
 meas tran zero_wbl_far max v(xdut.xcol.wbl) from=$zero_start to=$zero_release_end
 let zero_release_mv = (zero_wbl_far - zero_wbl_held)*1000
-meas tran zero_beside_ones_start_clk when v(clk)=$half rise=10
+meas tran zero_beside_ones_start_clk when v(clk)=$half rise=4
 let zero_beside_ones_start = zero_beside_ones_start_clk + 0
 set zero_beside_ones_start = "$&zero_beside_ones_start"
 meas tran zero_beside_ones_sense when v(xdut.saeg)=$half rise=1 td=$zero_beside_ones_start

@@ -78,14 +78,13 @@ proc window_sequence {} {
 }
 
 # The write to word 15 and back to word 0 swings every address bit, for the
-# strobe's ratio to the address path. Each timed read follows a write of the
-# same data, so the write driver lets go of a driven bitline at its rise.
-# The timed one is read in a word of ones and the timed zero in a word of
-# zeros, the worst neighbours of each. The last read takes a zero beside 15
-# ones, the largest kick of the other amplifiers on VREF.
+# strobe's ratio to the address path. The first read takes a zero beside 15
+# ones, the largest kick of the other amplifiers on VREF. Each timed read
+# follows a write of the same data, so the write driver lets go of a driven
+# bitline at its rise. The timed one is read in a word of ones and the timed
+# zero in a word of zeros, the worst neighbours of each.
 proc read_sequence {} {
-    return [list [cycle I] [cycle W 15 0] [cycle W 0 0] [cycle R 0] [cycle W 0 0xFFFF] [cycle R 0] [cycle W 0 0] [cycle R 0] \
-                [cycle W 0 0xFFFE] [cycle R 0]]
+    return [list [cycle I] [cycle W 15 0] [cycle W 0 0xFFFE] [cycle R 0] [cycle W 0 0xFFFF] [cycle R 0] [cycle W 0 0] [cycle R 0]]
 }
 
 proc write_sequence {} {

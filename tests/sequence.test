@@ -44,11 +44,12 @@ test pattern_full_words {the pattern ends by reading a word of ones and a word o
     lrange [expected_q [pattern_sequence]] end-2 end
 } -result {0xFFFF 0 0}
 
-test read_neighbours {the timed one is read among ones, the timed zero among zeros, the last zero beside ones} -body {
+test read_neighbours {the first read takes a zero beside ones, the timed one a word of ones, the timed zero a word of zeros} -body {
     set sequence [read_sequence]
     set expected [expected_q $sequence]
-    list [lindex $expected 5] [lindex $expected 7] [lindex $expected 9] [level [lindex $sequence 8] d0] [level [lindex $sequence 8] d15]
-} -result {0xFFFF 0 0xFFFE 0 1}
+    list [llength $sequence] [lindex $expected 3] [lindex $expected 5] [lindex $expected 7] \
+        [level [lindex $sequence 2] d0] [level [lindex $sequence 2] d15]
+} -result {8 0xFFFE 0xFFFF 0 0 1}
 
 test selected_windows {a row is selected from the rise of each of its accesses for one cycle} -body {
     set sequence [list [cycle I] [cycle W 3 1] [cycle R 3] [cycle R 2] [cycle B 3 0]]
