@@ -309,3 +309,44 @@ Fix: ``\y``, Tcl's word boundary, in ``benches/ngspice.tcl`` (now shared by
 both benches) and in ``scripts/plots.tcl``; ``tests/ngspice.test`` holds a
 line of each kind. No such line stood in the model or mismatch runs of the
 CI run of ece5fe2 (searched in every log and stderr file).
+
+15 Mismatch bench over its CPU budget under the macro's VREF load
+=================================================================
+
+The mismatch bench used to read one column behind a single sense amplifier,
+with SAE from a kit inv_1. In the macro 16 amplifiers share VREF and SAEG
+comes from the control block's inv_8, so the column deck now carries the
+other columns' precharge, sense amplifier and one cell each on VREF and
+SAEG, driven through a copy of the control block's sense gate. That is about
+720 devices in the deck against about 140 before. Its first form, two
+column decks a sample that each wrote, held 10 us and read the 16 cells of
+one column, took 90 s a sample at ff_hot (window deck 26 s, column decks
+33 and 31 s; design run, extracted column, with two other benches on the
+machine). The earlier bench, rerun by hand on the same sample and machine,
+took 29 s, of which 20 s went to the slice deck that measures the sample's
+sense window. The CI run of ece5fe2 gave that bench 0.55 CPU-minutes a
+sample against the plan's 0.4.
+
+In a column deck each read took about 98 accepted and 25 rejected time
+points at about 13 ms each, and each hold 219 points at the 50 ns step
+limit. The following were tried on the same ff_hot sample.
+
+- A 1 us step limit cut each hold to 31 points. The start levels moved by
+  at most 2.1 mV, the ones down, and the reads did not change.
+- The trapezoidal rule cut the time points by 27%, but it put the zeros'
+  input differential 4.5 to 7 mV above gear at reltol 1e-3 and 7.2 mV above
+  gear at reltol 1e-4, so it reads optimistically and gear is kept. The
+  earlier column decks ran with the trapezoidal rule.
+- Two whole columns in one deck, the checkerboard in one and its inverse in
+  the other, read in the same 16 cycles: 32 reads, two holds and one
+  power-up a sample, 29 to 32 s.
+- The window deck returns to reltol 1e-3 at 11 ns instead of 15 ns, with the
+  same window to 0.01 ps at ff_hot and ss_cold and 10% fewer iterations.
+
+Result: the bench now takes about 53 s a sample at ff_hot and 58 s at
+ss_cold on the same machine, 1.8 to 2 times the earlier bench, so the row
+would cost about 60 CPU-minutes in CI against 32.7. This is unmet. The
+column deck needs 16 read cycles to read every row, and the window deck
+(15 to 26 s) is the slice itself, most of it spent bringing the registers
+up from zero. The window varied by about 3 ps between samples at either
+corner.
