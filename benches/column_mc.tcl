@@ -150,13 +150,15 @@ proc column_deck {} {
 
     # The holds are quiet, so the step limit is long. The reads are held
     # to their edges by the sources' breakpoints and the truncation error.
+    # With a 0.1 ns first step, ss_cold sample 8 stopped in the supply ramp
+    # with a time step too small on VREF. 0.01 ns took all 60 samples through.
     set probes {}
     foreach column {a b} {
         lappend probes v(q$column) v(x$column.rbl) v(x$column.vrefl) v(x$column.xsa_outa) v(x$column.xsa_outb)
         foreach row $order { lappend probes v(x$column.sn$row) }
     }
     lappend lines ".save v(vdd) v(saeg) v(vref) [join $probes] [join [lmap row $order {string cat v(rwl$row)}]]"
-    lappend lines ".tran 0.1n ${stop}n 0 1u uic"
+    lappend lines ".tran 0.01n ${stop}n 0 1u uic"
 
     # supplies up at reltol 1e-4, as in the slice decks
     lappend lines ".control" "stop when time > 11n" "run" "option reltol=1e-3" "delete all" "resume"
