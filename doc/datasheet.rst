@@ -424,10 +424,50 @@ The present amplifier has a 4.0/0.27 um input pair, 8.0/0.25 um latch NMOS,
 local reference apart when SAE rises, so the local MIM was cut from
 4.3 x 4.3 um to 3.0 x 3.0 um, which lets the reference be kicked further
 than RBL and gives the zero its margin back. The sizings tried and their
-figures are in ``doc/failures.rst``, note 13. The ``column_mismatch`` row,
-which reads a whole column with every device mismatched at ff_hot and
-ss_cold, had no read error in 30 samples at either corner (CI run), with a
-worst input differential of 76.2 mV (ss_cold).
+figures are in ``doc/failures.rst``, note 13.
+
+The ``column_mismatch`` row reads whole columns with every device
+mismatched, in 30 fixed-seed samples at ff_hot and at ss_cold
+(``benches/column_mc.tcl``). Each sample writes two extracted columns, one
+with the checkerboard and one with its inverse, and reads every cell of
+both. The other 14 columns are present as their precharge, sense amplifier
+and one cell each on VREF and SAEG, and SAEG is driven through a copy of the
+control block's sense gate, so the amplifiers see the macro's reference and
+sense-enable loads. Those 14 columns read ones with the even rows and zeros
+with the odd rows.
+
+Each cell starts its read from the level that its own 10 us hold left in the
+same sample, because the write, the hold and the reads are one transient
+with one mismatch draw. The write bitline is held at the level opposite the
+cells under test for the whole hold, and no start level is taken from
+another deck or another cell. The RWL-to-SAEG window of each sample is
+measured on the slice with the same draw. The results are given in the
+following table.
+
+=======================================  ==================  ==================
+Figure                                   ff_hot              ss_cold
+=======================================  ==================  ==================
+samples, 32 reads each                   30                  30
+read errors                              0                   0
+worst margin at SAEG 50%                 162.4 mV            180.6 mV
+worst input differential                 89.2 mV             78.7 mV
+lowest one at the start of its read      1.108 V             0.980 V
+highest zero at the start of its read    6.5 mV              -17.3 mV
+RWL 50% to SAEG 50% on the slice         2.429 to 2.467 ns   1.711 to 1.757 ns
+CPU time a sample                        48 s                52 s
+=======================================  ==================  ==================
+
+The figures come from ``signoff sim signoff/andret.toml column_mc`` at each
+corner on commit 7371bfd (design runs, extracted column), with the CPU time
+of one ngspice thread sharing the machine with other benches.
+
+The CI run of section 4 used the earlier form of the bench, which read one
+column behind a single sense amplifier and started each cell by ``.ic`` at
+the post-hold level of cell 0 or cell 1 from a separate deck, whose mismatch
+fell on other devices. It had no read error in 30 samples at either corner,
+with a worst input differential of 76.2 mV (ss_cold). The present form
+costs about 1.6 times as much CPU time, as recorded in ``doc/failures.rst``,
+note 15.
 
 7 Power
 =======

@@ -343,15 +343,16 @@ limit. The following were tried on the same ff_hot sample.
 - The window deck returns to reltol 1e-3 at 11 ns instead of 15 ns, with the
   same window to 0.01 ps at ff_hot and ss_cold and 10% fewer iterations.
 
-Result: 30 samples at ff_hot took 49.9 s a sample (19.3 s in the window
-deck, 30.5 s in the column deck), with no read error (design run on commit
-1ebeed9, extracted column, with two to four other benches on the machine).
-On one sample, rerun by hand in the same conditions, the bench took 51.3 s
-and the earlier bench 31.8 s, so the row would cost about 1.6 times its
-32.7 CPU-minutes in CI, about 53. This is unmet. The column deck needs 16
-read cycles to read every row, and the window deck is the slice itself, most
-of it spent bringing the registers up from zero. The window varied by
-8.9 ps (sigma) between the ff_hot samples, from 2.429 to 2.467 ns.
+Result: 30 samples took 48.4 s a sample at ff_hot (18.6 s in the window
+deck, 29.8 s in the column deck) and 52.6 s at ss_cold (24.0 and 28.6 s),
+with no read error (design runs on commit 7371bfd, extracted column, with
+two to four other benches on the machine). On one sample, rerun by hand in
+the same conditions, the bench took 51.3 s and the earlier bench 31.8 s, so
+the row would cost about 1.6 times its 32.7 CPU-minutes in CI, about 53.
+This is unmet. The column deck needs 16 read cycles to read every row, and
+the window deck is the slice itself, most of it spent bringing the
+registers up from zero. The window varied between samples by 8.9 ps (sigma)
+at ff_hot and 12.7 ps at ss_cold.
 
 16 Time step too small on VREF in the mismatch deck's supply ramp
 =================================================================
@@ -366,5 +367,6 @@ samples, reltol 1e-3 from the start (in place of 1e-4 during the ramp) went
 through sample 8 but stopped ss_cold samples 12, 23 and 24.
 
 Fix: the deck's first step is 0.01 ns instead of 0.1 ns. All 60 samples then
-went through the ramp, and sample 8 read without error in 25 s. The cause
-inside the circuit was not found.
+went through the ramp, sample 8 read without error in 25 s, and the 30-sample
+runs at both corners completed with no read error (commit 7371bfd). The
+cause inside the circuit was not found.
