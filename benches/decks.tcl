@@ -427,9 +427,11 @@ proc slice_deck {file text sequence body} {
     header $out $file $text
     includes $out {andret_slice.spice}
     supplies $out
-    drivers $out {clk a0 a1 a2 a3 d0 we re sae} $sequence
+    set data {}
+    for {set b 0} {$b < 16} {incr b} { lappend data d$b }
+    drivers $out [list clk a0 a1 a2 a3 {*}$data we re sae] $sequence
     mode_driver $out
-    puts $out "xdut clk a0 a1 a2 a3 d0 we re sae self_timed vref q0 vdd vpp 0 andret_slice"
+    puts $out "xdut clk a0 a1 a2 a3 [join $data] we re sae self_timed vref q0 vdd vpp 0 andret_slice"
     puts $out ""
     outputs $out q0
     eval $body
@@ -485,10 +487,11 @@ slice_deck retention.sp "three holds of hold_us with the clock stopped" $retenti
 }
 
 set read [read_sequence]
-slice_deck read.sp "read access in either sense-enable mode, strobe ratio, WBL release" $read {
+slice_deck read.sp "read access in both sense-enable modes and WBL release" $read {
     puts $out ".save v(clk) v(vdd) v(vref) v(sae) v(q0) $sn $rbl $vrefl $latch v(xdut.saeg) v(xdut.rwl0)"
     puts $out ".save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)"
     puts $out ".save v(xdut.xrep.rrwl) v(xdut.xrep.rrbl) v(xdut.done)"
+    puts $out ".save v(xdut.lrbl1) v(xdut.lq1)"
     puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
@@ -499,7 +502,7 @@ slice_deck read.sp "read access in either sense-enable mode, strobe ratio, WBL r
     # Q of every read at the end of its cycle
     puts $out "let read_errors = 0"
     foreach {name cycle} {first 4 one 6 zero 8} {
-        set expected [lindex [expected_q $sequence] $cycle-1]
+        set expected [expr {[lindex [expected_q $sequence] $cycle-1] & 1}]
         cycle_time $out ${name}_judge $cycle 19n
         puts $out "meas tran ${name}_level find v(q0) at=\$${name}_judge"
         set wrong [expr {$expected ? "lt 0.7" : "gt 0.3"}]
@@ -515,14 +518,20 @@ slice_deck read.sp "read access in either sense-enable mode, strobe ratio, WBL r
         margin $out $name
         release $out $name
     }
+
+    # zero beside ones, judged for margin only
+    cycle_time $out zero_beside_ones_start 4 0
+    margin $out zero_beside_ones
+
     worst $out access_ns max one_access_ns zero_access_ns
     worst $out clk_to_q_ns max one_clk_to_q_ns zero_clk_to_q_ns
-    worst $out input_mv min one_input_mv zero_input_mv
+    worst $out input_mv min one_input_mv zero_input_mv zero_beside_ones_input_mv
     worst $out wbl_excursion_mv max one_release_mv zero_release_mv
     puts $out "let window_ns = (one_sense - one_rwl)*1e9"
     replica $out
     foreach name {read_errors access_ns one_access_ns zero_access_ns clk_to_q_ns one_margin_mv zero_margin_mv
-                  one_input_mv zero_input_mv input_mv window_ns strobe_ratio wbl_excursion_mv replica_rwl_mv} {
+                  zero_beside_ones_margin_mv one_input_mv zero_input_mv zero_beside_ones_input_mv
+                  input_mv window_ns strobe_ratio wbl_excursion_mv replica_rwl_mv} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"
@@ -608,24 +617,27 @@ set boost_rise {0 0 10n}
 
 # The slice's RWL delay from CLK and its sense window, on a read after one
 # idle cycle that settles the strobe replica. It runs once for every mismatch
-# sample, so its clock runs at 12 ns, since the window follows CLK rise alone.
+# sample, so its clock runs at 12 ns, since the window follows CLK rise alone,
+# and it returns to reltol 1e-3 at 11 ns, once the supplies are flat.
 set period 12
 set window [window_sequence]
 slice_deck window.sp "RWL delay and sense window of the slice" $window {
     global period
     puts $out ".option method=trap klu"
-    puts $out ".save v(clk) v(vdd) v(xdut.saeg) v(xdut.rwl0)"
+    puts $out ".save v(clk) v(vdd) v(sae) v(xdut.saeg) v(xdut.rwl0)"
     puts $out ".tran 0.1n [expr {[llength $sequence] * $period + 6}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
-    power_up $out 15n
+    power_up $out 11n
     find_cycles $out
     cycle_time $out read_start [llength $sequence] 0
     puts $out "meas tran read_rwl when v(xdut.rwl0)=\$half rise=1 td=\$read_start"
     puts $out "meas tran read_sense when v(xdut.saeg)=\$half rise=1 td=\$read_start"
+    puts $out "meas tran read_pin when v(sae)=\$half rise=1 td=\$read_start"
     puts $out "let rwl_delay_ns = (read_rwl - read_start)*1e9"
     puts $out "let window_ns = (read_sense - read_rwl)*1e9"
-    foreach name {rwl_delay_ns window_ns} {
+    puts $out "let sae_gate_ns = (read_sense - read_pin)*1e9"
+    foreach name {rwl_delay_ns window_ns sae_gate_ns} {
         puts $out "echo \"$name = \$&$name\""
     }
     puts $out ".endc"

@@ -1,6 +1,6 @@
-* read.sp: read access in either sense-enable mode, strobe ratio, WBL release
+* read.sp: read access in both sense-enable modes and WBL release
 * ---------------------------------------------------------------------------
-* read.sp           read access in either sense-enable mode, strobe ratio, WBL release
+* read.sp           read access in both sense-enable modes and WBL release
 * ---------------------------------------------------------------------------
 * Written by benches/decks.tcl; edit the script, not this file.
 
@@ -30,6 +30,36 @@ xa3 a3 a3_s vdrv 0 sg13g2_inv_1
 va3 a3_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {50e-9} 0 {50.1e-9} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
 vd0 d0_s 0 pwl(0 0 10n {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd1 d1 d1_s vdrv 0 sg13g2_inv_1
+vd1 d1_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd2 d2 d2_s vdrv 0 sg13g2_inv_1
+vd2 d2_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd3 d3 d3_s vdrv 0 sg13g2_inv_1
+vd3 d3_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd4 d4 d4_s vdrv 0 sg13g2_inv_1
+vd4 d4_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd5 d5 d5_s vdrv 0 sg13g2_inv_1
+vd5 d5_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd6 d6 d6_s vdrv 0 sg13g2_inv_1
+vd6 d6_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd7 d7 d7_s vdrv 0 sg13g2_inv_1
+vd7 d7_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd8 d8 d8_s vdrv 0 sg13g2_inv_1
+vd8 d8_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd9 d9 d9_s vdrv 0 sg13g2_inv_1
+vd9 d9_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd10 d10 d10_s vdrv 0 sg13g2_inv_1
+vd10 d10_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd11 d11 d11_s vdrv 0 sg13g2_inv_1
+vd11 d11_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd12 d12 d12_s vdrv 0 sg13g2_inv_1
+vd12 d12_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd13 d13 d13_s vdrv 0 sg13g2_inv_1
+vd13 d13_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd14 d14 d14_s vdrv 0 sg13g2_inv_1
+vd14 d14_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
+xd15 d15 d15_s vdrv 0 sg13g2_inv_1
+vd15 d15_s 0 pwl(0 0 10n {vdd} {50e-9} {vdd} {50.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
 vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {70e-9} 0 {70.1e-9} {vdd} {90e-9} {vdd} {90.1e-9} 0 {110e-9} 0 {110.1e-9} {vdd} {130e-9} {vdd} {130.1e-9} 0 {150e-9} 0 {150.1e-9} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
@@ -41,7 +71,7 @@ vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30
 xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1
 vself_timed self_timed_s 0 pwl(0 0 10n {vdd*(1-self_timed)})
 
-xdut clk a0 a1 a2 a3 d0 we re sae self_timed vref q0 vdd vpp 0 andret_slice
+xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re sae self_timed vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1
@@ -50,6 +80,7 @@ cbq0 q0_o 0 10f
 .save v(clk) v(vdd) v(vref) v(sae) v(q0) v(xdut.xcol.sn0) v(xdut.xcol.rbl) v(xdut.xcol.vrefl) v(xdut.xcol.xsa_outa) v(xdut.xcol.xsa_outb) v(xdut.saeg) v(xdut.rwl0)
 .save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)
 .save v(xdut.xrep.rrwl) v(xdut.xrep.rrbl) v(xdut.done)
+.save v(xdut.lrbl1) v(xdut.lq1)
 .tran 0.1n 180n 0 0.5n uic
 
 .control
@@ -154,6 +185,24 @@ set zero_release_end = "$&zero_release_end"
 meas tran zero_wbl_held find v(xdut.xcol.wbl) at=$zero_held_at
 meas tran zero_wbl_far max v(xdut.xcol.wbl) from=$zero_start to=$zero_release_end
 let zero_release_mv = (zero_wbl_far - zero_wbl_held)*1000
+meas tran zero_beside_ones_start_clk when v(clk)=$half rise=4
+let zero_beside_ones_start = zero_beside_ones_start_clk + 0
+set zero_beside_ones_start = "$&zero_beside_ones_start"
+meas tran zero_beside_ones_sense when v(xdut.saeg)=$half rise=1 td=$zero_beside_ones_start
+let zero_beside_ones_sense_at = zero_beside_ones_sense
+set zero_beside_ones_sense_at = "$&zero_beside_ones_sense_at"
+meas tran zero_beside_ones_margin_rbl find v(xdut.xcol.rbl) at=$zero_beside_ones_sense_at
+meas tran zero_beside_ones_margin_ref find v(vref) at=$zero_beside_ones_sense_at
+let zero_beside_ones_margin_mv = (zero_beside_ones_margin_rbl - zero_beside_ones_margin_ref)*1000
+let latch_split = abs(v(xdut.xcol.xsa_outa) - v(xdut.xcol.xsa_outb))
+let tenth = vdd_level/10
+set tenth = "$&tenth"
+meas tran zero_beside_ones_part when latch_split=$tenth rise=1 td=$zero_beside_ones_sense_at
+let zero_beside_ones_part_at = zero_beside_ones_part
+set zero_beside_ones_part_at = "$&zero_beside_ones_part_at"
+meas tran zero_beside_ones_input_rbl find v(xdut.xcol.rbl) at=$zero_beside_ones_part_at
+meas tran zero_beside_ones_input_ref find v(xdut.xcol.vrefl) at=$zero_beside_ones_part_at
+let zero_beside_ones_input_mv = (zero_beside_ones_input_rbl - zero_beside_ones_input_ref)*1000
 let access_ns = one_access_ns
 if zero_access_ns gt access_ns
   let access_ns = zero_access_ns
@@ -165,6 +214,9 @@ end
 let input_mv = one_input_mv
 if zero_input_mv lt input_mv
   let input_mv = zero_input_mv
+end
+if zero_beside_ones_input_mv lt input_mv
+  let input_mv = zero_beside_ones_input_mv
 end
 let wbl_excursion_mv = one_release_mv
 if zero_release_mv gt wbl_excursion_mv
@@ -190,8 +242,10 @@ echo "zero_access_ns = $&zero_access_ns"
 echo "clk_to_q_ns = $&clk_to_q_ns"
 echo "one_margin_mv = $&one_margin_mv"
 echo "zero_margin_mv = $&zero_margin_mv"
+echo "zero_beside_ones_margin_mv = $&zero_beside_ones_margin_mv"
 echo "one_input_mv = $&one_input_mv"
 echo "zero_input_mv = $&zero_input_mv"
+echo "zero_beside_ones_input_mv = $&zero_beside_ones_input_mv"
 echo "input_mv = $&input_mv"
 echo "window_ns = $&window_ns"
 echo "strobe_ratio = $&strobe_ratio"

@@ -30,6 +30,36 @@ xa3 a3 a3_s vdrv 0 sg13g2_inv_1
 va3 a3_s 0 pwl(0 0 10n {vdd} {170e-9} {vdd} {170.1e-9} 0 {330e-9} 0 {330.1e-9} {vdd} {490e-9+1*hold_us*1e-6} {vdd} {490.1e-9+1*hold_us*1e-6} 0 {510e-9+2*hold_us*1e-6} 0 {510.1e-9+2*hold_us*1e-6} {vdd} {590e-9+2*hold_us*1e-6} {vdd} {590.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
 xd0 d0 d0_s vdrv 0 sg13g2_inv_1
 vd0 d0_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {390e-9} {vdd} {390.1e-9} 0 {410e-9+1*hold_us*1e-6} 0 {410.1e-9+1*hold_us*1e-6} {vdd} {470e-9+1*hold_us*1e-6} {vdd} {470.1e-9+1*hold_us*1e-6} 0 {490e-9+1*hold_us*1e-6} 0 {490.1e-9+1*hold_us*1e-6} {vdd} {530e-9+2*hold_us*1e-6} {vdd} {530.1e-9+2*hold_us*1e-6} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {590e-9+2*hold_us*1e-6} {vdd} {590.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
+xd1 d1 d1_s vdrv 0 sg13g2_inv_1
+vd1 d1_s 0 pwl(0 0 10n {vdd})
+xd2 d2 d2_s vdrv 0 sg13g2_inv_1
+vd2 d2_s 0 pwl(0 0 10n {vdd})
+xd3 d3 d3_s vdrv 0 sg13g2_inv_1
+vd3 d3_s 0 pwl(0 0 10n {vdd})
+xd4 d4 d4_s vdrv 0 sg13g2_inv_1
+vd4 d4_s 0 pwl(0 0 10n {vdd})
+xd5 d5 d5_s vdrv 0 sg13g2_inv_1
+vd5 d5_s 0 pwl(0 0 10n {vdd})
+xd6 d6 d6_s vdrv 0 sg13g2_inv_1
+vd6 d6_s 0 pwl(0 0 10n {vdd})
+xd7 d7 d7_s vdrv 0 sg13g2_inv_1
+vd7 d7_s 0 pwl(0 0 10n {vdd})
+xd8 d8 d8_s vdrv 0 sg13g2_inv_1
+vd8 d8_s 0 pwl(0 0 10n {vdd})
+xd9 d9 d9_s vdrv 0 sg13g2_inv_1
+vd9 d9_s 0 pwl(0 0 10n {vdd})
+xd10 d10 d10_s vdrv 0 sg13g2_inv_1
+vd10 d10_s 0 pwl(0 0 10n {vdd})
+xd11 d11 d11_s vdrv 0 sg13g2_inv_1
+vd11 d11_s 0 pwl(0 0 10n {vdd})
+xd12 d12 d12_s vdrv 0 sg13g2_inv_1
+vd12 d12_s 0 pwl(0 0 10n {vdd})
+xd13 d13 d13_s vdrv 0 sg13g2_inv_1
+vd13 d13_s 0 pwl(0 0 10n {vdd})
+xd14 d14 d14_s vdrv 0 sg13g2_inv_1
+vd14 d14_s 0 pwl(0 0 10n {vdd})
+xd15 d15 d15_s vdrv 0 sg13g2_inv_1
+vd15 d15_s 0 pwl(0 0 10n {vdd})
 xwe we we_s vdrv 0 sg13g2_inv_1
 vwe we_s 0 pwl(0 0 10n {vdd} {30e-9} {vdd} {30.1e-9} 0 {350e-9} 0 {350.1e-9} {vdd} {370e-9} {vdd} {370.1e-9} 0 {410e-9+1*hold_us*1e-6} 0 {410.1e-9+1*hold_us*1e-6} {vdd} {430e-9+1*hold_us*1e-6} {vdd} {430.1e-9+1*hold_us*1e-6} 0 {450e-9+1*hold_us*1e-6} 0 {450.1e-9+1*hold_us*1e-6} {vdd} {470e-9+1*hold_us*1e-6} {vdd} {470.1e-9+1*hold_us*1e-6} 0 {510e-9+2*hold_us*1e-6} 0 {510.1e-9+2*hold_us*1e-6} {vdd} {530e-9+2*hold_us*1e-6} {vdd} {530.1e-9+2*hold_us*1e-6} 0 {550e-9+2*hold_us*1e-6} 0 {550.1e-9+2*hold_us*1e-6} {vdd} {570e-9+2*hold_us*1e-6} {vdd} {570.1e-9+2*hold_us*1e-6} 0 {610e-9+3*hold_us*1e-6} 0 {610.1e-9+3*hold_us*1e-6} {vdd})
 xre re re_s vdrv 0 sg13g2_inv_1
@@ -41,7 +71,7 @@ vsae sae_s 0 pwl(0 0 10n {vdd} {20e-9+tsae} {vdd} {20.1e-9+tsae} 0 {30e-9} 0 {30
 xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1
 vself_timed self_timed_s 0 pwl(0 0 10n {vdd*(1-self_timed)})
 
-xdut clk a0 a1 a2 a3 d0 we re sae self_timed vref q0 vdd vpp 0 andret_slice
+xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re sae self_timed vref q0 vdd vpp 0 andret_slice
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1

@@ -311,7 +311,7 @@ line of each kind. No such line stood in the model or mismatch runs of the
 CI run of ece5fe2 (searched in every log and stderr file).
 
 15 Reset restarted the refresh schedule
-================================
+=========================
 
 The controller's one reset, rst_n, cleared the refresh timer and row
 counter with the user side. A reset during a refresh therefore started the
@@ -403,3 +403,64 @@ Fix: the replica deck powers its supplies up from zero in 1 ns and starts
 the transient from that state (``uic``), as the slice decks do, with RDEN
 rising 3 ns after the supplies. All 30 samples then ran at ss_cold.
 
+=======
+18 Mismatch bench over its CPU budget under the macro's VREF load
+=================================================================
+
+The mismatch bench used to read one column behind a single sense amplifier,
+with SAE from a kit inv_1. In the macro 16 amplifiers share VREF and SAEG
+comes from the control block's inv_8, so the column deck now carries the
+other columns' precharge, sense amplifier and one cell each on VREF and
+SAEG, driven through a copy of the control block's sense gate. That is about
+720 devices in the deck against about 140 before. Its first form, two
+column decks a sample that each wrote, held 10 us and read the 16 cells of
+one column, took 90 s a sample at ff_hot (window deck 26 s, column decks
+33 and 31 s; design run, extracted column, with two other benches on the
+machine). The earlier bench, rerun by hand on the same sample and machine,
+took 29 s, of which 20 s went to the slice deck that measures the sample's
+sense window. The CI run of ece5fe2 gave that bench 0.55 CPU-minutes a
+sample against the plan's 0.4.
+
+In a column deck each read took about 98 accepted and 25 rejected time
+points at about 13 ms each, and each hold 219 points at the 50 ns step
+limit. The following were tried on the same ff_hot sample.
+
+- A 1 us step limit cut each hold to 31 points. The start levels moved by
+  at most 2.1 mV, the ones down, and the reads did not change.
+- The trapezoidal rule cut the time points by 27%, but it put the zeros'
+  input differential 4.5 to 7 mV above gear at reltol 1e-3 and 7.2 mV above
+  gear at reltol 1e-4, so it reads optimistically and gear is kept. The
+  earlier column decks ran with the trapezoidal rule.
+- Two whole columns in one deck, the checkerboard in one and its inverse in
+  the other, read in the same 16 cycles: 32 reads, two holds and one
+  power-up a sample, 29 to 32 s.
+- The window deck returns to reltol 1e-3 at 11 ns instead of 15 ns, with the
+  same window to 0.01 ps at ff_hot and ss_cold and 10% fewer iterations.
+
+Result: 30 samples took 48.4 s a sample at ff_hot (18.6 s in the window
+deck, 29.8 s in the column deck) and 52.6 s at ss_cold (24.0 and 28.6 s),
+with no read error (design runs on commit 7371bfd, extracted column, with
+two to four other benches on the machine). On one sample, rerun by hand in
+the same conditions, the bench took 51.3 s and the earlier bench 31.8 s, so
+the row would cost about 1.6 times its 32.7 CPU-minutes in CI, about 53.
+This is unmet. The column deck needs 16 read cycles to read every row, and
+the window deck is the slice itself, most of it spent bringing the
+registers up from zero. The window varied between samples by 8.9 ps (sigma)
+at ff_hot and 12.7 ps at ss_cold.
+
+19 Time step too small on VREF in the mismatch deck's supply ramp
+=================================================================
+
+In the first 30-sample run of the two-column mismatch deck at ss_cold
+(design run on commit 1ebeed9, extracted column), sample 8 stopped at
+3.37 ns, with VDD at 0.36 V, with "timestep too small, trouble with node
+vref". The other 29 samples and all 30 at ff_hot went through. Rerun by
+hand, the deck stopped at the same point with Sparse in place of KLU and
+with a 50 ns step limit in place of 1 us. Run to 15 ns on each of the 60
+samples, reltol 1e-3 from the start (in place of 1e-4 during the ramp) went
+through sample 8 but stopped ss_cold samples 12, 23 and 24.
+
+Fix: the deck's first step is 0.01 ns instead of 0.1 ns. All 60 samples then
+went through the ramp, sample 8 read without error in 25 s, and the 30-sample
+runs at both corners completed with no read error (commit 7371bfd). The
+cause inside the circuit was not found.

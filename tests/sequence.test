@@ -35,10 +35,21 @@ test unknown_input {an input the macro does not have fails} -body {
     level [cycle I] x7
 } -returnCodes error -result {no input named x7}
 
-test pattern_length {the pattern holds 100 cycles and reads each word three times} -body {
+test pattern_length {the pattern holds 104 cycles and reads each word three times, words 0 and 15 four} -body {
     set sequence [pattern_sequence]
     list [llength $sequence] [llength [lsearch -all -index 0 $sequence R]]
-} -result {100 48}
+} -result {104 50}
+
+test pattern_full_words {the pattern ends by reading a word of ones and a word of zeros} -body {
+    lrange [expected_q [pattern_sequence]] end-2 end
+} -result {0xFFFF 0 0}
+
+test read_neighbours {the first read takes a zero beside ones, the timed one a word of ones, the timed zero a word of zeros} -body {
+    set sequence [read_sequence]
+    set expected [expected_q $sequence]
+    list [llength $sequence] [lindex $expected 3] [lindex $expected 5] [lindex $expected 7] \
+        [level [lindex $sequence 2] d0] [level [lindex $sequence 2] d15]
+} -result {8 0xFFFE 0xFFFF 0 0 1}
 
 test selected_windows {a row is selected from the rise of each of its accesses for one cycle} -body {
     set sequence [list [cycle I] [cycle W 3 1] [cycle R 3] [cycle R 2] [cycle B 3 0]]
@@ -90,9 +101,9 @@ test power_data {writes go to word 0 with 0x5555 and 0xAAAA in turn, and reads t
     }
 } -result {{W 15 FFFF} {W 0 5555} {R 15 0000} {W 0 AAAA} {R 15 0000}}
 
-test read_deck_reads {the read deck's three reads find a zero, a one and a zero} -body {
+test read_deck_reads {the read deck's three reads find bit 0 a zero, a one and a zero} -body {
     set expected [expected_q [read_sequence]]
-    list [lindex $expected 3] [lindex $expected 5] [lindex $expected 7] [lsearch -all -index 0 [read_sequence] R]
+    list {*}[lmap cycle {3 5 7} {expr {[lindex $expected $cycle] & 1}}] [lsearch -all -index 0 [read_sequence] R]
 } -result {0 1 0 {3 5 7}}
 
 cleanupTests
