@@ -150,6 +150,9 @@ xwden      WDEN     wden_n  VDD VSS  sg13g2_inv_4
 * The SAE pin counts only on reads in the SAE-pin mode. The replica fires
 * only on reads in the self-timed mode, through RDEN and TIMED.
 xpinsel    pin_sel  TIMED   read_sel VDD VSS sg13g2_nor2b_1
-xsense     SAE pin_sel DONE clock SAEG VDD VSS andret_sense_gate
+* and2_1 in front of the gate's CLOCK pair, so in the SAE-pin mode the clock
+* sees one small input in place of the pair's 3.7 um of gate
+xsenseclk  sense_clock clock TIMED VDD VSS sg13g2_and2_1
+xsense     SAE pin_sel DONE sense_clock SAEG VDD VSS andret_sense_gate
 
 .ends andret_control

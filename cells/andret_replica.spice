@@ -8,37 +8,31 @@
 * replica wordline
 * ---------------------------------------------------------------------------
 
-* Copy of the row's read NAND3 with RDEN on the top device. TIMED takes the
-* place of PB, so the replica stays idle in the SAE-pin mode.
-xrpr  rsel  RDEN  VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ as the row
-xrpt  rsel  TIMED VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ as the row
-xrpa  rsel  VDD   VDD VDD sg13_lv_pmos w=1.0u l=0.13u  $ off, drain load of the row's third leg
-xrnr  rsel  RDEN  rs1 VSS sg13_lv_nmos w=1.5u l=0.13u  $ as the row
-xrnt  rs1   TIMED rs2 VSS sg13_lv_nmos w=1.5u l=0.13u  $ as the row
-xrna  rs2   VDD   VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ on, completes the row's 3-stack
+* The row's read NAND3 and RWL driver at half width, for a wordline of
+* half a row's load, so the replica RWL keeps a data RWL's edges. TIMED
+* takes the place of PB, so the replica stays idle in the SAE-pin mode.
+xrpr  rsel  RDEN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u   $ half the row's
+xrpt  rsel  TIMED VDD VDD sg13_lv_pmos w=0.5u l=0.13u   $ half the row's
+xrpa  rsel  VDD   VDD VDD sg13_lv_pmos w=0.5u l=0.13u   $ off, drain load of the row's third leg
+xrnr  rsel  RDEN  rs1 VSS sg13_lv_nmos w=0.75u l=0.13u  $ half the row's
+xrnt  rs1   TIMED rs2 VSS sg13_lv_nmos w=0.75u l=0.13u  $ half the row's
+xrna  rs2   VDD   VSS VSS sg13_lv_nmos w=0.75u l=0.13u  $ on, completes the row's 3-stack
 
-* copy of the row's RWL driver
-xrwp  rrwl  rsel  VDD VDD sg13_lv_pmos w=4.0u l=0.13u  $ as the row
-xrwn  rrwl  rsel  VSS VSS sg13_lv_nmos w=2.0u l=0.13u  $ as the row
+* half of a row's RWL driver
+xrwp  rrwl  rsel  VDD VDD sg13_lv_pmos w=2.0u l=0.13u   $ half the row's
+xrwn  rrwl  rsel  VSS VSS sg13_lv_nmos w=1.0u l=0.13u   $ half the row's
 
-* A full wordline: 16 columns of 7.2 um at 0.2 fF/um and 16 read-select
-* gates, 2 of them in the replica cells below, so the replica RWL rises as
-* the data RWL does at its last column.
-crwl  rrwl  VSS   23.0f
+* Half a wordline: 8 columns of 7.2 um at 0.2 fF/um and 8 read-select
+* gates, 2 of them in the replica cells below. Every load and every device
+* of the driver is halved, so the replica RWL rises as the data RWL does
+* at its last column, at half the switched charge.
+crwl  rrwl  VSS   11.5f
 xgate0  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 xgate1  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 xgate2  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 xgate3  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 xgate4  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 xgate5  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
-xgate6  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
-xgate7  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
-xgate8  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
-xgate9  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
-xgate10 VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
-xgate11 VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
-xgate12 VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
-xgate13 VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 
 * ---------------------------------------------------------------------------
 * replica bitline
