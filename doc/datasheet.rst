@@ -214,24 +214,27 @@ only CLK and VREF.
 
 The replica (``andret_replica``) is a seventeenth column, placed at the far
 end of the wordlines from the row drivers. Its read wordline is driven from
-RDEN by a copy of a row's read NAND3 and RWL driver and carries the wire and
-gate load of a data wordline, so it rises with the data wordline at its last
-column. The registered SELF_TIMED is the NAND3's second input, so the replica
-wordline stays low in the SAE-pin mode. The replica bitline carries 16 cells
-like a data bitline and is precharged with the data bitlines. Two of the
-cells have MR's gate tied to VDD and discharge it at about twice the rate of
-a stored one, and the other 14 are load only. A skewed inverter raises DONE
-once the replica bitline has fallen by about a third of VDD.
+RDEN by a row's read NAND3 and RWL driver at half width and carries half the
+wire and gate load of a data wordline, so it rises with the data wordline at
+its last column for half the charge. The registered SELF_TIMED is the
+NAND3's second input, so the replica wordline stays low in the SAE-pin mode.
+The replica bitline carries 16 cells like a data bitline and is precharged
+with the data bitlines. Two of the cells have MR's gate tied to VDD and
+discharge it at about twice the rate of a stored one, and the other 14 are
+load only. A skewed inverter raises DONE once the replica bitline has fallen
+by about a third of VDD.
 
 The sense gate (``andret_sense_gate``) is one AND-OR-invert gate and the
 inv_8 SAEG driver, so SAEG is SAE and a read in the SAE-pin mode, or DONE
-and CLK. The SAE pin passes the same two stages as before, with SAE on the
-top device, so the SAE-pin mode's access time is unchanged. CLK ends the
-self-timed pulse at its fall, because DONE stays high until the replica
-bitline has been precharged again. Note that SELF_TIMED must be registered.
-Taken straight from the pin, a change in the low phase of a read would fire
-SAEG from a replica bitline that has been low since RWL rose, when a zero's
-bitline has sagged far enough to read as a one.
+and CLK. CLK reaches the gate through an AND with the registered SELF_TIMED,
+so in the SAE-pin mode it switches one small gate input. The SAE pin passes
+the same two stages as before, with SAE on the top device, so the SAE-pin
+mode's access time is unchanged. CLK ends the self-timed pulse at its fall,
+because DONE stays high until the replica bitline has been precharged again.
+Note that SELF_TIMED must be registered. Taken straight from the pin, a
+change in the low phase of a read would fire SAEG from a replica bitline
+that has been low since RWL rose, when a zero's bitline has sagged far
+enough to read as a one.
 
 The read timing in both modes is given in the following table. The figures
 come from the read bench (``signoff sim signoff/andret.toml read``) at each
@@ -268,6 +271,26 @@ A stored one is all but fully discharged when SAEG rises. Note that the
 self-timed window is below the 1.5 ns that the ``sense_window`` row holds
 the SAE-pin mode to, since that budget is set for a weak one against a
 fixed edge.
+
+The replica wordline was later halved with its driver (commit 19f694a) and
+the read bench was run again in the self-timed mode at ss_cold at both ends
+of temperature and at ff_hot at -40 and 125 C (design runs, extracted, about
+1.7 CPU-minutes a run). All of them read their three words without error.
+The replica wordline crossed 50% 10 to 24 ps after the data wordline, and
+DONE rose 0.17 ns (ff_hot, -40 C) to 0.44 ns (ss_cold) after it. The
+results are given in the following table.
+
+========  =========  ============  ============  ============  ===========
+Corner    Temp (C)   Window (ns)   Access (ns)   CLK-Q (ns)    Input (mV)
+========  =========  ============  ============  ============  ===========
+ss_cold   -40        0.79          1.39          2.86          73.1
+ss_cold   125        0.79          1.36          2.81          81.2
+ff_hot    -40        0.33          0.54          1.15          87.2
+ff_hot    125        0.37          0.60          1.27          92.4
+========  =========  ============  ============  ============  ===========
+
+The SAE-pin mode at ss_cold, -40 C gave an access of 2.42 ns, a window of
+1.83 ns and 72.8 mV of input in the same tree.
 
 The whole macro was run in the self-timed mode once, by the pattern bench at
 tt with ``--at self_timed=1`` (design run on the same circuits, extracted).
@@ -591,7 +614,54 @@ The figures of the CI run (commit ece5fe2), whose bench stepped the address
 every two cycles, and of a design run of the present bench (commit a2f4e81,
 3.7 CPU-minutes) are given in the following table.
 
-================================  =========  =========  ======  ==========================
+================================  =========  =========  ======  =================================
+Condition                         CI run     a2f4e81    Corner  Source
+================================  =========  =========  ======  =================================
+50 MHz, write and read alternate  192.3 uW   197.7 uW   tt      power, extracted
+of which VDD                      173.2 uW   178.2 uW   tt      power, extracted (148.5 uA)
+of which VPP                      19.1 uW    19.5 uW    tt      power, extracted (5.92 uA)
+VREF source, same cycles          not run    0.051 uA   tt      power, extracted (0.053 uW)
+50 MHz, idle, clock running       47.1 uW    47.0 uW    tt      power, extracted
+refresh only, 50 MHz clock        56.8 uW    57.1 uW    tt      power, extracted
+================================  =========  =========  ======  =================================
+
+The power is 2.3 uW inside the specification's 200 uW with every address
+bit switching in every cycle. Complementary addresses cost 5.4 uW over the
+CI run's pattern, almost all of it on VDD. An averaging window of 16 cycles
+on the same pattern gave 197.3 uW (design run), so the shorter window does
+not lower the figure. It was 161.5 uW in the CI run of commit 7645b08, with
+the first sizing of the sense amplifier. Between that run and ece5fe2 the
+amplifier was enlarged and the decks' inputs were moved from 2 ns after the
+clock's fall to the fall itself. How the rise splits between the two was
+not measured.
+
+The self-timed mode was added after those runs. The power bench was run on
+the circuits of commit 19f694a in both modes (``signoff sim
+signoff/andret.toml power --corner tt``, and again with ``--at
+self_timed=1``, design runs, extracted, 3.6 and 3.7 CPU-minutes). The
+results are given in the following table.
+
+================================  =============  ==========  ======
+Condition                         SAE-pin mode   Self-timed  Corner
+================================  =============  ==========  ======
+50 MHz, write and read alternate  199.7 uW       204.3 uW    tt
+of which VDD                      180.0 uW       184.5 uW    tt
+of which VPP                      19.7 uW        19.8 uW     tt
+50 MHz, idle, clock running       48.5 uW        49.5 uW     tt
+refresh only, 50 MHz clock        58.6 uW        59.8 uW     tt
+================================  =============  ==========  ======
+
+The SAE-pin mode keeps 0.3 uW to the 200 uW limit. The self-timed parts
+added about 1.8 uW to it, most of which shows in the idle cycles, because
+the SELF_TIMED register, the sense gate's clock gate and the replica's
+precharge gate toggle with the clock. The self-timed mode adds 4.6 uW at
+one read every other cycle, for the replica's wordline, bitline and DONE,
+which all swing on every read, and misses the limit by 4.3 uW
+(``selftimed_power``). A stored one's RBL is fully discharged about 0.5 ns
+after RWL rises, before SAEG, so ending the read wordline early saves
+nothing on the data bitlines. The attempts are recorded in the failure
+notes.
+
 8 Area
 ======
 

@@ -403,3 +403,53 @@ Fix: the replica deck powers its supplies up from zero in 1 ns and starts
 the transient from that state (``uic``), as the slice decks do, with RDEN
 rising 3 ns after the supplies. All 30 samples then ran at ss_cold.
 
+
+18 Self-timed mode over the power limit
+=======================================
+
+The power bench at tt gave 199.72 uW in the SAE-pin mode and 204.79 uW with
+``--at self_timed=1`` (``signoff sim signoff/andret.toml power --corner
+tt``, design runs on commit fb15d0a, extracted), so the self-timed mode
+missed the specification's 200 uW by 4.8 uW. The SAE-pin mode had risen by
+1.84 uW in the idle cycles when the self-timed parts went in (design runs).
+
+Cause: the replica swings its wordline (about 40 fF), its bitline (about
+25 fF) and DONE (about 30 fF, most of it the return line) on every read, at
+one read every other cycle. In the SAE-pin mode the clock drives the sense
+gate's CLOCK pair, the SELF_TIMED register and the replica's precharge gate
+in every cycle.
+
+Three changes were tried and run on the power bench at tt, the first two in
+both modes and the third in the self-timed mode only, because the replica
+is idle in the other (design runs, extracted, 3.6 to 4.1 CPU-minutes a run):
+
+1. RDEN ended by DONE in the self-timed mode, through a dlygate4sd1 and a
+   nor2b on the registered side of the RDEN NAND, so RWL falls about 0.3 ns
+   after SAEG. Self-timed 205.07 uW, SAE-pin mode 200.11 uW. Dropped. The
+   self-timed deck, cut to 150 ns and run by hand with the wordlines and
+   bitlines saved, showed a stored one's RBL at 80 mV when SAEG crossed
+   50%, 0.5 ns after RWL rose, so nothing was left to save on the data
+   bitlines.
+2. The sense gate's CLOCK taken from an and2_1 of the clock and TIMED, and
+   the replica's wordline load, NAND3 and RWL driver halved together, so its
+   edges are kept. Self-timed 204.27 uW, SAE-pin mode 199.69 uW. Kept.
+3. On top of 2, the replica bitline halved to one cell with MR's gate at
+   VDD on 8 cells and 6 fF of wire. Self-timed RESULT3. Dropped.
+
+Fix: change 2 is kept, since it costs no timing in either mode. The read
+bench at ss_cold, -40 C in the SAE-pin mode gave an access of 2.42 ns
+against the 2.5 ns of ``read_access_stretch`` (2.43 ns before). In the
+self-timed mode at ss_cold and ff_hot, each at -40 and 125 C, every read
+was correct, with at least 73.1 mV of input and a window up to 0.02 ns
+longer than before, since the replica wordline now crosses 50% 10 to 24 ps
+after the data wordline. The spread bench at ff_hot gave 86.3 mV of input
+with a lead of 11 ps and no error, and at ss_cold SPREADSS. All are design
+runs, extracted, 1.3 to 2.1 CPU-minutes a run. The data wordline's timing
+did not change, so the pattern bench was not run again.
+
+Not mended: the self-timed mode still misses the limit by 4.3 uW, and the
+row ``selftimed_power`` is pending with its three attempts. The replica's
+swing on every read is close to the whole excess, so the mend must come
+from the power that both modes share. How that power splits between the
+clock, the input registers and latches, the precharge line and the columns
+was not measured.
