@@ -326,7 +326,10 @@ the slice in the self-timed mode from the window deck (a 12 ns clock), and
 the early window is that less the lead. Input is at the amplifier's pins and
 margin at the sense edge, the worse of the one and the zero. The spread
 moves SAEG by at most 35 ps, which the zero's kick-limited input does not
-notice, so the row ``selftimed_spread`` holds with 22 mV to spare.
+notice, so the row ``selftimed_spread`` holds with 22 mV to spare. After
+the replica wordline was halved (commit 19f694a), the bench gave 86.3 mV
+with a lead of 11 ps at ff_hot and 81.6 mV with a lead of 38 ps at ss_cold,
+with no error (design runs, column extracted, 1.3 and 1.5 CPU-minutes).
 
 The SAE-pin mode is the one that the specification's rows cover, and the
 SAE pin can place the sense edge anywhere in the high phase, for example to
