@@ -410,8 +410,8 @@ rising 3 ns after the supplies. All 30 samples then ran at ss_cold.
 The power bench at tt gave 199.72 uW in the SAE-pin mode, 48.84 uW of it
 in the idle cycles, and 204.79 uW with ``--at self_timed=1`` (``signoff sim
 signoff/andret.toml power --corner tt``, design runs on commit fb15d0a,
-extracted), so the self-timed mode missed the specification's 200 uW by
-4.8 uW. The SAE-pin mode's idle power had risen by 1.84 uW when the
+extracted, 3.9 and 4.0 CPU-minutes), so the self-timed mode missed the
+specification's 200 uW by 4.8 uW. The SAE-pin mode's idle power had risen by 1.84 uW when the
 self-timed parts went in (design runs).
 
 Cause: the replica swings its wordline (about 40 fF), its bitline (about
@@ -434,7 +434,10 @@ is idle in the other (design runs, extracted, 3.6 to 4.1 CPU-minutes a run):
 2. The sense gate's CLOCK taken from an and2_1 of the clock and TIMED, and
    the replica's wordline load, NAND3 and RWL driver halved together, so its
    edges are kept. Self-timed 204.27 uW, SAE-pin mode 199.69 uW, with the
-   idle power down from 48.84 to 48.52 uW. Kept.
+   SAE-pin mode's idle power down from 48.84 to 48.52 uW. In the self-timed
+   mode the and2 drives the pair in every cycle, and the idle power rose
+   from 48.85 to 49.48 uW, so the halved replica wordline saved about
+   1.1 uW of the 0.5 uW net. Kept.
 3. On top of 2, the replica bitline halved to one cell with MR's gate at
    VDD on 8 cells and 6 fF of wire. Self-timed 203.74 uW. Dropped,
    because it still misses the limit and a single discharging cell doubles
