@@ -655,11 +655,12 @@ refresh only, 50 MHz clock        58.6 uW        59.8 uW     tt
 ================================  =============  ==========  ======
 
 The SAE-pin mode keeps 0.3 uW to the 200 uW limit. The self-timed parts
-added about 1.8 uW to it, most of which shows in the idle cycles, because
-the SELF_TIMED register, the sense gate's clock gate and the replica's
-precharge gate toggle with the clock. The self-timed mode adds 4.6 uW at
-one read every other cycle, for the replica's wordline, bitline and DONE,
-which all swing on every read, and misses the limit by 4.3 uW
+raised its idle power by 1.84 uW, because the SELF_TIMED register, the sense
+gate's clock input and the replica's precharge gate toggle with the clock.
+The AND in front of the sense gate's clock input took 0.32 uW of that back
+(48.84 uW idle on commit fb15d0a). The self-timed mode adds 4.6 uW at one
+read every other cycle, for the replica's wordline, bitline and DONE, which
+all swing on every read, and misses the limit by 4.3 uW
 (``selftimed_power``). A stored one's RBL is fully discharged about 0.5 ns
 after RWL rises, before SAEG, so ending the read wordline early saves
 nothing on the data bitlines. The attempts are recorded in the failure

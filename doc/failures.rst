@@ -436,8 +436,8 @@ is idle in the other (design runs, extracted, 3.6 to 4.1 CPU-minutes a run):
    edges are kept. Self-timed 204.27 uW, SAE-pin mode 199.69 uW, with the
    SAE-pin mode's idle power down from 48.84 to 48.52 uW. In the self-timed
    mode the and2 drives the pair in every cycle, and the idle power rose
-   from 48.85 to 49.48 uW, so the halved replica wordline saved about
-   1.1 uW of the 0.5 uW net. Kept.
+   from 48.85 to 49.48 uW. The net 0.5 uW is thus about 1.1 uW saved by
+   the halved replica wordline less 0.6 uW for the and2. Kept.
 3. On top of 2, the replica bitline halved to one cell with MR's gate at
    VDD on 8 cells and 6 fF of wire. Self-timed 203.74 uW. Dropped,
    because it still misses the limit and a single discharging cell doubles
