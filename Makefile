@@ -51,6 +51,7 @@ check:
 tables: all
 	signoff sim signoff/andret.toml model --corner tt -j 1
 	cp build/signoff/andret.sim.model/spec/model/tt/tables_tt.txt model/tables_tt.txt
+	sed -i "3a # This copy: make tables on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells layout benches || echo ', with uncommitted changes')." model/tables_tt.txt
 
 # Range crossings, outside CI: each block's shortest bench once at each
 # crossing of benches/crossings.toml. One make job a bench, serial inside it,

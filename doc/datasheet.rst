@@ -712,17 +712,21 @@ notes.
 The drawn blocks are measured from the bounding boxes of their GDS files,
 which agree with signoff's ``andret_column.area_um2`` and
 ``andret_row.area_um2`` in the CI run. The macro is estimated with the 16
-columns abutted, the 16 rows as 8 side-by-side pairs on the left (each row is
-two cell heights tall), and the control block and both predecoders as a strip
-of their estimated area. The control block and predecoders are estimated from
-their schematics. Each kit cell they use is counted at its LEF size, each own
-transistor at a quarter of an sg13g2_nand2_1, and the sum is divided by a
-placement density of 0.7. The kit's smallest SRAM macro and a latch array of
-the kit's standard cells are given for comparison. The latch array is 256
-sg13g2_dlhq_1 latches, a 16-to-1 read multiplexer of five sg13g2_mux4_1 for
-each bit of Q and an sg13g2_and2_1 word enable for each word, at the same
-density, without its address decoder and input registers. The figures are
-printed by ``tclsh scripts/area.tcl`` and given in the following table.
+columns and the replica abutted, the 16 rows as 8 side-by-side pairs beside
+the cells (each row is two cell heights tall), and the control block and both
+predecoders at their estimated area. The replica is not drawn and is counted
+as a whole column, although it has no amplifier or write driver. The rows
+span only the cells, so the corner beside the column periphery is left for
+the control block and is not counted. The control block and predecoders are
+estimated from their schematics. Each kit cell they use is counted at its
+LEF size, each own transistor at a quarter of an sg13g2_nand2_1, and the sum
+is divided by a placement density of 0.7. The kit's smallest SRAM macro and
+a latch array of the kit's standard cells are given for comparison. The
+latch array is 256 sg13g2_dlhrq_1 latches (the kit's smallest), a 16-to-1
+read multiplexer of five sg13g2_mux4_1 for each bit of Q and an
+sg13g2_and2_1 word enable for each word, at the same density, without its
+address decoder and input registers. The figures are printed by ``tclsh
+scripts/area.tcl`` and given in the following table.
 
 ===============================  ==========  ========  ==============================================
 Item                             Area (um2)  um2/bit   Source
@@ -730,21 +734,21 @@ Item                             Area (um2)  um2/bit   Source
 andret_column (7.20 x 90.59 um)  652.25                drawn GDS
 andret_row (23.61 x 6.56 um)     154.88                drawn GDS
 bit cell (4.96 x 3.28 um)        16.3        16.3      drawn GDS (cell pitch)
-andret_control                   2338                  estimate from schematic
+andret_control                   2439                  estimate from schematic
 andret_predecoder, both          145                   estimate from schematic
-array and rows                   14714       57.5      estimate, 162.42 x 90.59 um
-macro                            17197       67.2      estimate
+columns, replica and rows        13566       53.0      estimate
+macro                            16151       63.1      estimate
 RM_IHPSG13_1P_256x8_c3_bm_bist   17547       8.6       kit LEF, 236.8 x 74.1 um, 2048 bits
-latch array, 256 bits            15842       61.9      estimate from kit LEF sizes
+latch array, 256 bits            14515       56.7      estimate from kit LEF sizes
 ===============================  ==========  ========  ==============================================
 
-The macro is about 2.9 times the 6,000 um^2 planned, because the bit cell is
+The macro is about 2.7 times the 6,000 um^2 planned, because the bit cell is
 4.96 x 3.28 um rather than 2.5 x 3 um (TopMetal1 width and spacing of 1.64 um
 around each cell's strap from the MIM to SN) and the column's periphery is
-38 um tall, most of it the sense amplifier sized for offset. It is 9% larger
-than the latch array. The kit's smallest SRAM macro is 2% larger than the
-estimated Andret macro, but it holds 2048 bits, at an eighth of Andret's
-area per bit.
+38 um tall, most of it the sense amplifier sized for offset. It is 11% larger
+than the latch array. The kit's smallest SRAM macro is 9% larger than the
+estimated Andret macro, but it holds 2048 bits, at about a seventh of
+Andret's area per bit.
 
 9 Plots
 =======

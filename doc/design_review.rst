@@ -36,9 +36,10 @@ R5     Rising RWL kicks a stored zero's SN through MR's       breaks a row      
                                                                                  is chosen for it.
 R6     MR's gate tunnelling current was ignored as the        risk               Retention budget with the gate current as the main loss of   ``retention`` prints ``one_droop_mv``.
        main loss of a stored one.                                                a one.
-R7     The mismatch row ran the full hold on the slice for    breaks a row and   ``column_mc`` reads the column only, each SN started from    Row ``column_mismatch``; CI wall time recorded.
-       every sample, over CI's time, and the droop budget     CI                 the post-hold level measured on the slice at the sample's
-       could not absorb a 3-sigma write transistor.                              corner; droop budgets tightened.
+R7     The mismatch row ran the full hold on the slice for    breaks a row and   ``column_mc`` holds and reads columns alone, not the slice.  Row ``column_mismatch``. CI CPU time recorded.
+       every sample, over CI's time, and the droop budget     CI                 Only the sample's sense window is measured on the slice.
+       could not absorb a 3-sigma write transistor.                              Since B4 (section 4) each cell is written, held 10 us and
+                                                                                 read in one column deck. Droop budgets tightened.
 R8     One WBL cannot be held opposite both a one and a       breaks a row       Separate holds for each data value, each judging only the    ``retention`` bench, three holds.
        zero in one hold.                                                         cell under test.
 R9     Refresh was set from retention at typical, and the     breaks function    Refresh at half the shortest model retention over all        Corner ``fs_hot`` runs ``pattern``; own row
@@ -141,3 +142,62 @@ D5     The hardest write (ss, -40 C, 1.32 V, 3.0 V) and the   risk              
        strobe and window at slow and hot were in no run.                         1.08 V, 125 C are also rows, on the read_access runs.        ``sense_window`` at ss_cold, 125 C.
 =====  =====================================================  =================  ===========================================================  ==========================================================
 
+
+4 Review of the built macro and of the self-timed mode
+======================================================
+
+A review of the built macro read its netlists, benches and controller and
+ran cases beside them (B1 to B7). A review of the plan for the self-timed
+mode and the dense core raised E1 to E5. The table gives each case, the fix
+and the run or row that covers it. The figures in the failing cases are the
+review's. The rows named are run by ``.ci/run``, whose run is named in the
+README's results section.
+
+=====  =====================================================  =================  ===========================================================  ==========================================================
+No.    Failing case                                           Severity           Fix                                                          Covered by
+=====  =====================================================  =================  ===========================================================  ==========================================================
+B1     The mismatch bench put one sense amplifier on VREF     breaks a row       The column deck holds two whole columns and the other 14     Row ``column_mismatch`` (``column_mc``, 30 samples at
+       behind 1 kohm and drove SAE with an inv_1. In the                         columns' precharge, amplifier and one cell on VREF and       ff_hot and ss_cold).
+       macro 16 amplifiers share VREF (113 mV of sag at                          SAEG, behind the control block's own sense gate. The 14
+       ff_hot in the pattern bench, about 13 mV with one)                        stand as one instance with m=14 (doc/failures.rst, note
+       and SAEG comes from the control block's inv_8.                            18).
+B2     The slice's 15 load columns could only store zeros,    risk               Each load column of the slice has its own data input. The    Rows ``sense_input`` and ``sense_input_slow`` (worst of
+       and no pattern word had more than 8 ones, so a one                        read deck's first read takes a zero beside 15 ones, and its  the three reads), ``pattern`` and ``pattern_typical``.
+       read among 15 ones (the largest kick on VREF) was                         timed one is read in a word of ones. The pattern adds an
+       never measured.                                                           all-ones and an all-zeros word (4 cycles).
+B3     The pattern bench's highest unselected WWL was 187 mV  risk               Traced to each row's own read: RWL, 0.43 um from WWL on      Own row ``wwl_unselected`` (at most 250 mV, every corner,
+       at ff_hot (134 mV at tt), untraced.                                       Metal3, lifts WWL past its 1.0/0.45 um hold-low NMOS for     ``pattern``).
+                                                                                 about 0.15 ns. It costs a stored one about 5 uV a read, 1.3
+                                                                                 mV over 10 us of reads. It is not mended in the drawn row,
+                                                                                 because the dense core redraws the wordlines (note 16).
+B4     The mismatch bench started every cell at cell 0's or   risk               Each cell is written, held 10 us with WBL opposite and read  Row ``column_mismatch``.
+       cell 1's level from a separate deck, whose mismatch                       in the same deck and draw, so it starts from its own level.
+       draw fell on other devices.
+B5     The power bench stepped the address every two cycles,  risk to a row      Writes to word 0 and reads of word 15 alternate, so every    Row ``power``; own row ``selftimed_power``.
+       and the VREF source current was not counted.                              address register and both predecoders switch each cycle.
+                                                                                 The VREF current is printed beside VDD and VPP.
+B6     A reset restarted the refresh schedule at row 0, so    breaks function    A power-on reset por_n alone clears the schedule, and rst_n  Rows ``refresh_bench`` (resets in every refresh phase,
+       one reset in row 15's refresh read left row 15 18.6                       clears the user side only. PERIOD is checked at              por_n and rst_n in either order, every interval exactly P)
+       us between write-backs. PERIOD was not checked.                           elaboration. ``refresh_margin`` is min(retention / 2, 10     and ``refresh_margin``; ``tests/period.test``.
+                                                                                 us) - P (note 15).
+B7     Documents disagreed with the design: the model tables  risk               ``make tables`` rewrites the tables and names its run. The   ``tests/results.test``, ``tests/model.test``,
+       predated the amplifier's resizing, refresh_margin was                     model's figure is ``clk_to_q_ns``. The latch array uses      ``tests/flow.test``; README and datasheet.
+       labelled extracted, two figures shared the name                           sg13g2_dlhrq_1, and the empty corner is left out. The flow
+       access_ns, the latch array and area estimate were                         times the macro's clock path itself, and the clock-stop
+       miscounted, and two figures named no run.                                 limit names its basis.
+E1     A clock-running 10 us hold is 500 cycles, about 90     risk to CI         No clock-running hold in CI. The wordline bump was placed    Own row ``wwl_unselected``; note 16.
+       CPU-minutes on the slice, and would see only row 0's                      by a short deck instead (B3).
+       wordlines.
+E2     A kit multiplexer in the SAE-pin path would cost       breaks a row       The choice is folded into the sense gate (an AND-OR-invert   Row ``read_access_stretch`` and every row rerun; own rows
+       read_access_stretch its 0.07 ns, and an unregistered                      sized as the NAND2 it replaces), and SELF_TIMED is           ``selftimed_read``, ``selftimed_input``,
+       SELF_TIMED changed in a read's low phase would fire                       registered at CLK rise.                                      ``selftimed_clk_to_q``, ``selftimed_spread``.
+       SAE from a replica bitline already low.
+E3     A replica wordline driven in either mode would         risk to a row      The replica wordline is gated by the registered SELF_TIMED,  Row ``power`` (SAE-pin mode); own row ``selftimed_power``;
+       discharge the replica bitline on every read in the                        so the replica is idle in the SAE-pin mode.                  the read deck prints the idle replica wordline's peak.
+       SAE-pin mode.
+E4     PERIOD = 512 elaborated and gave P = 10.24 us, which   breaks a row       PERIOD x 20 ns at most 10 us, a multiple of 16 and at least  ``tests/period.test`` (512, 500, 32 and 16 fail); row
+       every row passed.                                                         3 cycles a row, checked at elaboration.                      ``refresh_margin``.
+E5     The dense core as planned does not tile (NBL.b), its   breaks a goal      Not built. It belongs to the dense core, which is not drawn  None yet.
+       area goals are low, and Metal5 islands 0.24 um apart                      yet.
+       couple about 56 mV into a held zero.
+=====  =====================================================  =================  ===========================================================  ==========================================================

@@ -232,6 +232,9 @@ proc subckt_devices {path subckt} {
             dict incr counts transistor
         } elseif {[string match sg13g2_* $model]} {
             dict incr counts $model
+        } elseif {[file exists [file join [file dirname $path] $model.spice]]} {
+            set inner [subckt_devices [file join [file dirname $path] $model.spice] $model]
+            dict for {name count} $inner { dict incr counts $name $count }
         } else {
             dict incr counts other:$model
         }
@@ -319,16 +322,17 @@ proc main {} {
         "estimate, kit cells at LEF size plus own transistors at NAND2 area each, density $density"
     line "andret_predecoder x2" [format "%.0f" [expr {2 * $predecoder}]] um^2 "estimate, as andret_control"
 
-    # macro: 16 columns abutted, the 16 rows as 8 side-by-side pairs beside
-    # the cells, and the control and predecoders at their estimated area.
-    # The rows span only the cells, so the corner beside the column
-    # periphery is not counted; the control block can stand there.
-    set columns [expr {16 * $area(andret_column)}]
+    # macro: 16 columns and the replica abutted, the 16 rows as 8
+    # side-by-side pairs beside the cells, and the control and predecoders at
+    # their estimated area. The replica is not drawn and is counted as a
+    # whole column. The rows span only the cells, so the corner beside the
+    # column periphery is not counted, and the control block can stand there.
+    set columns [expr {17 * $area(andret_column)}]
     set rows [expr {16 * $area(andret_row)}]
     set core [expr {$columns + $rows}]
     set macro [expr {$core + $control + 2 * $predecoder}]
     line "macro, columns and rows" [format "%.0f" $core] um^2 \
-        "estimate, 16 drawn columns and 16 drawn rows, no empty corner"
+        "estimate, 16 drawn columns, the replica as a column, 16 drawn rows, no empty corner"
     line "macro" [format "%.0f" $macro] um^2 "estimate, columns and rows plus control and predecoders"
     line "macro per bit" [format "%.1f" [expr {$macro / 256.0}]] um^2 "estimate, 256 bits"
 

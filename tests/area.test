@@ -117,6 +117,10 @@ test device_counts {kit cells by name and own transistors of one subcircuit} -bo
     lsort -stride 2 [subckt_devices $root/tests/cases/area_devices.spice part]
 } -result {sg13g2_inv_1 1 sg13g2_nand2_1 1 transistor 3}
 
+test device_counts_nested {an own block in its own file is counted into its parent, each instance} -body {
+    lsort -stride 2 [subckt_devices $root/tests/cases/area_parent.spice area_parent]
+} -result {other:unknown_block 1 sg13g2_inv_1 1 sg13g2_nand2_1 2 transistor 4}
+
 test device_missing_subckt {a subcircuit that is not in the file fails} -body {
     subckt_devices $root/tests/cases/area_devices.spice absent
 } -returnCodes error -match glob -result {*no subcircuit absent}
