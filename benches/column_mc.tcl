@@ -7,29 +7,34 @@ set here [file dirname [file normalize [info script]]]
 source $here/readout.tcl
 source $here/ngspice.tcl
 
-signoff_env {DIR HEADER NETLIST VDD VPP}
-
-# ---------------------------------------------------------------------------
-# sense window
-# ---------------------------------------------------------------------------
-
-set window [read_values [simulate window [deck_body window]] {rwl_delay_ns window_ns sae_gate_ns}]
-foreach name {rwl_delay_ns window_ns sae_gate_ns} { set $name [dict get $window $name] }
+signoff_env {DIR HEADER NETLIST VDD VPP TEMP}
 
 # ---------------------------------------------------------------------------
 # timing
 # ---------------------------------------------------------------------------
 
-# Each read starts a cycle: RWL rises rwl_delay_ns after the start and SAEG
-# window_ns after RWL, as in the slice at this corner and sample. The SAE pin
-# leads SAEG by the sense gate's delay in the slice.
+# The reads take SAEG at an edge of the macro's sense window, not at the
+# window of the sample. The shortest window is the 1.5 ns that the
+# sense_window row holds at ss_cold, and the longest is the 2.6 ns that the
+# sense_window_long row holds at the other corners. A one read short and a
+# zero read long are the hard cases. Cold, the zero's bitline does not leak,
+# so every read is taken at the short edge. Hot, a one's bitline is down
+# within 0.5 ns, so every read is taken at the long edge.
+# The pin leads SAEG by the sense gate's delay, up to 0.28 ns at ss_cold.
+# The deck's own RWL-to-SAEG windows, 1.34 to 1.44 ns at ss_cold and 2.68
+# to 2.80 ns at ff_hot over 30 samples, are checked against their edge.
+set short_ns 1.5
+set long_ns  2.6
+set cold     [expr {$temp < 25}]
+set rwl_ns   1.0
+set pin      [expr {$rwl_ns + ($cold ? $short_ns - 0.35 : $long_ns + 0.05)}]
+set sense    [expr {$rwl_ns + ($cold ? $short_ns : $long_ns + 0.2)}]
+
 # The cycle is shorter than the macro's 20 ns. SAE and RWL fall 3 ns after
 # the sense edge, and the precharge and the amplifier's reset then get at
 # least 4.5 ns, several times what a bitline and the local reference need.
 set hold_ns  10000
-set sense    [expr {$rwl_delay_ns + $window_ns}]
 set period   [expr {ceil($sense + 8.0)}]
-set pin      [expr {$sense - $sae_gate_ns}]
 set release  [expr {$sense + 3.0}]
 
 # ---------------------------------------------------------------------------
@@ -84,7 +89,7 @@ proc pulses {starts from to} {
 # even rows and zeros in the odd rows, so the reads cover a one and a zero
 # each beside ones and beside zeros.
 proc column_deck {} {
-    global hold_ns period pin release rwl_delay_ns
+    global hold_ns period pin release rwl_ns
 
     # write, hold and read the even rows
     set first_reads [expr {60 + $hold_ns}]
@@ -117,7 +122,7 @@ proc column_deck {} {
 
     # reads
     foreach row $order start $starts {
-        lappend lines [drive rwl$row sg13g2_inv_1 [pulses [list $start] $rwl_delay_ns $release]]
+        lappend lines [drive rwl$row sg13g2_inv_1 [pulses [list $start] $rwl_ns $release]]
     }
     set rwl {}
     set wwl {}
@@ -125,7 +130,7 @@ proc column_deck {} {
         lappend rwl rwl$row
         lappend wwl [expr {$row % 2 ? "wwlo" : "wwle"}]
     }
-    lappend lines [drive nrwl sg13g2_inv_4 [pulses $starts $rwl_delay_ns $release]]
+    lappend lines [drive nrwl sg13g2_inv_4 [pulses $starts $rwl_ns $release]]
     lappend lines [drive pchb sg13g2_inv_4 [pulses $starts -0.2 [expr {$release + 0.5}]]]
     lappend lines "cpchb pchb 0 23f"
     lappend lines [drive sae sg13g2_inv_1 [pulses $starts $pin $release]]
@@ -221,5 +226,8 @@ puts "margin_mv = [format %.1f $margin]"
 puts "input_mv = [format %.1f $input]"
 puts "one_level_mv = [format %.1f [expr {$one_level * 1000}]]"
 puts "zero_level_mv = [format %.1f [expr {$zero_level * 1000}]]"
-puts "window_ns = [format %.3f $window_ns]"
-puts "column_window_ns = [format %.3f [tcl::mathfunc::min {*}$windows]]"
+set shortest [tcl::mathfunc::min {*}$windows]
+set longest  [tcl::mathfunc::max {*}$windows]
+if {$cold && $longest > $short_ns} { error "a cold read's window is $longest ns, above $short_ns ns" }
+if {!$cold && $shortest < $long_ns} { error "a hot read's window is $shortest ns, below $long_ns ns" }
+puts "window_ns = [format %.3f [expr {$cold ? $longest : $shortest}]]"

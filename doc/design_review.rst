@@ -37,9 +37,9 @@ R5     Rising RWL kicks a stored zero's SN through MR's       breaks a row      
 R6     MR's gate tunnelling current was ignored as the        risk               Retention budget with the gate current as the main loss of   ``retention`` prints ``one_droop_mv``.
        main loss of a stored one.                                                a one.
 R7     The mismatch row ran the full hold on the slice for    breaks a row and   ``column_mc`` holds and reads columns alone, not the slice.  Row ``column_mismatch``. CI CPU time recorded.
-       every sample, over CI's time, and the droop budget     CI                 Only the sample's sense window is measured on the slice.
-       could not absorb a 3-sigma write transistor.                              Since B4 (section 4) each cell is written, held 10 us and
-                                                                                 read in one column deck. Droop budgets tightened.
+       every sample, over CI's time, and the droop budget     CI                 Since B4 (section 4) each cell is written, held 10 us and
+       could not absorb a 3-sigma write transistor.                              read in one column deck, with SAEG at an edge of the
+                                                                                 macro's sense window. Droop budgets tightened.
 R8     One WBL cannot be held opposite both a one and a       breaks a row       Separate holds for each data value, each judging only the    ``retention`` bench, three holds.
        zero in one hold.                                                         cell under test.
 R9     Refresh was set from retention at typical, and the     breaks function    Refresh at half the shortest model retention over all        Corner ``fs_hot`` runs ``pattern``; own row
@@ -72,11 +72,12 @@ S2     Refresh at half the nominal model retention is too     breaks function   
        slow for a 3-sigma leaky write transistor.                                at 3 sigma, and the controller writes every row back         ``tb/refresh_tb.sv`` (row ``refresh_bench``); the fault
                                                                                  exactly P = 9.6 us apart whatever the user does, below the   ``row_counter_wraps``.
                                                                                  10 us hold that the retention and mismatch rows cover.
-S3     Slice and column benches could fire SAE at a bench     breaks a row       Fixed. The slice contains the real control block,            Own row ``sense_window`` (``read.window_ns`` at ss_cold,
-       time while RWL follows CLK through the control                            predecoders and the other columns' periphery as loads, so    -40 and 125 C); ``column_mc`` prints the window it used.
-       block, so their sense window differs from the                             its RWL-to-SAEG window is the macro's. ``column_mc``
-       macro's.                                                                  measures CLK to RWL and RWL to SAEG on the slice for each
-                                                                                 sample and fires the column's SAE with that window.
+S3     Slice and column benches could fire SAE at a bench     breaks a row       Fixed. The slice contains the real control block,            Own rows ``sense_window`` (at least 1.5 ns, ss_cold, -40
+       time while RWL follows CLK through the control block,                     predecoders and the other columns' periphery as loads, so    and 125 C) and ``sense_window_long`` (at most 2.6 ns,
+       so their sense window differs from the macro's.                           its RWL-to-SAEG window is the macro's. ``column_mc`` takes   other corners); ``column_mc`` prints the window it used.
+                                                                                 SAEG at the edges that rows hold the macro's window to, 1.5
+                                                                                 ns at ss_cold and 2.6 ns at ff_hot, and fails if a read's
+                                                                                 window lies inside its edge.
 =====  =====================================================  =================  ===========================================================  ==========================================================
 
 3 Repairs after the first cut

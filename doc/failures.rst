@@ -447,6 +447,35 @@ the window deck is the slice itself, most of it spent bringing the
 registers up from zero. The window varied between samples by 8.9 ps (sigma)
 at ff_hot and 12.7 ps at ss_cold.
 
+Next change: the other 14 columns hold the same data, so their bitlines
+were made one node with 14 cells, 14 precharges and one sense amplifier
+instance with m=14. On one ff_hot sample, by hand, the column deck fell from
+26.3 to 15.2 s with every block at m=14, and the input differentials moved
+by 7 mV or less. The cells and precharges had to stay separate, because the
+sign-off netlist defines andret_bitcell and andret_precharge twice (once for
+the column, once for the replica) and ngspice then stops on m= at their
+instances. The first 30-sample run lost ff_hot sample 21 in its fourth read
+with a time step too small on VREF, and a 0.5 us step limit in place of
+1 us took it through. With both, the 60 samples had no read error and took
+39.6 s a sample at ff_hot and 45.7 s at ss_cold, about 25 s of each in the
+window deck (design runs on the tree of commit 1808930, extracted column,
+with five to seven other simulations on the machine). The fresh-clone
+``.ci/run`` of commit dcde85c then took 230.2 CPU-minutes and 32.2 minutes,
+over the plan's 210 and 30, with this bench at 43.1 CPU-minutes.
+
+Last change: the window deck was dropped. Every read now takes SAEG at an
+edge of the macro's sense window instead: at most 1.5 ns after RWL at
+ss_cold, the floor of the ``sense_window`` row, and at least 2.6 ns at
+ff_hot, the ceiling of a new row ``sense_window_long`` on the read bench's
+runs at the other corners (2.48 ns at ff_hot in the CI run of dcde85c). The
+bench fails if a read's own window lies inside its edge. Each edge is harder
+than the sample's own window for the data value at risk at that corner. A
+first try at ff_hot took the edge at 3.0 ns (SAEG behind the SAE pin with
+RWL rising at the clock), 0.65 ns beyond the macro's window, and sample 14
+then read a zero wrongly with 22 mV of input. At 2.6 ns every ff_hot sample
+had at least 87 mV.
+The row's cost in CI is in the README.
+
 19 Time step too small on VREF in the mismatch deck's supply ramp
 =================================================================
 
