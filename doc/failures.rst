@@ -549,3 +549,21 @@ swing on every read is close to the whole excess, so the mend must come
 from the power that both modes share. How that power splits between the
 clock, the input registers and latches, the precharge line and the columns
 was not measured.
+
+21 Model and spread benches without the control block
+======================================================
+
+The fresh-clone ``.ci/run`` of commit ab3c996 ended SIGNOFF FAIL for
+``andret``: every run of the model and spread benches stopped on "unknown
+subckt" for andret_control in the slice's window deck, so ``model_droop``,
+``refresh_margin`` and ``selftimed_spread`` gave no value, and the fault
+``mw_thin_oxide`` could not be judged. The other rows were met.
+
+Cause: when the window deck was taken out of the mismatch bench, its cell
+list was cut to the blocks that the column deck needs, and the edit changed
+the identical lists of the model and spread benches with it.
+
+Fix: the model and spread benches list the control block, predecoders and
+replica again. Each was run at ff_hot before the next CI run
+(``signoff sim``, design runs): ``model_droop`` 1.019 mV, ``refresh_margin``
+0.4 us and ``selftimed_spread`` 86.3 mV, as in the CI run of dcde85c.
