@@ -237,31 +237,30 @@ that has been low since RWL rose, when a zero's bitline has sagged far
 enough to read as a one.
 
 The read timing in both modes is given in the following table. The figures
-come from the read bench (``signoff sim signoff/andret.toml read``) at each
-corner with ``--at self_timed=0,1``, design runs on the circuits of commit
-683607d with the column and row extracted. Window is RWL 50% to SAEG 50%,
-access is RWL 50% to Q 50%, and the input differential is the worse of the
-timed one and zero at the amplifier's own pins. All 12 runs read their
-three words without error. In the self-timed runs the replica wordline
-crossed 50% 8 to 12 ps after the data wordline, and DONE rose 0.19 ns
-(ff_hot) to 0.42 ns (ss_cold) after it. In the SAE-pin runs the replica
-wordline stayed below 0.4 mV.
+come from the read bench in the CI run of section 4, which runs every corner
+in both modes (SELF_TIMED low for the specification's rows and high for the
+``selftimed_*`` rows), with the column and row extracted. Window is RWL 50%
+to SAEG 50%, access is RWL 50% to Q 50%, CLK-Q is CLK 50% to Q 50%, and the
+input differential is the worst of the three reads at the amplifier's own
+pins. All 12 runs read their three words without error. In the self-timed
+runs the replica wordline crossed 50% 10 to 21 ps after the data wordline.
+In the SAE-pin runs the replica wordline stayed below 0.4 mV.
 
 ========  =========  ===========  ============  ============  ============  ===========
 Corner    Temp (C)   Mode         Window (ns)   Access (ns)   CLK-Q (ns)    Input (mV)
 ========  =========  ===========  ============  ============  ============  ===========
-tt        25         SAE pin      2.27          2.61          3.52          81.0
-tt        25         self-timed   0.48          0.82          1.74          81.4
-ss_cold   -40        SAE pin      1.83          2.43          3.89          72.7
-ss_cold   -40        self-timed   0.77          1.37          2.84          73.6
-ss_cold   125        SAE pin      1.84          2.42          3.87          80.2
-ss_cold   125        self-timed   0.78          1.36          2.81          81.0
-ff_hot    125        SAE pin      2.48          2.71          3.38          89.8
-ff_hot    125        self-timed   0.37          0.61          1.28          91.5
-sf_cold   -40        SAE pin      2.07          2.53          3.70          78.7
-sf_cold   -40        self-timed   0.63          1.09          2.26          79.0
-fs_hot    125        SAE pin      2.07          2.51          3.69          86.5
-fs_hot    125        self-timed   0.63          1.07          2.24          88.0
+tt        25         SAE pin      2.27          2.61          3.52          81.3
+tt        25         self-timed   0.49          0.83          1.75          82.2
+ss_cold   -40        SAE pin      1.82          2.39          3.87          73.6
+ss_cold   -40        self-timed   0.78          1.37          2.84          73.6
+ss_cold   125        SAE pin      1.84          2.40          3.86          80.1
+ss_cold   125        self-timed   0.79          1.37          2.81          80.1
+ff_hot    125        SAE pin      2.48          2.71          3.38          90.1
+ff_hot    125        self-timed   0.37          0.61          1.28          92.2
+sf_cold   -40        SAE pin      2.07          2.52          3.69          78.3
+sf_cold   -40        self-timed   0.64          1.10          2.26          79.3
+fs_hot    125        SAE pin      2.07          2.50          3.68          86.8
+fs_hot    125        self-timed   0.63          1.06          2.24          87.7
 ========  =========  ===========  ============  ============  ============  ===========
 
 The self-timed CLK to Q is 1.0 to 2.1 ns shorter than the SAE-pin mode's.
@@ -272,29 +271,10 @@ self-timed window is below the 1.5 ns that the ``sense_window`` row holds
 the SAE-pin mode to, since that budget is set for a weak one against a
 fixed edge.
 
-The replica wordline was later halved with its driver (commit 19f694a) and
-the read bench was run again in the self-timed mode at ss_cold at both ends
-of temperature and at ff_hot at -40 and 125 C (design runs, extracted, about
-1.7 CPU-minutes a run). All of them read their three words without error.
-The replica wordline crossed 50% 10 to 24 ps after the data wordline, and
-DONE rose 0.17 ns (ff_hot, -40 C) to 0.44 ns (ss_cold) after it. The
-results are given in the following table.
-
-========  =========  ============  ============  ============  ===========
-Corner    Temp (C)   Window (ns)   Access (ns)   CLK-Q (ns)    Input (mV)
-========  =========  ============  ============  ============  ===========
-ss_cold   -40        0.79          1.39          2.86          73.1
-ss_cold   125        0.79          1.36          2.81          81.2
-ff_hot    -40        0.33          0.54          1.15          87.2
-ff_hot    125        0.37          0.60          1.27          92.4
-========  =========  ============  ============  ============  ===========
-
-The SAE-pin mode at ss_cold, -40 C gave an access of 2.42 ns, a window of
-1.83 ns and 72.8 mV of input in the same tree.
-
 The whole macro was run in the self-timed mode once, by the pattern bench at
-tt with ``--at self_timed=1`` (design run on the same circuits, extracted).
-It wrote and read its 100 cycles with no error in 1328 checked bits, Q held
+tt with ``--at self_timed=1`` (design run on commit 683607d, before the
+replica wordline was halved and the pattern gained its all-ones and
+all-zeros words, extracted). It wrote and read its 100 cycles with no error in 1328 checked bits, Q held
 through write, idle and WE-and-RE cycles, and the highest unselected RWL and
 WWL were 75.5 and 146.8 mV (66.1 and 133.2 mV in the SAE-pin mode's run of
 the same tree). The pattern rows stay in the SAE-pin mode. The zero's input
@@ -306,37 +286,34 @@ fixed-seed mismatch samples of the replica and its detector alone (seeds 1
 to 30, with the corner's mismatch sections of the kit's MOS libraries),
 takes the earliest edge as the mean less 3 sigma of RDEN to DONE, and reads a
 one and a zero on the column alone, from their levels after a 10 us hold,
-with the slice's self-timed window shortened by that lead. The results are
-given in the following table (``signoff sim signoff/andret.toml spread``
-at each corner, design runs on the same circuits, column extracted). One
-run takes 1.4 CPU-minutes at ff_hot and 2.1 at ss_cold.
+with the slice's self-timed window shortened by that lead. The results of
+the CI run of section 4 are given in the following table.
 
 =======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
 Corner   Nominal     Mean        Sigma    Lead   Window    Early window   Input  Margin  Errors
          (ns)        (ns)        (ps)     (ns)   (ns)      (ns)           (mV)   (mV)    (bits)
 =======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
-ss_cold  0.625       0.627       12.3     0.035  0.816     0.781          81.5   192.0   0
-ff_hot   0.276       0.276       4.0      0.012  0.370     0.358          86.3   146.2   0
+ss_cold  0.637       0.635       11.9     0.038  0.817     0.779          81.6   191.9   0
+ff_hot   0.278       0.277       3.5      0.011  0.372     0.361          86.3   146.2   0
 =======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
 
 Nominal, mean and sigma are RDEN 50% to DONE 50% of the replica alone, and
 the lead is the nominal less the earliest edge (the mean less 3 sigma), or
-zero where the earliest edge is later than the nominal. Window is RWL to SAEG on
-the slice in the self-timed mode from the window deck (a 12 ns clock), and
-the early window is that less the lead. Input is at the amplifier's pins and
-margin at the sense edge, the worse of the one and the zero. The spread
-moves SAEG by at most 35 ps, which the zero's kick-limited input does not
-notice, so the row ``selftimed_spread`` holds with 22 mV to spare. After
-the replica wordline was halved (commit 19f694a), the bench gave 86.3 mV
-with a lead of 11 ps at ff_hot and 81.6 mV with a lead of 38 ps at ss_cold,
-with no error (design runs, column extracted, 1.3 and 1.5 CPU-minutes).
+zero where the earliest edge is later than the nominal. Window is RWL to
+SAEG on the slice in the self-timed mode from the window deck (a 12 ns
+clock), and the early window is that less the lead. Input is at the
+amplifier's pins and margin at the sense edge, the worse of the one and the
+zero. The spread moves SAEG by at most 38 ps, which the zero's kick-limited
+input does not notice, so the row ``selftimed_spread`` holds with 22 mV to
+spare.
 
 The SAE-pin mode is the one that the specification's rows cover, and the
 SAE pin can place the sense edge anywhere in the high phase, for example to
 margin a read in test. The self-timed mode needs no sense timing from the
 chip, saves about 1 ns of CLK to Q, and follows the cell over process,
-supply and temperature. It costs power, because the replica bitline is
-discharged on every read (section 7).
+supply and temperature. It costs 4.6 uW at the power bench's pattern,
+because the replica swings on every read, which takes it 4.3 uW over the
+specification's 200 uW (section 7).
 
 4 Results
 =========
@@ -347,132 +324,160 @@ The table is printed by ``tclsh scripts/results.tcl build/signoff/andret``
 from the values that signoff writes in ``spec/values.csv`` of a whole run.
 The Netlist column says whether the bench simulates the drawn blocks
 extracted, and whether it is one of the project's command benches. The
-table below is that script's output on the CI run, whose verdict was
-SIGNOFF PASS; the mismatch row is given for each of its 30 samples at both
-corners, and the offset row at both ends of its mean +- 3 sigma.
+table below is that script's output on the fresh-clone ``.ci/run`` of
+commit 153c46a (2026-12-26), whose verdict was SIGNOFF OPEN with the own row
+``selftimed_power`` as its only open item. The mismatch row is given for
+each of its 30 samples at both corners, and the offset row at both ends of
+its mean +- 3 sigma.
 
-===================  ========================  ============  ====================  ============  =============  ===================
-Row                  Condition                 Value         Limit                 Margin        Status         Netlist
-===================  ========================  ============  ====================  ============  =============  ===================
-pattern_typical      tt                        0 bits        at most 0 bits        0 bits        met            extracted
-pattern              tt                        0 bits        at most 0 bits        0 bits        met            extracted
-pattern              ss_cold                   0 bits        at most 0 bits        0 bits        met            extracted
-pattern              ff_hot                    0 bits        at most 0 bits        0 bits        met            extracted
-pattern              sf_cold                   0 bits        at most 0 bits        0 bits        met            extracted
-pattern              fs_hot                    0 bits        at most 0 bits        0 bits        met            extracted
-retention            ff_hot hold_us=10         0 bits        at most 0 bits        0 bits        met            extracted
-retention_40us       ff_hot hold_us=40         0 bits        at most 0 bits        0 bits        met (stretch)  extracted
-read_access          ss_cold temp=-40          2.43 ns       at most 4.0 ns        1.57 ns       met            extracted
-read_access          ss_cold temp=125          2.409 ns      at most 4.0 ns        1.591 ns      met            extracted
-read_access_stretch  ss_cold temp=-40          2.43 ns       at most 2.5 ns        0.0696 ns     met (stretch)  extracted
-read_access_stretch  ss_cold temp=125          2.409 ns      at most 2.5 ns        0.0908 ns     met (stretch)  extracted
-write_one_settle     ss_cold                   0.001 mV      at most 60 mV         60 mV         met            extracted
-column_mismatch      ff_hot sample 1           0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 2           0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 3           0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 4           0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 5           0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 6           0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 7           0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 8           0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 9           0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 10          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 11          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 12          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 13          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 14          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 15          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 16          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 17          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 18          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 19          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 20          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 21          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 22          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 23          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 24          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 25          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 26          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 27          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 28          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 29          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ff_hot sample 30          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 1          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 2          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 3          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 4          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 5          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 6          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 7          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 8          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 9          0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 10         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 11         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 12         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 13         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 14         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 15         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 16         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 17         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 18         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 19         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 20         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 21         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 22         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 23         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 24         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 25         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 26         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 27         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 28         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 29         0 bits        at most 0 bits        0 bits        met            command, extracted
-column_mismatch      ss_cold sample 30         0 bits        at most 0 bits        0 bits        met            command, extracted
-power                tt                        192.3 uW      at most 200 uW        7.687 uW      met            extracted
-model_droop          tt                        0.338 mV      at most 25 mV         24.66 mV      met            command, extracted
-model_droop          ss_cold                   0.012 mV      at most 25 mV         24.99 mV      met            command, extracted
-model_droop          ff_hot                    1.019 mV      at most 25 mV         23.98 mV      met            command, extracted
-model_droop          sf_cold                   0.037 mV      at most 25 mV         24.96 mV      met            command, extracted
-model_droop          fs_hot                    1.319 mV      at most 25 mV         23.68 mV      met            command, extracted
-refresh_bench        tt                        0 errors      at most 0 errors      0 errors      met            command, no circuit
-refresh_reset        tt                        0 outputs     at most 0 outputs     0 outputs     met            command, no circuit
-flow_slack_slow      tt                        0.442 ns      at least 0 ns         0.442 ns      met            command, no circuit
-flow_slack_fast      tt                        0.117 ns      at least 0 ns         0.117 ns      met            command, no circuit
-flow_violations      tt                        0 violations  at most 0 violations  0 violations  met            command, no circuit
-sense_window         ss_cold temp=-40          1.836 ns      at least 1.5 ns       0.336 ns      met            extracted
-sense_window         ss_cold temp=125          1.842 ns      at least 1.5 ns       0.3424 ns     met            extracted
-strobe_ratio         tt                        1.734         at least 1.3          0.4345        met            extracted
-strobe_ratio         ff_hot                    1.707         at least 1.3          0.4067        met            extracted
-strobe_ratio         sf_cold                   1.755         at least 1.3          0.4553        met            extracted
-strobe_ratio         fs_hot                    1.7           at least 1.3          0.4002        met            extracted
-strobe_ratio_slow    ss_cold temp=-40          1.777         at least 1.3          0.4771        met            extracted
-strobe_ratio_slow    ss_cold temp=125          1.724         at least 1.3          0.424         met            extracted
-wbl_release          tt                        1.183 mV      at most 50 mV         48.82 mV      met            extracted
-wbl_release          ff_hot                    0.76 mV       at most 50 mV         49.24 mV      met            extracted
-wbl_release          sf_cold                   1.088 mV      at most 50 mV         48.91 mV      met            extracted
-wbl_release          fs_hot                    1.015 mV      at most 50 mV         48.98 mV      met            extracted
-wbl_release_slow     ss_cold temp=-40          1.553 mV      at most 50 mV         48.45 mV      met            extracted
-wbl_release_slow     ss_cold temp=125          0.771 mV      at most 50 mV         49.23 mV      met            extracted
-sense_input          tt                        80.72 mV      at least 59 mV        21.72 mV      met            extracted
-sense_input          ff_hot                    89.76 mV      at least 59 mV        30.76 mV      met            extracted
-sense_input          sf_cold                   77.99 mV      at least 59 mV        18.99 mV      met            extracted
-sense_input          fs_hot                    86.6 mV       at least 59 mV        27.6 mV       met            extracted
-sense_input_slow     ss_cold temp=-40          72.87 mV      at least 59 mV        13.87 mV      met            extracted
-sense_input_slow     ss_cold temp=125          80 mV         at least 59 mV        21 mV         met            extracted
-sense_offset         tt, 3sigma of 30 samples  -27.03 mV     -29 to 29 mV          1.968 mV      met            schematic
-sense_offset         tt, 3sigma of 30 samples  24.85 mV      -29 to 29 mV          4.153 mV      met            schematic
-sense_input_hold     ff_hot hold_us=10         94.78 mV      at least 59 mV        35.78 mV      met            extracted
-zero_kick            ff_hot hold_us=10         167.6 mV      at least 50 mV        117.6 mV      met            extracted
-powerup_wordlines    tt vdd_first=0            2.045 mV      at most 100 mV        97.96 mV      met            extracted
-powerup_wordlines    tt vdd_first=1            2.044 mV      at most 100 mV        97.96 mV      met            extracted
-powerup_wordlines    ss_cold vdd_first=0       1.247 mV      at most 100 mV        98.75 mV      met            extracted
-powerup_wordlines    ss_cold vdd_first=1       1.247 mV      at most 100 mV        98.75 mV      met            extracted
-powerup_access       tt vdd_first=0            0 bits        at most 0 bits        0 bits        met            extracted
-powerup_access       tt vdd_first=1            0 bits        at most 0 bits        0 bits        met            extracted
-powerup_access       ss_cold vdd_first=0       0 bits        at most 0 bits        0 bits        met            extracted
-powerup_access       ss_cold vdd_first=1       0 bits        at most 0 bits        0 bits        met            extracted
-refresh_margin       ff_hot                    90.4 us       at least 0 us         90.4 us       met            command, extracted
-refresh_margin       fs_hot                    90.4 us       at least 0 us         90.4 us       met            command, extracted
-===================  ========================  ============  ====================  ============  =============  ===================
+====================  =============================  ============  ====================  ============  ================  ============================
+Row                   Condition                      Value         Limit                 Margin        Status            Netlist
+====================  =============================  ============  ====================  ============  ================  ============================
+pattern_typical       tt                             0 bits        at most 0 bits        0 bits        met               extracted
+pattern               tt                             0 bits        at most 0 bits        0 bits        met               extracted
+pattern               ss_cold                        0 bits        at most 0 bits        0 bits        met               extracted
+pattern               ff_hot                         0 bits        at most 0 bits        0 bits        met               extracted
+pattern               sf_cold                        0 bits        at most 0 bits        0 bits        met               extracted
+pattern               fs_hot                         0 bits        at most 0 bits        0 bits        met               extracted
+retention             ff_hot hold_us=10              0 bits        at most 0 bits        0 bits        met               extracted
+retention_40us        ff_hot hold_us=40              0 bits        at most 0 bits        0 bits        met (stretch)     extracted
+read_access           ss_cold temp=-40               2.391 ns      at most 4.0 ns        1.609 ns      met               extracted
+read_access           ss_cold temp=125               2.402 ns      at most 4.0 ns        1.598 ns      met               extracted
+read_access_stretch   ss_cold temp=-40               2.391 ns      at most 2.5 ns        0.109 ns      met (stretch)     extracted
+read_access_stretch   ss_cold temp=125               2.402 ns      at most 2.5 ns        0.0976 ns     met (stretch)     extracted
+write_one_settle      ss_cold                        0.001 mV      at most 60 mV         60 mV         met               extracted
+column_mismatch       ff_hot sample 1                0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 2                0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 3                0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 4                0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 5                0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 6                0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 7                0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 8                0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 9                0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 10               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 11               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 12               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 13               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 14               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 15               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 16               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 17               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 18               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 19               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 20               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 21               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 22               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 23               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 24               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 25               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 26               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 27               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 28               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 29               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ff_hot sample 30               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 1               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 2               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 3               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 4               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 5               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 6               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 7               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 8               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 9               0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 10              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 11              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 12              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 13              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 14              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 15              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 16              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 17              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 18              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 19              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 20              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 21              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 22              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 23              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 24              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 25              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 26              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 27              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 28              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 29              0 bits        at most 0 bits        0 bits        met               command, extracted
+column_mismatch       ss_cold sample 30              0 bits        at most 0 bits        0 bits        met               command, extracted
+power                 tt                             199.7 uW      at most 200 uW        0.313 uW      met               extracted
+model_droop           tt                             0.338 mV      at most 25 mV         24.66 mV      met               model, tables from extracted
+model_droop           ss_cold                        0.012 mV      at most 25 mV         24.99 mV      met               model, tables from extracted
+model_droop           ff_hot                         1.019 mV      at most 25 mV         23.98 mV      met               model, tables from extracted
+model_droop           sf_cold                        0.037 mV      at most 25 mV         24.96 mV      met               model, tables from extracted
+model_droop           fs_hot                         1.319 mV      at most 25 mV         23.68 mV      met               model, tables from extracted
+refresh_bench         tt                             0 errors      at most 0 errors      0 errors      met               command, no circuit
+refresh_reset         tt                             0 outputs     at most 0 outputs     0 outputs     met               command, no circuit
+flow_slack_slow       tt                             0.37 ns       at least 0 ns         0.37 ns       met               command, no circuit
+flow_slack_fast       tt                             0.112 ns      at least 0 ns         0.112 ns      met               command, no circuit
+flow_violations       tt                             0 violations  at most 0 violations  0 violations  met               command, no circuit
+sense_window          ss_cold temp=-40               1.817 ns      at least 1.5 ns       0.3165 ns     met               extracted
+sense_window          ss_cold temp=125               1.841 ns      at least 1.5 ns       0.3407 ns     met               extracted
+sense_window_long     tt                             2.272 ns      at most 2.6 ns        0.3284 ns     met               extracted
+sense_window_long     ff_hot                         2.478 ns      at most 2.6 ns        0.1216 ns     met               extracted
+sense_window_long     sf_cold                        2.068 ns      at most 2.6 ns        0.5319 ns     met               extracted
+sense_window_long     fs_hot                         2.07 ns       at most 2.6 ns        0.53 ns       met               extracted
+strobe_ratio          tt                             1.724         at least 1.3          0.4237        met               extracted
+strobe_ratio          ff_hot                         1.703         at least 1.3          0.4026        met               extracted
+strobe_ratio          sf_cold                        1.735         at least 1.3          0.435         met               extracted
+strobe_ratio          fs_hot                         1.698         at least 1.3          0.3979        met               extracted
+strobe_ratio_slow     ss_cold temp=-40               1.76          at least 1.3          0.4599        met               extracted
+strobe_ratio_slow     ss_cold temp=125               1.725         at least 1.3          0.4251        met               extracted
+wbl_release           tt                             1.122 mV      at most 50 mV         48.88 mV      met               extracted
+wbl_release           ff_hot                         0.784 mV      at most 50 mV         49.22 mV      met               extracted
+wbl_release           sf_cold                        1.07 mV       at most 50 mV         48.93 mV      met               extracted
+wbl_release           fs_hot                         0.994 mV      at most 50 mV         49.01 mV      met               extracted
+wbl_release_slow      ss_cold temp=-40               1.572 mV      at most 50 mV         48.43 mV      met               extracted
+wbl_release_slow      ss_cold temp=125               0.848 mV      at most 50 mV         49.15 mV      met               extracted
+sense_input           tt                             81.33 mV      at least 59 mV        22.33 mV      met               extracted
+sense_input           ff_hot                         90.14 mV      at least 59 mV        31.14 mV      met               extracted
+sense_input           sf_cold                        78.3 mV       at least 59 mV        19.3 mV       met               extracted
+sense_input           fs_hot                         86.83 mV      at least 59 mV        27.83 mV      met               extracted
+sense_input_slow      ss_cold temp=-40               73.55 mV      at least 59 mV        14.55 mV      met               extracted
+sense_input_slow      ss_cold temp=125               80.08 mV      at least 59 mV        21.08 mV      met               extracted
+sense_offset          tt, 3sigma of 30 samples       -27.03 mV     -29 to 29 mV          1.968 mV      met               schematic
+sense_offset          tt, 3sigma of 30 samples       24.85 mV      -29 to 29 mV          4.153 mV      met               schematic
+sense_input_hold      ff_hot hold_us=10              94.98 mV      at least 59 mV        35.98 mV      met               extracted
+zero_kick             ff_hot hold_us=10              166.6 mV      at least 50 mV        116.6 mV      met               extracted
+powerup_wordlines     tt vdd_first=0                 2.042 mV      at most 100 mV        97.96 mV      met               extracted
+powerup_wordlines     tt vdd_first=1                 2.041 mV      at most 100 mV        97.96 mV      met               extracted
+powerup_wordlines     ss_cold vdd_first=0            1.242 mV      at most 100 mV        98.76 mV      met               extracted
+powerup_wordlines     ss_cold vdd_first=1            1.242 mV      at most 100 mV        98.76 mV      met               extracted
+wwl_unselected        tt                             132.6 mV      at most 250 mV        117.4 mV      met               extracted
+wwl_unselected        ss_cold                        87.86 mV      at most 250 mV        162.1 mV      met               extracted
+wwl_unselected        ff_hot                         186.5 mV      at most 250 mV        63.53 mV      met               extracted
+wwl_unselected        sf_cold                        99.55 mV      at most 250 mV        150.4 mV      met               extracted
+wwl_unselected        fs_hot                         112.5 mV      at most 250 mV        137.5 mV      met               extracted
+powerup_access        tt vdd_first=0                 0 bits        at most 0 bits        0 bits        met               extracted
+powerup_access        tt vdd_first=1                 0 bits        at most 0 bits        0 bits        met               extracted
+powerup_access        ss_cold vdd_first=0            0 bits        at most 0 bits        0 bits        met               extracted
+powerup_access        ss_cold vdd_first=1            0 bits        at most 0 bits        0 bits        met               extracted
+refresh_margin        ff_hot                         0.4 us        at least 0 us         0.4 us        met               model, tables from extracted
+refresh_margin        fs_hot                         0.4 us        at least 0 us         0.4 us        met               model, tables from extracted
+selftimed_read        tt self_timed=1                0 bits        at most 0 bits        0 bits        met               extracted
+selftimed_read        ff_hot self_timed=1            0 bits        at most 0 bits        0 bits        met               extracted
+selftimed_read        sf_cold self_timed=1           0 bits        at most 0 bits        0 bits        met               extracted
+selftimed_read        fs_hot self_timed=1            0 bits        at most 0 bits        0 bits        met               extracted
+selftimed_read_slow   ss_cold self_timed=1 temp=-40  0 bits        at most 0 bits        0 bits        met               extracted
+selftimed_read_slow   ss_cold self_timed=1 temp=125  0 bits        at most 0 bits        0 bits        met               extracted
+selftimed_input       tt self_timed=1                82.2 mV       at least 59 mV        23.2 mV       met               extracted
+selftimed_input       ff_hot self_timed=1            92.17 mV      at least 59 mV        33.17 mV      met               extracted
+selftimed_input       sf_cold self_timed=1           79.31 mV      at least 59 mV        20.31 mV      met               extracted
+selftimed_input       fs_hot self_timed=1            87.69 mV      at least 59 mV        28.69 mV      met               extracted
+selftimed_input_slow  ss_cold self_timed=1 temp=-40  73.64 mV      at least 59 mV        14.64 mV      met               extracted
+selftimed_input_slow  ss_cold self_timed=1 temp=125  80.11 mV      at least 59 mV        21.11 mV      met               extracted
+selftimed_clk_to_q    tt self_timed=1                1.748 ns      at most 3.0 ns        1.252 ns      met               extracted
+selftimed_clk_to_q    ff_hot self_timed=1            1.28 ns       at most 3.0 ns        1.72 ns       met               extracted
+selftimed_spread      ff_hot                         86.3 mV       at least 59 mV        27.3 mV       met               command, extracted
+selftimed_spread      ss_cold                        81.6 mV       at least 59 mV        22.6 mV       met               command, extracted
+selftimed_power       tt self_timed=1                204.3 uW      at most 200 uW        -4.273 uW     missed (pending)  extracted
+====================  =============================  ============  ====================  ============  ================  ============================
 
 5 Write transistor and storage node
 ===================================
@@ -598,44 +603,51 @@ The ``column_mismatch`` row reads whole columns with every device
 mismatched, in 30 fixed-seed samples at ff_hot and at ss_cold
 (``benches/column_mc.tcl``). Each sample writes two extracted columns, one
 with the checkerboard and one with its inverse, and reads every cell of
-both. The other 14 columns are present as their precharge, sense amplifier
-and one cell each on VREF and SAEG, and SAEG is driven through a copy of the
-control block's sense gate, so the amplifiers see the macro's reference and
+both. The other 14 columns are present on VREF and SAEG as 14 precharges and
+14 cells on one read bitline, read through one sense amplifier instance with
+m=14, and SAEG is driven by the control block's own sense gate in the
+SAE-pin mode. The amplifiers thus see the macro's reference and
 sense-enable loads. Those 14 columns read ones with the even rows and zeros
-with the odd rows.
+with the odd rows. Their amplifiers share one mismatch draw, so their kick
+on VREF spreads wider over the samples than 14 separate draws would. On one
+ff_hot sample this moved the input differentials by 7 mV or less against
+14 separate columns, and cut the column deck from 26.3 to 15.2 s (by hand,
+``doc/failures.rst``, note 18).
 
 Each cell starts its read from the level that its own 10 us hold left in the
 same sample, because the write, the hold and the reads are one transient
 with one mismatch draw. The write bitline is held at the level opposite the
 cells under test for the whole hold, and no start level is taken from
-another deck or another cell. The RWL-to-SAEG window of each sample is
-measured on the slice with the same draw. The results are given in the
-following table.
+another deck or another cell. SAEG is taken at an edge of the macro's
+sense window rather than at the sample's own window. At ss_cold every read
+is taken at most 1.5 ns after RWL, the shortest window that the
+``sense_window`` row allows, which is the hard case for a one, and a zero's
+bitline does not leak when cold. At ff_hot every read is taken at least
+2.6 ns after RWL, the longest window that the ``sense_window_long`` row
+allows at the other corners, which is the hard case for a zero's leaking
+bitline, and a one's bitline is down within 0.5 ns when hot. The macro's
+own window is 1.82 to 1.84 ns at ss_cold and 2.48 ns at ff_hot (read bench,
+CI run), and it moves by 9 to 13 ps (sigma) between samples. The bench
+fails if a read's own RWL-to-SAEG window lies inside its edge. The
+results of the CI run of section 4 are given in the following table.
 
 =======================================  ==================  ==================
 Figure                                   ff_hot              ss_cold
 =======================================  ==================  ==================
 samples, 32 reads each                   30                  30
 read errors                              0                   0
-worst margin at SAEG 50%                 162.4 mV            180.6 mV
-worst input differential                 89.2 mV             78.7 mV
-lowest one at the start of its read      1.108 V             0.980 V
-highest zero at the start of its read    6.5 mV              -17.3 mV
-RWL 50% to SAEG 50% on the slice         2.429 to 2.467 ns   1.711 to 1.757 ns
-CPU time a sample                        48 s                52 s
+worst margin at SAEG 50%                 38.2 mV             163.3 mV
+worst input differential                 93.8 mV             76.4 mV
+lowest one at the start of its read      1.105 V             0.981 V
+highest zero at the start of its read    10.3 mV             -15.6 mV
+RWL 50% to SAEG 50% in the column deck   2.68 to 2.79 ns     1.41 to 1.44 ns
 =======================================  ==================  ==================
 
-The figures come from ``signoff sim signoff/andret.toml column_mc`` at each
-corner on commit 7371bfd (design runs, extracted column), with the CPU time
-of one ngspice thread sharing the machine with other benches.
-
-The CI run of section 4 used the earlier form of the bench, which read one
-column behind a single sense amplifier and started each cell by ``.ic`` at
-the post-hold level of cell 0 or cell 1 from a separate deck, whose mismatch
-fell on other devices. It had no read error in 30 samples at either corner,
-with a worst input differential of 76.2 mV (ss_cold). The present form
-costs about 1.6 times as much CPU time, as recorded in ``doc/failures.rst``,
-note 15.
+The margin at SAEG is RBL against the local reference at SAEG's 50%
+point. At ff_hot it is small because a zero's bitline has leaked for 2.7 ns
+by then, while the amplifier's input differential, which decides the
+read, stays above 93 mV. The start levels are each sample's lowest one and
+highest zero, in the sample's own draw after its 10 us hold.
 
 7 Power
 =======
@@ -653,58 +665,41 @@ taken as two cycles of the alternating pattern, and 28 idle cycles. The
 current of the VREF source is reported beside the two supplies. It is not
 part of the specification's power, which counts VDD and VPP.
 
-The figures of the CI run (commit ece5fe2), whose bench stepped the address
-every two cycles, and of a design run of the present bench (commit a2f4e81,
-3.7 CPU-minutes) are given in the following table.
+The figures of the CI run of section 4 are given in the following table, in
+the SAE-pin mode (row ``power``) and with SELF_TIMED high (own row
+``selftimed_power``).
 
-================================  =========  =========  ======  =================================
-Condition                         CI run     a2f4e81    Corner  Source
-================================  =========  =========  ======  =================================
-50 MHz, write and read alternate  192.3 uW   197.7 uW   tt      power, extracted
-of which VDD                      173.2 uW   178.2 uW   tt      power, extracted (148.5 uA)
-of which VPP                      19.1 uW    19.5 uW    tt      power, extracted (5.92 uA)
-VREF source, same cycles          not run    0.051 uA   tt      power, extracted (0.053 uW)
-50 MHz, idle, clock running       47.1 uW    47.0 uW    tt      power, extracted
-refresh only, 50 MHz clock        56.8 uW    57.1 uW    tt      power, extracted
-================================  =========  =========  ======  =================================
+================================  ============  ============  ======
+Condition                         SAE-pin mode  Self-timed    Corner
+================================  ============  ============  ======
+50 MHz, write and read alternate  199.7 uW      204.3 uW      tt
+of which VDD                      179.9 uW      184.5 uW      tt
+of which VPP                      19.7 uW       19.8 uW       tt
+VREF source, same cycles          0.057 uA      0.029 uA      tt
+50 MHz, idle, clock running       48.5 uW       49.5 uW       tt
+refresh only, 50 MHz clock        58.6 uW       59.8 uW       tt
+================================  ============  ============  ======
 
-The power is 2.3 uW inside the specification's 200 uW with every address
-bit switching in every cycle. Complementary addresses cost 5.4 uW over the
-CI run's pattern, almost all of it on VDD. An averaging window of 16 cycles
-on the same pattern gave 197.3 uW (design run), so the shorter window does
-not lower the figure. It was 161.5 uW in the CI run of commit 7645b08, with
-the first sizing of the sense amplifier. Between that run and ece5fe2 the
-amplifier was enlarged and the decks' inputs were moved from 2 ns after the
-clock's fall to the fall itself. How the rise splits between the two was
-not measured.
+The SAE-pin mode is 0.3 uW inside the specification's 200 uW with every
+address bit switching in every cycle. Complementary addresses cost 5.4 uW
+over the earlier pattern, which stepped the address every two cycles
+(197.7 against 192.3 uW before the self-timed parts, design run on commit
+a2f4e81 and the CI run of commit ece5fe2). An averaging window of 16 cycles
+on the same pattern gave 197.3 uW (design run), so the 8-cycle window does
+not lower the figure. The self-timed parts then added about 2 uW to the
+SAE-pin mode, most of it in the idle cycles, because the SELF_TIMED register,
+the sense gate's clock input and the replica's precharge gate switch with
+the clock. An AND of the clock and the registered SELF_TIMED in front of
+the sense gate took 0.3 uW of that back.
 
-The self-timed mode was added after those runs. The power bench was run on
-the circuits of commit 19f694a in both modes (``signoff sim
-signoff/andret.toml power --corner tt``, and again with ``--at
-self_timed=1``, design runs, extracted, 3.6 and 3.7 CPU-minutes). The
-results are given in the following table.
-
-================================  =============  ==========  ======
-Condition                         SAE-pin mode   Self-timed  Corner
-================================  =============  ==========  ======
-50 MHz, write and read alternate  199.7 uW       204.3 uW    tt
-of which VDD                      180.0 uW       184.5 uW    tt
-of which VPP                      19.7 uW        19.8 uW     tt
-50 MHz, idle, clock running       48.5 uW        49.5 uW     tt
-refresh only, 50 MHz clock        58.6 uW        59.8 uW     tt
-================================  =============  ==========  ======
-
-The SAE-pin mode keeps 0.3 uW to the 200 uW limit. The self-timed parts
-raised its idle power by 1.84 uW, because the SELF_TIMED register, the sense
-gate's clock input and the replica's precharge gate toggle with the clock.
-The AND in front of the sense gate's clock input took 0.32 uW of that back
-(48.84 uW idle on commit fb15d0a). The self-timed mode adds 4.6 uW at one
-read every other cycle, for the replica's wordline, bitline and DONE, which
-all swing on every read, and misses the limit by 4.3 uW
-(``selftimed_power``). A stored one's RBL is fully discharged about 0.5 ns
-after RWL rises, before SAEG, so ending the read wordline early saves
-nothing on the data bitlines. The attempts are recorded in the failure
-notes.
+The self-timed mode misses the limit by 4.3 uW, and ``selftimed_power``
+stands in ``signoff/pending``. The replica's wordline, bitline and DONE
+swing on every read, about 4.6 uW at one read every other cycle. A stored
+one's RBL is fully discharged about 0.5 ns after RWL rises, before SAEG, so
+ending the read wordline early saves nothing on the data bitlines. The three
+attempts are recorded in ``doc/failures.rst``, note 20. The mend must come
+from the power that both modes share, whose split between the clock, the
+input registers, the precharge line and the columns has not been measured.
 
 8 Area
 ======

@@ -157,11 +157,11 @@ README's results section.
 =====  =====================================================  =================  ===========================================================  ==========================================================
 No.    Failing case                                           Severity           Fix                                                          Covered by
 =====  =====================================================  =================  ===========================================================  ==========================================================
-B1     The mismatch bench put one sense amplifier on VREF     breaks a row       The column deck holds two whole columns and the other 14     Row ``column_mismatch`` (``column_mc``, 30 samples at
-       behind 1 kohm and drove SAE with an inv_1. In the                         columns' precharge, amplifier and one cell on VREF and       ff_hot and ss_cold).
-       macro 16 amplifiers share VREF (113 mV of sag at                          SAEG, behind the control block's own sense gate. The 14
-       ff_hot in the pattern bench, about 13 mV with one)                        stand as one instance with m=14 (doc/failures.rst, note
-       and SAEG comes from the control block's inv_8.                            18).
+B1     The mismatch bench put one sense amplifier on VREF     breaks a row       The column deck holds two whole columns and, on VREF and     Row ``column_mismatch`` (``column_mc``, 30 samples at
+       behind 1 kohm and drove SAE with an inv_1. In the                         SAEG, the other 14 columns' cells and precharges on one      ff_hot and ss_cold).
+       macro 16 amplifiers share VREF (113 mV of sag at                          bitline with one amplifier instance at m=14, behind the
+       ff_hot in the pattern bench, about 13 mV with one)                        control block's own sense gate (doc/failures.rst, note 18).
+       and SAEG comes from the control block's inv_8.
 B2     The slice's 15 load columns could only store zeros,    risk               Each load column of the slice has its own data input. The    Rows ``sense_input`` and ``sense_input_slow`` (worst of
        and no pattern word had more than 8 ones, so a one                        read deck's first read takes a zero beside 15 ones, and its  the three reads), ``pattern`` and ``pattern_typical``.
        read among 15 ones (the largest kick on VREF) was                         timed one is read in a word of ones. The pattern adds an

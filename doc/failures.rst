@@ -311,7 +311,7 @@ line of each kind. No such line stood in the model or mismatch runs of the
 CI run of ece5fe2 (searched in every log and stderr file).
 
 15 Reset restarted the refresh schedule
-=========================
+=======================================
 
 The controller's one reset, rst_n, cleared the refresh timer and row
 counter with the user side. A reset during a refresh therefore started the

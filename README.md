@@ -98,46 +98,55 @@ The bit cell is larger than the 2.5 × 3 µm planned. Its transistors would fit,
 1.64 µm apart, and each cell carries a TopMetal1 strip from its MIM to the via where the storage node comes up.
 
 Every bench that instantiates `andret_column` or `andret_row` simulates their netlists extracted by signoff
-(capacitance only), and their estimated wire loads are gone. What stays schematic is the control block, the
+(capacitance only), and their estimated wire loads are gone. What stays schematic is the control block, the replica column, the
 predecoders, the slice's 15 load columns (row-0 cells and periphery) and the wire loads of those parts.
 
 ## 3 Results
 
-Every figure below was made by one run of `.ci/run` in a fresh clone of commit ece5fe2 on 2026-12-25, with HOME
-empty: `make check`, then `signoff run` on `signoff/andret.toml` and `signoff/slice.toml`. It ended SIGNOFF PASS for
-both, with nothing pending from signoff, and took 192.0 CPU-minutes and 25 min 50 s on 8 cores, against the plan's
-210 CPU-minutes and 30 minutes. Every bench that instantiates `andret_column` or `andret_row` simulated their netlists
-extracted from the drawn layout (capacitance only), and the rest of the macro or slice as schematic with estimated
-wire loads. The amplifier's offset comes from the amplifier alone, as schematic. The rows are listed in the following
-table, and every row at every corner, with its margin, is in section 4 of `doc/datasheet.rst`.
+Every figure below was made by one run of `.ci/run` in a fresh clone of commit 153c46a on 2026-12-26, with HOME
+empty: `make check`, then `signoff run` on `signoff/andret.toml` and `signoff/slice.toml`. It ended SIGNOFF OPEN
+for `andret`, whose only open item is the pending own row `selftimed_power`, and SIGNOFF PASS for `slice`. It took
+220.7 CPU-minutes and 31 min 32 s on 8 cores, against the plan's 210 CPU-minutes and 30 minutes. Every bench that
+instantiates `andret_column` or `andret_row` simulated their netlists extracted from the drawn layout (capacitance
+only), and the rest of the macro or slice as schematic with estimated wire loads. The amplifier's offset comes from
+the amplifier alone, as schematic, and the model rows from the model with tables from the extracted column. The
+rows are listed in the following table, and every row at every corner, with its margin, is in section 4 of
+`doc/datasheet.rst`. The rows from `sense_window` on are the project's own.
 
 | Row                  | Limit          | Figure                                  | Corner                               |
 |----------------------|----------------|-----------------------------------------|--------------------------------------|
-| pattern_typical      | 0 bit errors   | 0 of 1328 bits | tt |
-| pattern              | 0 bit errors   | 0, 0, 0, 0, 0 of 1328 bits | tt, ss_cold, ff_hot, sf_cold, fs_hot |
+| pattern_typical      | 0 bit errors   | 0 of 1392 bits | tt |
+| pattern              | 0 bit errors   | 0, 0, 0, 0, 0 of 1392 bits | tt, ss_cold, ff_hot, sf_cold, fs_hot |
 | retention            | 0 read errors  | 0 | ff_hot, 10 µs |
 | retention_40us       | 0 read errors  | 0 (stretch) | ff_hot, 40 µs |
-| read_access          | ≤ 4 ns         | 2.43 ns (2.41 ns at 125 °C) | ss_cold, −40 °C |
-| read_access_stretch  | ≤ 2.5 ns       | 2.43 ns (stretch) | ss_cold, −40 °C |
+| read_access          | ≤ 4 ns         | 2.39 ns (2.40 ns at 125 °C) | ss_cold, −40 °C |
+| read_access_stretch  | ≤ 2.5 ns       | 2.39 ns (stretch) | ss_cold, −40 °C |
 | write_one_settle     | ≤ 60 mV        | 0.001 mV | ss_cold |
 | column_mismatch      | 0 read errors  | 0 and 0 in 30 samples each | ff_hot, ss_cold |
-| power                | ≤ 200 µW       | 192.3 µW (173.2 VDD, 19.1 VPP); 56.8 µW with refresh only | tt |
+| power                | ≤ 200 µW       | 199.7 µW (179.9 VDD, 19.7 VPP); 58.6 µW with refresh only | tt, SAE-pin mode |
 | model_droop          | ≤ 25 mV        | 1.32 mV (worst) | every corner, model against extracted column |
 | refresh_bench        | 0 errors       | 0 | model, Icarus |
 | refresh_reset        | 0 unknown outputs | 0 | Icarus |
-| flow_slack_slow      | ≥ 0 ns         | 0.442 ns | slow library, 5% derate |
-| flow_slack_fast      | ≥ 0 ns         | 0.117 ns | fast library, 5% derate |
+| flow_slack_slow      | ≥ 0 ns         | 0.370 ns | slow library, 5% derate |
+| flow_slack_fast      | ≥ 0 ns         | 0.112 ns | fast library, 5% derate |
 | flow_violations      | 0              | 0 | routed controller |
-| sense_window         | ≥ 1.5 ns       | 1.84 ns | ss_cold, −40 and 125 °C |
+| sense_window         | ≥ 1.5 ns       | 1.82 ns | ss_cold, −40 and 125 °C |
+| sense_window_long    | ≤ 2.6 ns       | 2.48 ns | tt, ff_hot, sf_cold, fs_hot |
 | strobe_ratio (_slow) | ≥ 1.3          | 1.70 (worst) | every corner |
-| wbl_release (_slow)  | ≤ 50 mV        | 1.55 mV (worst) | every corner |
-| sense_input (_slow)  | ≥ 59 mV        | 72.9 mV (worst) | every corner |
+| wbl_release (_slow)  | ≤ 50 mV        | 1.57 mV (worst) | every corner |
+| sense_input (_slow)  | ≥ 59 mV        | 73.6 mV (worst) | every corner |
 | sense_offset         | within ±29 mV  | −27.0 to +24.8 mV (3σ about the mean, 30 samples) | tt, schematic |
-| sense_input_hold     | ≥ 59 mV        | 94.8 mV | ff_hot, 10 µs |
-| zero_kick            | ≥ 50 mV        | 168 mV | ff_hot, 10 µs |
-| powerup_wordlines    | ≤ 100 mV       | 2.05 mV (worst) | tt, ss_cold, both orders |
+| sense_input_hold     | ≥ 59 mV        | 95.0 mV | ff_hot, 10 µs |
+| zero_kick            | ≥ 50 mV        | 167 mV | ff_hot, 10 µs |
+| powerup_wordlines    | ≤ 100 mV       | 2.04 mV (worst) | tt, ss_cold, both orders |
 | powerup_access       | 0 read errors  | 0 | tt, ss_cold, both orders |
-| refresh_margin       | ≥ 0 µs         | 90.4 µs (a lower bound) | ff_hot, fs_hot, model |
+| refresh_margin       | ≥ 0 µs         | 0.4 µs | ff_hot, fs_hot, model |
+| wwl_unselected       | ≤ 250 mV       | 186.5 mV (worst) | every corner, ff_hot worst |
+| selftimed_read (_slow) | 0 read errors | 0 | every corner, ss_cold at −40 and 125 °C |
+| selftimed_input (_slow) | ≥ 59 mV     | 73.6 mV (worst) | every corner, ss_cold at −40 and 125 °C |
+| selftimed_clk_to_q   | ≤ 3.0 ns       | 1.75 ns (1.28 ns at ff_hot) | tt, ff_hot |
+| selftimed_spread     | ≥ 59 mV        | 81.6 mV (86.3 mV at ff_hot) | ss_cold, ff_hot |
+| selftimed_power      | ≤ 200 µW       | 204.3 µW, **missed, pending** | tt, self-timed mode |
 | column_reads         | 0 read errors  | 0 | tt, ss_cold, ff_hot |
 | column_input         | ≥ 59 mV        | 78.2 mV (worst) | tt, ss_cold, ff_hot |
 | row_wwl_rise         | ≤ 1 ns         | 0.34 ns (worst) | tt, ss_cold, ff_hot |
@@ -151,70 +160,67 @@ findings, given in the following table from the same run.
 
 | Figure                                   | Value      | Corner          | Bench      |
 |------------------------------------------|------------|-----------------|------------|
-| highest unselected RWL                   | 90 mV | ff_hot (worst) | pattern |
-| highest unselected WWL                   | 187 mV | ff_hot (worst) | pattern |
-| VREF sag at SAE                          | 113 mV | ff_hot (worst) | pattern |
-| one's droop over a 10 µs hold            | 64.5 mV | ff_hot | retention |
-| zero's rise over a 10 µs hold            | 47.3 mV | ff_hot | retention |
-| zero's peak SN while RWL is high         | 14.0 mV | ff_hot, 10 µs | retention |
-| MR's threshold (100 nA × W/L, VDS = VDD) | 233 mV | ff_hot | retention |
-| one's droop over a 40 µs hold            | 187 mV | ff_hot | retention |
-| CLK 50% to Q 50%                         | 3.38 to 3.88 ns | ff_hot to ss_cold_temp_-40 | read |
-| worst zero margin at SAEG                | 119 mV | ff_hot | read |
-| worst column margin at SAEG, 30 samples  | 127 mV (187 mV) | ff_hot (ss_cold) | column_mc |
-| worst column input differential, 30 samples | 79.9 mV (76.2 mV) | ff_hot (ss_cold) | column_mc |
+| highest unselected RWL                   | 94 mV | ff_hot (worst) | pattern |
+| highest unselected WWL                   | 186 mV | ff_hot (worst) | pattern |
+| VREF sag at SAE                          | 119 mV | ff_hot (worst) | pattern |
+| one's droop over a 10 µs hold            | 64.9 mV | ff_hot | retention |
+| zero's rise over a 10 µs hold            | 44.8 mV | ff_hot | retention |
+| zero's peak SN while RWL is high         | 14.9 mV | ff_hot, 10 µs | retention |
+| MR's threshold (100 nA × W/L, VDS = VDD) | 232 mV | ff_hot | retention |
+| one's droop over a 40 µs hold            | 188 mV | ff_hot | retention |
+| CLK 50% to Q 50%, SAE-pin mode           | 3.38 to 3.87 ns | ff_hot to ss_cold, −40 °C | read |
+| CLK 50% to Q 50%, self-timed             | 1.28 to 2.84 ns | ff_hot to ss_cold, −40 °C | read |
+| worst zero margin at SAEG                | 114 mV | ff_hot, self-timed | read |
+| worst column input differential, 30 samples | 93.8 mV (76.4 mV) | ff_hot (ss_cold) | column_mc |
+| replica's RDEN-to-DONE spread (σ), 30 samples | 3.5 ps (11.9 ps) | ff_hot (ss_cold) | spread |
 
-The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV (schematic, CI run of a6d58fc) once the column was extracted. Each row's
-WWL and RWL run 0.43 µm apart on Metal3 across the columns. On a 420 ns run of the pattern deck at ff_hot, by hand on commit 7f2980f with the extracted column and row, each
-row's RWL peaked at about 55 mV 1.1 ns after CLK in a write of its own row, as that row's WWL rose to VPP. The WWL
-figure comes from the reverse coupling. A nine-cycle deck of the pattern bench's parts at ff_hot (by hand on commit
-126adca, extracted column and row) placed it in each row's own read, as its RWL rises: the row's WWL peaks at 181
-to 187 mV and stays above 100 mV for about 0.15 ns, and costs a stored one about 5 µV a read through MW's leakage,
-about 1.3 mV over 10 µs of reads every other cycle (`doc/failures.rst`, note 16). The own row `wwl_unselected`,
-added after the CI run, holds the highest unselected WWL to 250 mV at every corner (187 mV at ff_hot and 134 mV at
-tt in the CI run). The slice shows about a sixteenth of this coupling, since its other 15 columns are schematic.
-No bit error follows at any corner, but the spacing of the two lines is the first thing to widen when the cell is
-drawn again.
+The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV (schematic, CI run of a6d58fc) once the
+column was extracted. Each row's WWL and RWL run 0.43 µm apart on Metal3 across the columns. A nine-cycle deck of
+the pattern bench's parts at ff_hot (by hand on commit 126adca, extracted column and row) placed the WWL bump in each
+row's own read, as its RWL rises: the row's WWL peaks at 181 to 187 mV and stays above 100 mV for about 0.15 ns.
+Through MW's leakage at that level it costs a stored one about 5 µV a read, about 1.3 mV over 10 µs of reads every
+other cycle (`doc/failures.rst`, note 16). The own row `wwl_unselected` holds the peak to 250 mV, where the same
+bump would cost 3.4 mV over 10 µs, a tenth of the one's margin after a 10 µs hold. No bit error follows at any
+corner. The mend, a wider spacing of the two lines or a shield between them, is left to the dense core, which
+redraws the wordlines.
 
-The sense amplifier was resized before this run (commit 0549715), for an offset within the 29 mV that the input rows assume
-(`doc/failures.rst`, note 13): its input pair is 4.0/0.27 µm and its latch NMOS 8.0/0.25 µm, and its local MIM was
-cut to 3.0 × 3.0 µm so that the zero keeps its margin. The larger amplifier comes with more power (192.3 µW against 161.5 µW in
-the run before, commit 7645b08, whose decks changed their inputs 2 ns after the clock's fall), column height (90.59 against 79.49 µm) and VREF sag (113 against 47.0 mV at ff_hot).
-The sag is on the shared VREF line, which each amplifier sees only through its 20 kΩ isolation; no row holds it, and no read erred at any
-corner with it.
+The self-timed mode reads correctly at every corner and gives 1.0 to 2.1 ns less CLK to Q than the SAE-pin mode,
+but at the power bench's pattern it draws 204.3 µW, 4.3 µW over the specification's 200 µW, because the replica's
+wordline, bitline and DONE swing on every read. Three attempts to bring it under are recorded in `doc/failures.rst`,
+note 20, and `selftimed_power` stands in `signoff/pending`. The SAE-pin mode, which every row of the specification
+covers, keeps 0.3 µW to the limit.
 
 The CPU time of each bench in that run is given in the following table, as the sum of the wall times of its
-single-thread runs on 8 cores (from each run's command and log file times), against the plan's budget for one run.
+single-thread runs on 8 cores (from each run's deck and log file times), against the plan's budget for one run.
 
 | Bench      | Runs | Each (min) | All (min) | Budget each (min) |
 |------------|------|------------|-----------|-------------------|
-| pattern    |    5 |      22.94 |     114.7 |                20 |
-| power      |    1 |       6.40 |       6.4 |                 4 |
-| retention  |    2 |       5.99 |      12.0 |                 6 |
-| read       |    6 |       1.63 |       9.8 |                 2 |
-| write      |    1 |       0.92 |       0.9 |                 2 |
-| powerup    |    4 |       1.05 |       4.2 |                 1 |
-| column_mc  |   60 |       0.55 |      32.7 |               0.4 |
-| sa_offset  |   30 |       0.04 |       1.2 |                   |
-| model      |    5 |       1.46 |       7.3 |                   |
-| refresh    |    1 |       0.21 |       0.2 |                   |
-| flow       |    1 |       1.05 |       1.0 |                   |
+| pattern    |    5 |      26.42 |     132.1 |                20 |
+| power      |    2 |       4.20 |       8.4 |                 4 |
+| retention  |    2 |       6.52 |      13.0 |                 6 |
+| read       |   12 |       1.86 |      22.3 |                 2 |
+| write      |    1 |       1.05 |       1.1 |                 2 |
+| powerup    |    4 |       1.40 |       5.6 |                 1 |
+| column_mc  |   60 |       0.34 |      20.3 |               0.4 |
+| spread     |    2 |       1.54 |       3.1 |               2.5 |
+| sa_offset  |   30 |       0.05 |       1.4 |                   |
+| model      |    5 |       1.50 |       7.5 |                   |
+| refresh    |    1 |       0.23 |       0.2 |                   |
+| flow       |    1 |       1.07 |       1.1 |                   |
 
-The whole run is within the plan's 210 CPU-minutes and 30 minutes. The pattern, power, powerup and mismatch benches
-stay above their own budgets, the pattern bench most, at 22.9 CPU-minutes a corner against 20, after the four attempts
-of `doc/failures.rst`, notes 9 and 12; this stands in `signoff/pending` as `bench_budgets`. The mismatch bench's time
-is mostly in the slice deck that measures each sample's sense window.
-
-Three rows changed after that run. The power bench now alternates complementary addresses (writes to word 0, reads
-of word 15), so every address register and both predecoders switch in every cycle, and reports the VREF source
-current beside the two supplies. It gave 197.7 µW at tt (178.2 µW VDD and 19.5 µW VPP, with VREF's 0.051 µA kept out of
-the total) in 3.7 CPU-minutes, against 6.4 for the CI run's bench, on commit a2f4e81. `refresh_margin` is now
-min(retention / 2, 10 µs) − P, 0.4 µs at ff_hot (model bench, design run on commit d594304). `wwl_unselected` is a
-new row, described below the review figures. The pattern bench gave it 187.1 mV at ff_hot against 250 mV, with no
-bit error (design run on commit b634f59, 23.2 CPU-minutes).
+The whole run is over the plan's 210 CPU-minutes and 30 minutes, and this stands in `signoff/pending` as
+`bench_budgets`. The self-timed rows doubled the read runs from 6 to 12 (22.3 CPU-minutes against 9.8 in the CI
+run of ece5fe2) and added the spread bench and a second power run. The mismatch bench was cut from 43.1 to 20.3 CPU-minutes by reading its
+columns at the edges of the macro's sense window instead of each sample's own window from the slice
+(`doc/failures.rst`, note 18). The same tree's run before that fix (commit ab3c996, whose model and spread benches
+stopped on a cell-list slip, note 21) took 191.3 CPU-minutes and 26 min 13 s, with each simulation bench 9 to 14%
+faster than in this run, so the machine's own spread between runs is about the size of the remaining excess. The pattern
+bench stays the largest item, at 26.4 CPU-minutes a corner against 20, after the attempts of `doc/failures.rst`,
+notes 9 and 12. In the last 4 minutes only the self-timed power run was left, so the wall time is set by the order
+in which signoff takes the runs as much as by their sum.
 
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
-(the same as this run's but for the power bench's idle cycles), and are recorded in `doc/crossings.rst`; none failed.
+(before the self-timed mode), and are recorded in `doc/crossings.rst`; none failed.
 
 ## 4 Model and refresh
 
