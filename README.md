@@ -224,7 +224,8 @@ The sense amplifier's offset is untrimmed. The range crossings were run outside 
 
 ## 4 Model and refresh
 
-`model/andret_macro.sv` is a real-number SystemVerilog model of the macro with its ports. Each storage node is a real,
+`model/andret_macro.sv` is a real-number SystemVerilog model of the macro with its ports, except SELF_TIMED: it models
+the SAE-pin mode only. Each storage node is a real,
 stepped by dV/dt = −(I_MW(SN, WBL) + I_G(SN)) / C_SN(SN) from tables against SN, every 10 ns in the 10 µs holds and every 50 ns in the retention search. A write sets the row to
 the corner's written level plus its WWL-fall step, and moves the cells beside it and the rest of its column by the
 coupling that the extracted column shows. A read resolves Q against the corner's two read thresholds after the
