@@ -286,11 +286,12 @@ fixed-seed mismatch samples of the replica and its detector alone (seeds 1
 to 30, with the corner's mismatch sections of the kit's MOS libraries),
 takes the earliest edge as the mean less 3 sigma of RDEN to DONE, and reads a
 one and a zero on the column alone, from their levels after a 10 us hold,
-with the slice's self-timed window shortened by that lead. The results of
-the CI run of section 4 are given in the following table.
+with the slice's self-timed window shortened by that advance. The results of
+the CI run of section 4 (column and slice extracted, replica schematic) are
+given in the following table.
 
 =======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
-Corner   Nominal     Mean        Sigma    Lead   Window    Early window   Input  Margin  Errors
+Corner   Nominal     Mean        Sigma    Adv.   Window    Early window   Input  Margin  Errors
          (ns)        (ns)        (ps)     (ns)   (ns)      (ns)           (mV)   (mV)    (bits)
 =======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
 ss_cold  0.637       0.635       11.9     0.038  0.817     0.779          81.6   191.9   0
@@ -298,14 +299,18 @@ ff_hot   0.278       0.277       3.5      0.011  0.372     0.361          86.3  
 =======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
 
 Nominal, mean and sigma are RDEN 50% to DONE 50% of the replica alone, and
-the lead is the nominal less the earliest edge (the mean less 3 sigma), or
+the advance (Adv.) is the nominal less the earliest edge (the mean less 3 sigma), or
 zero where the earliest edge is later than the nominal. Window is RWL to
 SAEG on the slice in the self-timed mode from the window deck (a 12 ns
-clock), and the early window is that less the lead. Input is at the
+clock), and the early window is that less the advance. Input is at the
 amplifier's pins and margin at the sense edge, the worse of the one and the
 zero. The spread moves SAEG by at most 38 ps, which the zero's kick-limited
 input does not notice, so the row ``selftimed_spread`` holds with 22 mV to
-spare.
+spare. Note that this column read is lighter than the macro's: one
+amplifier sits on VREF and SAE comes from an sg13g2_inv_1, where the macro
+has 16 amplifiers on VREF and the sense gate's inv_8, and the neighbours
+hold no data. The mismatch bench was mended for the same fault (B1 of the
+design review), and this one stands in ``signoff/pending`` until it is.
 
 The SAE-pin mode is the one that the specification's rows cover, and the
 SAE pin can place the sense edge anywhere in the high phase, for example to
@@ -627,9 +632,11 @@ bitline does not leak when cold. At ff_hot every read is taken at least
 allows at the other corners, which is the hard case for a zero's leaking
 bitline, and a one's bitline is down within 0.5 ns when hot. The macro's
 own window is 1.82 to 1.84 ns at ss_cold and 2.48 ns at ff_hot (read bench,
-CI run), and it moves by 9 to 13 ps (sigma) between samples. The bench
-fails if a read's own RWL-to-SAEG window lies inside its edge. The
-results of the CI run of section 4 are given in the following table.
+CI run of section 4, extracted). It moved by 8.9 ps (sigma) at ff_hot and
+12.7 ps at ss_cold between the 30 samples of the earlier per-sample window
+decks (design runs on commit 7371bfd, extracted). The bench fails if a read's own RWL-to-SAEG window lies inside its edge. The
+results of the CI run of section 4 (extracted columns) are given in the
+following table.
 
 =======================================  ==================  ==================
 Figure                                   ff_hot              ss_cold
@@ -665,8 +672,8 @@ taken as two cycles of the alternating pattern, and 28 idle cycles. The
 current of the VREF source is reported beside the two supplies. It is not
 part of the specification's power, which counts VDD and VPP.
 
-The figures of the CI run of section 4 are given in the following table, in
-the SAE-pin mode (row ``power``) and with SELF_TIMED high (own row
+The figures of the CI run of section 4 (extracted column and row, the rest
+schematic) are given in the following table, in the SAE-pin mode (row ``power``) and with SELF_TIMED high (own row
 ``selftimed_power``).
 
 ================================  ============  ============  ======

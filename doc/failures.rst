@@ -539,7 +539,7 @@ self-timed mode at ss_cold and ff_hot, each at -40 and 125 C, every read
 was correct, with at least 73.1 mV of input and a window up to 0.02 ns
 longer than before, since the replica wordline now crosses 50% 10 to 24 ps
 after the data wordline. The spread bench at ff_hot gave 86.3 mV of input
-with a lead of 11 ps and no error, and 81.6 mV with a lead of 38 ps at
+with an advance of 11 ps and no error, and 81.6 mV with an advance of 38 ps at
 ss_cold. All are design runs, extracted, 1.3 to 1.8 CPU-minutes a run. The data wordline's timing
 did not change, so the pattern bench was not run again.
 

@@ -209,7 +209,8 @@ single-thread runs on 8 cores (from each run's deck and log file times), against
 | flow       |    1 |       1.07 |       1.1 |                   |
 
 The whole run is over the plan's 210 CPU-minutes and 30 minutes, and this stands in `signoff/pending` as
-`bench_budgets`. The self-timed rows doubled the read runs from 6 to 12 (22.3 CPU-minutes against 9.8 in the CI
+`bench_budgets`. At 220.7 CPU-minutes a 2-core machine needs at least 110 minutes against CI's 120, and no
+2-core run was made. The self-timed rows doubled the read runs from 6 to 12 (22.3 CPU-minutes against 9.8 in the CI
 run of ece5fe2) and added the spread bench and a second power run. The mismatch bench was cut from 43.1 to 20.3 CPU-minutes by reading its
 columns at the edges of the macro's sense window instead of each sample's own window from the slice
 (`doc/failures.rst`, note 18). The same tree's run before that fix (commit ab3c996, whose model and spread benches
