@@ -33,10 +33,19 @@ test: all
 pattern: all
 	signoff sim signoff/andret.toml pattern --corner tt -j $(JOBS)
 
+# The configurations run side by side, so the short ones fill the cores
+# that the pattern bench's five runs leave idle near the end. Each log is
+# printed whole once all have ended.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config -j $(JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # test command: rebuild from source, confirm the committed generated files,
 # run the own tests, then sign off every configuration whole

@@ -6,6 +6,8 @@
 set here [file dirname [file normalize [info script]]]
 source $here/readout.tcl
 source $here/ngspice.tcl
+source $here/sense_mim.tcl
+set sense_amp_netlist [file join [file dirname $here] cells andret_sense_amp.spice]
 
 signoff_env {DIR HEADER NETLIST VDD VPP TEMP}
 
@@ -151,11 +153,14 @@ proc column_deck {} {
     # cut the column deck from 26.3 to 15.2 s on one ff_hot sample, and moved
     # its inputs by 7 mV or less. The cells and precharges stay separate,
     # because m= on a subcircuit that the netlist defines twice stops ngspice.
+    # m= leaves the kit's MIM unmultiplied, so 13 copies of the amplifier's
+    # local reference MIM sit beside it.
     for {set c 2} {$c < 16} {incr c} {
         lappend lines "xload$c wwlo nrwl dl lrbl lsn$c 0 andret_bitcell"
         lappend lines "xlpc$c pchb lrbl vdd andret_precharge"
     }
     lappend lines "xlsa  saeg lrbl vref lvrefl lq vdd 0 andret_sense_amp m=14"
+    lappend lines [mim_copies $::sense_amp_netlist lcr lvrefl 0 14]
     lappend lines "clrbl lrbl 0 [expr {14 * 12}]f"
 
     # The holds are quiet, so the step limit is long. The reads are held

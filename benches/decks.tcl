@@ -72,9 +72,16 @@ proc drivers {out names sequence} {
     puts $out ""
 }
 
-# SELF_TIMED is static for a run, low unless the parameter self_timed is 1.
-proc mode_driver {out} {
+# SELF_TIMED follows the sequence where a cycle sets it. Otherwise it is
+# static for a run, low unless the parameter self_timed is 1.
+proc mode_driver {out sequence} {
     global core_rise
+    if {[has_timed $sequence]} {
+        puts $out "xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1"
+        puts $out "vself_timed self_timed_s 0 pwl([pwl [events $sequence self_timed]])"
+        puts $out ""
+        return
+    }
     puts $out ".param self_timed=0"
     puts $out "xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1"
     puts $out "vself_timed self_timed_s 0 pwl($core_rise {vdd*(1-self_timed)})"
@@ -264,22 +271,18 @@ proc difference {out name kind at reference} {
     puts $out "let ${name}_${kind}_mv = ($high - $low)*1000"
 }
 
-# The replica wordline's peak in the one's read, which stays near VSS in the
-# SAE-pin mode. Once it rises, the replica's skew behind the data wordline
-# and its delay from RWL to DONE are printed too.
+# The replica wordline's peak in the SAE-pin mode's one read, which stays
+# near VSS, and in the self-timed one read the replica's skew behind the
+# data wordline and its delay from RWL to DONE.
 proc replica {out} {
     puts $out "let one_end = one_start + 10n"
     puts $out "set one_end = \"\$&one_end\""
     puts $out "meas tran replica_peak max v(xdut.xrep.rrwl) from=\$one_start to=\$one_end"
     puts $out "let replica_rwl_mv = replica_peak*1000"
-    puts $out "if replica_peak gt half"
-    puts $out "  meas tran replica_rise when v(xdut.xrep.rrwl)=\$half rise=1 td=\$one_start"
-    puts $out "  meas tran replica_done when v(xdut.done)=\$half rise=1 td=\$one_start"
-    puts $out "  let replica_skew_ns = (replica_rise - one_rwl)*1e9"
-    puts $out "  let replica_delay_ns = (replica_done - one_rwl)*1e9"
-    puts $out "  echo \"replica_skew_ns = \$&replica_skew_ns\""
-    puts $out "  echo \"replica_delay_ns = \$&replica_delay_ns\""
-    puts $out "end"
+    puts $out "meas tran replica_rise when v(xdut.xrep.rrwl)=\$half rise=1 td=\$one_timed_start"
+    puts $out "meas tran replica_done when v(xdut.done)=\$half rise=1 td=\$one_timed_start"
+    puts $out "let replica_skew_ns_timed = (replica_rise - one_timed_rwl)*1e9"
+    puts $out "let replica_delay_ns_timed = (replica_done - one_timed_rwl)*1e9"
 }
 
 # Worst of several figures, by max or min.
@@ -343,7 +346,7 @@ proc macro_deck {file text sequence body} {
     for {set b 0} {$b < 16} {incr b} { lappend inputs d$b }
     lappend inputs we re sae
     drivers $out $inputs $sequence
-    mode_driver $out
+    mode_driver $out $sequence
     set q {}
     for {set b 0} {$b < 16} {incr b} { lappend q q$b }
     puts $out "xdut [join $inputs] self_timed vref [join $q] vdd vpp 0 andret_macro"
@@ -403,6 +406,10 @@ macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
     puts $out "* two whole periods of the pattern after the first four cycles"
     supply_power $out "" $from [expr {$from + 8 * 20}] $stop
     puts $out ""
+    puts $out "* the same in the self-timed mode, after its first two cycles"
+    set timed_from [expr {(15 + 1) * 20}]
+    supply_power $out timed_ $timed_from [expr {$timed_from + 8 * 20}] $stop
+    puts $out ""
     puts $out "* the second of the two idle cycles, clock running"
     supply_power $out idle_ [expr {$stop - 20}] $stop $stop
     puts $out "let idle_uw = idle_total_uw"
@@ -412,6 +419,9 @@ macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
     puts $out "let refresh_only_uw = (2*total_uw + 28*idle_uw)/30"
     foreach name {vdd_uw vpp_uw total_uw vdd_ua vpp_ua vref_ua vref_uw idle_uw idle_vref_ua refresh_only_uw} {
         puts $out "echo \"$name = \$&$name\""
+    }
+    foreach name {vdd_uw vpp_uw total_uw vref_ua} {
+        puts $out "echo \"${name}_timed = \$&timed_$name\""
     }
     puts $out ".endc"
     puts $out ".end"
@@ -423,6 +433,7 @@ macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
 
 proc slice_deck {file text sequence body} {
     global here sn rbl vrefl latch
+    uniform_loads $sequence
     set out [open $here/$file w]
     header $out $file $text
     includes $out {andret_slice.spice}
@@ -430,7 +441,7 @@ proc slice_deck {file text sequence body} {
     set data {}
     for {set b 0} {$b < 16} {incr b} { lappend data d$b }
     drivers $out [list clk a0 a1 a2 a3 {*}$data we re sae] $sequence
-    mode_driver $out
+    mode_driver $out $sequence
     puts $out "xdut clk a0 a1 a2 a3 [join $data] we re sae self_timed vref q0 vdd vpp 0 andret_slice"
     puts $out ""
     outputs $out q0
@@ -491,7 +502,7 @@ slice_deck read.sp "read access in both sense-enable modes and WBL release" $rea
     puts $out ".save v(clk) v(vdd) v(vref) v(sae) v(q0) $sn $rbl $vrefl $latch v(xdut.saeg) v(xdut.rwl0)"
     puts $out ".save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)"
     puts $out ".save v(xdut.xrep.rrwl) v(xdut.xrep.rrbl) v(xdut.done)"
-    puts $out ".save v(xdut.lrbl1) v(xdut.lq1)"
+    puts $out ".save v(xdut.lrbl) v(xdut.lq)"
     puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
@@ -499,40 +510,53 @@ slice_deck read.sp "read access in both sense-enable modes and WBL release" $rea
     find_cycles $out
     strobe_ratio $out 3
 
-    # Q of every read at the end of its cycle
-    puts $out "let read_errors = 0"
-    foreach {name cycle} {first 4 one 6 zero 8} {
-        set expected [expr {[lindex [expected_q $sequence] $cycle-1] & 1}]
-        cycle_time $out ${name}_judge $cycle 19n
-        puts $out "meas tran ${name}_level find v(q0) at=\$${name}_judge"
-        set wrong [expr {$expected ? "lt 0.7" : "gt 0.3"}]
-        puts $out "let read_errors = read_errors + (${name}_level $wrong*vdd_level)"
+    # the SAE-pin reads, then the same in the self-timed mode
+    foreach mode {"" _timed} shift {0 6} {
+        puts $out ""
+        puts $out "let read_errors$mode = 0"
+        foreach {name cycle} {first 4 one 6 zero 8} {
+            set cycle [expr {$cycle + $shift}]
+            set expected [expr {[lindex [expected_q $sequence] $cycle-1] & 1}]
+            cycle_time $out ${name}${mode}_judge $cycle 19n
+            puts $out "meas tran ${name}${mode}_level find v(q0) at=\$${name}${mode}_judge"
+            set wrong [expr {$expected ? "lt 0.7" : "gt 0.3"}]
+            puts $out "let read_errors$mode = read_errors$mode + (${name}${mode}_level $wrong*vdd_level)"
+        }
+
+        foreach {name cycle edge} {one 6 rise zero 8 fall} {
+            set name $name$mode
+            cycle_time $out ${name}_start [expr {$cycle + $shift}] 0
+            puts $out "meas tran ${name}_rwl when v(xdut.rwl0)=\$half rise=1 td=\$${name}_start"
+            puts $out "meas tran ${name}_q when v(q0)=\$half $edge=1 td=\$${name}_start"
+            puts $out "let ${name}_access_ns = (${name}_q - ${name}_rwl)*1e9"
+            puts $out "let ${name}_clk_to_q_ns = (${name}_q - ${name}_start)*1e9"
+            margin $out $name
+            release $out $name
+        }
+
+        # zero beside ones, judged for margin only
+        cycle_time $out zero_beside_ones${mode}_start [expr {4 + $shift}] 0
+        margin $out zero_beside_ones$mode
+
+        worst $out access_ns$mode max one${mode}_access_ns zero${mode}_access_ns
+        worst $out clk_to_q_ns$mode max one${mode}_clk_to_q_ns zero${mode}_clk_to_q_ns
+        worst $out input_mv$mode min one${mode}_input_mv zero${mode}_input_mv zero_beside_ones${mode}_input_mv
+        worst $out wbl_excursion_mv$mode max one${mode}_release_mv zero${mode}_release_mv
+        puts $out "let window_ns$mode = (one${mode}_sense - one${mode}_rwl)*1e9"
     }
-
-    foreach {name cycle edge} {one 6 rise zero 8 fall} {
-        cycle_time $out ${name}_start $cycle 0
-        puts $out "meas tran ${name}_rwl when v(xdut.rwl0)=\$half rise=1 td=\$${name}_start"
-        puts $out "meas tran ${name}_q when v(q0)=\$half $edge=1 td=\$${name}_start"
-        puts $out "let ${name}_access_ns = (${name}_q - ${name}_rwl)*1e9"
-        puts $out "let ${name}_clk_to_q_ns = (${name}_q - ${name}_start)*1e9"
-        margin $out $name
-        release $out $name
-    }
-
-    # zero beside ones, judged for margin only
-    cycle_time $out zero_beside_ones_start 4 0
-    margin $out zero_beside_ones
-
-    worst $out access_ns max one_access_ns zero_access_ns
-    worst $out clk_to_q_ns max one_clk_to_q_ns zero_clk_to_q_ns
-    worst $out input_mv min one_input_mv zero_input_mv zero_beside_ones_input_mv
-    worst $out wbl_excursion_mv max one_release_mv zero_release_mv
-    puts $out "let window_ns = (one_sense - one_rwl)*1e9"
     replica $out
+    puts $out ""
     foreach name {read_errors access_ns one_access_ns zero_access_ns clk_to_q_ns one_margin_mv zero_margin_mv
                   zero_beside_ones_margin_mv one_input_mv zero_input_mv zero_beside_ones_input_mv
                   input_mv window_ns strobe_ratio wbl_excursion_mv replica_rwl_mv} {
         puts $out "echo \"$name = \$&$name\""
+    }
+    foreach {name variable} {read_errors read_errors_timed access_ns access_ns_timed clk_to_q_ns clk_to_q_ns_timed
+                              one_input_mv one_timed_input_mv zero_input_mv zero_timed_input_mv
+                              zero_beside_ones_input_mv zero_beside_ones_timed_input_mv input_mv input_mv_timed
+                              window_ns window_ns_timed wbl_excursion_mv wbl_excursion_mv_timed
+                              replica_skew_ns replica_skew_ns_timed replica_delay_ns replica_delay_ns_timed} {
+        puts $out "echo \"${name}_timed = \$&$variable\""
     }
     puts $out ".endc"
     puts $out ".end"

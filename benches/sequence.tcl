@@ -2,12 +2,25 @@
 # sequence.tcl    cycle sequences and their input events
 # ---------------------------------------------------------------------------
 
-# A cycle is {op address data hold}: op is I (idle), W (write), R (read) or
-# B (WE and RE together, which writes); hold 1 stops the clock low for
-# hold_us before the cycle.
+# A cycle is {op address data hold timed}: op is I (idle), W (write), R
+# (read) or B (WE and RE together, which writes); hold 1 stops the clock low
+# for hold_us before the cycle; timed 1 sets SELF_TIMED for the cycle.
 
-proc cycle {op {address 0} {data 0} {hold 0}} {
-    return [list $op $address $data $hold]
+proc cycle {op {address 0} {data 0} {hold 0} {timed 0}} {
+    return [list $op $address $data $hold $timed]
+}
+
+# The same cycles with SELF_TIMED set.
+proc timed {cycles} {
+    return [lmap entry $cycles {lreplace $entry 4 4 1}]
+}
+
+# Whether any cycle sets SELF_TIMED.
+proc has_timed {sequence} {
+    foreach entry $sequence {
+        if {[lindex $entry 4]} { return 1 }
+    }
+    return 0
 }
 
 proc checkerboard {word} {
@@ -46,15 +59,19 @@ proc pattern_sequence {} {
 # every WBL and every written cell swings. The bench averages cycles 5 to
 # 12, and cycle 13 is still a write because its inputs change 10 ns before
 # its rise, inside cycle 12.
+# The same 11 cycles then run in the self-timed mode, averaged over cycles
+# 16 to 23, and cycle 24 is the edge cycle of that window.
 proc power_sequence {} {
-    set cycles [list [cycle I] [cycle W 15 0xFFFF]]
-    for {set k 0} {$k < 11} {incr k} {
+    set alternating {}
+    for {set k 0} {$k < 22} {incr k} {
         if {$k % 2} {
-            lappend cycles [cycle R 15]
+            lappend alternating [cycle R 15]
         } else {
-            lappend cycles [cycle W 0 [expr {$k % 4 ? 0xAAAA : 0x5555}]]
+            lappend alternating [cycle W 0 [expr {$k % 4 ? 0xAAAA : 0x5555}]]
         }
     }
+    set cycles [concat [list [cycle I] [cycle W 15 0xFFFF]] [lrange $alternating 0 10] [timed [lrange $alternating 11 end]]]
+
     # two idle cycles with the clock running, for the power between refreshes
     lappend cycles [cycle I] [cycle I]
     return $cycles
@@ -87,9 +104,11 @@ proc window_sequence {} {
 # ones, the largest kick of the other amplifiers on VREF. Each timed read
 # follows a write of the same data, so the write driver lets go of a driven
 # bitline at its rise. The timed one is read in a word of ones and the timed
-# zero in a word of zeros, the worst neighbours of each.
+# zero in a word of zeros, the worst neighbours of each. The three reads
+# then run again in the self-timed mode.
 proc read_sequence {} {
-    return [list [cycle I] [cycle W 15 0] [cycle W 0 0xFFFE] [cycle R 0] [cycle W 0 0xFFFF] [cycle R 0] [cycle W 0 0] [cycle R 0]]
+    set reads [list [cycle W 0 0xFFFE] [cycle R 0] [cycle W 0 0xFFFF] [cycle R 0] [cycle W 0 0] [cycle R 0]]
+    return [concat [list [cycle I] [cycle W 15 0]] $reads [timed $reads]]
 }
 
 proc write_sequence {} {
@@ -125,6 +144,7 @@ proc level {entry name} {
         {^re$} { return [expr {$op in {R B}}] }
         {^a(\d+)$} { return [expr {($address >> [lindex $match 1]) & 1}] }
         {^d(\d+)$} { return [expr {($data >> [lindex $match 1]) & 1}] }
+        {^self_timed$} { return [lindex $entry 4] }
     }
     error "no input named $name"
 }
@@ -189,4 +209,19 @@ proc expected_q {sequence} {
         lappend found $q
     }
     return $found
+}
+
+# The slice's columns 1 to 15 share one read bitline and one amplifier
+# instance, so every word that a slice deck writes must hold the same bit
+# in each of them.
+proc uniform_loads {sequence} {
+    foreach entry $sequence {
+        lassign $entry op address data
+        if {$op ni {W B}} continue
+        set loads [expr {($data >> 1) & 0x7FFF}]
+        if {$loads != 0 && $loads != 0x7FFF} {
+            error "a slice deck writes [format 0x%04X $data], whose bits 1 to 15 differ"
+        }
+    }
+    return $sequence
 }

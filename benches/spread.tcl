@@ -72,12 +72,24 @@ set lead_ns [expr {max(0.0, $nominal - $earliest)}]
 # column read at the earliest edge
 # ---------------------------------------------------------------------------
 
+# The SAE pin leads SAEG by the sense gate's delay. A first run with the
+# pin 0.25 ns ahead measures that delay under the deck's own loads, and the
+# second run moves the pin so that SAEG comes at the early edge or at most
+# 20 ps before it, the earlier side being the harder for the ones.
 set levels [read_values [simulate hold [deck_body hold]] {one_after zero_after}]
 set early_window_ns [expr {$window_ns - $lead_ns}]
-set values [read_values [simulate column [column_reads $rwl_delay_ns $early_window_ns \
-    [dict get $levels one_after] [dict get $levels zero_after]]] [concat [read_names 2] [input_names 2]]]
-lassign [judge_reads $values {1 0} $vdd] errors margin
-set input [lindex [judge_reads [at_inputs $values 2] {1 0} $vdd] 1]
+set names [concat [read_names 4] [input_names 4] {window_0 window_1 window_2 window_3}]
+set pin_ns [expr {$early_window_ns - 0.25}]
+foreach pass {first second} {
+    set values [read_values [simulate column_$pass [column_reads $rwl_delay_ns $pin_ns \
+        [dict get $levels one_after] [dict get $levels zero_after]]] $names]
+    set windows [lmap k {0 1 2 3} {dict get $values window_$k}]
+    set latest [tcl::mathfunc::max {*}$windows]
+    set pin_ns [expr {$pin_ns + $early_window_ns - $latest - 0.01}]
+}
+set earliest_window [windows_at_edge $windows $early_window_ns]
+lassign [judge_reads $values {1 0 1 0} $vdd] errors margin
+set input [lindex [judge_reads [at_inputs $values 4] {1 0 1 0} $vdd] 1]
 
 puts "read_errors = $errors"
 puts "input_mv = $input"
@@ -88,3 +100,4 @@ puts "replica_sigma_ps = [format %.2f [expr {$sigma * 1000}]]"
 puts "lead_ns = [format %.4f $lead_ns]"
 puts "window_ns = [format %.4f $window_ns]"
 puts "early_window_ns = [format %.4f $early_window_ns]"
+puts "column_window_ns = [format %.4f $earliest_window]"

@@ -2,6 +2,9 @@
 # spread_parts.tcl    mismatch header, statistics and the early column read
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] sense_mim.tcl]
+set sense_amp_netlist [file join [file dirname [file dirname [file normalize [info script]]]] cells andret_sense_amp.spice]
+
 # A corner header with each MOS library section swapped for its mismatch
 # section and the simulator seed set, so one sample's draw is fixed.
 proc mismatch_header {text seed} {
@@ -37,54 +40,109 @@ proc ns {value} {
     return [format %.5g $value]n
 }
 
-# The column alone reads a one from row 0 and a zero from row 1, with RWL
-# delay_ns after each cycle start and the sense enable window_ns after RWL,
-# every cell started at its level. The other rows hold a checkerboard.
-proc column_reads {delay_ns window_ns one zero} {
-    if {$window_ns <= 0} {
-        error "sense window of $window_ns ns is not after RWL"
+# The earliest of a deck's RWL-to-SAEG windows, which must all fall at the
+# early edge or at most 20 ps before it.
+proc windows_at_edge {windows edge_ns} {
+    if {[llength $windows] == 0} {
+        error "no column windows"
     }
+    foreach window $windows {
+        if {![string is double -strict $window] || [string match -nocase *nan* $window]} {
+            error "window is not a number: $window"
+        }
+    }
+    set earliest [tcl::mathfunc::min {*}$windows]
+    set latest [tcl::mathfunc::max {*}$windows]
+    if {$latest > $edge_ns || $earliest < $edge_ns - 0.02} {
+        error "column windows $earliest to $latest ns miss the early edge of $edge_ns ns"
+    }
+    return $earliest
+}
+
+# The column reads a one from row 0, a zero from row 1, a one from row 2
+# and a zero from row 3, with RWL delay_ns after each cycle start and the
+# SAE pin pin_ns after RWL, every cell started at its level. The other rows
+# hold a checkerboard. The other 15 columns are loaded as in the macro:
+# their amplifiers on VREF and SAEG, which comes from the control block's
+# sense gate, and a cell each on their bitlines, reading ones in the first
+# two reads and zeros in the last two. Their bitlines are one node and their
+# amplifiers one instance with m=15, beside 14 copies of its local
+# reference MIM, which m= leaves unmultiplied.
+proc column_reads {delay_ns pin_ns one zero} {
+    if {$pin_ns <= 0} {
+        error "SAE pin at $pin_ns ns is not after RWL"
+    }
+    set starts {20 40 60 80}
     set lines {}
     lappend lines "vvdd vdd 0 {vdd}" "vdrv vdrv 0 {vdd}" "vref vrefs 0 {vdd-0.15}" "rref vrefs vref 1k"
-    lappend lines "xlo lo vdd 0 sg13g2_tielo"
-    set starts {20 40}
+    lappend lines "xhi hi vdd 0 sg13g2_tiehi" "xlo lo vdd 0 sg13g2_tielo"
+
+    # read wordlines
     set rwl {}
-    foreach row {0 1} start $starts {
+    foreach row {0 1 2 3} start $starts {
         set rise [expr {$start + $delay_ns}]
         lappend lines "xrwl$row rwl$row rwl${row}_s vdrv 0 sg13g2_inv_1"
         lappend lines "vrwl$row rwl${row}_s 0 pwl(0 {vdd} [ns $rise] {vdd} [ns [expr {$rise + 0.1}]] 0\
             [ns [expr {$rise + 10}]] 0 [ns [expr {$rise + 10.1}]] {vdd})"
         lappend rwl rwl$row
     }
-    for {set row 2} {$row < 16} {incr row} { lappend rwl lo }
+    for {set row 4} {$row < 16} {incr row} { lappend rwl lo }
+    foreach group {a b} pair {{20 40} {60 80}} {
+        set points [list 0 {{vdd}}]
+        foreach start $pair {
+            set rise [expr {$start + $delay_ns}]
+            lappend points [ns $rise] {{vdd}} [ns [expr {$rise + 0.1}]] 0 [ns [expr {$rise + 10}]] 0 \
+                [ns [expr {$rise + 10.1}]] {{vdd}}
+        }
+        lappend lines "xrwl$group rwl$group rwl${group}_s vdrv 0 sg13g2_inv_4" "vrwl$group rwl${group}_s 0 pwl([join $points])"
+    }
+
+    # precharge and SAE pin
     set points [list 0 {{vdd}}]
     foreach start $starts {
         set off [expr {$start - 0.2}]
         set on [expr {$start + 10.5 + $delay_ns}]
         lappend points [ns $off] {{vdd}} [ns [expr {$off + 0.1}]] 0 [ns $on] 0 [ns [expr {$on + 0.1}]] {{vdd}}
     }
-    lappend lines "xpchb pchb pchb_s vdrv 0 sg13g2_inv_1" "vpchb pchb_s 0 pwl([join $points])"
+    lappend lines "xpchb pchb pchb_s vdrv 0 sg13g2_inv_4" "vpchb pchb_s 0 pwl([join $points])" "cpchb pchb 0 23f"
     set points [list 0 {{vdd}}]
     foreach start $starts {
-        set sense [expr {$start + $delay_ns + $window_ns}]
+        set sense [expr {$start + $delay_ns + $pin_ns}]
         set reset [expr {$start + 10}]
         lappend points [ns $sense] {{vdd}} [ns [expr {$sense + 0.1}]] 0 [ns $reset] 0 [ns [expr {$reset + 0.1}]] {{vdd}}
     }
     lappend lines "xsae sae sae_s vdrv 0 sg13g2_inv_1" "vsae sae_s 0 pwl([join $points])"
-    lappend lines "xdut [lrepeat 16 lo] [join $rwl] pchb lo sae lo vref q vdd 0 andret_column"
+    lappend lines "xsense sae hi lo lo saeg vdd 0 andret_sense_gate" "csaeg saeg 0 23f"
+
+    # column under test
+    lappend lines "xdut [lrepeat 16 lo] [join $rwl] pchb lo saeg lo vref q vdd 0 andret_column"
     lappend lines "xbq qo q vdrv 0 sg13g2_buf_1" "cbq qo 0 10f"
     for {set row 0} {$row < 16} {incr row} {
         lappend lines ".ic v(xdut.sn$row)=[expr {$row % 2 ? $zero : $one}]"
     }
+
+    # the other 15 columns
+    for {set c 1} {$c < 16} {incr c} {
+        lappend lines "xlda$c lo rwla lo lrbl lsna$c 0 andret_bitcell" "xldb$c lo rwlb lo lrbl lsnb$c 0 andret_bitcell"
+        lappend lines "xlpc$c pchb lrbl vdd andret_precharge"
+        lappend lines ".ic v(lsna$c)=$one v(lsnb$c)=$zero"
+    }
+    lappend lines "xlsa saeg lrbl vref lvrefl lq vdd 0 andret_sense_amp m=15"
+    lappend lines [mim_copies $::sense_amp_netlist lcr lvrefl 0 15]
+    lappend lines "clrbl lrbl 0 [expr {15 * 12}]f"
+
     lappend lines ".option method=trap klu"
-    lappend lines ".save v(vdd) v(q) v(sae) v(vref) v(xdut.rbl) v(xdut.vrefl) v(xdut.xsa_outa) v(xdut.xsa_outb)"
-    lappend lines ".tran 0.1n 60n 0 0.5n"
+    lappend lines ".save v(vdd) v(q) v(saeg) v(vref) v(xdut.rbl) v(xdut.vrefl) v(xdut.xsa_outa) v(xdut.xsa_outb)\
+        [join [lmap row {0 1 2 3} {string cat v(rwl$row)}]]"
+    lappend lines ".tran 0.1n 100n 0 0.5n"
     lappend lines ".control" "run" "meas tran vdd_level find v(vdd) at=5n" "let half = vdd_level/2" "set half = \"\$&half\""
     lappend lines "let tenth = vdd_level/10" "set tenth = \"\$&tenth\""
     lappend lines "let latch_split = abs(v(xdut.xsa_outa) - v(xdut.xsa_outb))"
-    foreach k {0 1} start $starts {
+    foreach k {0 1 2 3} start $starts {
         lappend lines "meas tran q_$k find v(q) at=[expr {$start + 19}]n"
-        lappend lines "meas tran sense_$k when v(sae)=\$half rise=1 td=${start}n"
+        lappend lines "meas tran rise_$k when v(rwl$k)=\$half rise=1 td=${start}n"
+        lappend lines "meas tran sense_$k when v(saeg)=\$half rise=1 td=${start}n"
+        lappend lines "let window_$k = (sense_$k - rise_$k)*1e9" "echo \"window_$k = \$&window_$k\""
         lappend lines "set sense = \"\$&sense_$k\""
         lappend lines "meas tran rbl_$k find v(xdut.rbl) at=\$sense"
         lappend lines "meas tran vref_$k find v(vref) at=\$sense"

@@ -30,43 +30,48 @@ xaddr3     AQ3   clock A3  tie_high VDD VSS sg13g2_dfrbpq_1
 
 * Each data bit is a master latch, closed at CLK rise like a register, and
 * a slave latch that opens only once WDEN is low at the write drivers, so a
-* driver's data never moves while the driver is on.
-* inv_4: 16 master gates plus wire
-xdataclk   data_clock_n clock VDD VSS sg13g2_inv_4
-* inv_4: 16 slave gates, taken from the driven WDEN line
-xrelease   release      WDEN  VDD VSS sg13g2_inv_4
-xdatam0   data0   D0   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam1   data1   D1   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam2   data2   D2   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam3   data3   D3   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam4   data4   D4   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam5   data5   D5   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam6   data6   D6   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam7   data7   D7   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam8   data8   D8   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam9   data9   D9   data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam10  data10  D10  data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam11  data11  D11  data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam12  data12  D12  data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam13  data13  D13  data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam14  data14  D14  data_clock_n VDD VSS sg13g2_dlhq_1
-xdatam15  data15  D15  data_clock_n VDD VSS sg13g2_dlhq_1
-xdatas0   DQ0   data0   release      VDD VSS sg13g2_dlhq_1
-xdatas1   DQ1   data1   release      VDD VSS sg13g2_dlhq_1
-xdatas2   DQ2   data2   release      VDD VSS sg13g2_dlhq_1
-xdatas3   DQ3   data3   release      VDD VSS sg13g2_dlhq_1
-xdatas4   DQ4   data4   release      VDD VSS sg13g2_dlhq_1
-xdatas5   DQ5   data5   release      VDD VSS sg13g2_dlhq_1
-xdatas6   DQ6   data6   release      VDD VSS sg13g2_dlhq_1
-xdatas7   DQ7   data7   release      VDD VSS sg13g2_dlhq_1
-xdatas8   DQ8   data8   release      VDD VSS sg13g2_dlhq_1
-xdatas9   DQ9   data9   release      VDD VSS sg13g2_dlhq_1
-xdatas10  DQ10  data10  release      VDD VSS sg13g2_dlhq_1
-xdatas11  DQ11  data11  release      VDD VSS sg13g2_dlhq_1
-xdatas12  DQ12  data12  release      VDD VSS sg13g2_dlhq_1
-xdatas13  DQ13  data13  release      VDD VSS sg13g2_dlhq_1
-xdatas14  DQ14  data14  release      VDD VSS sg13g2_dlhq_1
-xdatas15  DQ15  data15  release      VDD VSS sg13g2_dlhq_1
+* driver's data never moves while the driver is on. The latches share
+* their enable pairs, so each has 10 transistors against the kit latch's 18.
+* inv_4: 16 master enables plus wire
+xdataclk   data_clock_n clock        VDD VSS sg13g2_inv_4
+xdataclkp  data_clock   data_clock_n VDD VSS sg13g2_inv_4
+* inv_4: 16 slave enables, taken from the driven WDEN line
+xrelease   release      WDEN         VDD VSS sg13g2_inv_4
+xhold      hold         release      VDD VSS sg13g2_inv_4
+
+xdatam0   data0   D0   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam1   data1   D1   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam2   data2   D2   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam3   data3   D3   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam4   data4   D4   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam5   data5   D5   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam6   data6   D6   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam7   data7   D7   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam8   data8   D8   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam9   data9   D9   data_clock_n data_clock VDD VSS andret_data_latch
+xdatam10  data10  D10  data_clock_n data_clock VDD VSS andret_data_latch
+xdatam11  data11  D11  data_clock_n data_clock VDD VSS andret_data_latch
+xdatam12  data12  D12  data_clock_n data_clock VDD VSS andret_data_latch
+xdatam13  data13  D13  data_clock_n data_clock VDD VSS andret_data_latch
+xdatam14  data14  D14  data_clock_n data_clock VDD VSS andret_data_latch
+xdatam15  data15  D15  data_clock_n data_clock VDD VSS andret_data_latch
+
+xdatas0   DQ0   data0   release      hold       VDD VSS andret_data_latch
+xdatas1   DQ1   data1   release      hold       VDD VSS andret_data_latch
+xdatas2   DQ2   data2   release      hold       VDD VSS andret_data_latch
+xdatas3   DQ3   data3   release      hold       VDD VSS andret_data_latch
+xdatas4   DQ4   data4   release      hold       VDD VSS andret_data_latch
+xdatas5   DQ5   data5   release      hold       VDD VSS andret_data_latch
+xdatas6   DQ6   data6   release      hold       VDD VSS andret_data_latch
+xdatas7   DQ7   data7   release      hold       VDD VSS andret_data_latch
+xdatas8   DQ8   data8   release      hold       VDD VSS andret_data_latch
+xdatas9   DQ9   data9   release      hold       VDD VSS andret_data_latch
+xdatas10  DQ10  data10  release      hold       VDD VSS andret_data_latch
+xdatas11  DQ11  data11  release      hold       VDD VSS andret_data_latch
+xdatas12  DQ12  data12  release      hold       VDD VSS andret_data_latch
+xdatas13  DQ13  data13  release      hold       VDD VSS andret_data_latch
+xdatas14  DQ14  data14  release      hold       VDD VSS andret_data_latch
+xdatas15  DQ15  data15  release      hold       VDD VSS andret_data_latch
 
 xwrite     write_q clock WE tie_high VDD VSS sg13g2_dfrbpq_1
 xread      read_q  clock RE tie_high VDD VSS sg13g2_dfrbpq_1

@@ -48,8 +48,9 @@ test read_neighbours {the first read takes a zero beside ones, the timed one a w
     set sequence [read_sequence]
     set expected [expected_q $sequence]
     list [llength $sequence] [lindex $expected 3] [lindex $expected 5] [lindex $expected 7] \
-        [level [lindex $sequence 2] d0] [level [lindex $sequence 2] d15]
-} -result {8 0xFFFE 0xFFFF 0 0 1}
+        [level [lindex $sequence 2] d0] [level [lindex $sequence 2] d15] \
+        [lindex $expected 9] [lindex $expected 11] [lindex $expected 13]
+} -result {14 0xFFFE 0xFFFF 0 0 1 0xFFFE 0xFFFF 0}
 
 test selected_windows {a row is selected from the rise of each of its accesses for one cycle} -body {
     set sequence [list [cycle I] [cycle W 3 1] [cycle R 3] [cycle R 2] [cycle B 3 0]]
@@ -92,7 +93,7 @@ test power_complementary {from the first access to the idle tail, each cycle fli
         if {([lindex $previous 1] ^ [lindex $next 1]) != 15} { incr steady }
     }
     list [llength $cycles] $steady
-} -result {12 0}
+} -result {23 0}
 
 test power_data {writes go to word 0 with 0x5555 and 0xAAAA in turn, and reads to word 15 of ones} -body {
     lmap cycle [lrange [power_sequence] 1 5] {
@@ -101,9 +102,36 @@ test power_data {writes go to word 0 with 0x5555 and 0xAAAA in turn, and reads t
     }
 } -result {{W 15 FFFF} {W 0 5555} {R 15 0000} {W 0 AAAA} {R 15 0000}}
 
-test read_deck_reads {the read deck's three reads find bit 0 a zero, a one and a zero} -body {
+test read_deck_reads {the read deck's three reads in each mode find bit 0 a zero, a one and a zero} -body {
     set expected [expected_q [read_sequence]]
-    list {*}[lmap cycle {3 5 7} {expr {[lindex $expected $cycle] & 1}}] [lsearch -all -index 0 [read_sequence] R]
-} -result {0 1 0 {3 5 7}}
+    list {*}[lmap cycle {3 5 7 9 11 13} {expr {[lindex $expected $cycle] & 1}}] [lsearch -all -index 0 [read_sequence] R]
+} -result {0 1 0 0 1 0 {3 5 7 9 11 13}}
+
+test read_deck_modes {the second three reads and the writes before them are self-timed} -body {
+    list [lmap entry [read_sequence] {lindex $entry 4}] [has_timed [read_sequence]] [has_timed [pattern_sequence]]
+} -result {{0 0 0 0 0 0 0 0 1 1 1 1 1 1} 1 0}
+
+test power_modes {the power deck's second eleven accesses are self-timed and the idle tail is not} -body {
+    lmap entry [power_sequence] {lindex $entry 4}
+} -result {0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 0 0}
+
+test timed_driver {SELF_TIMED changes at the clock fall before the first timed cycle} -body {
+    events [list [cycle I] [cycle R 0] [cycle R 0 0 0 1] [cycle I]] self_timed
+} -result {{{50 0 0} 1} {{70 0 0} 0}}
+
+test uniform_loads_slice {every slice sequence writes one bit to columns 1 to 15} -body {
+    foreach sequence [list [read_sequence] [retention_sequence] [write_sequence] [powerup_sequence] [window_sequence]] {
+        uniform_loads $sequence
+    }
+    llength [uniform_loads [read_sequence]]
+} -result 14
+
+test uniform_loads_mixed {a word whose bits 1 to 15 differ fails} -body {
+    uniform_loads [list [cycle I] [cycle W 0 0xFFFE] [cycle W 1 0x5555]]
+} -returnCodes error -result {a slice deck writes 0x5555, whose bits 1 to 15 differ}
+
+test uniform_loads_reads {reads and idle cycles carry no data to check} -body {
+    llength [uniform_loads [list [cycle I 0 0x5555] [cycle R 3 0x1234] [cycle W 0 0x0001]]]
+} -result 3
 
 cleanupTests

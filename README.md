@@ -40,7 +40,8 @@ cycles. Every sense amplifier takes VREF through an always-on PMOS of about 20 k
 kickback of 16 amplifiers off the shared line. The write drivers are enabled while the strobe is high or the clock is
 low, so they release WBL at every CLK rise and hold it through a stopped clock. Each data bit is a master latch closed
 at CLK rise and a slave latch that opens only once the driven WDEN line has fallen, so a driver's data never moves
-while it drives. WBL floats outside write cycles and keeps the last written data while the clock is stopped.
+while it drives. Both are the project's own latch (`andret_data_latch`, 10 transistors on enable pairs shared by the 16
+bits, against 18 in the kit's latch with its own enable buffers). WBL floats outside write cycles and keeps the last written data while the clock is stopped.
 
 With SELF_TIMED high, the sense amplifiers are fired by a replica column in place of the SAE pin. The replica sits at
 the far end of the wordlines, and two of its 16 cells, with their read transistors held on, discharge a replica
