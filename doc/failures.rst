@@ -550,6 +550,10 @@ from the power that both modes share. How that power splits between the
 clock, the input registers and latches, the precharge line and the columns
 was not measured.
 
+Mended later: the data latches of note 22, with no enable buffer of their
+own, took about 24 uW off the power that both modes share, and the row is
+met.
+
 21 Model and spread benches without the control block
 ======================================================
 
@@ -567,3 +571,70 @@ Fix: the model and spread benches list the control block, predecoders and
 replica again. Each was run at ff_hot before the next CI run
 (``signoff sim``, design runs): ``model_droop`` 1.019 mV, ``refresh_margin``
 0.4 us and ``selftimed_spread`` 86.3 mV, as in the CI run of dcde85c.
+
+22 CI over its CPU budget with the self-timed rows
+==================================================
+
+The fresh-clone ``.ci/run`` of commit 153c46a took 220.7 CPU-minutes and
+31 min 32 s on 8 cores, over the plan's 210 and 30. The self-timed rows had
+doubled the read bench's runs from 6 to 12 and added a second power run and
+the spread bench. A 215 ns cut of the pattern deck at tt, run alone with
+ngspice's ``rusage`` (extracted column and row), took 147 s for 1899 time
+points and 7910 Newton iterations, 125 s of it in device loads. Of about
+141 accepted points a cycle, about 50 fell in the 3 ns after each clock
+edge and 30 at the 0.5 ns step limit in between. KLU, ``maxord=3`` and
+``newtrunc`` left the points and iterations as they were, and a 2 ns step
+limit saved 5% of the iterations. The time thus follows the number of
+devices. The control block had about 900 of the macro's 3000 transistors
+and about half of the slice's, and 576 of them were its 32 sg13g2_dlhq_1
+data latches, each with its own two-inverter enable buffer.
+
+Fix, in two parts. The read and power decks run both sense-enable modes in
+one run each, the self-timed half after the SAE-pin half with SELF_TIMED
+switched at a clock fall, so the read bench has 6 runs of 14 cycles in
+place of 12 of 8, and the power bench one run of 26 cycles in place of two
+of 15. The data latches are the project's own ``andret_data_latch``, a
+clocked inverter, an output inverter and a clocked keeper, 10 transistors
+on enable pairs shared by the 16 bits. On the same 215 ns cut the pattern
+deck then took 131 s (11% less). Last, the slice's 15 load columns became
+one bitline node and one amplifier with m=15 (note 23). Design runs
+(``signoff sim``, extracted, with up to six other runs on the machine) gave
+the following CPU times, the pattern and power benches on the circuits of
+commit 0673d6c and the read bench on them once with 15 separate load
+columns. The pattern bench took 21.1 CPU-minutes at tt against 22.8 for the
+circuits of 153c46a in the same conditions, and the power bench 5.5 for both
+modes against 4.2 for each mode in the CI run of 153c46a. The read bench took
+2.3 a run for both modes with separate load columns and 1.9 with them merged,
+against 1.9 for one mode in that CI run. The setup and hold of D are no
+longer the kit latch's, so the ``setup`` bench measures them (rows
+``data_setup`` and ``data_hold``). What the whole run costs is in the README.
+
+The shared power fell with the kit latches' enable buffers, which switched
+on every clock edge: the power bench gave 176.1 uW in the SAE-pin mode and
+180.0 uW in the self-timed mode (design run at tt on the circuits of commit
+0673d6c, extracted), against 199.7 and 204.3 uW in the CI run of 153c46a, so
+the row ``selftimed_power`` of note 20 is met.
+
+23 Multiplied sense amplifiers without their MIM
+================================================
+
+The mismatch and spread benches stand for the other columns' amplifiers
+with one instance of ``andret_sense_amp`` with m=14 or m=15. A deck of two
+amplifiers against one with m=2 on the same VREF, bitline and SAE pulse (by
+hand, tt, schematic) put the local reference node's dip at 0.615 V with
+m=2 against 0.717 V for two instances, and an RC deck of the kit's
+``cap_cmim`` with m=2 had the time constant of a single capacitor. ngspice
+multiplies the transistors of such an instance but not the kit MIM inside
+it, whose capacitor is a model card with its own length and width. The
+merged amplifier's local reference thus had a fifteenth of its capacitance,
+so it kicked VREF harder than 15 amplifiers do. On the spread bench at
+ff_hot the column's input was 96.1 mV that way and 93.0 mV with the MIM
+restored (design runs on the circuits of commit 0673d6c, extracted).
+
+Fix: each multiplied instance has N-1 copies of the amplifier's MIM on its
+local reference node, sized from ``cells/andret_sense_amp.spice`` by
+``benches/sense_mim.tcl``. With them the two-amplifier deck matches the
+m=2 deck to the printed digit. The slice's 15 load columns now use the same
+merge (one bitline node, one amplifier with m=15 and 14 MIM copies), since
+every slice deck writes one bit to all of them, and the read bench at tt gave
+81.2 mV of input against 81.0 mV with 15 separate columns.
