@@ -76,6 +76,7 @@ andret_write_driver     16     tri-state inverter on WBL
 andret_row              16     read NAND3 and inverter to RWL, write NAND3, HV level shifter and inverter to WWL
 andret_predecoder       2      2-to-4 decoder of core devices
 andret_control          1      input registers and latches, strobe replica, PCHB, WDEN and SAE gate
+andret_data_latch       32     master and slave latch of each data bit, on shared enable pairs
 andret_sense_gate       1      AND-OR of the SAE pin and the replica, SAEG driver
 andret_replica          1      replica read wordline, 16 replica cells, precharge and detector
 ======================  =====  ===============================================================
@@ -112,31 +113,37 @@ A cycle is one period of CLK, 20 ns at 50 MHz. A write lands on the row
 selected at CLK rise, and the data of a read appears on Q after the SAE edge
 of the same cycle. The timing is given in the following table. Setup and
 hold are taken from the kit's slow Liberty (1.08 V, 125 C, the slowest
-library the kit has), worst over its tables, for the register cells that
-capture each input (sg13g2_dfrbpq_1 for A, WE and RE, and the master
-sg13g2_dlhq_1 latch that closes at CLK rise for D). The macro's own clock
-buffer delays the edge at those cells, and that delay at ss_cold is added
-to the hold time at the pins. It was measured by hand on a rerun of the
-write bench's ss_cold deck with the control block's clock nets saved, on
-the tree after commit 7f2980f (schematic control block, unchanged since). No
-credit is taken for it in the setup time.
+library the kit has), worst over its tables, for the sg13g2_dfrbpq_1
+registers that capture A, WE and RE. The macro's own clock buffer delays the
+edge at those cells, and that delay at ss_cold is added to the hold time at
+the pins. It was measured by hand on a rerun of the write bench's ss_cold
+deck with the control block's clock nets saved, on the tree after commit
+7f2980f (schematic control block), before the self-timed mode added one
+and2 input to the clock net. No credit is taken for it in the setup time. D is taken by the project's own master latch, whose setup and hold at
+the pins the ``setup`` bench measures on the control block alone. It steps
+the 16 data inputs at offsets 50 ps apart around four CLK rises and reports
+the smallest passing offset, the worse of a rising and a falling D. The
+datasheet's figures are the rows ``data_setup`` and ``data_hold``, 0.5 ns
+each, which hold the measured figures at ss_cold and ff_hot. In the CI run
+of section 4 (schematic control block) the setup was -0.004 ns at ss_cold
+and -0.003 ns at ff_hot, so D may change up to the CLK edge, and the hold
+was 0.151 ns at ss_cold and 0.103 ns at ff_hot.
 
 ===============================  ===========  ==================  =======================================
 Parameter                        Value        Corner              Source
 ===============================  ===========  ==================  =======================================
 clock period                     20 ns                            specification
 SAE after CLK rise               3.0 ns       every corner        bench timing (``tsae``)
-CLK 50% to RWL 50%               1.45 ns      ss_cold, -40 C      read, CI run, extracted
-RWL 50% to SAEG 50%              1.84 ns      ss_cold, -40 C      read, CI run, extracted
-RWL 50% to Q 50% (access)        2.43 ns      ss_cold, -40 C      read, CI run, extracted
-CLK 50% to Q 50%, slowest        3.88 ns      ss_cold, -40 C      read, CI run, extracted
+CLK 50% to RWL 50%               1.46 ns      ss_cold, -40 C      read, CI run, extracted
+RWL 50% to SAEG 50%              1.82 ns      ss_cold, -40 C      read, CI run, extracted
+RWL 50% to Q 50% (access)        2.41 ns      ss_cold, -40 C      read, CI run, extracted
+CLK 50% to Q 50%, slowest        3.87 ns      ss_cold, -40 C      read, CI run, extracted
 CLK 50% to Q 50%, fastest        3.38 ns      ff_hot              read, CI run, extracted
 CLK to register clock            0.115 ns     ss_cold, -40 C      write deck rerun, schematic
-CLK to data latch closing        0.201 ns     ss_cold, -40 C      write deck rerun, schematic
 setup of A, WE, RE               0.83 ns      slow Liberty        sg13g2_dfrbpq_1 setup_rising
 hold of A, WE, RE                0.43 ns      slow Liberty        hold_rising 0.31 ns plus 0.115 ns
-setup of D                       0.56 ns      slow Liberty        sg13g2_dlhq_1 setup_falling
-hold of D                        0.51 ns      slow Liberty        hold_falling 0.31 ns plus 0.201 ns
+setup of D                       0.5 ns       ss_cold, ff_hot     row ``data_setup``, CI run, schematic
+hold of D                        0.5 ns       ss_cold, ff_hot     row ``data_hold``, CI run, schematic
 ===============================  ===========  ==================  =======================================
 
 3.2 Refresh
@@ -237,34 +244,35 @@ that has been low since RWL rose, when a zero's bitline has sagged far
 enough to read as a one.
 
 The read timing in both modes is given in the following table. The figures
-come from the read bench in the CI run of section 4, which runs every corner
-in both modes (SELF_TIMED low for the specification's rows and high for the
-``selftimed_*`` rows), with the column and row extracted. Window is RWL 50%
-to SAEG 50%, access is RWL 50% to Q 50%, CLK-Q is CLK 50% to Q 50%, and the
-input differential is the worst of the three reads at the amplifier's own
-pins. All 12 runs read their three words without error. In the self-timed
-runs the replica wordline crossed 50% 10 to 21 ps after the data wordline.
-In the SAE-pin runs the replica wordline stayed below 0.4 mV.
+come from the read bench in the CI run of section 4, whose deck reads its
+three words with SELF_TIMED low (the specification's rows) and then again
+with SELF_TIMED high (the ``selftimed_*`` rows) at every corner, with the
+column and row extracted. Window is RWL 50% to SAEG 50%, access is RWL 50%
+to Q 50%, CLK-Q is CLK 50% to Q 50%, and the input differential is the
+worst of the three reads at the amplifier's own pins. All 6 runs read their
+six words without error. In the self-timed reads the replica wordline
+crossed 50% 10 to 23 ps after the data wordline. In the SAE-pin reads the
+replica wordline stayed below 0.4 mV.
 
 ========  =========  ===========  ============  ============  ============  ===========
 Corner    Temp (C)   Mode         Window (ns)   Access (ns)   CLK-Q (ns)    Input (mV)
 ========  =========  ===========  ============  ============  ============  ===========
-tt        25         SAE pin      2.27          2.61          3.52          81.3
-tt        25         self-timed   0.49          0.83          1.75          82.2
-ss_cold   -40        SAE pin      1.82          2.39          3.87          73.6
-ss_cold   -40        self-timed   0.78          1.37          2.84          73.6
-ss_cold   125        SAE pin      1.84          2.40          3.86          80.1
-ss_cold   125        self-timed   0.79          1.37          2.81          80.1
-ff_hot    125        SAE pin      2.48          2.71          3.38          90.1
-ff_hot    125        self-timed   0.37          0.61          1.28          92.2
-sf_cold   -40        SAE pin      2.07          2.52          3.69          78.3
-sf_cold   -40        self-timed   0.64          1.10          2.26          79.3
-fs_hot    125        SAE pin      2.07          2.50          3.68          86.8
-fs_hot    125        self-timed   0.63          1.06          2.24          87.7
+tt        25         SAE pin      2.26          2.60          3.52          81.2
+tt        25         self-timed   0.49          0.82          1.75          82.0
+ss_cold   -40        SAE pin      1.82          2.41          3.87          72.0
+ss_cold   -40        self-timed   0.78          1.37          2.84          72.8
+ss_cold   125        SAE pin      1.84          2.40          3.85          79.3
+ss_cold   125        self-timed   0.79          1.37          2.82          80.0
+ff_hot    125        SAE pin      2.47          2.71          3.38          90.3
+ff_hot    125        self-timed   0.36          0.61          1.28          93.3
+sf_cold   -40        SAE pin      2.07          2.53          3.69          77.7
+sf_cold   -40        self-timed   0.63          1.11          2.28          77.9
+fs_hot    125        SAE pin      2.06          2.49          3.68          86.4
+fs_hot    125        self-timed   0.63          1.07          2.25          87.8
 ========  =========  ===========  ============  ============  ============  ===========
 
 The self-timed CLK to Q is 1.0 to 2.1 ns shorter than the SAE-pin mode's.
-Its window follows the cell, from 0.37 ns at ff_hot to 0.78 ns at ss_cold,
+Its window follows the cell, from 0.36 ns at ff_hot to 0.79 ns at ss_cold,
 where the SAE pin's fixed delay leaves the slow corner the shortest window.
 A stored one is all but fully discharged when SAEG rises. Note that the
 self-timed window is below the 1.5 ns that the ``sense_window`` row holds
@@ -285,39 +293,45 @@ The replica's own mismatch moves SAEG. The ``spread`` bench draws 30
 fixed-seed mismatch samples of the replica and its detector alone (seeds 1
 to 30, with the corner's mismatch sections of the kit's MOS libraries),
 takes the earliest edge as the mean less 3 sigma of RDEN to DONE, and reads a
-one and a zero on the column alone, from their levels after a 10 us hold,
-with the slice's self-timed window shortened by that advance. The results of
-the CI run of section 4 (column and slice extracted, replica schematic) are
-given in the following table.
+column with the slice's self-timed window shortened by that advance. The
+column reads a one and a zero beside 15 columns reading ones, then a one and
+a zero beside 15 columns reading zeros, every cell started at its level
+after a 10 us hold. The other columns are loaded as in the macro, with their
+amplifiers on VREF and SAEG, a cell and a precharge each on their bitlines,
+and SAEG driven by the control block's sense gate. The SAE pin is placed so
+that SAEG comes at the early edge or at most 20 ps before it, and the bench
+fails otherwise. The results of the CI run of section 4 (column and slice
+extracted, replica schematic) are given in the following table.
 
-=======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
-Corner   Nominal     Mean        Sigma    Adv.   Window    Early window   Input  Margin  Errors
-         (ns)        (ns)        (ps)     (ns)   (ns)      (ns)           (mV)   (mV)    (bits)
-=======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
-ss_cold  0.637       0.635       11.9     0.038  0.817     0.779          81.6   191.9   0
-ff_hot   0.278       0.277       3.5      0.011  0.372     0.361          86.3   146.2   0
-=======  ==========  ==========  =======  =====  ========  =============  =====  ======  ======
+=======  =======  =======  =======  =====  ======  ======  ======  =====  ======  ======
+Corner   Nominal  Mean     Sigma    Adv.   Window  Early   Column  Input  Margin  Errors
+         (ns)     (ns)     (ps)     (ns)   (ns)    (ns)    (ns)    (mV)   (mV)    (bits)
+=======  =======  =======  =======  =====  ======  ======  ======  =====  ======  ======
+ss_cold  0.637    0.635    11.9     0.038  0.815   0.778   0.766   81.6   188.8   0
+ff_hot   0.278    0.277    3.5      0.011  0.373   0.361   0.347   93.0   120.9   0
+=======  =======  =======  =======  =====  ======  ======  ======  =====  ======  ======
 
 Nominal, mean and sigma are RDEN 50% to DONE 50% of the replica alone, and
 the advance (Adv.) is the nominal less the earliest edge (the mean less 3 sigma), or
 zero where the earliest edge is later than the nominal. Window is RWL to
 SAEG on the slice in the self-timed mode from the window deck (a 12 ns
-clock), and the early window is that less the advance. Input is at the
-amplifier's pins and margin at the sense edge, the worse of the one and the
-zero. The spread moves SAEG by at most 38 ps, which the zero's kick-limited
-input does not notice, so the row ``selftimed_spread`` holds with 22 mV to
-spare. Note that this column read is lighter than the macro's: one
-amplifier sits on VREF and SAE comes from an sg13g2_inv_1, where the macro
-has 16 amplifiers on VREF and the sense gate's inv_8, and the neighbours
-hold no data. The mismatch bench was mended for the same fault (B1 of the
-design review), and this one stands in ``signoff/pending`` until it is.
+clock), and the early window is that less the advance. Column is the
+earliest RWL-to-SAEG time of the column deck's four reads. Input is at the
+amplifier's pins and margin at the sense edge, the worst of the four reads.
+The spread moves SAEG by at most 38 ps, and the zero's input is set by the
+kickback of SAE rather than by the window, so the row ``selftimed_spread``
+holds with 22.6 mV to spare at ss_cold. The worst read was the zero beside
+15 columns reading zeros at both corners. Under the lighter load of the
+earlier bench (one amplifier on VREF, SAE from an sg13g2_inv_1, no data on
+the other columns) the figures were 81.6 and 86.3 mV (CI run of commit
+153c46a).
 
 The SAE-pin mode is the one that the specification's rows cover, and the
 SAE pin can place the sense edge anywhere in the high phase, for example to
 margin a read in test. The self-timed mode needs no sense timing from the
 chip, saves about 1 ns of CLK to Q, and follows the cell over process,
-supply and temperature. It costs 4.6 uW at the power bench's pattern,
-because the replica swings on every read, which takes it 4.3 uW over the
+supply and temperature. It costs 3.9 uW at the power bench's pattern,
+because the replica swings on every read, and stays 20.0 uW inside the
 specification's 200 uW (section 7).
 
 4 Results
@@ -330,159 +344,162 @@ from the values that signoff writes in ``spec/values.csv`` of a whole run.
 The Netlist column says whether the bench simulates the drawn blocks
 extracted, and whether it is one of the project's command benches. The
 table below is that script's output on the fresh-clone ``.ci/run`` of
-commit 153c46a (2026-12-26), whose verdict was SIGNOFF OPEN with the own row
-``selftimed_power`` as its only open item. The mismatch row is given for
+commit 2acb669 (2026-12-26), whose verdict was SIGNOFF PASS. The mismatch row is given for
 each of its 30 samples at both corners, and the offset row at both ends of
 its mean +- 3 sigma.
 
-====================  =============================  ============  ====================  ============  ================  ============================
-Row                   Condition                      Value         Limit                 Margin        Status            Netlist
-====================  =============================  ============  ====================  ============  ================  ============================
-pattern_typical       tt                             0 bits        at most 0 bits        0 bits        met               extracted
-pattern               tt                             0 bits        at most 0 bits        0 bits        met               extracted
-pattern               ss_cold                        0 bits        at most 0 bits        0 bits        met               extracted
-pattern               ff_hot                         0 bits        at most 0 bits        0 bits        met               extracted
-pattern               sf_cold                        0 bits        at most 0 bits        0 bits        met               extracted
-pattern               fs_hot                         0 bits        at most 0 bits        0 bits        met               extracted
-retention             ff_hot hold_us=10              0 bits        at most 0 bits        0 bits        met               extracted
-retention_40us        ff_hot hold_us=40              0 bits        at most 0 bits        0 bits        met (stretch)     extracted
-read_access           ss_cold temp=-40               2.391 ns      at most 4.0 ns        1.609 ns      met               extracted
-read_access           ss_cold temp=125               2.402 ns      at most 4.0 ns        1.598 ns      met               extracted
-read_access_stretch   ss_cold temp=-40               2.391 ns      at most 2.5 ns        0.109 ns      met (stretch)     extracted
-read_access_stretch   ss_cold temp=125               2.402 ns      at most 2.5 ns        0.0976 ns     met (stretch)     extracted
-write_one_settle      ss_cold                        0.001 mV      at most 60 mV         60 mV         met               extracted
-column_mismatch       ff_hot sample 1                0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 2                0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 3                0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 4                0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 5                0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 6                0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 7                0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 8                0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 9                0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 10               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 11               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 12               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 13               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 14               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 15               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 16               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 17               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 18               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 19               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 20               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 21               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 22               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 23               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 24               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 25               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 26               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 27               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 28               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 29               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ff_hot sample 30               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 1               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 2               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 3               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 4               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 5               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 6               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 7               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 8               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 9               0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 10              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 11              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 12              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 13              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 14              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 15              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 16              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 17              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 18              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 19              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 20              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 21              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 22              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 23              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 24              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 25              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 26              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 27              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 28              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 29              0 bits        at most 0 bits        0 bits        met               command, extracted
-column_mismatch       ss_cold sample 30              0 bits        at most 0 bits        0 bits        met               command, extracted
-power                 tt                             199.7 uW      at most 200 uW        0.313 uW      met               extracted
-model_droop           tt                             0.338 mV      at most 25 mV         24.66 mV      met               model, tables from extracted
-model_droop           ss_cold                        0.012 mV      at most 25 mV         24.99 mV      met               model, tables from extracted
-model_droop           ff_hot                         1.019 mV      at most 25 mV         23.98 mV      met               model, tables from extracted
-model_droop           sf_cold                        0.037 mV      at most 25 mV         24.96 mV      met               model, tables from extracted
-model_droop           fs_hot                         1.319 mV      at most 25 mV         23.68 mV      met               model, tables from extracted
-refresh_bench         tt                             0 errors      at most 0 errors      0 errors      met               command, no circuit
-refresh_reset         tt                             0 outputs     at most 0 outputs     0 outputs     met               command, no circuit
-flow_slack_slow       tt                             0.37 ns       at least 0 ns         0.37 ns       met               command, no circuit
-flow_slack_fast       tt                             0.112 ns      at least 0 ns         0.112 ns      met               command, no circuit
-flow_violations       tt                             0 violations  at most 0 violations  0 violations  met               command, no circuit
-sense_window          ss_cold temp=-40               1.817 ns      at least 1.5 ns       0.3165 ns     met               extracted
-sense_window          ss_cold temp=125               1.841 ns      at least 1.5 ns       0.3407 ns     met               extracted
-sense_window_long     tt                             2.272 ns      at most 2.6 ns        0.3284 ns     met               extracted
-sense_window_long     ff_hot                         2.478 ns      at most 2.6 ns        0.1216 ns     met               extracted
-sense_window_long     sf_cold                        2.068 ns      at most 2.6 ns        0.5319 ns     met               extracted
-sense_window_long     fs_hot                         2.07 ns       at most 2.6 ns        0.53 ns       met               extracted
-strobe_ratio          tt                             1.724         at least 1.3          0.4237        met               extracted
-strobe_ratio          ff_hot                         1.703         at least 1.3          0.4026        met               extracted
-strobe_ratio          sf_cold                        1.735         at least 1.3          0.435         met               extracted
-strobe_ratio          fs_hot                         1.698         at least 1.3          0.3979        met               extracted
-strobe_ratio_slow     ss_cold temp=-40               1.76          at least 1.3          0.4599        met               extracted
-strobe_ratio_slow     ss_cold temp=125               1.725         at least 1.3          0.4251        met               extracted
-wbl_release           tt                             1.122 mV      at most 50 mV         48.88 mV      met               extracted
-wbl_release           ff_hot                         0.784 mV      at most 50 mV         49.22 mV      met               extracted
-wbl_release           sf_cold                        1.07 mV       at most 50 mV         48.93 mV      met               extracted
-wbl_release           fs_hot                         0.994 mV      at most 50 mV         49.01 mV      met               extracted
-wbl_release_slow      ss_cold temp=-40               1.572 mV      at most 50 mV         48.43 mV      met               extracted
-wbl_release_slow      ss_cold temp=125               0.848 mV      at most 50 mV         49.15 mV      met               extracted
-sense_input           tt                             81.33 mV      at least 59 mV        22.33 mV      met               extracted
-sense_input           ff_hot                         90.14 mV      at least 59 mV        31.14 mV      met               extracted
-sense_input           sf_cold                        78.3 mV       at least 59 mV        19.3 mV       met               extracted
-sense_input           fs_hot                         86.83 mV      at least 59 mV        27.83 mV      met               extracted
-sense_input_slow      ss_cold temp=-40               73.55 mV      at least 59 mV        14.55 mV      met               extracted
-sense_input_slow      ss_cold temp=125               80.08 mV      at least 59 mV        21.08 mV      met               extracted
-sense_offset          tt, 3sigma of 30 samples       -27.03 mV     -29 to 29 mV          1.968 mV      met               schematic
-sense_offset          tt, 3sigma of 30 samples       24.85 mV      -29 to 29 mV          4.153 mV      met               schematic
-sense_input_hold      ff_hot hold_us=10              94.98 mV      at least 59 mV        35.98 mV      met               extracted
-zero_kick             ff_hot hold_us=10              166.6 mV      at least 50 mV        116.6 mV      met               extracted
-powerup_wordlines     tt vdd_first=0                 2.042 mV      at most 100 mV        97.96 mV      met               extracted
-powerup_wordlines     tt vdd_first=1                 2.041 mV      at most 100 mV        97.96 mV      met               extracted
-powerup_wordlines     ss_cold vdd_first=0            1.242 mV      at most 100 mV        98.76 mV      met               extracted
-powerup_wordlines     ss_cold vdd_first=1            1.242 mV      at most 100 mV        98.76 mV      met               extracted
-wwl_unselected        tt                             132.6 mV      at most 250 mV        117.4 mV      met               extracted
-wwl_unselected        ss_cold                        87.86 mV      at most 250 mV        162.1 mV      met               extracted
-wwl_unselected        ff_hot                         186.5 mV      at most 250 mV        63.53 mV      met               extracted
-wwl_unselected        sf_cold                        99.55 mV      at most 250 mV        150.4 mV      met               extracted
-wwl_unselected        fs_hot                         112.5 mV      at most 250 mV        137.5 mV      met               extracted
-powerup_access        tt vdd_first=0                 0 bits        at most 0 bits        0 bits        met               extracted
-powerup_access        tt vdd_first=1                 0 bits        at most 0 bits        0 bits        met               extracted
-powerup_access        ss_cold vdd_first=0            0 bits        at most 0 bits        0 bits        met               extracted
-powerup_access        ss_cold vdd_first=1            0 bits        at most 0 bits        0 bits        met               extracted
-refresh_margin        ff_hot                         0.4 us        at least 0 us         0.4 us        met               model, tables from extracted
-refresh_margin        fs_hot                         0.4 us        at least 0 us         0.4 us        met               model, tables from extracted
-selftimed_read        tt self_timed=1                0 bits        at most 0 bits        0 bits        met               extracted
-selftimed_read        ff_hot self_timed=1            0 bits        at most 0 bits        0 bits        met               extracted
-selftimed_read        sf_cold self_timed=1           0 bits        at most 0 bits        0 bits        met               extracted
-selftimed_read        fs_hot self_timed=1            0 bits        at most 0 bits        0 bits        met               extracted
-selftimed_read_slow   ss_cold self_timed=1 temp=-40  0 bits        at most 0 bits        0 bits        met               extracted
-selftimed_read_slow   ss_cold self_timed=1 temp=125  0 bits        at most 0 bits        0 bits        met               extracted
-selftimed_input       tt self_timed=1                82.2 mV       at least 59 mV        23.2 mV       met               extracted
-selftimed_input       ff_hot self_timed=1            92.17 mV      at least 59 mV        33.17 mV      met               extracted
-selftimed_input       sf_cold self_timed=1           79.31 mV      at least 59 mV        20.31 mV      met               extracted
-selftimed_input       fs_hot self_timed=1            87.69 mV      at least 59 mV        28.69 mV      met               extracted
-selftimed_input_slow  ss_cold self_timed=1 temp=-40  73.64 mV      at least 59 mV        14.64 mV      met               extracted
-selftimed_input_slow  ss_cold self_timed=1 temp=125  80.11 mV      at least 59 mV        21.11 mV      met               extracted
-selftimed_clk_to_q    tt self_timed=1                1.748 ns      at most 3.0 ns        1.252 ns      met               extracted
-selftimed_clk_to_q    ff_hot self_timed=1            1.28 ns       at most 3.0 ns        1.72 ns       met               extracted
-selftimed_spread      ff_hot                         86.3 mV       at least 59 mV        27.3 mV       met               command, extracted
-selftimed_spread      ss_cold                        81.6 mV       at least 59 mV        22.6 mV       met               command, extracted
-selftimed_power       tt self_timed=1                204.3 uW      at most 200 uW        -4.273 uW     missed (pending)  extracted
-====================  =============================  ============  ====================  ============  ================  ============================
+====================  ========================  ============  ====================  ============  =============  ============================
+Row                   Condition                 Value         Limit                 Margin        Status         Netlist
+====================  ========================  ============  ====================  ============  =============  ============================
+pattern_typical       tt                        0 bits        at most 0 bits        0 bits        met            extracted
+pattern               tt                        0 bits        at most 0 bits        0 bits        met            extracted
+pattern               ss_cold                   0 bits        at most 0 bits        0 bits        met            extracted
+pattern               ff_hot                    0 bits        at most 0 bits        0 bits        met            extracted
+pattern               sf_cold                   0 bits        at most 0 bits        0 bits        met            extracted
+pattern               fs_hot                    0 bits        at most 0 bits        0 bits        met            extracted
+retention             ff_hot hold_us=10         0 bits        at most 0 bits        0 bits        met            extracted
+retention_40us        ff_hot hold_us=40         0 bits        at most 0 bits        0 bits        met (stretch)  extracted
+read_access           ss_cold temp=-40          2.41 ns       at most 4.0 ns        1.59 ns       met            extracted
+read_access           ss_cold temp=125          2.402 ns      at most 4.0 ns        1.598 ns      met            extracted
+read_access_stretch   ss_cold temp=-40          2.41 ns       at most 2.5 ns        0.0897 ns     met (stretch)  extracted
+read_access_stretch   ss_cold temp=125          2.402 ns      at most 2.5 ns        0.0977 ns     met (stretch)  extracted
+write_one_settle      ss_cold                   0.001 mV      at most 60 mV         60 mV         met            extracted
+column_mismatch       ff_hot sample 1           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 2           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 3           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 4           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 5           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 6           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 7           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 8           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 9           0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 10          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 11          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 12          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 13          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 14          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 15          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 16          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 17          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 18          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 19          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 20          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 21          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 22          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 23          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 24          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 25          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 26          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 27          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 28          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 29          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ff_hot sample 30          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 1          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 2          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 3          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 4          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 5          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 6          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 7          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 8          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 9          0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 10         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 11         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 12         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 13         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 14         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 15         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 16         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 17         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 18         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 19         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 20         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 21         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 22         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 23         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 24         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 25         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 26         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 27         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 28         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 29         0 bits        at most 0 bits        0 bits        met            command, extracted
+column_mismatch       ss_cold sample 30         0 bits        at most 0 bits        0 bits        met            command, extracted
+power                 tt                        176.1 uW      at most 200 uW        23.93 uW      met            extracted
+model_droop           tt                        0.338 mV      at most 25 mV         24.66 mV      met            model, tables from extracted
+model_droop           ss_cold                   0.012 mV      at most 25 mV         24.99 mV      met            model, tables from extracted
+model_droop           ff_hot                    1.019 mV      at most 25 mV         23.98 mV      met            model, tables from extracted
+model_droop           sf_cold                   0.037 mV      at most 25 mV         24.96 mV      met            model, tables from extracted
+model_droop           fs_hot                    1.319 mV      at most 25 mV         23.68 mV      met            model, tables from extracted
+refresh_bench         tt                        0 errors      at most 0 errors      0 errors      met            command, no circuit
+refresh_reset         tt                        0 outputs     at most 0 outputs     0 outputs     met            command, no circuit
+flow_slack_slow       tt                        0.37 ns       at least 0 ns         0.37 ns       met            command, no circuit
+flow_slack_fast       tt                        0.112 ns      at least 0 ns         0.112 ns      met            command, no circuit
+flow_violations       tt                        0 violations  at most 0 violations  0 violations  met            command, no circuit
+sense_window          ss_cold temp=-40          1.823 ns      at least 1.5 ns       0.3234 ns     met            extracted
+sense_window          ss_cold temp=125          1.84 ns       at least 1.5 ns       0.3397 ns     met            extracted
+sense_window_long     tt                        2.264 ns      at most 2.6 ns        0.336 ns      met            extracted
+sense_window_long     ff_hot                    2.475 ns      at most 2.6 ns        0.1254 ns     met            extracted
+sense_window_long     sf_cold                   2.072 ns      at most 2.6 ns        0.528 ns      met            extracted
+sense_window_long     fs_hot                    2.063 ns      at most 2.6 ns        0.5365 ns     met            extracted
+strobe_ratio          tt                        1.729         at least 1.3          0.4286        met            extracted
+strobe_ratio          ff_hot                    1.701         at least 1.3          0.4014        met            extracted
+strobe_ratio          sf_cold                   1.741         at least 1.3          0.4412        met            extracted
+strobe_ratio          fs_hot                    1.709         at least 1.3          0.4089        met            extracted
+strobe_ratio_slow     ss_cold temp=-40          1.76          at least 1.3          0.4604        met            extracted
+strobe_ratio_slow     ss_cold temp=125          1.739         at least 1.3          0.4387        met            extracted
+wbl_release           tt                        1.153 mV      at most 50 mV         48.85 mV      met            extracted
+wbl_release           ff_hot                    1.18 mV       at most 50 mV         48.82 mV      met            extracted
+wbl_release           sf_cold                   0.907 mV      at most 50 mV         49.09 mV      met            extracted
+wbl_release           fs_hot                    0.806 mV      at most 50 mV         49.19 mV      met            extracted
+wbl_release_slow      ss_cold temp=-40          1.579 mV      at most 50 mV         48.42 mV      met            extracted
+wbl_release_slow      ss_cold temp=125          0.97 mV       at most 50 mV         49.03 mV      met            extracted
+sense_input           tt                        81.24 mV      at least 59 mV        22.24 mV      met            extracted
+sense_input           ff_hot                    90.34 mV      at least 59 mV        31.34 mV      met            extracted
+sense_input           sf_cold                   77.71 mV      at least 59 mV        18.71 mV      met            extracted
+sense_input           fs_hot                    86.4 mV       at least 59 mV        27.4 mV       met            extracted
+sense_input_slow      ss_cold temp=-40          72.03 mV      at least 59 mV        13.03 mV      met            extracted
+sense_input_slow      ss_cold temp=125          79.26 mV      at least 59 mV        20.26 mV      met            extracted
+sense_offset          tt, 3sigma of 30 samples  -27.03 mV     -29 to 29 mV          1.968 mV      met            schematic
+sense_offset          tt, 3sigma of 30 samples  24.85 mV      -29 to 29 mV          4.153 mV      met            schematic
+sense_input_hold      ff_hot hold_us=10         92.57 mV      at least 59 mV        33.57 mV      met            extracted
+zero_kick             ff_hot hold_us=10         166.5 mV      at least 50 mV        116.5 mV      met            extracted
+powerup_wordlines     tt vdd_first=0            2.115 mV      at most 100 mV        97.89 mV      met            extracted
+powerup_wordlines     tt vdd_first=1            2.114 mV      at most 100 mV        97.89 mV      met            extracted
+powerup_wordlines     ss_cold vdd_first=0       1.278 mV      at most 100 mV        98.72 mV      met            extracted
+powerup_wordlines     ss_cold vdd_first=1       1.278 mV      at most 100 mV        98.72 mV      met            extracted
+wwl_unselected        tt                        133.3 mV      at most 250 mV        116.7 mV      met            extracted
+wwl_unselected        ss_cold                   87.29 mV      at most 250 mV        162.7 mV      met            extracted
+wwl_unselected        ff_hot                    188.2 mV      at most 250 mV        61.75 mV      met            extracted
+wwl_unselected        sf_cold                   98.4 mV       at most 250 mV        151.6 mV      met            extracted
+wwl_unselected        fs_hot                    112 mV        at most 250 mV        138 mV        met            extracted
+powerup_access        tt vdd_first=0            0 bits        at most 0 bits        0 bits        met            extracted
+powerup_access        tt vdd_first=1            0 bits        at most 0 bits        0 bits        met            extracted
+powerup_access        ss_cold vdd_first=0       0 bits        at most 0 bits        0 bits        met            extracted
+powerup_access        ss_cold vdd_first=1       0 bits        at most 0 bits        0 bits        met            extracted
+refresh_margin        ff_hot                    0.4 us        at least 0 us         0.4 us        met            model, tables from extracted
+refresh_margin        fs_hot                    0.4 us        at least 0 us         0.4 us        met            model, tables from extracted
+data_setup            ss_cold                   -0.004 ns     at most 0.5 ns        0.504 ns      met            command, schematic
+data_setup            ff_hot                    -0.0025 ns    at most 0.5 ns        0.5025 ns     met            command, schematic
+data_hold             ss_cold                   0.1511 ns     at most 0.5 ns        0.3489 ns     met            command, schematic
+data_hold             ff_hot                    0.1028 ns     at most 0.5 ns        0.3972 ns     met            command, schematic
+selftimed_read        tt                        0 bits        at most 0 bits        0 bits        met            extracted
+selftimed_read        ff_hot                    0 bits        at most 0 bits        0 bits        met            extracted
+selftimed_read        sf_cold                   0 bits        at most 0 bits        0 bits        met            extracted
+selftimed_read        fs_hot                    0 bits        at most 0 bits        0 bits        met            extracted
+selftimed_read_slow   ss_cold temp=-40          0 bits        at most 0 bits        0 bits        met            extracted
+selftimed_read_slow   ss_cold temp=125          0 bits        at most 0 bits        0 bits        met            extracted
+selftimed_input       tt                        81.97 mV      at least 59 mV        22.97 mV      met            extracted
+selftimed_input       ff_hot                    93.26 mV      at least 59 mV        34.26 mV      met            extracted
+selftimed_input       sf_cold                   77.9 mV       at least 59 mV        18.9 mV       met            extracted
+selftimed_input       fs_hot                    87.77 mV      at least 59 mV        28.77 mV      met            extracted
+selftimed_input_slow  ss_cold temp=-40          72.76 mV      at least 59 mV        13.76 mV      met            extracted
+selftimed_input_slow  ss_cold temp=125          80 mV         at least 59 mV        21 mV         met            extracted
+selftimed_clk_to_q    tt                        1.746 ns      at most 3.0 ns        1.254 ns      met            extracted
+selftimed_clk_to_q    ff_hot                    1.28 ns       at most 3.0 ns        1.72 ns       met            extracted
+selftimed_spread      ff_hot                    93 mV         at least 59 mV        34 mV         met            command, extracted
+selftimed_spread      ss_cold                   81.6 mV       at least 59 mV        22.6 mV       met            command, extracted
+selftimed_power       tt                        180 uW        at most 200 uW        20.04 uW      met            extracted
+====================  ========================  ============  ====================  ============  =============  ============================
 
 5 Write transistor and storage node
 ===================================
@@ -610,8 +627,9 @@ mismatched, in 30 fixed-seed samples at ff_hot and at ss_cold
 with the checkerboard and one with its inverse, and reads every cell of
 both. The other 14 columns are present on VREF and SAEG as 14 precharges and
 14 cells on one read bitline, read through one sense amplifier instance with
-m=14, and SAEG is driven by the control block's own sense gate in the
-SAE-pin mode. The amplifiers thus see the macro's reference and
+m=14 and 13 copies of its local reference MIM, which ngspice's m= leaves
+unmultiplied (``doc/failures.rst``, note 23), and SAEG is driven by the
+control block's own sense gate in the SAE-pin mode. The amplifiers thus see the macro's reference and
 sense-enable loads. Those 14 columns read ones with the even rows and zeros
 with the odd rows. Their amplifiers share one mismatch draw, so their kick
 on VREF spreads wider over the samples than 14 separate draws would. On one
@@ -631,7 +649,7 @@ bitline does not leak when cold. At ff_hot every read is taken at least
 2.6 ns after RWL, the longest window that the ``sense_window_long`` row
 allows at the other corners, which is the hard case for a zero's leaking
 bitline, and a one's bitline is down within 0.5 ns when hot. The macro's
-own window is 1.82 to 1.84 ns at ss_cold and 2.48 ns at ff_hot (read bench,
+own window is 1.82 to 1.84 ns at ss_cold and 2.47 ns at ff_hot (read bench,
 CI run of section 4, extracted). It moved by 8.9 ps (sigma) at ff_hot and
 12.7 ps at ss_cold between the 30 samples of the earlier per-sample window
 decks (design runs on commit 7371bfd, extracted). The bench fails if a read's own RWL-to-SAEG window lies inside its edge. The
@@ -643,17 +661,20 @@ Figure                                   ff_hot              ss_cold
 =======================================  ==================  ==================
 samples, 32 reads each                   30                  30
 read errors                              0                   0
-worst margin at SAEG 50%                 38.2 mV             163.3 mV
-worst input differential                 93.8 mV             76.4 mV
+worst margin at SAEG 50%                 14.8 mV             156.8 mV
+worst input differential                 93.1 mV             74.6 mV
 lowest one at the start of its read      1.105 V             0.981 V
 highest zero at the start of its read    10.3 mV             -15.6 mV
-RWL 50% to SAEG 50% in the column deck   2.68 to 2.79 ns     1.41 to 1.44 ns
+RWL 50% to SAEG 50% in the column deck   2.69 to 2.82 ns     1.34 to 1.47 ns
 =======================================  ==================  ==================
 
 The margin at SAEG is RBL against the local reference at SAEG's 50%
 point. At ff_hot it is small because a zero's bitline has leaked for 2.7 ns
-by then, while the amplifier's input differential, which decides the
-read, stays above 93 mV. The start levels are each sample's lowest one and
+by then and the other amplifiers have kicked VREF, while the amplifier's
+input differential, which decides the read, stays above 93 mV. With the 13
+MIM copies in, the worst margin at SAEG fell from 38.2 to 14.8 mV at ff_hot
+and the worst input from 76.4 to 74.6 mV at ss_cold (CI runs of commits
+153c46a and 2acb669). The start levels are each sample's lowest one and
 highest zero, in the sample's own draw after its 10 us hold.
 
 7 Power
@@ -673,40 +694,35 @@ current of the VREF source is reported beside the two supplies. It is not
 part of the specification's power, which counts VDD and VPP.
 
 The figures of the CI run of section 4 (extracted column and row, the rest
-schematic) are given in the following table, in the SAE-pin mode (row ``power``) and with SELF_TIMED high (own row
-``selftimed_power``).
+schematic) are given in the following table. The power deck runs its 11
+alternating cycles in the SAE-pin mode (row ``power``), then 11 more with
+SELF_TIMED high (own row ``selftimed_power``), averaged over their last 8,
+and ends with its two idle cycles in the SAE-pin mode.
 
 ================================  ============  ============  ======
 Condition                         SAE-pin mode  Self-timed    Corner
 ================================  ============  ============  ======
-50 MHz, write and read alternate  199.7 uW      204.3 uW      tt
-of which VDD                      179.9 uW      184.5 uW      tt
-of which VPP                      19.7 uW       19.8 uW       tt
-VREF source, same cycles          0.057 uA      0.029 uA      tt
-50 MHz, idle, clock running       48.5 uW       49.5 uW       tt
-refresh only, 50 MHz clock        58.6 uW       59.8 uW       tt
+50 MHz, write and read alternate  176.1 uW      180.0 uW      tt
+of which VDD                      156.2 uW      160.1 uW      tt
+of which VPP                      19.9 uW       19.9 uW       tt
+VREF source, same cycles          0.054 uA      0.028 uA      tt
+50 MHz, idle, clock running       37.6 uW       not run       tt
+refresh only, 50 MHz clock        46.9 uW       not run       tt
 ================================  ============  ============  ======
 
-The SAE-pin mode is 0.3 uW inside the specification's 200 uW with every
-address bit switching in every cycle. Complementary addresses cost 5.4 uW
-over the earlier pattern, which stepped the address every two cycles
-(197.7 against 192.3 uW before the self-timed parts, design run on commit
-a2f4e81 and the CI run of commit ece5fe2). An averaging window of 16 cycles
-on the same pattern gave 197.3 uW (design run), so the 8-cycle window does
-not lower the figure. The self-timed parts then added about 2 uW to the
-SAE-pin mode, most of it in the idle cycles, because the SELF_TIMED register,
-the sense gate's clock input and the replica's precharge gate switch with
-the clock. An AND of the clock and the registered SELF_TIMED in front of
-the sense gate took 0.3 uW of that back.
-
-The self-timed mode misses the limit by 4.3 uW, and ``selftimed_power``
-stands in ``signoff/pending``. The replica's wordline, bitline and DONE
-swing on every read, about 4.6 uW at one read every other cycle. A stored
-one's RBL is fully discharged about 0.5 ns after RWL rises, before SAEG, so
-ending the read wordline early saves nothing on the data bitlines. The three
-attempts are recorded in ``doc/failures.rst``, note 20. The mend must come
-from the power that both modes share, whose split between the clock, the
-input registers, the precharge line and the columns has not been measured.
+The SAE-pin mode is 23.9 uW inside the specification's 200 uW with every
+address bit switching in every cycle, and the self-timed mode 20.0 uW. The
+data latches took about 24 uW off both modes (199.7 and 204.3 uW in the CI
+run of commit 153c46a). The kit latches they replaced each buffered their
+own enable, and the 16 master latches' buffers switched on every clock edge
+(``doc/failures.rst``, note 22). The self-timed mode's extra 3.9 uW is mostly the
+replica's wordline, bitline and DONE, which swing on every read. Its three
+earlier attempts to fit, made when it stood 4.3 uW over the limit, are in
+note 20. Complementary addresses cost 5.4 uW over the earlier pattern, which
+stepped the address every two cycles (197.7 against 192.3 uW, design run on
+commit a2f4e81 and the CI run of commit ece5fe2). An averaging window of 16
+cycles on the same pattern gave 197.3 uW against 197.7 uW (design run), so the
+8-cycle window does not lower the figure.
 
 8 Area
 ======
@@ -736,19 +752,19 @@ Item                             Area (um2)  um2/bit   Source
 andret_column (7.20 x 90.59 um)  652.25                drawn GDS
 andret_row (23.61 x 6.56 um)     154.88                drawn GDS
 bit cell (4.96 x 3.28 um)        16.3        16.3      drawn GDS (cell pitch)
-andret_control                   2439                  estimate from schematic
+andret_control                   1890                  estimate from schematic
 andret_predecoder, both          145                   estimate from schematic
 columns, replica and rows        13566       53.0      estimate
-macro                            16151       63.1      estimate
+macro                            15601       60.9      estimate
 RM_IHPSG13_1P_256x8_c3_bm_bist   17547       8.6       kit LEF, 236.8 x 74.1 um, 2048 bits
 latch array, 256 bits            14515       56.7      estimate from kit LEF sizes
 ===============================  ==========  ========  ==============================================
 
-The macro is about 2.7 times the 6,000 um^2 planned, because the bit cell is
+The macro is about 2.6 times the 6,000 um^2 planned, because the bit cell is
 4.96 x 3.28 um rather than 2.5 x 3 um (TopMetal1 width and spacing of 1.64 um
 around each cell's strap from the MIM to SN) and the column's periphery is
-38 um tall, most of it the sense amplifier sized for offset. It is 11% larger
-than the latch array. The kit's smallest SRAM macro is 9% larger than the
+38 um tall, most of it the sense amplifier sized for offset. It is 7% larger
+than the latch array. The kit's smallest SRAM macro is 12% larger than the
 estimated Andret macro, but it holds 2048 bits, at about a seventh of
 Andret's area per bit.
 

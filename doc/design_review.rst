@@ -158,10 +158,11 @@ README's results section.
 No.    Failing case                                           Severity           Fix                                                          Covered by
 =====  =====================================================  =================  ===========================================================  ==========================================================
 B1     The mismatch bench put one sense amplifier on VREF     breaks a row       The column deck holds two whole columns and, on VREF and     Row ``column_mismatch`` (``column_mc``, 30 samples at
-       behind 1 kohm and drove SAE with an inv_1. In the                         SAEG, the other 14 columns' cells and precharges on one      ff_hot and ss_cold).
-       macro 16 amplifiers share VREF (113 mV of sag at                          bitline with one amplifier instance at m=14, behind the
-       ff_hot in the pattern bench, about 13 mV with one)                        control block's own sense gate (doc/failures.rst, note 18).
-       and SAEG comes from the control block's inv_8.
+       behind 1 kohm and drove SAE with an inv_1. In the                         SAEG, the other 14 columns' cells and precharges on one      ff_hot and ss_cold); own row ``selftimed_spread``
+       macro 16 amplifiers share VREF (113 mV of sag at                          bitline with one amplifier instance at m=14 and 13 copies    (``spread``) under the same loads.
+       ff_hot in the pattern bench, about 13 mV with one)                        of its MIM, behind the control block's own sense gate
+       and SAEG comes from the control block's inv_8.                            (doc/failures.rst, notes 18 and 23). The spread bench's
+                                                                                 column read carries the other 15 columns the same way.
 B2     The slice's 15 load columns could only store zeros,    risk               Each load column of the slice has its own data input. The    Rows ``sense_input`` and ``sense_input_slow`` (worst of
        and no pattern word had more than 8 ones, so a one                        read deck's first read takes a zero beside 15 ones, and its  the three reads), ``pattern`` and ``pattern_typical``.
        read among 15 ones (the largest kick on VREF) was                         timed one is read in a word of ones. The pattern adds an
@@ -174,9 +175,10 @@ B3     The pattern bench's highest unselected WWL was 187 mV  risk              
 B4     The mismatch bench started every cell at cell 0's or   risk               Each cell is written, held 10 us with WBL opposite and read  Row ``column_mismatch``.
        cell 1's level from a separate deck, whose mismatch                       in the same deck and draw, so it starts from its own level.
        draw fell on other devices.
-B5     The power bench stepped the address every two cycles,  risk to a row      Writes to word 0 and reads of word 15 alternate, so every    Row ``power``; own row ``selftimed_power``.
-       and the VREF source current was not counted.                              address register and both predecoders switch each cycle.
-                                                                                 The VREF current is printed beside VDD and VPP.
+B5     The power bench stepped the address every two cycles,  risk to a row      Writes to word 0 and reads of word 15 alternate, so every    Row ``power``; own row ``selftimed_power``, from the
+       and the VREF source current was not counted.                              address register and both predecoders switch each cycle.     same run of the power bench.
+                                                                                 The VREF current is printed beside VDD and VPP. The data
+                                                                                 latches lost their own enable buffers (note 22).
 B6     A reset restarted the refresh schedule at row 0, so    breaks function    A power-on reset por_n alone clears the schedule, and rst_n  Rows ``refresh_bench`` (resets in every refresh phase,
        one reset in row 15's refresh read left row 15 18.6                       clears the user side only. PERIOD is checked at              por_n and rst_n in either order, every interval exactly P)
        us between write-backs. PERIOD was not checked.                           elaboration. ``refresh_margin`` is min(retention / 2, 10     and ``refresh_margin``; ``tests/period.test``.

@@ -585,9 +585,9 @@ points and 7910 Newton iterations, 125 s of it in device loads. Of about
 edge and 30 at the 0.5 ns step limit in between. KLU, ``maxord=3`` and
 ``newtrunc`` left the points and iterations as they were, and a 2 ns step
 limit saved 5% of the iterations. The time thus follows the number of
-devices. The control block had about 900 of the macro's 3000 transistors
-and about half of the slice's, and 576 of them were its 32 sg13g2_dlhq_1
-data latches, each with its own two-inverter enable buffer.
+devices. The control block had 976 of the macro's 2713 transistors and
+about half of the slice's, and 576 of them were its 32 sg13g2_dlhq_1 data
+latches, each with its own two-inverter enable buffer.
 
 Fix, in two parts. The read and power decks run both sense-enable modes in
 one run each, the self-timed half after the SAE-pin half with SELF_TIMED

@@ -100,14 +100,16 @@ The bit cell is larger than the 2.5 × 3 µm planned. Its transistors would fit,
 
 Every bench that instantiates `andret_column` or `andret_row` simulates their netlists extracted by signoff
 (capacitance only), and their estimated wire loads are gone. What stays schematic is the control block, the replica column, the
-predecoders, the slice's 15 load columns (row-0 cells and periphery) and the wire loads of those parts.
+predecoders, the slice's 15 load columns (row-0 cells and periphery) and the wire loads of those parts. Every slice
+deck writes one bit to all 15 load columns, so they share one read bitline node and one sense amplifier instance
+with m=15, beside 14 copies of its local reference MIM, which ngspice's m= does not multiply.
 
 ## 3 Results
 
-Every figure below was made by one run of `.ci/run` in a fresh clone of commit 153c46a on 2026-12-26, with HOME
-empty: `make check`, then `signoff run` on `signoff/andret.toml` and `signoff/slice.toml`. It ended SIGNOFF OPEN
-for `andret`, whose only open item is the pending own row `selftimed_power`, and SIGNOFF PASS for `slice`. It took
-220.7 CPU-minutes and 31 min 32 s on 8 cores, against the plan's 210 CPU-minutes and 30 minutes. Every bench that
+Every figure below was made by one run of `.ci/run` in a fresh clone of commit 2acb669 on 2026-12-26, with HOME
+empty: `make check`, then `signoff run` on `signoff/andret.toml` and `signoff/slice.toml` side by side. It ended
+SIGNOFF PASS for both. It took 167.7 CPU-minutes and 22 min 55 s on 8 cores, against the plan's 210 CPU-minutes and
+30 minutes. Every bench that
 instantiates `andret_column` or `andret_row` simulated their netlists extracted from the drawn layout (capacitance
 only), and the rest of the macro or slice as schematic with estimated wire loads. The amplifier's offset comes from
 the amplifier alone, as schematic, and the model rows from the model with tables from the extracted column. The
@@ -120,11 +122,11 @@ rows are listed in the following table, and every row at every corner, with its 
 | pattern              | 0 bit errors   | 0, 0, 0, 0, 0 of 1392 bits | tt, ss_cold, ff_hot, sf_cold, fs_hot |
 | retention            | 0 read errors  | 0 | ff_hot, 10 µs |
 | retention_40us       | 0 read errors  | 0 (stretch) | ff_hot, 40 µs |
-| read_access          | ≤ 4 ns         | 2.39 ns (2.40 ns at 125 °C) | ss_cold, −40 °C |
-| read_access_stretch  | ≤ 2.5 ns       | 2.39 ns (stretch) | ss_cold, −40 °C |
+| read_access          | ≤ 4 ns         | 2.41 ns (2.40 ns at 125 °C) | ss_cold, −40 °C |
+| read_access_stretch  | ≤ 2.5 ns       | 2.41 ns (stretch) | ss_cold, −40 °C |
 | write_one_settle     | ≤ 60 mV        | 0.001 mV | ss_cold |
 | column_mismatch      | 0 read errors  | 0 and 0 in 30 samples each | ff_hot, ss_cold |
-| power                | ≤ 200 µW       | 199.7 µW (179.9 VDD, 19.7 VPP); 58.6 µW with refresh only | tt, SAE-pin mode |
+| power                | ≤ 200 µW       | 176.1 µW (156.2 VDD, 19.9 VPP); 46.9 µW with refresh only | tt, SAE-pin mode |
 | model_droop          | ≤ 25 mV        | 1.32 mV (worst) | every corner, model against extracted column |
 | refresh_bench        | 0 errors       | 0 | model, Icarus |
 | refresh_reset        | 0 unknown outputs | 0 | Icarus |
@@ -132,22 +134,24 @@ rows are listed in the following table, and every row at every corner, with its 
 | flow_slack_fast      | ≥ 0 ns         | 0.112 ns | fast library, 5% derate |
 | flow_violations      | 0              | 0 | routed controller |
 | sense_window         | ≥ 1.5 ns       | 1.82 ns | ss_cold, −40 and 125 °C |
-| sense_window_long    | ≤ 2.6 ns       | 2.48 ns | tt, ff_hot, sf_cold, fs_hot |
+| sense_window_long    | ≤ 2.6 ns       | 2.47 ns | tt, ff_hot, sf_cold, fs_hot |
 | strobe_ratio (_slow) | ≥ 1.3          | 1.70 (worst) | every corner |
-| wbl_release (_slow)  | ≤ 50 mV        | 1.57 mV (worst) | every corner |
-| sense_input (_slow)  | ≥ 59 mV        | 73.6 mV (worst) | every corner |
+| wbl_release (_slow)  | ≤ 50 mV        | 1.58 mV (worst) | every corner |
+| sense_input (_slow)  | ≥ 59 mV        | 72.0 mV (worst) | every corner |
 | sense_offset         | within ±29 mV  | −27.0 to +24.8 mV (3σ about the mean, 30 samples) | tt, schematic |
-| sense_input_hold     | ≥ 59 mV        | 95.0 mV | ff_hot, 10 µs |
-| zero_kick            | ≥ 50 mV        | 167 mV | ff_hot, 10 µs |
-| powerup_wordlines    | ≤ 100 mV       | 2.04 mV (worst) | tt, ss_cold, both orders |
+| sense_input_hold     | ≥ 59 mV        | 92.6 mV | ff_hot, 10 µs |
+| zero_kick            | ≥ 50 mV        | 166 mV | ff_hot, 10 µs |
+| powerup_wordlines    | ≤ 100 mV       | 2.12 mV (worst) | tt, ss_cold, both orders |
 | powerup_access       | 0 read errors  | 0 | tt, ss_cold, both orders |
 | refresh_margin       | ≥ 0 µs         | 0.4 µs | ff_hot, fs_hot, model |
-| wwl_unselected       | ≤ 250 mV       | 186.5 mV (worst) | every corner, ff_hot worst |
+| wwl_unselected       | ≤ 250 mV       | 188.2 mV (worst) | every corner, ff_hot worst |
+| data_setup           | ≤ 0.5 ns       | −0.004 ns (worst) | ss_cold, ff_hot, schematic |
+| data_hold            | ≤ 0.5 ns       | 0.151 ns (worst) | ss_cold, ff_hot, schematic |
 | selftimed_read (_slow) | 0 read errors | 0 | every corner, ss_cold at −40 and 125 °C |
-| selftimed_input (_slow) | ≥ 59 mV     | 73.6 mV (worst) | every corner, ss_cold at −40 and 125 °C |
+| selftimed_input (_slow) | ≥ 59 mV     | 72.8 mV (worst) | every corner, ss_cold at −40 and 125 °C |
 | selftimed_clk_to_q   | ≤ 3.0 ns       | 1.75 ns (1.28 ns at ff_hot) | tt, ff_hot |
-| selftimed_spread     | ≥ 59 mV        | 81.6 mV (86.3 mV at ff_hot) | ss_cold, ff_hot |
-| selftimed_power      | ≤ 200 µW       | 204.3 µW, **missed, pending** | tt, self-timed mode |
+| selftimed_spread     | ≥ 59 mV        | 81.6 mV (93.0 mV at ff_hot) | ss_cold, ff_hot |
+| selftimed_power      | ≤ 200 µW       | 180.0 µW | tt, self-timed mode |
 | column_reads         | 0 read errors  | 0 | tt, ss_cold, ff_hot |
 | column_input         | ≥ 59 mV        | 78.2 mV (worst) | tt, ss_cold, ff_hot |
 | row_wwl_rise         | ≤ 1 ns         | 0.34 ns (worst) | tt, ss_cold, ff_hot |
@@ -161,18 +165,18 @@ findings, given in the following table from the same run.
 
 | Figure                                   | Value      | Corner          | Bench      |
 |------------------------------------------|------------|-----------------|------------|
-| highest unselected RWL                   | 94 mV | ff_hot (worst) | pattern |
-| highest unselected WWL                   | 186 mV | ff_hot (worst) | pattern |
+| highest unselected RWL                   | 91 mV | ff_hot (worst) | pattern |
+| highest unselected WWL                   | 188 mV | ff_hot (worst) | pattern |
 | VREF sag at SAE                          | 119 mV | ff_hot (worst) | pattern |
-| one's droop over a 10 µs hold            | 64.9 mV | ff_hot | retention |
-| zero's rise over a 10 µs hold            | 44.8 mV | ff_hot | retention |
-| zero's peak SN while RWL is high         | 14.9 mV | ff_hot, 10 µs | retention |
+| one's droop over a 10 µs hold            | 63.6 mV | ff_hot | retention |
+| zero's rise over a 10 µs hold            | 44.2 mV | ff_hot | retention |
+| zero's peak SN while RWL is high         | 15.0 mV | ff_hot, 10 µs | retention |
 | MR's threshold (100 nA × W/L, VDS = VDD) | 232 mV | ff_hot | retention |
-| one's droop over a 40 µs hold            | 188 mV | ff_hot | retention |
+| one's droop over a 40 µs hold            | 185 mV | ff_hot | retention |
 | CLK 50% to Q 50%, SAE-pin mode           | 3.38 to 3.87 ns | ff_hot to ss_cold, −40 °C | read |
 | CLK 50% to Q 50%, self-timed             | 1.28 to 2.84 ns | ff_hot to ss_cold, −40 °C | read |
-| worst zero margin at SAEG                | 114 mV | ff_hot, self-timed | read |
-| worst column input differential, 30 samples | 93.8 mV (76.4 mV) | ff_hot (ss_cold) | column_mc |
+| worst zero margin at SAEG                | 126 mV | ff_hot, SAE-pin mode | read |
+| worst column input differential, 30 samples | 93.1 mV (74.6 mV) | ff_hot (ss_cold) | column_mc |
 | replica's RDEN-to-DONE spread (σ), 30 samples | 3.5 ps (11.9 ps) | ff_hot (ss_cold) | spread |
 
 The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV (schematic, CI run of a6d58fc) once the
@@ -185,41 +189,45 @@ bump would cost 3.4 mV over 10 µs, a tenth of the one's margin after a 10 µs h
 corner. The mend, a wider spacing of the two lines or a shield between them, is left to the dense core, which
 redraws the wordlines.
 
-The self-timed mode reads correctly at every corner and gives 1.0 to 2.1 ns less CLK to Q than the SAE-pin mode,
-but at the power bench's pattern it draws 204.3 µW, 4.3 µW over the specification's 200 µW, because the replica's
-wordline, bitline and DONE swing on every read. Three attempts to bring it under are recorded in `doc/failures.rst`,
-note 20, and `selftimed_power` stands in `signoff/pending`. The SAE-pin mode, which every row of the specification
-covers, keeps 0.3 µW to the limit.
+The self-timed mode reads correctly at every corner and gives 1.0 to 2.1 ns less CLK to Q than the SAE-pin mode.
+At the power bench's pattern it draws 180.0 µW against the SAE-pin mode's 176.1 µW, the difference being mostly the
+replica's wordline, bitline and DONE, which swing on every read. Both modes lost about 24 µW when the data bits moved
+from the kit's latches, each with its own enable buffer, to the project's own latch on shared enables
+(`doc/failures.rst`, note 22). The read deck prints the self-timed reads' input differentials but not their margins
+at SAEG.
 
 The CPU time of each bench in that run is given in the following table, as the sum of the wall times of its
-single-thread runs on 8 cores (from each run's deck and log file times), against the plan's budget for one run.
+single-thread runs (from each run's folder file times), against the plan's budget for one run. The two
+configurations ran side by side on the 8 cores, so a run's wall time may exceed its CPU time where more than 8 ran
+at once.
 
 | Bench      | Runs | Each (min) | All (min) | Budget each (min) |
 |------------|------|------------|-----------|-------------------|
-| pattern    |    5 |      26.42 |     132.1 |                20 |
-| power      |    2 |       4.20 |       8.4 |                 4 |
-| retention  |    2 |       6.52 |      13.0 |                 6 |
-| read       |   12 |       1.86 |      22.3 |                 2 |
-| write      |    1 |       1.05 |       1.1 |                 2 |
-| powerup    |    4 |       1.40 |       5.6 |                 1 |
-| column_mc  |   60 |       0.34 |      20.3 |               0.4 |
-| spread     |    2 |       1.54 |       3.1 |               2.5 |
+| pattern    |    5 |      21.05 |     105.2 |                20 |
+| power      |    1 |       5.47 |       5.5 |                 4 |
+| retention  |    2 |       4.33 |       8.7 |                 6 |
+| read       |    6 |       1.93 |      11.6 |                 2 |
+| write      |    1 |       0.68 |       0.7 |                 2 |
+| powerup    |    4 |       0.83 |       3.3 |                 1 |
+| column_mc  |   60 |       0.30 |      18.0 |               0.4 |
+| spread     |    2 |       1.32 |       2.6 |               2.5 |
 | sa_offset  |   30 |       0.05 |       1.4 |                   |
-| model      |    5 |       1.50 |       7.5 |                   |
-| refresh    |    1 |       0.23 |       0.2 |                   |
-| flow       |    1 |       1.07 |       1.1 |                   |
+| setup      |    2 |       0.34 |       0.7 |                   |
+| model      |    5 |       1.17 |       5.8 |                 3 |
+| refresh    |    1 |       0.22 |       0.2 |                   |
+| flow       |    1 |       1.10 |       1.1 |                   |
 
-The whole run is over the plan's 210 CPU-minutes and 30 minutes, and this stands in `signoff/pending` as
-`bench_budgets`. At 220.7 CPU-minutes a 2-core machine needs at least 110 minutes against CI's 120, and no
-2-core run was made. The self-timed rows doubled the read runs from 6 to 12 (22.3 CPU-minutes against 9.8 in the CI
-run of ece5fe2) and added the spread bench and a second power run. The mismatch bench was cut from 43.1 to 20.3 CPU-minutes by reading its
-columns at the edges of the macro's sense window instead of each sample's own window from the slice
-(`doc/failures.rst`, note 18). The same tree's run before that fix (commit ab3c996, whose model and spread benches
-stopped on a cell-list slip, note 21) took 191.3 CPU-minutes and 26 min 13 s, with each simulation bench 9 to 14%
-faster than in this run, so the machine's own spread between runs is about the size of the remaining excess. The pattern
-bench stays the largest item, at 26.4 CPU-minutes a corner against 20, after the attempts of `doc/failures.rst`,
-notes 9 and 12. In the last 4 minutes only the self-timed power run was left, so the wall time is set by the order
-in which signoff takes the runs as much as by their sum.
+The whole run is within the plan's 210 CPU-minutes and 30 minutes. At 167.7 CPU-minutes a 2-core machine needs at
+least 84 minutes against CI's 120, and no 2-core run was made. The run before, of commit 153c46a, took 220.7
+CPU-minutes and 31 min 32 s. Four changes brought it down (`doc/failures.rst`, notes 22 and 23). The read and power
+decks run both sense-enable modes in one run each, so the read bench has 6 runs in place of 12 and the power bench
+one in place of two. The data latches are the project's own, at 10 transistors against the kit latch's 18, which cut
+the control block from 976 to 724 transistors. The slice's 15 load columns are one bitline node and one
+amplifier instance, since every slice deck writes one bit to all of them. The two configurations run side by side.
+The pattern bench is still above its own budget, at 21.1 CPU-minutes a corner against 20, and the power bench's
+single run of both modes at 5.5 against 4 for one mode, and both stand in `signoff/pending` as `bench_budgets`. The
+pattern bench's time follows the macro's transistor count: its time points gather at the clock edges and its device
+loads take 85% of the run (note 22).
 
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
 (before the self-timed mode), and are recorded in `doc/crossings.rst`; none failed.
