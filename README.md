@@ -217,8 +217,10 @@ at once.
 | refresh    |    1 |       0.22 |       0.2 |                   |
 | flow       |    1 |       1.10 |       1.1 |                   |
 
-The whole run is within the plan's 210 CPU-minutes and 30 minutes. At 167.7 CPU-minutes a 2-core machine needs at
-least 84 minutes against CI's 120, and no 2-core run was made. The run before, of commit 153c46a, took 220.7
+The whole run is within the plan's 210 CPU-minutes and 30 minutes. A second fresh-clone `.ci/run`, of commit
+59c5d9c (the same circuits and benches, with this documentation), was held to two cores (`taskset -c 0,1`, so make's
+JOBS was 2) and also ended SIGNOFF PASS for both configurations, with 199 passed, in 173.2 CPU-minutes and
+87 min 15 s against CI's 120 minutes. The run before, of commit 153c46a, took 220.7
 CPU-minutes and 31 min 32 s. Four changes brought it down (`doc/failures.rst`, notes 22 and 23). The read and power
 decks run both sense-enable modes in one run each, so the read bench has 6 runs in place of 12 and the power bench
 one in place of two. The data latches are the project's own, at 10 transistors against the kit latch's 18, which cut
@@ -308,7 +310,7 @@ The commands are listed in the following table.
 | Command          | What it does                                                                        |
 |------------------|-------------------------------------------------------------------------------------|
 | `make pattern`   | main job, the pattern bench on the whole macro at typical                           |
-| `make check`     | test command: draws the slice, regenerates netlists and decks, runs `tests/`, then `signoff run` on every configuration in `signoff/` |
+| `make check`     | test command: draws the slice, regenerates netlists and decks, runs `tests/`, then `signoff run` on every configuration in `signoff/`, side by side, each log printed whole once all have ended |
 | `make crossings` | outside CI: each block's shortest bench at the range crossings of `benches/crossings.toml`, logs in `build/crossings/` |
 | `make logic`     | the refresh controller's reset test and self-checking bench in Icarus, then its OpenROAD flow |
 | `make tables`    | the model bench at tt, and its table file copied to `model/tables_tt.txt` for the controller's bench |
