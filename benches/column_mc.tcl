@@ -6,8 +6,6 @@
 set here [file dirname [file normalize [info script]]]
 source $here/readout.tcl
 source $here/ngspice.tcl
-source $here/sense_mim.tcl
-set sense_amp_netlist [file join [file dirname $here] cells andret_sense_amp.spice]
 
 signoff_env {DIR HEADER NETLIST VDD VPP TEMP}
 
@@ -145,38 +143,32 @@ proc column_deck {} {
         lappend lines "xb$column q${column}o q$column vdrv 0 sg13g2_buf_1" "cb$column q${column}o 0 10f"
     }
 
-    # The other 14 columns' periphery, with a cell on a common read
-    # wordline written with the odd rows. They hold the same data, so their
-    # bitlines are one node and their amplifiers one instance with m=14,
-    # whose mismatch is drawn once for all 14 and spreads their kick on VREF
-    # wider than 14 separate draws would. Against 14 separate columns this
-    # cut the column deck from 26.3 to 15.2 s on one ff_hot sample, and moved
-    # its inputs by 7 mV or less. The cells and precharges stay separate,
-    # because m= on a subcircuit that the netlist defines twice stops ngspice.
-    # m= leaves the kit's MIM unmultiplied, so 13 copies of the amplifier's
-    # local reference MIM sit beside it.
+    # The other 14 columns' periphery, each on its own bitline with its
+    # wire and a cell on a common read wordline written with the odd rows,
+    # so each amplifier has its own mismatch draw.
     for {set c 2} {$c < 16} {incr c} {
-        lappend lines "xload$c wwlo nrwl dl lrbl lsn$c 0 andret_bitcell"
-        lappend lines "xlpc$c pchb lrbl vdd andret_precharge"
+        lappend lines "xload$c wwlo nrwl dl lrbl$c lsn$c 0 andret_bitcell"
+        lappend lines "xlpc$c pchb lrbl$c vdd andret_precharge"
+        lappend lines "xlsa$c saeg lrbl$c vref lvrefl$c lq$c vdd 0 andret_sense_amp"
+        lappend lines "clrbl$c lrbl$c 0 12f"
     }
-    lappend lines "xlsa  saeg lrbl vref lvrefl lq vdd 0 andret_sense_amp m=14"
-    lappend lines [mim_copies $::sense_amp_netlist lcr lvrefl 0 14]
-    lappend lines "clrbl lrbl 0 [expr {14 * 12}]f"
 
     # The holds are quiet, so the step limit is long. The reads are held
     # to their edges by the sources' breakpoints and the truncation error.
     # With a 0.1 ns first step, ss_cold sample 8 stopped in the supply ramp
     # with a time step too small on VREF. 0.01 ns took all 60 samples through.
-    # With the other amplifiers as one instance, ff_hot sample 21 stopped the
-    # same way in its fourth read after a 1 us step limit, and 0.5 us took it
-    # through.
+    # With a 1 us step limit, ff_hot sample 21 of an earlier form of this
+    # deck stopped the same way in its fourth read, and 0.5 us took it
+    # through. With every amplifier its own instance, ff_hot samples 21 and
+    # 24 stopped the same way at 0.5 us as the second reads began, and
+    # 0.2 us took them through.
     set probes {}
     foreach column {a b} {
         lappend probes v(q$column) v(x$column.rbl) v(x$column.vrefl) v(x$column.xsa_outa) v(x$column.xsa_outb)
         foreach row $order { lappend probes v(x$column.sn$row) }
     }
     lappend lines ".save v(vdd) v(saeg) v(vref) [join $probes] [join [lmap row $order {string cat v(rwl$row)}]]"
-    lappend lines ".tran 0.01n ${stop}n 0 0.5u uic"
+    lappend lines ".tran 0.01n ${stop}n 0 0.2u uic"
 
     # supplies up at reltol 1e-4, as in the slice decks
     lappend lines ".control" "stop when time > 11n" "run" "option reltol=1e-3" "delete all" "resume"

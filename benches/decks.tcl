@@ -77,14 +77,13 @@ proc drivers {out names sequence} {
 proc mode_driver {out sequence} {
     global core_rise
     if {[has_timed $sequence]} {
-        puts $out "xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1"
-        puts $out "vself_timed self_timed_s 0 pwl([pwl [events $sequence self_timed]])"
-        puts $out ""
-        return
+        set source [pwl [events $sequence self_timed]]
+    } else {
+        puts $out ".param self_timed=0"
+        set source "$core_rise {vdd*(1-self_timed)}"
     }
-    puts $out ".param self_timed=0"
     puts $out "xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1"
-    puts $out "vself_timed self_timed_s 0 pwl($core_rise {vdd*(1-self_timed)})"
+    puts $out "vself_timed self_timed_s 0 pwl($source)"
     puts $out ""
 }
 
@@ -433,7 +432,6 @@ macro_deck power.sp "macro power at 50 MHz, alternating write and read" $power {
 
 proc slice_deck {file text sequence body} {
     global here sn rbl vrefl latch
-    uniform_loads $sequence
     set out [open $here/$file w]
     header $out $file $text
     includes $out {andret_slice.spice}
@@ -502,7 +500,7 @@ slice_deck read.sp "read access in both sense-enable modes and WBL release" $rea
     puts $out ".save v(clk) v(vdd) v(vref) v(sae) v(q0) $sn $rbl $vrefl $latch v(xdut.saeg) v(xdut.rwl0)"
     puts $out ".save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)"
     puts $out ".save v(xdut.xrep.rrwl) v(xdut.xrep.rrbl) v(xdut.done)"
-    puts $out ".save v(xdut.lrbl) v(xdut.lq)"
+    puts $out ".save v(xdut.lrbl1) v(xdut.lq1)"
     puts $out ".tran 0.1n [expr {([llength $sequence] + 1) * 20}]n 0 0.5n uic"
     puts $out ""
     puts $out ".control"

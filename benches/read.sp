@@ -79,7 +79,7 @@ cbq0 q0_o 0 10f
 .save v(clk) v(vdd) v(vref) v(sae) v(q0) v(xdut.xcol.sn0) v(xdut.xcol.rbl) v(xdut.xcol.vrefl) v(xdut.xcol.xsa_outa) v(xdut.xcol.xsa_outb) v(xdut.saeg) v(xdut.rwl0)
 .save v(xdut.xcol.wbl) v(xdut.wren) v(xdut.pa0) v(xdut.pa3) v(xdut.pb0) v(xdut.pb3)
 .save v(xdut.xrep.rrwl) v(xdut.xrep.rrbl) v(xdut.done)
-.save v(xdut.lrbl) v(xdut.lq)
+.save v(xdut.lrbl1) v(xdut.lq1)
 .tran 0.1n 300n 0 0.5n uic
 
 .control

@@ -210,18 +210,3 @@ proc expected_q {sequence} {
     }
     return $found
 }
-
-# The slice's columns 1 to 15 share one read bitline and one amplifier
-# instance, so every word that a slice deck writes must hold the same bit
-# in each of them.
-proc uniform_loads {sequence} {
-    foreach entry $sequence {
-        lassign $entry op address data
-        if {$op ni {W B}} continue
-        set loads [expr {($data >> 1) & 0x7FFF}]
-        if {$loads != 0 && $loads != 0x7FFF} {
-            error "a slice deck writes [format 0x%04X $data], whose bits 1 to 15 differ"
-        }
-    }
-    return $sequence
-}

@@ -79,14 +79,17 @@ set lead_ns [expr {max(0.0, $nominal - $earliest)}]
 set levels [read_values [simulate hold [deck_body hold]] {one_after zero_after}]
 set early_window_ns [expr {$window_ns - $lead_ns}]
 set names [concat [read_names 4] [input_names 4] {window_0 window_1 window_2 window_3}]
-set pin_ns [expr {$early_window_ns - 0.25}]
-foreach pass {first second} {
+proc column_run {pass pin_ns} {
+    global rwl_delay_ns levels names
     set values [read_values [simulate column_$pass [column_reads $rwl_delay_ns $pin_ns \
         [dict get $levels one_after] [dict get $levels zero_after]]] $names]
-    set windows [lmap k {0 1 2 3} {dict get $values window_$k}]
-    set latest [tcl::mathfunc::max {*}$windows]
-    set pin_ns [expr {$pin_ns + $early_window_ns - $latest - 0.01}]
+    return [list $values [lmap k {0 1 2 3} {dict get $values window_$k}]]
 }
+
+set pin_ns [expr {$early_window_ns - 0.25}]
+lassign [column_run first $pin_ns] values windows
+set pin_ns [expr {$pin_ns + $early_window_ns - [tcl::mathfunc::max {*}$windows] - 0.01}]
+lassign [column_run second $pin_ns] values windows
 set earliest_window [windows_at_edge $windows $early_window_ns]
 lassign [judge_reads $values {1 0 1 0} $vdd] errors margin
 set input [lindex [judge_reads [at_inputs $values 4] {1 0 1 0} $vdd] 1]

@@ -2,9 +2,6 @@
 # spread_parts.tcl    mismatch header, statistics and the early column read
 # ---------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] sense_mim.tcl]
-set sense_amp_netlist [file join [file dirname [file dirname [file normalize [info script]]]] cells andret_sense_amp.spice]
-
 # A corner header with each MOS library section swapped for its mismatch
 # section and the simulator seed set, so one sample's draw is fixed.
 proc mismatch_header {text seed} {
@@ -64,10 +61,8 @@ proc windows_at_edge {windows edge_ns} {
 # SAE pin pin_ns after RWL, every cell started at its level. The other rows
 # hold a checkerboard. The other 15 columns are loaded as in the macro:
 # their amplifiers on VREF and SAEG, which comes from the control block's
-# sense gate, and a cell each on their bitlines, reading ones in the first
-# two reads and zeros in the last two. Their bitlines are one node and their
-# amplifiers one instance with m=15, beside 14 copies of its local
-# reference MIM, which m= leaves unmultiplied.
+# sense gate, and two cells each on their own bitlines, reading ones in the
+# first two reads and zeros in the last two.
 proc column_reads {delay_ns pin_ns one zero} {
     if {$pin_ns <= 0} {
         error "SAE pin at $pin_ns ns is not after RWL"
@@ -121,15 +116,13 @@ proc column_reads {delay_ns pin_ns one zero} {
         lappend lines ".ic v(xdut.sn$row)=[expr {$row % 2 ? $zero : $one}]"
     }
 
-    # the other 15 columns
+    # the other 15 columns, each on its own bitline with its wire
     for {set c 1} {$c < 16} {incr c} {
-        lappend lines "xlda$c lo rwla lo lrbl lsna$c 0 andret_bitcell" "xldb$c lo rwlb lo lrbl lsnb$c 0 andret_bitcell"
-        lappend lines "xlpc$c pchb lrbl vdd andret_precharge"
+        lappend lines "xlda$c lo rwla lo lrbl$c lsna$c 0 andret_bitcell" "xldb$c lo rwlb lo lrbl$c lsnb$c 0 andret_bitcell"
+        lappend lines "xlpc$c pchb lrbl$c vdd andret_precharge"
+        lappend lines "xlsa$c saeg lrbl$c vref lvrefl$c lq$c vdd 0 andret_sense_amp" "clrbl$c lrbl$c 0 12f"
         lappend lines ".ic v(lsna$c)=$one v(lsnb$c)=$zero"
     }
-    lappend lines "xlsa saeg lrbl vref lvrefl lq vdd 0 andret_sense_amp m=15"
-    lappend lines [mim_copies $::sense_amp_netlist lcr lvrefl 0 15]
-    lappend lines "clrbl lrbl 0 [expr {15 * 12}]f"
 
     lappend lines ".option method=trap klu"
     lappend lines ".save v(vdd) v(q) v(saeg) v(vref) v(xdut.rbl) v(xdut.vrefl) v(xdut.xsa_outa) v(xdut.xsa_outb)\

@@ -88,101 +88,113 @@ cwwl15 wwl15 VSS 21.6f
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pchb wden saeg dq0 VREF Q0 VDD VSS andret_column
 cdq0 dq0 VSS 6.0f
 
-* columns 1 to 15: the row-0 cell and the periphery of each, each
-* written from its own registered data bit. Every slice deck writes the
-* same data to bits 1 to 15, so their read bitlines are one node and
-* their amplifiers one instance with m=15. m= leaves the kit's MIM
-* unmultiplied, so 14 copies of the local reference MIM sit beside it.
-xload1 wwl0 rwl0 lwbl1 lrbl lsn1 VSS andret_bitcell
-xlpc1 pchb lrbl VDD andret_precharge
+* columns 1 to 15: the row-0 cell and the periphery of each, on its own
+* bitlines as in the macro, each bitline with its wire load, and each
+* written from its own registered data bit
+xload1 wwl0 rwl0 lwbl1 lrbl1 lsn1 VSS andret_bitcell
+xlpc1 pchb lrbl1 VDD andret_precharge
+xlsa1 saeg lrbl1 VREF lvrefl1 lq1 VDD VSS andret_sense_amp
 xlwd1 dq1 wden lwbl1 VDD VSS andret_write_driver
 clwbl1 lwbl1 VSS 12.0f
+clrbl1 lrbl1 VSS 12.0f
 cdq1 dq1 VSS 6.0f
-xload2 wwl0 rwl0 lwbl2 lrbl lsn2 VSS andret_bitcell
-xlpc2 pchb lrbl VDD andret_precharge
+xload2 wwl0 rwl0 lwbl2 lrbl2 lsn2 VSS andret_bitcell
+xlpc2 pchb lrbl2 VDD andret_precharge
+xlsa2 saeg lrbl2 VREF lvrefl2 lq2 VDD VSS andret_sense_amp
 xlwd2 dq2 wden lwbl2 VDD VSS andret_write_driver
 clwbl2 lwbl2 VSS 12.0f
+clrbl2 lrbl2 VSS 12.0f
 cdq2 dq2 VSS 6.0f
-xload3 wwl0 rwl0 lwbl3 lrbl lsn3 VSS andret_bitcell
-xlpc3 pchb lrbl VDD andret_precharge
+xload3 wwl0 rwl0 lwbl3 lrbl3 lsn3 VSS andret_bitcell
+xlpc3 pchb lrbl3 VDD andret_precharge
+xlsa3 saeg lrbl3 VREF lvrefl3 lq3 VDD VSS andret_sense_amp
 xlwd3 dq3 wden lwbl3 VDD VSS andret_write_driver
 clwbl3 lwbl3 VSS 12.0f
+clrbl3 lrbl3 VSS 12.0f
 cdq3 dq3 VSS 6.0f
-xload4 wwl0 rwl0 lwbl4 lrbl lsn4 VSS andret_bitcell
-xlpc4 pchb lrbl VDD andret_precharge
+xload4 wwl0 rwl0 lwbl4 lrbl4 lsn4 VSS andret_bitcell
+xlpc4 pchb lrbl4 VDD andret_precharge
+xlsa4 saeg lrbl4 VREF lvrefl4 lq4 VDD VSS andret_sense_amp
 xlwd4 dq4 wden lwbl4 VDD VSS andret_write_driver
 clwbl4 lwbl4 VSS 12.0f
+clrbl4 lrbl4 VSS 12.0f
 cdq4 dq4 VSS 6.0f
-xload5 wwl0 rwl0 lwbl5 lrbl lsn5 VSS andret_bitcell
-xlpc5 pchb lrbl VDD andret_precharge
+xload5 wwl0 rwl0 lwbl5 lrbl5 lsn5 VSS andret_bitcell
+xlpc5 pchb lrbl5 VDD andret_precharge
+xlsa5 saeg lrbl5 VREF lvrefl5 lq5 VDD VSS andret_sense_amp
 xlwd5 dq5 wden lwbl5 VDD VSS andret_write_driver
 clwbl5 lwbl5 VSS 12.0f
+clrbl5 lrbl5 VSS 12.0f
 cdq5 dq5 VSS 6.0f
-xload6 wwl0 rwl0 lwbl6 lrbl lsn6 VSS andret_bitcell
-xlpc6 pchb lrbl VDD andret_precharge
+xload6 wwl0 rwl0 lwbl6 lrbl6 lsn6 VSS andret_bitcell
+xlpc6 pchb lrbl6 VDD andret_precharge
+xlsa6 saeg lrbl6 VREF lvrefl6 lq6 VDD VSS andret_sense_amp
 xlwd6 dq6 wden lwbl6 VDD VSS andret_write_driver
 clwbl6 lwbl6 VSS 12.0f
+clrbl6 lrbl6 VSS 12.0f
 cdq6 dq6 VSS 6.0f
-xload7 wwl0 rwl0 lwbl7 lrbl lsn7 VSS andret_bitcell
-xlpc7 pchb lrbl VDD andret_precharge
+xload7 wwl0 rwl0 lwbl7 lrbl7 lsn7 VSS andret_bitcell
+xlpc7 pchb lrbl7 VDD andret_precharge
+xlsa7 saeg lrbl7 VREF lvrefl7 lq7 VDD VSS andret_sense_amp
 xlwd7 dq7 wden lwbl7 VDD VSS andret_write_driver
 clwbl7 lwbl7 VSS 12.0f
+clrbl7 lrbl7 VSS 12.0f
 cdq7 dq7 VSS 6.0f
-xload8 wwl0 rwl0 lwbl8 lrbl lsn8 VSS andret_bitcell
-xlpc8 pchb lrbl VDD andret_precharge
+xload8 wwl0 rwl0 lwbl8 lrbl8 lsn8 VSS andret_bitcell
+xlpc8 pchb lrbl8 VDD andret_precharge
+xlsa8 saeg lrbl8 VREF lvrefl8 lq8 VDD VSS andret_sense_amp
 xlwd8 dq8 wden lwbl8 VDD VSS andret_write_driver
 clwbl8 lwbl8 VSS 12.0f
+clrbl8 lrbl8 VSS 12.0f
 cdq8 dq8 VSS 6.0f
-xload9 wwl0 rwl0 lwbl9 lrbl lsn9 VSS andret_bitcell
-xlpc9 pchb lrbl VDD andret_precharge
+xload9 wwl0 rwl0 lwbl9 lrbl9 lsn9 VSS andret_bitcell
+xlpc9 pchb lrbl9 VDD andret_precharge
+xlsa9 saeg lrbl9 VREF lvrefl9 lq9 VDD VSS andret_sense_amp
 xlwd9 dq9 wden lwbl9 VDD VSS andret_write_driver
 clwbl9 lwbl9 VSS 12.0f
+clrbl9 lrbl9 VSS 12.0f
 cdq9 dq9 VSS 6.0f
-xload10 wwl0 rwl0 lwbl10 lrbl lsn10 VSS andret_bitcell
-xlpc10 pchb lrbl VDD andret_precharge
+xload10 wwl0 rwl0 lwbl10 lrbl10 lsn10 VSS andret_bitcell
+xlpc10 pchb lrbl10 VDD andret_precharge
+xlsa10 saeg lrbl10 VREF lvrefl10 lq10 VDD VSS andret_sense_amp
 xlwd10 dq10 wden lwbl10 VDD VSS andret_write_driver
 clwbl10 lwbl10 VSS 12.0f
+clrbl10 lrbl10 VSS 12.0f
 cdq10 dq10 VSS 6.0f
-xload11 wwl0 rwl0 lwbl11 lrbl lsn11 VSS andret_bitcell
-xlpc11 pchb lrbl VDD andret_precharge
+xload11 wwl0 rwl0 lwbl11 lrbl11 lsn11 VSS andret_bitcell
+xlpc11 pchb lrbl11 VDD andret_precharge
+xlsa11 saeg lrbl11 VREF lvrefl11 lq11 VDD VSS andret_sense_amp
 xlwd11 dq11 wden lwbl11 VDD VSS andret_write_driver
 clwbl11 lwbl11 VSS 12.0f
+clrbl11 lrbl11 VSS 12.0f
 cdq11 dq11 VSS 6.0f
-xload12 wwl0 rwl0 lwbl12 lrbl lsn12 VSS andret_bitcell
-xlpc12 pchb lrbl VDD andret_precharge
+xload12 wwl0 rwl0 lwbl12 lrbl12 lsn12 VSS andret_bitcell
+xlpc12 pchb lrbl12 VDD andret_precharge
+xlsa12 saeg lrbl12 VREF lvrefl12 lq12 VDD VSS andret_sense_amp
 xlwd12 dq12 wden lwbl12 VDD VSS andret_write_driver
 clwbl12 lwbl12 VSS 12.0f
+clrbl12 lrbl12 VSS 12.0f
 cdq12 dq12 VSS 6.0f
-xload13 wwl0 rwl0 lwbl13 lrbl lsn13 VSS andret_bitcell
-xlpc13 pchb lrbl VDD andret_precharge
+xload13 wwl0 rwl0 lwbl13 lrbl13 lsn13 VSS andret_bitcell
+xlpc13 pchb lrbl13 VDD andret_precharge
+xlsa13 saeg lrbl13 VREF lvrefl13 lq13 VDD VSS andret_sense_amp
 xlwd13 dq13 wden lwbl13 VDD VSS andret_write_driver
 clwbl13 lwbl13 VSS 12.0f
+clrbl13 lrbl13 VSS 12.0f
 cdq13 dq13 VSS 6.0f
-xload14 wwl0 rwl0 lwbl14 lrbl lsn14 VSS andret_bitcell
-xlpc14 pchb lrbl VDD andret_precharge
+xload14 wwl0 rwl0 lwbl14 lrbl14 lsn14 VSS andret_bitcell
+xlpc14 pchb lrbl14 VDD andret_precharge
+xlsa14 saeg lrbl14 VREF lvrefl14 lq14 VDD VSS andret_sense_amp
 xlwd14 dq14 wden lwbl14 VDD VSS andret_write_driver
 clwbl14 lwbl14 VSS 12.0f
+clrbl14 lrbl14 VSS 12.0f
 cdq14 dq14 VSS 6.0f
-xload15 wwl0 rwl0 lwbl15 lrbl lsn15 VSS andret_bitcell
-xlpc15 pchb lrbl VDD andret_precharge
+xload15 wwl0 rwl0 lwbl15 lrbl15 lsn15 VSS andret_bitcell
+xlpc15 pchb lrbl15 VDD andret_precharge
+xlsa15 saeg lrbl15 VREF lvrefl15 lq15 VDD VSS andret_sense_amp
 xlwd15 dq15 wden lwbl15 VDD VSS andret_write_driver
 clwbl15 lwbl15 VSS 12.0f
+clrbl15 lrbl15 VSS 12.0f
 cdq15 dq15 VSS 6.0f
-xlsa saeg lrbl VREF lvrefl lq VDD VSS andret_sense_amp m=15
-xlcr1 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr2 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr3 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr4 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr5 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr6 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr7 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr8 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr9 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr10 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr11 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr12 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr13 lvrefl VSS cap_cmim w=3.0u l=3.0u
-xlcr14 lvrefl VSS cap_cmim w=3.0u l=3.0u
-clrbl lrbl VSS 180.0f
 
 .ends andret_slice

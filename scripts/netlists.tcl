@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/benches/sense_mim.tcl
 
 # Wire loads of the schematic parts are estimated at 0.2 fF/um from the
 # drawn pitches: a column 7.2 um wide and 16 cells of 3.28 um high. The drawn
@@ -127,21 +126,18 @@ puts $out "* column 0 on all 16 wordlines"
 puts $out "xcol [range wwl 16] [range rwl 16] pchb wden saeg dq0 VREF Q0 VDD VSS andret_column"
 puts $out "cdq0 dq0 VSS [load dq]"
 puts $out ""
-puts $out "* columns 1 to 15: the row-0 cell and the periphery of each, each"
-puts $out "* written from its own registered data bit. Every slice deck writes the"
-puts $out "* same data to bits 1 to 15, so their read bitlines are one node and"
-puts $out "* their amplifiers one instance with m=15. m= leaves the kit's MIM"
-puts $out "* unmultiplied, so 14 copies of the local reference MIM sit beside it."
+puts $out "* columns 1 to 15: the row-0 cell and the periphery of each, on its own"
+puts $out "* bitlines as in the macro, each bitline with its wire load, and each"
+puts $out "* written from its own registered data bit"
 for {set c 1} {$c < 16} {incr c} {
-    puts $out "xload$c wwl0 rwl0 lwbl$c lrbl lsn$c VSS andret_bitcell"
-    puts $out "xlpc$c pchb lrbl VDD andret_precharge"
+    puts $out "xload$c wwl0 rwl0 lwbl$c lrbl$c lsn$c VSS andret_bitcell"
+    puts $out "xlpc$c pchb lrbl$c VDD andret_precharge"
+    puts $out "xlsa$c saeg lrbl$c VREF lvrefl$c lq$c VDD VSS andret_sense_amp"
     puts $out "xlwd$c dq$c wden lwbl$c VDD VSS andret_write_driver"
     puts $out "clwbl$c lwbl$c VSS [load bitline]"
+    puts $out "clrbl$c lrbl$c VSS [load bitline]"
     puts $out "cdq$c dq$c VSS [load dq]"
 }
-puts $out "xlsa saeg lrbl VREF lvrefl lq VDD VSS andret_sense_amp m=15"
-puts $out [mim_copies $root/cells/andret_sense_amp.spice lcr lvrefl VSS 15]
-puts $out "clrbl lrbl VSS [load bitline 15]"
 puts $out ""
 puts $out ".ends andret_slice"
 close $out

@@ -119,19 +119,4 @@ test timed_driver {SELF_TIMED changes at the clock fall before the first timed c
     events [list [cycle I] [cycle R 0] [cycle R 0 0 0 1] [cycle I]] self_timed
 } -result {{{50 0 0} 1} {{70 0 0} 0}}
 
-test uniform_loads_slice {every slice sequence writes one bit to columns 1 to 15} -body {
-    foreach sequence [list [read_sequence] [retention_sequence] [write_sequence] [powerup_sequence] [window_sequence]] {
-        uniform_loads $sequence
-    }
-    llength [uniform_loads [read_sequence]]
-} -result 14
-
-test uniform_loads_mixed {a word whose bits 1 to 15 differ fails} -body {
-    uniform_loads [list [cycle I] [cycle W 0 0xFFFE] [cycle W 1 0x5555]]
-} -returnCodes error -result {a slice deck writes 0x5555, whose bits 1 to 15 differ}
-
-test uniform_loads_reads {reads and idle cycles carry no data to check} -body {
-    llength [uniform_loads [list [cycle I 0 0x5555] [cycle R 3 0x1234] [cycle W 0 0x0001]]]
-} -result 3
-
 cleanupTests

@@ -57,8 +57,8 @@ test column_neighbours {the other columns read ones in the first two reads and z
     list [regexp {vrwla \S+ 0 pwl\(0 \{vdd\} 21.5n \{vdd\} 21.6n 0 31.5n 0 31.6n \{vdd\} 41.5n } $deck] \
         [regexp {vrwlb \S+ 0 pwl\(0 \{vdd\} 61.5n } $deck] \
         [regexp {\.ic v\(lsna15\)=1.1 v\(lsnb15\)=0.1\n} $deck] \
-        [regexp {andret_sense_amp m=15\n} $deck] [regexp {xsense sae hi lo lo saeg } $deck]
-} -result {1 1 1 1 1}
+        [regexp -all {andret_sense_amp\n} $deck] [regexp {xsense sae hi lo lo saeg } $deck]
+} -result {1 1 1 15 1}
 
 test column_levels {even rows start at the one's level and odd rows at the zero's} -body {
     set deck [column_reads 1.5 0.8 1.1 0.1]
