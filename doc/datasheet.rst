@@ -625,17 +625,13 @@ The ``column_mismatch`` row reads whole columns with every device
 mismatched, in 30 fixed-seed samples at ff_hot and at ss_cold
 (``benches/column_mc.tcl``). Each sample writes two extracted columns, one
 with the checkerboard and one with its inverse, and reads every cell of
-both. The other 14 columns are present on VREF and SAEG as 14 precharges and
-14 cells on one read bitline, read through one sense amplifier instance with
-m=14 and 13 copies of its local reference MIM, which ngspice's m= leaves
-unmultiplied (``doc/failures.rst``, note 23), and SAEG is driven by the
-control block's own sense gate in the SAE-pin mode. The amplifiers thus see the macro's reference and
+both. The other 14 columns are present on VREF and SAEG, each as its sense
+amplifier, precharge and one cell on its own read bitline, and SAEG is
+driven by the control block's own sense gate in the SAE-pin mode. The amplifiers thus see the macro's reference and
 sense-enable loads. Those 14 columns read ones with the even rows and zeros
-with the odd rows. Their amplifiers share one mismatch draw, so their kick
-on VREF spreads wider over the samples than 14 separate draws would. On one
-ff_hot sample this moved the input differentials by 7 mV or less against
-14 separate columns, and cut the column deck from 26.3 to 15.2 s (by hand,
-``doc/failures.rst``, note 18).
+with the odd rows. Each amplifier has its own mismatch draw. An earlier
+form stood for the 14 with one amplifier instance at m=14 on one bitline,
+which ngspice does not scale as 14 amplifiers (``doc/failures.rst``, note 23).
 
 Each cell starts its read from the level that its own 10 us hold left in the
 same sample, because the write, the hold and the reads are one transient

@@ -158,11 +158,11 @@ README's results section.
 No.    Failing case                                           Severity           Fix                                                          Covered by
 =====  =====================================================  =================  ===========================================================  ==========================================================
 B1     The mismatch bench put one sense amplifier on VREF     breaks a row       The column deck holds two whole columns and, on VREF and     Row ``column_mismatch`` (``column_mc``, 30 samples at
-       behind 1 kohm and drove SAE with an inv_1. In the                         SAEG, the other 14 columns' cells and precharges on one      ff_hot and ss_cold); own row ``selftimed_spread``
-       macro 16 amplifiers share VREF (113 mV of sag at                          bitline with one amplifier instance at m=14 and 13 copies    (``spread``) under the same loads.
-       ff_hot in the pattern bench, about 13 mV with one)                        of its MIM, behind the control block's own sense gate
-       and SAEG comes from the control block's inv_8.                            (doc/failures.rst, notes 18 and 23). The spread bench's
-                                                                                 column read carries the other 15 columns the same way.
+       behind 1 kohm and drove SAE with an inv_1. In the                         SAEG, the other 14 columns' amplifiers, each on its own      ff_hot and ss_cold); own row ``selftimed_spread``
+       macro 16 amplifiers share VREF (113 mV of sag at                          bitline with a cell and a precharge, behind the control      (``spread``) and row ``column_input`` of the slice
+       ff_hot in the pattern bench, about 13 mV with one)                        block's own sense gate (doc/failures.rst, notes 18 and 23).  configuration (``column_alone``) under the same loads.
+       and SAEG comes from the control block's inv_8.                            The spread and column-alone benches carry the other 15
+                                                                                 columns the same way.
 B2     The slice's 15 load columns could only store zeros,    risk               Each load column of the slice has its own data input. The    Rows ``sense_input`` and ``sense_input_slow`` (worst of
        and no pattern word had more than 8 ones, so a one                        read deck's first read takes a zero beside 15 ones, and its  the three reads), ``pattern`` and ``pattern_typical``.
        read among 15 ones (the largest kick on VREF) was                         timed one is read in a word of ones. The pattern adds an

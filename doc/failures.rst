@@ -596,18 +596,21 @@ place of 12 of 8, and the power bench one run of 26 cycles in place of two
 of 15. The data latches are the project's own ``andret_data_latch``, a
 clocked inverter, an output inverter and a clocked keeper, 10 transistors
 on enable pairs shared by the 16 bits. On the same 215 ns cut the pattern
-deck then took 131 s (11% less). Last, the slice's 15 load columns became
-one bitline node and one amplifier with m=15 (note 23). Design runs
-(``signoff sim``, extracted, with up to six other runs on the machine) gave
-the following CPU times, the pattern and power benches on the circuits of
-commit 0673d6c and the read bench on them once with 15 separate load
-columns. The pattern bench took 21.1 CPU-minutes at tt against 22.8 for the
-circuits of 153c46a in the same conditions, and the power bench 5.5 for both
-modes against 4.2 for each mode in the CI run of 153c46a. The read bench took
-2.3 a run for both modes with separate load columns and 1.9 with them merged,
-against 1.9 for one mode in that CI run. The setup and hold of D are no
-longer the kit latch's, so the ``setup`` bench measures them (rows
-``data_setup`` and ``data_hold``). What the whole run costs is in the README.
+deck then took 131 s (11% less). Design runs (``signoff sim``, extracted,
+with up to six other runs on the machine) on the circuits of commit 0673d6c
+gave the pattern bench 21.1 CPU-minutes at tt against 22.8 for the circuits
+of 153c46a in the same conditions, the power bench 5.5 for both modes
+against 4.2 for each mode, and the read bench 2.3 a run for both modes
+against 1.9 for one mode, both in the CI run of 153c46a. The setup and hold
+of D are no longer the kit latch's, so the ``setup`` bench measures them
+(rows ``data_setup`` and ``data_hold``). What the whole run costs is in the
+README.
+
+A third change was tried and withdrawn: the slice's 15 load columns as one
+bitline node and one amplifier instance with m=15, which took the read bench
+to 1.9 CPU-minutes a run. It stood for 15 amplifiers with one instance of
+the project's own subcircuit, which ngspice does not scale as 15 copies
+(note 23), so the slice keeps its 15 columns.
 
 The shared power fell with the kit latches' enable buffers, which switched
 on every clock edge: the power bench gave 176.1 uW in the SAE-pin mode and
@@ -618,23 +621,29 @@ the row ``selftimed_power`` of note 20 is met.
 23 Multiplied sense amplifiers without their MIM
 ================================================
 
-The mismatch and spread benches stand for the other columns' amplifiers
-with one instance of ``andret_sense_amp`` with m=14 or m=15. A deck of two
-amplifiers against one with m=2 on the same VREF, bitline and SAE pulse (by
-hand, tt, schematic) put the local reference node's dip at 0.615 V with
-m=2 against 0.717 V for two instances, and an RC deck of the kit's
-``cap_cmim`` with m=2 had the time constant of a single capacitor. ngspice
-multiplies the transistors of such an instance but not the kit MIM inside
-it, whose capacitor is a model card with its own length and width. The
-merged amplifier's local reference thus had a fifteenth of its capacitance,
-so it kicked VREF harder than 15 amplifiers do. On the spread bench at
-ff_hot the column's input was 96.1 mV that way and 93.0 mV with the MIM
-restored (design runs on the circuits of commit 0673d6c, extracted).
+The mismatch and spread benches stood for the other columns' amplifiers
+with one instance of ``andret_sense_amp`` with m=14 or m=15 on one bitline
+node. A deck of two amplifiers against one with m=2 on the same VREF,
+bitline and SAE pulse (by hand, tt, schematic) put the local reference
+node's dip at 0.615 V with m=2 against 0.717 V for two instances, and an RC
+deck of the kit's ``cap_cmim`` with m=2 had the time constant of a single
+capacitor. ngspice multiplies the transistors of such an instance but not
+the kit MIM inside it, whose capacitor is a model card with its own length
+and width. The merged amplifier's local reference thus had a fifteenth of
+its capacitance, so it kicked VREF harder than 15 amplifiers do, and its one
+mismatch draw stood for all of them. On the spread bench at ff_hot the
+column's input was 96.1 mV with m=15 alone and 93.0 mV with 14 copies of
+the MIM beside it (design runs on the circuits of commit 0673d6c,
+extracted).
 
-Fix: each multiplied instance has N-1 copies of the amplifier's MIM on its
-local reference node, sized from ``cells/andret_sense_amp.spice`` by
-``benches/sense_mim.tcl``. With them the two-amplifier deck matches the
-m=2 deck to the printed digit. The slice's 15 load columns now use the same
-merge (one bitline node, one amplifier with m=15 and 14 MIM copies), since
-every slice deck writes one bit to all of them, and the read bench at tt gave
-81.2 mV of input against 81.0 mV with 15 separate columns.
+Fix: no bench multiplies a subcircuit of the project's own. The other
+columns of the mismatch, spread and column-alone benches are separate
+instances, each amplifier on its own bitline with its own wire and cells,
+so each has its own MIM and, in the mismatch runs, its own draw. The spread
+bench then gave 93.8 mV at ff_hot and 83.0 mV at ss_cold (design runs on the
+tree after commit da3d4a1, extracted). In the first 30-sample run of the
+mismatch bench so loaded, ff_hot samples 21 and 24 stopped with a time step
+too small (on VREF and inside a tie cell) as the second reads began, at the
+0.5 us step limit of note 18. Rerun by hand, both went through at 0.2 us and
+at 0.1 us, and the bench now holds its step to 0.2 us. The bench's cost is
+in the README.

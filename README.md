@@ -81,7 +81,8 @@ once and stepped in mirrored pairs that share their bitline contacts and substra
 The sense amplifier's input pair is a cross-coupled common centroid with dummies, and its latch pairs are mirrored about
 the cell's centre line. The row is two cell heights tall, so two rows side by side serve a pair of cell rows, and its
 wordlines leave on Metal3 at the height of the column's row 0. `signoff/slice.toml` holds both blocks with their DRC,
-LVS and extraction, one row on each block alone and the project's own kit-rule figures from `layout/rules.py` (LU.b and
+LVS and extraction, one row on each block alone (the column with the other 15 columns' amplifiers, cells and
+precharges on VREF, and SAEG from the control block's sense gate, as in the macro) and the project's own kit-rule figures from `layout/rules.py` (LU.b and
 wide-metal spacing). The slice is shown below, row on the left (`layout/picture.py`, from the GDS drawn by the same
 script as the CI run below).
 
@@ -100,9 +101,7 @@ The bit cell is larger than the 2.5 × 3 µm planned. Its transistors would fit,
 
 Every bench that instantiates `andret_column` or `andret_row` simulates their netlists extracted by signoff
 (capacitance only), and their estimated wire loads are gone. What stays schematic is the control block, the replica column, the
-predecoders, the slice's 15 load columns (row-0 cells and periphery) and the wire loads of those parts. Every slice
-deck writes one bit to all 15 load columns, so they share one read bitline node and one sense amplifier instance
-with m=15, beside 14 copies of its local reference MIM, which ngspice's m= does not multiply.
+predecoders, the slice's 15 load columns (row-0 cells and periphery) and the wire loads of those parts.
 
 ## 3 Results
 
