@@ -647,3 +647,21 @@ too small (on VREF and inside a tie cell) as the second reads began, at the
 0.5 us step limit of note 18. Rerun by hand, both went through at 0.2 us and
 at 0.1 us, and the bench now holds its step to 0.2 us. The bench's cost is
 in the README.
+
+24 Column-alone bench with schematic load columns
+=================================================
+
+The fresh-clone ``.ci/run`` of commit 62f27e7 ended SIGNOFF FAIL for
+``slice``: its rows ``column_reads`` and ``column_input`` were met, but
+only on the schematic, because the column-alone deck then carried the other
+15 columns as schematic cells, precharges and amplifiers and took SAEG from
+the schematic sense gate. The slice configuration judges its rows on drawn
+blocks alone. ``andret`` ended SIGNOFF PASS in the same run.
+
+Fix: the other 15 columns are instances of the drawn ``andret_column``,
+written through the same two rows from a data driver of their own, and SAEG
+comes from an sg13g2_inv_2 and an sg13g2_inv_8, the sense gate's output
+stage, with PCHB and WDEN through an inv_4 as in the control block. Design
+runs at tt, ss_cold and ff_hot (extracted) read both words with 79.8, 76.3
+and 83.0 mV of input and a window of 1.47 to 1.48 ns.
+

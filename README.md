@@ -81,8 +81,8 @@ once and stepped in mirrored pairs that share their bitline contacts and substra
 The sense amplifier's input pair is a cross-coupled common centroid with dummies, and its latch pairs are mirrored about
 the cell's centre line. The row is two cell heights tall, so two rows side by side serve a pair of cell rows, and its
 wordlines leave on Metal3 at the height of the column's row 0. `signoff/slice.toml` holds both blocks with their DRC,
-LVS and extraction, one row on each block alone (the column with the other 15 columns' amplifiers, cells and
-precharges on VREF, and SAEG from the control block's sense gate, as in the macro) and the project's own kit-rule figures from `layout/rules.py` (LU.b and
+LVS and extraction, one row on each block alone (the column beside 15 more drawn columns on VREF and SAEG, with SAEG
+from an inv_8 as the control block's sense gate drives it) and the project's own kit-rule figures from `layout/rules.py` (LU.b and
 wide-metal spacing). The slice is shown below, row on the left (`layout/picture.py`, from the GDS drawn by the same
 script as the CI run below).
 
