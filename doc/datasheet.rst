@@ -134,11 +134,11 @@ Parameter                        Value        Corner              Source
 ===============================  ===========  ==================  =======================================
 clock period                     20 ns                            specification
 SAE after CLK rise               3.0 ns       every corner        bench timing (``tsae``)
-CLK 50% to RWL 50%               1.46 ns      ss_cold, -40 C      read, CI run, extracted
-RWL 50% to SAEG 50%              1.82 ns      ss_cold, -40 C      read, CI run, extracted
-RWL 50% to Q 50% (access)        2.41 ns      ss_cold, -40 C      read, CI run, extracted
+CLK 50% to RWL 50%               1.47 ns      ss_cold, -40 C      read, CI run, extracted
+RWL 50% to SAEG 50%              1.83 ns      ss_cold, -40 C      read, CI run, extracted
+RWL 50% to Q 50% (access)        2.40 ns      ss_cold, -40 C      read, CI run, extracted
 CLK 50% to Q 50%, slowest        3.87 ns      ss_cold, -40 C      read, CI run, extracted
-CLK 50% to Q 50%, fastest        3.38 ns      ff_hot              read, CI run, extracted
+CLK 50% to Q 50%, fastest        3.39 ns      ff_hot              read, CI run, extracted
 CLK to register clock            0.115 ns     ss_cold, -40 C      write deck rerun, schematic
 setup of A, WE, RE               0.83 ns      slow Liberty        sg13g2_dfrbpq_1 setup_rising
 hold of A, WE, RE                0.43 ns      slow Liberty        hold_rising 0.31 ns plus 0.115 ns
@@ -257,22 +257,22 @@ replica wordline stayed below 0.4 mV.
 ========  =========  ===========  ============  ============  ============  ===========
 Corner    Temp (C)   Mode         Window (ns)   Access (ns)   CLK-Q (ns)    Input (mV)
 ========  =========  ===========  ============  ============  ============  ===========
-tt        25         SAE pin      2.26          2.60          3.52          81.2
-tt        25         self-timed   0.49          0.82          1.75          82.0
-ss_cold   -40        SAE pin      1.82          2.41          3.87          72.0
-ss_cold   -40        self-timed   0.78          1.37          2.84          72.8
-ss_cold   125        SAE pin      1.84          2.40          3.85          79.3
-ss_cold   125        self-timed   0.79          1.37          2.82          80.0
-ff_hot    125        SAE pin      2.47          2.71          3.38          90.3
-ff_hot    125        self-timed   0.36          0.61          1.28          93.3
-sf_cold   -40        SAE pin      2.07          2.53          3.69          77.7
-sf_cold   -40        self-timed   0.63          1.11          2.28          77.9
-fs_hot    125        SAE pin      2.06          2.49          3.68          86.4
-fs_hot    125        self-timed   0.63          1.07          2.25          87.8
+tt        25         SAE pin      2.27          2.60          3.52          81.0
+tt        25         self-timed   0.49          0.83          1.75          82.1
+ss_cold   -40        SAE pin      1.83          2.40          3.87          73.1
+ss_cold   -40        self-timed   0.78          1.37          2.83          73.4
+ss_cold   125        SAE pin      1.84          2.40          3.86          80.2
+ss_cold   125        self-timed   0.79          1.37          2.82          81.4
+ff_hot    125        SAE pin      2.48          2.72          3.39          90.3
+ff_hot    125        self-timed   0.37          0.61          1.29          93.3
+sf_cold   -40        SAE pin      2.08          2.53          3.69          77.9
+sf_cold   -40        self-timed   0.64          1.10          2.27          78.8
+fs_hot    125        SAE pin      2.07          2.50          3.68          86.8
+fs_hot    125        self-timed   0.63          1.07          2.26          87.6
 ========  =========  ===========  ============  ============  ============  ===========
 
 The self-timed CLK to Q is 1.0 to 2.1 ns shorter than the SAE-pin mode's.
-Its window follows the cell, from 0.36 ns at ff_hot to 0.79 ns at ss_cold,
+Its window follows the cell, from 0.37 ns at ff_hot to 0.79 ns at ss_cold,
 where the SAE pin's fixed delay leaves the slow corner the shortest window.
 A stored one is all but fully discharged when SAEG rises. Note that the
 self-timed window is below the 1.5 ns that the ``sense_window`` row holds
@@ -307,8 +307,8 @@ extracted, replica schematic) are given in the following table.
 Corner   Nominal  Mean     Sigma    Adv.   Window  Early   Column  Input  Margin  Errors
          (ns)     (ns)     (ps)     (ns)   (ns)    (ns)    (ns)    (mV)   (mV)    (bits)
 =======  =======  =======  =======  =====  ======  ======  ======  =====  ======  ======
-ss_cold  0.637    0.635    11.9     0.038  0.815   0.778   0.766   81.6   188.8   0
-ff_hot   0.278    0.277    3.5      0.011  0.373   0.361   0.347   93.0   120.9   0
+ss_cold  0.637    0.635    11.9     0.038  0.815   0.778   0.767   83.0   181.7   0
+ff_hot   0.278    0.277    3.5      0.011  0.373   0.361   0.348   93.8   118.3   0
 =======  =======  =======  =======  =====  ======  ======  ======  =====  ======  ======
 
 Nominal, mean and sigma are RDEN 50% to DONE 50% of the replica alone, and
@@ -320,7 +320,7 @@ earliest RWL-to-SAEG time of the column deck's four reads. Input is at the
 amplifier's pins and margin at the sense edge, the worst of the four reads.
 The spread moves SAEG by at most 38 ps, and the zero's input is set by the
 kickback of SAE rather than by the window, so the row ``selftimed_spread``
-holds with 22.6 mV to spare at ss_cold. The worst read was the zero beside
+holds with 24.0 mV to spare at ss_cold. The worst read was the zero beside
 15 columns reading zeros at both corners. Under the lighter load of the
 earlier bench (one amplifier on VREF, SAE from an sg13g2_inv_1, no data on
 the other columns) the figures were 81.6 and 86.3 mV (CI run of commit
@@ -344,7 +344,7 @@ from the values that signoff writes in ``spec/values.csv`` of a whole run.
 The Netlist column says whether the bench simulates the drawn blocks
 extracted, and whether it is one of the project's command benches. The
 table below is that script's output on the fresh-clone ``.ci/run`` of
-commit 2acb669 (2026-12-26), whose verdict was SIGNOFF PASS. The mismatch row is given for
+commit 1a5d93c (2026-12-26), whose verdict was SIGNOFF PASS. The mismatch row is given for
 each of its 30 samples at both corners, and the offset row at both ends of
 its mean +- 3 sigma.
 
@@ -359,10 +359,10 @@ pattern               sf_cold                   0 bits        at most 0 bits    
 pattern               fs_hot                    0 bits        at most 0 bits        0 bits        met            extracted
 retention             ff_hot hold_us=10         0 bits        at most 0 bits        0 bits        met            extracted
 retention_40us        ff_hot hold_us=40         0 bits        at most 0 bits        0 bits        met (stretch)  extracted
-read_access           ss_cold temp=-40          2.41 ns       at most 4.0 ns        1.59 ns       met            extracted
-read_access           ss_cold temp=125          2.402 ns      at most 4.0 ns        1.598 ns      met            extracted
-read_access_stretch   ss_cold temp=-40          2.41 ns       at most 2.5 ns        0.0897 ns     met (stretch)  extracted
-read_access_stretch   ss_cold temp=125          2.402 ns      at most 2.5 ns        0.0977 ns     met (stretch)  extracted
+read_access           ss_cold temp=-40          2.403 ns      at most 4.0 ns        1.597 ns      met            extracted
+read_access           ss_cold temp=125          2.404 ns      at most 4.0 ns        1.596 ns      met            extracted
+read_access_stretch   ss_cold temp=-40          2.403 ns      at most 2.5 ns        0.0967 ns     met (stretch)  extracted
+read_access_stretch   ss_cold temp=125          2.404 ns      at most 2.5 ns        0.0957 ns     met (stretch)  extracted
 write_one_settle      ss_cold                   0.001 mV      at most 60 mV         60 mV         met            extracted
 column_mismatch       ff_hot sample 1           0 bits        at most 0 bits        0 bits        met            command, extracted
 column_mismatch       ff_hot sample 2           0 bits        at most 0 bits        0 bits        met            command, extracted
@@ -435,12 +435,12 @@ refresh_reset         tt                        0 outputs     at most 0 outputs 
 flow_slack_slow       tt                        0.37 ns       at least 0 ns         0.37 ns       met            command, no circuit
 flow_slack_fast       tt                        0.112 ns      at least 0 ns         0.112 ns      met            command, no circuit
 flow_violations       tt                        0 violations  at most 0 violations  0 violations  met            command, no circuit
-sense_window          ss_cold temp=-40          1.823 ns      at least 1.5 ns       0.3234 ns     met            extracted
-sense_window          ss_cold temp=125          1.84 ns       at least 1.5 ns       0.3397 ns     met            extracted
-sense_window_long     tt                        2.264 ns      at most 2.6 ns        0.336 ns      met            extracted
-sense_window_long     ff_hot                    2.475 ns      at most 2.6 ns        0.1254 ns     met            extracted
-sense_window_long     sf_cold                   2.072 ns      at most 2.6 ns        0.528 ns      met            extracted
-sense_window_long     fs_hot                    2.063 ns      at most 2.6 ns        0.5365 ns     met            extracted
+sense_window          ss_cold temp=-40          1.829 ns      at least 1.5 ns       0.3288 ns     met            extracted
+sense_window          ss_cold temp=125          1.843 ns      at least 1.5 ns       0.3427 ns     met            extracted
+sense_window_long     tt                        2.266 ns      at most 2.6 ns        0.3339 ns     met            extracted
+sense_window_long     ff_hot                    2.477 ns      at most 2.6 ns        0.1234 ns     met            extracted
+sense_window_long     sf_cold                   2.075 ns      at most 2.6 ns        0.5247 ns     met            extracted
+sense_window_long     fs_hot                    2.066 ns      at most 2.6 ns        0.5336 ns     met            extracted
 strobe_ratio          tt                        1.729         at least 1.3          0.4286        met            extracted
 strobe_ratio          ff_hot                    1.701         at least 1.3          0.4014        met            extracted
 strobe_ratio          sf_cold                   1.741         at least 1.3          0.4412        met            extracted
@@ -448,20 +448,20 @@ strobe_ratio          fs_hot                    1.709         at least 1.3      
 strobe_ratio_slow     ss_cold temp=-40          1.76          at least 1.3          0.4604        met            extracted
 strobe_ratio_slow     ss_cold temp=125          1.739         at least 1.3          0.4387        met            extracted
 wbl_release           tt                        1.153 mV      at most 50 mV         48.85 mV      met            extracted
-wbl_release           ff_hot                    1.18 mV       at most 50 mV         48.82 mV      met            extracted
+wbl_release           ff_hot                    1.206 mV      at most 50 mV         48.79 mV      met            extracted
 wbl_release           sf_cold                   0.907 mV      at most 50 mV         49.09 mV      met            extracted
 wbl_release           fs_hot                    0.806 mV      at most 50 mV         49.19 mV      met            extracted
 wbl_release_slow      ss_cold temp=-40          1.579 mV      at most 50 mV         48.42 mV      met            extracted
 wbl_release_slow      ss_cold temp=125          0.97 mV       at most 50 mV         49.03 mV      met            extracted
-sense_input           tt                        81.24 mV      at least 59 mV        22.24 mV      met            extracted
-sense_input           ff_hot                    90.34 mV      at least 59 mV        31.34 mV      met            extracted
-sense_input           sf_cold                   77.71 mV      at least 59 mV        18.71 mV      met            extracted
-sense_input           fs_hot                    86.4 mV       at least 59 mV        27.4 mV       met            extracted
-sense_input_slow      ss_cold temp=-40          72.03 mV      at least 59 mV        13.03 mV      met            extracted
-sense_input_slow      ss_cold temp=125          79.26 mV      at least 59 mV        20.26 mV      met            extracted
+sense_input           tt                        81.04 mV      at least 59 mV        22.04 mV      met            extracted
+sense_input           ff_hot                    90.27 mV      at least 59 mV        31.27 mV      met            extracted
+sense_input           sf_cold                   77.89 mV      at least 59 mV        18.89 mV      met            extracted
+sense_input           fs_hot                    86.82 mV      at least 59 mV        27.82 mV      met            extracted
+sense_input_slow      ss_cold temp=-40          73.1 mV       at least 59 mV        14.1 mV       met            extracted
+sense_input_slow      ss_cold temp=125          80.2 mV       at least 59 mV        21.2 mV       met            extracted
 sense_offset          tt, 3sigma of 30 samples  -27.03 mV     -29 to 29 mV          1.968 mV      met            schematic
 sense_offset          tt, 3sigma of 30 samples  24.85 mV      -29 to 29 mV          4.153 mV      met            schematic
-sense_input_hold      ff_hot hold_us=10         92.57 mV      at least 59 mV        33.57 mV      met            extracted
+sense_input_hold      ff_hot hold_us=10         95.17 mV      at least 59 mV        36.17 mV      met            extracted
 zero_kick             ff_hot hold_us=10         166.5 mV      at least 50 mV        116.5 mV      met            extracted
 powerup_wordlines     tt vdd_first=0            2.115 mV      at most 100 mV        97.89 mV      met            extracted
 powerup_wordlines     tt vdd_first=1            2.114 mV      at most 100 mV        97.89 mV      met            extracted
@@ -488,16 +488,16 @@ selftimed_read        sf_cold                   0 bits        at most 0 bits    
 selftimed_read        fs_hot                    0 bits        at most 0 bits        0 bits        met            extracted
 selftimed_read_slow   ss_cold temp=-40          0 bits        at most 0 bits        0 bits        met            extracted
 selftimed_read_slow   ss_cold temp=125          0 bits        at most 0 bits        0 bits        met            extracted
-selftimed_input       tt                        81.97 mV      at least 59 mV        22.97 mV      met            extracted
-selftimed_input       ff_hot                    93.26 mV      at least 59 mV        34.26 mV      met            extracted
-selftimed_input       sf_cold                   77.9 mV       at least 59 mV        18.9 mV       met            extracted
-selftimed_input       fs_hot                    87.77 mV      at least 59 mV        28.77 mV      met            extracted
-selftimed_input_slow  ss_cold temp=-40          72.76 mV      at least 59 mV        13.76 mV      met            extracted
-selftimed_input_slow  ss_cold temp=125          80 mV         at least 59 mV        21 mV         met            extracted
-selftimed_clk_to_q    tt                        1.746 ns      at most 3.0 ns        1.254 ns      met            extracted
-selftimed_clk_to_q    ff_hot                    1.28 ns       at most 3.0 ns        1.72 ns       met            extracted
-selftimed_spread      ff_hot                    93 mV         at least 59 mV        34 mV         met            command, extracted
-selftimed_spread      ss_cold                   81.6 mV       at least 59 mV        22.6 mV       met            command, extracted
+selftimed_input       tt                        82.12 mV      at least 59 mV        23.12 mV      met            extracted
+selftimed_input       ff_hot                    93.27 mV      at least 59 mV        34.27 mV      met            extracted
+selftimed_input       sf_cold                   78.79 mV      at least 59 mV        19.79 mV      met            extracted
+selftimed_input       fs_hot                    87.63 mV      at least 59 mV        28.63 mV      met            extracted
+selftimed_input_slow  ss_cold temp=-40          73.45 mV      at least 59 mV        14.45 mV      met            extracted
+selftimed_input_slow  ss_cold temp=125          81.42 mV      at least 59 mV        22.42 mV      met            extracted
+selftimed_clk_to_q    tt                        1.752 ns      at most 3.0 ns        1.248 ns      met            extracted
+selftimed_clk_to_q    ff_hot                    1.286 ns      at most 3.0 ns        1.714 ns      met            extracted
+selftimed_spread      ff_hot                    93.8 mV       at least 59 mV        34.8 mV       met            command, extracted
+selftimed_spread      ss_cold                   83 mV         at least 59 mV        24 mV         met            command, extracted
 selftimed_power       tt                        180 uW        at most 200 uW        20.04 uW      met            extracted
 ====================  ========================  ============  ====================  ============  =============  ============================
 
@@ -645,7 +645,7 @@ bitline does not leak when cold. At ff_hot every read is taken at least
 2.6 ns after RWL, the longest window that the ``sense_window_long`` row
 allows at the other corners, which is the hard case for a zero's leaking
 bitline, and a one's bitline is down within 0.5 ns when hot. The macro's
-own window is 1.82 to 1.84 ns at ss_cold and 2.47 ns at ff_hot (read bench,
+own window is 1.83 to 1.84 ns at ss_cold and 2.48 ns at ff_hot (read bench,
 CI run of section 4, extracted). It moved by 8.9 ps (sigma) at ff_hot and
 12.7 ps at ss_cold between the 30 samples of the earlier per-sample window
 decks (design runs on commit 7371bfd, extracted). The bench fails if a read's own RWL-to-SAEG window lies inside its edge. The
@@ -657,20 +657,20 @@ Figure                                   ff_hot              ss_cold
 =======================================  ==================  ==================
 samples, 32 reads each                   30                  30
 read errors                              0                   0
-worst margin at SAEG 50%                 14.8 mV             156.8 mV
-worst input differential                 93.1 mV             74.6 mV
+worst margin at SAEG 50%                 31.8 mV             164.3 mV
+worst input differential                 92.2 mV             74.1 mV
 lowest one at the start of its read      1.105 V             0.981 V
 highest zero at the start of its read    10.3 mV             -15.6 mV
-RWL 50% to SAEG 50% in the column deck   2.69 to 2.82 ns     1.34 to 1.47 ns
+RWL 50% to SAEG 50% in the column deck   2.71 to 2.80 ns     1.35 to 1.47 ns
 =======================================  ==================  ==================
 
 The margin at SAEG is RBL against the local reference at SAEG's 50%
 point. At ff_hot it is small because a zero's bitline has leaked for 2.7 ns
 by then and the other amplifiers have kicked VREF, while the amplifier's
-input differential, which decides the read, stays above 93 mV. With the 13
-MIM copies in, the worst margin at SAEG fell from 38.2 to 14.8 mV at ff_hot
-and the worst input from 76.4 to 74.6 mV at ss_cold (CI runs of commits
-153c46a and 2acb669). The start levels are each sample's lowest one and
+input differential, which decides the read, stays above 92 mV. With one
+amplifier instance at m=14 in place of the 14 amplifiers, the worst margin
+at SAEG was 38.2 mV at ff_hot and the worst input 76.4 mV at ss_cold (CI run
+of commit 153c46a). The start levels are each sample's lowest one and
 highest zero, in the sample's own draw after its 10 us hold.
 
 7 Power

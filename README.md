@@ -105,10 +105,10 @@ predecoders, the slice's 15 load columns (row-0 cells and periphery) and the wir
 
 ## 3 Results
 
-Every figure below was made by one run of `.ci/run` in a fresh clone of commit 2acb669 on 2026-12-26, with HOME
+Every figure below was made by one run of `.ci/run` in a fresh clone of commit 1a5d93c on 2026-12-26, with HOME
 empty: `make check`, then `signoff run` on `signoff/andret.toml` and `signoff/slice.toml` side by side. It ended
-SIGNOFF PASS for both. It took 167.7 CPU-minutes and 22 min 55 s on 8 cores, against the plan's 210 CPU-minutes and
-30 minutes. Every bench that
+SIGNOFF PASS for both, with 192 passed and 0 failed. It took 199.9 CPU-minutes and 26 min 50 s on 8 cores, against the
+plan's 210 CPU-minutes and 30 minutes. Every bench that
 instantiates `andret_column` or `andret_row` simulated their netlists extracted from the drawn layout (capacitance
 only), and the rest of the macro or slice as schematic with estimated wire loads. The amplifier's offset comes from
 the amplifier alone, as schematic, and the model rows from the model with tables from the extracted column. The
@@ -121,8 +121,8 @@ rows are listed in the following table, and every row at every corner, with its 
 | pattern              | 0 bit errors   | 0, 0, 0, 0, 0 of 1392 bits | tt, ss_cold, ff_hot, sf_cold, fs_hot |
 | retention            | 0 read errors  | 0 | ff_hot, 10 µs |
 | retention_40us       | 0 read errors  | 0 (stretch) | ff_hot, 40 µs |
-| read_access          | ≤ 4 ns         | 2.41 ns (2.40 ns at 125 °C) | ss_cold, −40 °C |
-| read_access_stretch  | ≤ 2.5 ns       | 2.41 ns (stretch) | ss_cold, −40 °C |
+| read_access          | ≤ 4 ns         | 2.40 ns (2.40 ns at 125 °C) | ss_cold, −40 °C |
+| read_access_stretch  | ≤ 2.5 ns       | 2.40 ns (stretch) | ss_cold, −40 °C |
 | write_one_settle     | ≤ 60 mV        | 0.001 mV | ss_cold |
 | column_mismatch      | 0 read errors  | 0 and 0 in 30 samples each | ff_hot, ss_cold |
 | power                | ≤ 200 µW       | 176.1 µW (156.2 VDD, 19.9 VPP); 46.9 µW with refresh only | tt, SAE-pin mode |
@@ -132,27 +132,27 @@ rows are listed in the following table, and every row at every corner, with its 
 | flow_slack_slow      | ≥ 0 ns         | 0.370 ns | slow library, 5% derate |
 | flow_slack_fast      | ≥ 0 ns         | 0.112 ns | fast library, 5% derate |
 | flow_violations      | 0              | 0 | routed controller |
-| sense_window         | ≥ 1.5 ns       | 1.82 ns | ss_cold, −40 and 125 °C |
-| sense_window_long    | ≤ 2.6 ns       | 2.47 ns | tt, ff_hot, sf_cold, fs_hot |
+| sense_window         | ≥ 1.5 ns       | 1.83 ns | ss_cold, −40 and 125 °C |
+| sense_window_long    | ≤ 2.6 ns       | 2.48 ns | tt, ff_hot, sf_cold, fs_hot |
 | strobe_ratio (_slow) | ≥ 1.3          | 1.70 (worst) | every corner |
 | wbl_release (_slow)  | ≤ 50 mV        | 1.58 mV (worst) | every corner |
-| sense_input (_slow)  | ≥ 59 mV        | 72.0 mV (worst) | every corner |
+| sense_input (_slow)  | ≥ 59 mV        | 73.1 mV (worst) | every corner |
 | sense_offset         | within ±29 mV  | −27.0 to +24.8 mV (3σ about the mean, 30 samples) | tt, schematic |
-| sense_input_hold     | ≥ 59 mV        | 92.6 mV | ff_hot, 10 µs |
+| sense_input_hold     | ≥ 59 mV        | 95.2 mV | ff_hot, 10 µs |
 | zero_kick            | ≥ 50 mV        | 166 mV | ff_hot, 10 µs |
-| powerup_wordlines    | ≤ 100 mV       | 2.12 mV (worst) | tt, ss_cold, both orders |
+| powerup_wordlines    | ≤ 100 mV       | 2.11 mV (worst) | tt, ss_cold, both orders |
 | powerup_access       | 0 read errors  | 0 | tt, ss_cold, both orders |
 | refresh_margin       | ≥ 0 µs         | 0.4 µs | ff_hot, fs_hot, model |
 | wwl_unselected       | ≤ 250 mV       | 188.2 mV (worst) | every corner, ff_hot worst |
 | data_setup           | ≤ 0.5 ns       | −0.004 ns (worst) | ss_cold, ff_hot, schematic |
 | data_hold            | ≤ 0.5 ns       | 0.151 ns (worst) | ss_cold, ff_hot, schematic |
 | selftimed_read (_slow) | 0 read errors | 0 | every corner, ss_cold at −40 and 125 °C |
-| selftimed_input (_slow) | ≥ 59 mV     | 72.8 mV (worst) | every corner, ss_cold at −40 and 125 °C |
-| selftimed_clk_to_q   | ≤ 3.0 ns       | 1.75 ns (1.28 ns at ff_hot) | tt, ff_hot |
-| selftimed_spread     | ≥ 59 mV        | 81.6 mV (93.0 mV at ff_hot) | ss_cold, ff_hot |
+| selftimed_input (_slow) | ≥ 59 mV     | 73.4 mV (worst) | every corner, ss_cold at −40 and 125 °C |
+| selftimed_clk_to_q   | ≤ 3.0 ns       | 1.75 ns (1.29 ns at ff_hot) | tt, ff_hot |
+| selftimed_spread     | ≥ 59 mV        | 83.0 mV (93.8 mV at ff_hot) | ss_cold, ff_hot |
 | selftimed_power      | ≤ 200 µW       | 180.0 µW | tt, self-timed mode |
 | column_reads         | 0 read errors  | 0 | tt, ss_cold, ff_hot |
-| column_input         | ≥ 59 mV        | 78.2 mV (worst) | tt, ss_cold, ff_hot |
+| column_input         | ≥ 59 mV        | 76.3 mV (worst) | tt, ss_cold, ff_hot |
 | row_wwl_rise         | ≤ 1 ns         | 0.34 ns (worst) | tt, ss_cold, ff_hot |
 | kit_rule_latchup     | ≤ 20 µm        | 13.52 µm | drawn GDS |
 | kit_rule_wide_metal  | 0 violations   | 0 | drawn GDS |
@@ -172,10 +172,10 @@ findings, given in the following table from the same run.
 | zero's peak SN while RWL is high         | 15.0 mV | ff_hot, 10 µs | retention |
 | MR's threshold (100 nA × W/L, VDS = VDD) | 232 mV | ff_hot | retention |
 | one's droop over a 40 µs hold            | 185 mV | ff_hot | retention |
-| CLK 50% to Q 50%, SAE-pin mode           | 3.38 to 3.87 ns | ff_hot to ss_cold, −40 °C | read |
-| CLK 50% to Q 50%, self-timed             | 1.28 to 2.84 ns | ff_hot to ss_cold, −40 °C | read |
-| worst zero margin at SAEG                | 126 mV | ff_hot, SAE-pin mode | read |
-| worst column input differential, 30 samples | 93.1 mV (74.6 mV) | ff_hot (ss_cold) | column_mc |
+| CLK 50% to Q 50%, SAE-pin mode           | 3.39 to 3.87 ns | ff_hot to ss_cold, −40 °C | read |
+| CLK 50% to Q 50%, self-timed             | 1.29 to 2.83 ns | ff_hot to ss_cold, −40 °C | read |
+| worst zero margin at SAEG                | 119 mV | ff_hot, SAE-pin mode | read |
+| worst column input differential, 30 samples | 92.2 mV (74.1 mV) | ff_hot (ss_cold) | column_mc |
 | replica's RDEN-to-DONE spread (σ), 30 samples | 3.5 ps (11.9 ps) | ff_hot (ss_cold) | spread |
 
 The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV (schematic, CI run of a6d58fc) once the
@@ -202,33 +202,37 @@ at once.
 
 | Bench      | Runs | Each (min) | All (min) | Budget each (min) |
 |------------|------|------------|-----------|-------------------|
-| pattern    |    5 |      21.05 |     105.2 |                20 |
-| power      |    1 |       5.47 |       5.5 |                 4 |
-| retention  |    2 |       4.33 |       8.7 |                 6 |
-| read       |    6 |       1.93 |      11.6 |                 2 |
-| write      |    1 |       0.68 |       0.7 |                 2 |
-| powerup    |    4 |       0.83 |       3.3 |                 1 |
-| column_mc  |   60 |       0.30 |      18.0 |               0.4 |
-| spread     |    2 |       1.32 |       2.6 |               2.5 |
+| pattern    |    5 |      23.13 |     115.7 |                20 |
+| power      |    1 |       5.62 |       5.6 |                 4 |
+| retention  |    2 |       5.51 |      11.0 |                 6 |
+| read       |    6 |       2.52 |      15.1 |                 2 |
+| write      |    1 |       0.88 |       0.9 |                 2 |
+| powerup    |    4 |       1.08 |       4.3 |                 1 |
+| column_mc  |   60 |       0.54 |      32.2 |               0.4 |
+| spread     |    2 |       1.39 |       2.8 |               2.5 |
 | sa_offset  |   30 |       0.05 |       1.4 |                   |
-| setup      |    2 |       0.34 |       0.7 |                   |
-| model      |    5 |       1.17 |       5.8 |                 3 |
-| refresh    |    1 |       0.22 |       0.2 |                   |
-| flow       |    1 |       1.10 |       1.1 |                   |
+| setup      |    2 |       0.35 |       0.7 |                   |
+| model      |    5 |       1.24 |       6.2 |                 3 |
+| refresh    |    1 |       0.21 |       0.2 |                   |
+| flow       |    1 |       1.02 |       1.0 |                   |
+| column_alone (slice) | 3 | 0.62 |     1.9 |                   |
+| row_alone (slice) |  3 |       0.35 |       1.1 |                   |
 
-The whole run is within the plan's 210 CPU-minutes and 30 minutes. A second fresh-clone `.ci/run`, of commit
-59c5d9c (the same circuits and benches, with this documentation), was held to two cores (`taskset -c 0,1`, so make's
-JOBS was 2) and also ended SIGNOFF PASS for both configurations, with 199 passed, in 173.2 CPU-minutes and
-87 min 15 s against CI's 120 minutes. The run before, of commit 153c46a, took 220.7
-CPU-minutes and 31 min 32 s. Four changes brought it down (`doc/failures.rst`, notes 22 and 23). The read and power
-decks run both sense-enable modes in one run each, so the read bench has 6 runs in place of 12 and the power bench
-one in place of two. The data latches are the project's own, at 10 transistors against the kit latch's 18, which cut
-the control block from 976 to 724 transistors. The slice's 15 load columns are one bitline node and one
-amplifier instance, since every slice deck writes one bit to all of them. The two configurations run side by side.
-The pattern bench is still above its own budget, at 21.1 CPU-minutes a corner against 20, and the power bench's
-single run of both modes at 5.5 against 4 for one mode, and both stand in `signoff/pending` as `bench_budgets`. The
-pattern bench's time follows the macro's transistor count: its time points gather at the clock edges and its device
-loads take 85% of the run (note 22).
+The whole run is within the plan's 210 CPU-minutes and 30 minutes, with 10 CPU-minutes and 3 minutes to spare. The
+run of 153c46a took 220.7 CPU-minutes and 31 min 32 s. Three changes brought it down (`doc/failures.rst`, note 22).
+The read and power decks run both sense-enable modes in one run each, so the read bench has 6 runs in place of 12 and
+the power bench one in place of two. The data latches are the project's own, at 10 transistors against the kit
+latch's 18, which cut the control block from 976 to 724 transistors. The two configurations run side by side. Two
+changes then added about 17 CPU-minutes: the mismatch bench carries the other 14 amplifiers as separate instances
+(0.54 a sample against 0.30 with one instance at m=14), and the column-alone bench carries 15 more drawn columns
+(notes 23 and 24). The same circuits with a single multiplied amplifier instance standing for the others (commit
+2acb669) took 167.7 CPU-minutes and 22 min 55 s, and a run of them held to two cores (commit 59c5d9c, `taskset -c
+0,1`, so make's JOBS was 2) ended SIGNOFF PASS for both configurations in 173.2 CPU-minutes and 87 min 15 s. No
+two-core run was made of the present tree; at 199.9 CPU-minutes it needs at least 100 minutes against CI's 120.
+Several benches are above their own budget in the table, which stands in `signoff/pending` as `bench_budgets`. The
+pattern bench's time follows the macro's transistor count, its time points gathering at the clock edges and its
+device loads taking 85% of the run (note 22). The runs' times vary between CI runs of the same circuits by up to
+10% (the pattern bench took 21.05 CPU-minutes a run for the same macro in the run of 2acb669).
 
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
 (before the self-timed mode), and are recorded in `doc/crossings.rst`; none failed.
