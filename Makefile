@@ -4,21 +4,28 @@
 
 JOBS ?= $(shell nproc)
 
-GENERATED_CELLS  = cells/andret_macro.spice cells/andret_slice.spice
+GENERATED_CELLS  = cells/andret_array.spice cells/andret_macro.spice cells/andret_slice.spice
 GENERATED_BENCHES = benches/pattern.sp benches/power.sp benches/retention.sp \
                     benches/read.sp benches/write.sp benches/powerup.sp \
                     benches/window.sp benches/hold.sp
 
-LAYOUTS = build/layout/andret_column.gds build/layout/andret_row.gds
+BLOCKS  = andret_column andret_row andret_replica andret_predecoder andret_sense_amp andret_array
+LAYOUTS = $(BLOCKS:%=build/layout/%.gds)
+LAYOUT_SCRIPTS = $(wildcard layout/*.py)
 
 .PHONY: all test pattern signoff check crossings clean
 
-all: $(GENERATED_CELLS) $(GENERATED_BENCHES) $(LAYOUTS)
+all: $(GENERATED_CELLS) $(GENERATED_BENCHES) $(LAYOUTS) build/layout/andret_array.lef
 
 # The kit's PCells are found through KLAYOUT_PATH.
-$(LAYOUTS) &: layout/draw.py layout/layers.py layout/pitch.py layout/column.py layout/sense_amp.py layout/row.py
+$(LAYOUTS) &: $(LAYOUT_SCRIPTS)
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+	for block in $(BLOCKS); do \
+	    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$$block -r layout/draw.py || exit 1; \
+	done
+
+build/layout/andret_array.lef: build/layout/andret_array.gds cells/andret_array.spice layout/lef.py
+	$(PYTHON_EXE) layout/lef.py $< andret_array cells/andret_array.spice $@
 
 $(GENERATED_CELLS) &: scripts/netlists.tcl
 	tclsh scripts/netlists.tcl
@@ -45,6 +52,11 @@ signoff: all
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	echo; echo "Checks that did not pass, and the verdicts:"; \
+	for config in $(CONFIGS); do \
+	    grep -h -A3 -E '^(FAIL|ERROR)' build/$$(basename $$config .toml).signoff.log | head -n 40; \
+	    grep -h -E '^SIGNOFF' build/$$(basename $$config .toml).signoff.log || echo "no verdict from $$config"; \
+	done; \
 	exit $$status
 
 # test command: rebuild from source, confirm the committed generated files,

@@ -178,8 +178,8 @@ proc checks {out sequence} {
 }
 
 # Highest level on a wordline while its row is not selected, from the
-# second clock rise on.
-proc glitches {out sequence} {
+# second clock rise on. The wordlines are nets of the instance at path.
+proc glitches {out sequence path} {
     puts $out "let started = time ge 40e-9"
     foreach kind {R W} line {rwl wwl} {
         puts $out "let ${line}_unselected_mv = 0"
@@ -189,7 +189,7 @@ proc glitches {out sequence} {
                 lassign $window from to
                 puts $out "let chosen = chosen + (time ge ${from}e-9)*(time lt ${to}e-9)"
             }
-            puts $out "let peak = vecmax(v(xdut.$line$r)*(1 - chosen)*started)*1000"
+            puts $out "let peak = vecmax(v($path.$line$r)*(1 - chosen)*started)*1000"
             puts $out "if peak gt ${line}_unselected_mv"
             puts $out "  let ${line}_unselected_mv = peak"
             puts $out "end"
@@ -359,14 +359,14 @@ set pattern [pattern_sequence]
 macro_deck pattern.sp "checkerboard, inverse and walking ones on the macro" $pattern {
     set stop [expr {([llength $sequence] + 1) * 20}]
     puts $out ".save v(clk) v(vdd) v(vref) [join [lmap b $q {string cat v($b)}]]"
-    puts $out ".save [join [lmap r {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat v(xdut.rwl$r) " " v(xdut.wwl$r)}]]"
+    puts $out ".save [join [lmap r {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat v(xdut.xarr.rwl$r) " " v(xdut.xarr.wwl$r)}]]"
     puts $out ".tran 0.1n ${stop}n 0 0.5n uic"
     puts $out ""
     puts $out ".control"
     power_up $out 15n
     find_cycles $out
     checks $out $sequence
-    glitches $out $sequence
+    glitches $out $sequence xdut.xarr
     vref_sag $out $sequence
     puts $out ".endc"
     puts $out ".end"
@@ -591,10 +591,10 @@ slice_deck write.sp "a one written over a zero" $write {
 set core_rise  {0 0 {tvdd} 0 {tvdd+20n}}
 set boost_rise {0 0 {tvpp} 0 {tvpp+20n}}
 set powerup [powerup_sequence]
-slice_deck powerup.sp "power-up in either supply order" $powerup {
+macro_deck powerup.sp "power-up in either supply order" $powerup {
     puts $out ".param vdd_first=1 hold_us=0.3"
     puts $out ".param tvdd={(1-vdd_first)*200n} tvpp={vdd_first*200n}"
-    puts $out ".save v(clk) v(vdd) v(vpp) v(q0) [join [lmap r {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat v(xdut.wwl$r)}]]"
+    puts $out ".save v(clk) v(vdd) v(vpp) v(q0) [join [lmap r {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat v(xdut.xarr.wwl$r)}]]"
     puts $out ".tran 0.1n [at [list [expr {([llength $sequence] + 1) * 20}] 1 0]] 0 2n uic"
     puts $out ""
     puts $out ".control"
@@ -605,10 +605,10 @@ slice_deck powerup.sp "power-up in either supply order" $powerup {
     cycle_time $out settled 1 10n
     cycle_time $out write_one 2 0
     cycle_time $out finish [llength $sequence] 19n
-    puts $out "meas tran row0_peak max v(xdut.wwl0) from=\$settled to=\$write_one"
+    puts $out "meas tran row0_peak max v(xdut.xarr.wwl0) from=\$settled to=\$write_one"
     puts $out "let wwl_peak_mv = row0_peak*1000"
     for {set r 1} {$r < 16} {incr r} {
-        puts $out "meas tran row${r}_peak max v(xdut.wwl$r) from=\$settled to=\$finish"
+        puts $out "meas tran row${r}_peak max v(xdut.xarr.wwl$r) from=\$settled to=\$finish"
     }
     worst $out wwl_others max {*}[lmap r {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat row${r}_peak}]
     puts $out "if wwl_others*1000 gt wwl_peak_mv"

@@ -4,7 +4,14 @@
 * ---------------------------------------------------------------------------
 * Written by benches/decks.tcl; edit the script, not this file.
 
-.include ../cells/andret_slice.spice
+.include ../cells/andret_macro.spice
+
+* The run stays on gear with a 0.5 ns step limit. The trapezoidal rule,
+* damped or not, and a 2 ns limit, each faster, stopped the pattern bench
+* at one corner or another with a time step too small once the column
+* and row were extracted. KLU takes the same time points as Sparse on
+* the macro's 12,000 equations and factors them in a fifth of the time.
+.option klu
 
 * supplies, brought up at reltol 1e-4 (see the run below)
 .option reltol=1e-4
@@ -71,15 +78,45 @@ vsae sae_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd} {20e-9+1*hold_us*1e-6+tsae} {vdd}
 xself_timed self_timed self_timed_s vdrv 0 sg13g2_inv_1
 vself_timed self_timed_s 0 pwl(0 0 {tvdd} 0 {tvdd+20n} {vdd*(1-self_timed)})
 
-xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re sae self_timed vref q0 vdd vpp 0 andret_slice
+xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re sae self_timed vref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vpp 0 andret_macro
 
 * outputs into a kit buffer and 10 fF
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1
 cbq0 q0_o 0 10f
+xbq1 q1_o q1 vdrv 0 sg13g2_buf_1
+cbq1 q1_o 0 10f
+xbq2 q2_o q2 vdrv 0 sg13g2_buf_1
+cbq2 q2_o 0 10f
+xbq3 q3_o q3 vdrv 0 sg13g2_buf_1
+cbq3 q3_o 0 10f
+xbq4 q4_o q4 vdrv 0 sg13g2_buf_1
+cbq4 q4_o 0 10f
+xbq5 q5_o q5 vdrv 0 sg13g2_buf_1
+cbq5 q5_o 0 10f
+xbq6 q6_o q6 vdrv 0 sg13g2_buf_1
+cbq6 q6_o 0 10f
+xbq7 q7_o q7 vdrv 0 sg13g2_buf_1
+cbq7 q7_o 0 10f
+xbq8 q8_o q8 vdrv 0 sg13g2_buf_1
+cbq8 q8_o 0 10f
+xbq9 q9_o q9 vdrv 0 sg13g2_buf_1
+cbq9 q9_o 0 10f
+xbq10 q10_o q10 vdrv 0 sg13g2_buf_1
+cbq10 q10_o 0 10f
+xbq11 q11_o q11 vdrv 0 sg13g2_buf_1
+cbq11 q11_o 0 10f
+xbq12 q12_o q12 vdrv 0 sg13g2_buf_1
+cbq12 q12_o 0 10f
+xbq13 q13_o q13 vdrv 0 sg13g2_buf_1
+cbq13 q13_o 0 10f
+xbq14 q14_o q14 vdrv 0 sg13g2_buf_1
+cbq14 q14_o 0 10f
+xbq15 q15_o q15 vdrv 0 sg13g2_buf_1
+cbq15 q15_o 0 10f
 
 .param vdd_first=1 hold_us=0.3
 .param tvdd={(1-vdd_first)*200n} tvpp={vdd_first*200n}
-.save v(clk) v(vdd) v(vpp) v(q0) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+.save v(clk) v(vdd) v(vpp) v(q0) v(xdut.xarr.wwl0) v(xdut.xarr.wwl1) v(xdut.xarr.wwl2) v(xdut.xarr.wwl3) v(xdut.xarr.wwl4) v(xdut.xarr.wwl5) v(xdut.xarr.wwl6) v(xdut.xarr.wwl7) v(xdut.xarr.wwl8) v(xdut.xarr.wwl9) v(xdut.xarr.wwl10) v(xdut.xarr.wwl11) v(xdut.xarr.wwl12) v(xdut.xarr.wwl13) v(xdut.xarr.wwl14) v(xdut.xarr.wwl15)
 .tran 0.1n {120e-9+1*hold_us*1e-6} 0 2n uic
 
 .control
@@ -100,23 +137,23 @@ set write_one = "$&write_one"
 meas tran finish_clk when v(clk)=$half rise=5
 let finish = finish_clk + 19n
 set finish = "$&finish"
-meas tran row0_peak max v(xdut.wwl0) from=$settled to=$write_one
+meas tran row0_peak max v(xdut.xarr.wwl0) from=$settled to=$write_one
 let wwl_peak_mv = row0_peak*1000
-meas tran row1_peak max v(xdut.wwl1) from=$settled to=$finish
-meas tran row2_peak max v(xdut.wwl2) from=$settled to=$finish
-meas tran row3_peak max v(xdut.wwl3) from=$settled to=$finish
-meas tran row4_peak max v(xdut.wwl4) from=$settled to=$finish
-meas tran row5_peak max v(xdut.wwl5) from=$settled to=$finish
-meas tran row6_peak max v(xdut.wwl6) from=$settled to=$finish
-meas tran row7_peak max v(xdut.wwl7) from=$settled to=$finish
-meas tran row8_peak max v(xdut.wwl8) from=$settled to=$finish
-meas tran row9_peak max v(xdut.wwl9) from=$settled to=$finish
-meas tran row10_peak max v(xdut.wwl10) from=$settled to=$finish
-meas tran row11_peak max v(xdut.wwl11) from=$settled to=$finish
-meas tran row12_peak max v(xdut.wwl12) from=$settled to=$finish
-meas tran row13_peak max v(xdut.wwl13) from=$settled to=$finish
-meas tran row14_peak max v(xdut.wwl14) from=$settled to=$finish
-meas tran row15_peak max v(xdut.wwl15) from=$settled to=$finish
+meas tran row1_peak max v(xdut.xarr.wwl1) from=$settled to=$finish
+meas tran row2_peak max v(xdut.xarr.wwl2) from=$settled to=$finish
+meas tran row3_peak max v(xdut.xarr.wwl3) from=$settled to=$finish
+meas tran row4_peak max v(xdut.xarr.wwl4) from=$settled to=$finish
+meas tran row5_peak max v(xdut.xarr.wwl5) from=$settled to=$finish
+meas tran row6_peak max v(xdut.xarr.wwl6) from=$settled to=$finish
+meas tran row7_peak max v(xdut.xarr.wwl7) from=$settled to=$finish
+meas tran row8_peak max v(xdut.xarr.wwl8) from=$settled to=$finish
+meas tran row9_peak max v(xdut.xarr.wwl9) from=$settled to=$finish
+meas tran row10_peak max v(xdut.xarr.wwl10) from=$settled to=$finish
+meas tran row11_peak max v(xdut.xarr.wwl11) from=$settled to=$finish
+meas tran row12_peak max v(xdut.xarr.wwl12) from=$settled to=$finish
+meas tran row13_peak max v(xdut.xarr.wwl13) from=$settled to=$finish
+meas tran row14_peak max v(xdut.xarr.wwl14) from=$settled to=$finish
+meas tran row15_peak max v(xdut.xarr.wwl15) from=$settled to=$finish
 let wwl_others = row1_peak
 if row2_peak gt wwl_others
   let wwl_others = row2_peak

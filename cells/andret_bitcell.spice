@@ -15,8 +15,9 @@ xmr x   SN  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xms RBL RWL x   VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * storage capacitor
-* The MIM is placed over the cell in Metal5 and TopMetal1. It is needed
-* because MR's gate current at ff_hot would otherwise drain a one in a few us.
-xcs SN  VSS cap_cmim w=1.8u l=2.2u
+* SN is the Metal5 bottom plate and the top plates join in a VSS TopMetal1
+* sheet, so the top plate comes first. The MIM is needed because MR's gate
+* current at ff_hot would otherwise drain a one in a few us.
+xcs VSS SN  cap_cmim w=1.8u l=2.2u
 
 .ends andret_bitcell

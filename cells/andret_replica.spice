@@ -25,8 +25,10 @@ xrwn  rrwl  rsel  VSS VSS sg13_lv_nmos w=1.0u l=0.13u   $ half the row's
 * Half a wordline: 8 columns of 7.2 um at 0.2 fF/um and 8 read-select
 * gates, 2 of them in the replica cells below. Every load and every device
 * of the driver is halved, so the replica RWL rises as the data RWL does
-* at its last column, at half the switched charge.
-crwl  rrwl  VSS   11.5f
+* at its last column, at half the switched charge. The drawn replica has
+* no such length of wordline: its own rrwl wire extracts to 6.5 fF, and a
+* MIM below the column, top plate on VSS, makes up the rest of 11.5 fF.
+xcrwl VSS   rrwl  cap_cmim w=1.8u l=1.7u                $ 4.9 fF, with the drawn wire 11.4 fF
 xgate0  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 xgate1  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 xgate2  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
@@ -59,9 +61,9 @@ xload11 VSS VSS VSS rrbl VSS VSS andret_bitcell
 xload12 VSS VSS VSS rrbl VSS VSS andret_bitcell
 xload13 VSS VSS VSS rrbl VSS VSS andret_bitcell
 
+* The bitline is drawn as a data column's, and its wire (13 fF extracted)
+* is no longer estimated here.
 xpre    PCHB rrbl VDD andret_precharge
-* bitline wire, 60 um as a data column's
-crbl    rrbl VSS  12.0f
 
 * ---------------------------------------------------------------------------
 * detector

@@ -665,3 +665,82 @@ stage, with PCHB and WDEN through an inv_4 as in the control block. Design
 runs at tt, ss_cold and ff_hot (extracted) read both words with 79.8, 76.3
 and 83.0 mV of input and a window of 1.47 to 1.48 ns.
 
+
+25 Storage-node islands coupling across a 0.24 um gap
+=====================================================
+
+The dense bit cell was first drawn at the planned 3.24 x 3.64 um, with each
+storage node on its own Metal5 island (the MIM's bottom plate) and 0.24 um
+of space between the islands of neighbouring rows. Magic extracted 0.62 to
+0.67 fF between neighbouring islands, about three times the 0.22 fF that a
+hand estimate of the facing edges gives. In a transient on the extracted
+column at tt with sn6 and sn8 stepped from 0 to 1.2 V and sn7 floating at
+zero, sn7 rose by 155 mV, far past the 80 mV zero budget.
+
+Fix: a grounded Metal5 strip, 0.2 um wide and tied down by Via4, runs on the
+edge between the islands of neighbouring rows, and the cell grows to 3.24 x
+4.08 um (13.2 um2) to keep the wide-Metal5 space on both sides of it. The
+same transient gives 6.4 mV. Islands of the same row face each other across
+the column edge (0.71 fF each), but every column of a row is written in the
+same cycle, so that coupling only adds to C_SN.
+
+26 Row at one cell height
+=========================
+
+``andret_row`` was drawn at one cell height (4.08 um), so that the two rows of
+a pair would stack rather than stand side by side. The four gate-contact
+tracks collapsed to 0.15 um apart, and the kit's deck reported 44 rule
+groups, the first NW.c1 and NW.d1 (0.62 um of well around thick-oxide
+diffusion), Act.c and Gat.b1. LVS shorted every port to the substrate. The
+stack needs 0.75 + 1.50 + 0.35 + 1.46 + 0.35 + 1.00 + 0.62 = 6.03 um from
+the NMOS row to the PMOS row's clearance, and even minimum fingers need
+4.13 um, so the thick-oxide gates and their contact tracks set the height.
+
+Fix: the row stays two cell heights tall (8.16 um), and the two rows of a
+pair stand side by side, the outer row's wordlines crossing the inner row on
+Metal4 0.31 um from its RWL.
+
+27 Drawn sense amplifier with an unbalanced reference node
+==========================================================
+
+With its own layout key the sense amplifier's offset bench ran on its
+extraction, and the 3-sigma bounds came out at -1.4 to +35.8 mV against
+-27.0 to +24.8 mV on the schematic (30 samples at tt, design runs). The
+amplifier's VREFL carried 6.70 fF of wiring against 2.96 fF on RBL, mostly
+the TopMetal1 strap from the local MIM's top plate to the input gate. The
+bench feeds RBL through a copy of the reference network, so the extra
+capacitance on one side moved the trip point. Adding 3.74 fF to RBL in a copy
+of the bench brought the bounds to -21.9 to +15.2 mV.
+
+Fix: the reference PMOS moved up beside the VREFL spine, so the long strap
+is gone, the top plate reaches the spine through a short TopMetal1 lead and
+Metal5, and RBL carries a mirror of that Metal5 and a Metal4 dummy sized by
+extraction. RBL and VREFL now carry 4.871 and 4.870 fF of wiring, and the
+bench gives -23.9 to +21.1 mV (design run at tt, extracted).
+
+28 Row-driver fault shorting the supplies in the array
+======================================================
+
+The planted fault that puts the row's WWL driver source on VDD cuts the VPP
+rail and straps the cut to VDD on Metal2. Rebased onto the redrawn row, it
+passed LVS on the row alone but shorted VDD to VPP in the array, because its
+strap ran along the row's edge into the mirrored neighbour's via pads.
+
+Fix: the strap runs 0.6 um inside the row's edge, and the patch was checked
+with LVS on the row and on the array.
+
+29 Array larger than a latch array
+==================================
+
+The array drawn by ``layout/array_layout.py`` is 116.31 x 137.44 um
+(15,986 um2). With the control block placed in the free corner above the
+predecoders, that is also the macro's size, against 14,515 um2 for a latch
+array of the kit's smallest latch, so the area goal of
+``signoff/array.toml`` is missed by 10%. The two rows of a pair stand side by
+side with their bus channel (54.25 um, note 26), the two tiers of amplifiers
+are 60.78 um tall over the 76.03 um core, and the replica's periphery reaches
+6.36 um past the last column. This is the first attempt at the goal.
+
+The levers not yet taken are the replica's periphery placed in the empty
+strip above the replica column (about 870 um2), and the row buses moved over
+the outer row. The goal stays open in ``signoff/pending``.

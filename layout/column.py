@@ -1,14 +1,16 @@
 # ---------------------------------------------------------------------------
-# column.py    andret_column layout: cells, precharge, driver, amplifier
+# column.py    bit cell, column core and andret_column layout
 # ---------------------------------------------------------------------------
 
 import pya
 
 from layers import LAYERS, PIN_LAYERS
-from pitch import CELL_HEIGHT, CELL_WIDTH, ROWS, RWL_OFFSET, RWL_Y, WWL_OFFSET, WWL_Y, WORDLINE_WIDTH
+from pitch import (CELL_HEIGHT, CELL_WIDTH, CORE_BOTTOM, CORE_TOP, DATA_X, READ_X, ROWS,
+                   RWL_OFFSET, RWL_Y, WORDLINE_WIDTH, WRITE_X, WWL_OFFSET, WWL_Y)
 
 H = CELL_HEIGHT
 W = CELL_WIDTH
+TOP = ROWS * H
 
 # ---------------------------------------------------------------------------
 # drawing helpers
@@ -69,27 +71,40 @@ def label(cell, metal, text, x, y, half=0.05):
     cell.shapes(pin).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
 
+def rail(cell, metal, y, half, x1=0.0, x2=W):
+    rect(cell, metal, x1, y - half, x2, y + half)
+
+
 # ---------------------------------------------------------------------------
 # bit cell
 # ---------------------------------------------------------------------------
 
-# x of the write and read diffusions, and of the MIM's left edge
-WRITE_X = 0.90
-READ_X  = 2.20
-MIM_X   = 0.60
-MIM_Y   = 0.54
+# MIM centred in the cell, its Metal5 plate 0.6 um around it (MIM.c)
+MIM_X = round((W - 1.8) / 2, 3)
+MIM_Y = round((H - 2.2) / 2, 3)
 
-# SN climbs to its own Metal5 island in a hole of the VSS plate
-ISLAND_X = 3.55
-ISLAND_Y = 1.64
-HOLE     = (3.00, 1.09, 4.10, 2.19)
+# Islands that face each other across a cell's top or bottom edge get a
+# grounded Metal5 strip between them when the gap allows one (0.24 um to
+# either island), because their direct coupling lifts a held zero.
+STRIP_WIDTH = round(H - 3.4 - 2 * 0.24, 3)
 
-# VSS strap and substrate tie
-TIE_X = 2.90
+# SN stack from the MR gate up to Metal4, and the Via4 onto the island
+SN_X      = 1.50
+SN_Y      = round(H - 1.64, 3)
+SN_VIA4_Y = round(MIM_Y - 0.30, 3)
 
-# supply straps on Metal4 between the periphery above and below
-VDD_X = 4.50
-VSS_X = 3.90
+# VSS strap, substrate tie and the Metal4 strap that feeds the shields
+TIE_X       = 2.90
+TIE_VIA_Y   = round(MIM_Y + 0.39, 3)
+STRIP_VIA_X = 0.90
+
+# Metal4 shield over both wordlines, from 0.25 um above the SN strap up to
+# the shared top edge
+SHIELD_Y = round(SN_Y + 0.40, 3)
+
+# probe point on the SN strap, and the sheet's TopVia1 column
+SN_LABEL_Y  = 1.40
+SHEET_TAP_X = W / 2
 
 
 def draw_bitcell(layout):
@@ -107,24 +122,24 @@ def draw_bitcell(layout):
     place_down(cell, read, 0.40, READ_X, H - 0.51)
 
     # WWL gate contact, left of the write diffusion
-    rect(cell, "GatPoly", 0.27, 2.64, 0.57, 2.94)
-    rect(cell, "Cont", 0.34, 2.71, 0.50, 2.87)
-    rect(cell, "Metal1", 0.275, 2.63, 0.565, 2.95)
-    place(cell, via(layout, "Metal1", "Metal2"), 0.42, 2.79)
-    rect(cell, "Metal2", 0.275, WWL_OFFSET - 0.10, 0.565, 2.89)
+    rect(cell, "GatPoly", 0.27, H - 0.64, 0.57, H - 0.34)
+    rect(cell, "Cont", 0.34, H - 0.57, 0.50, H - 0.41)
+    rect(cell, "Metal1", 0.275, H - 0.65, 0.565, H - 0.33)
+    place(cell, via(layout, "Metal1", "Metal2"), 0.42, H - 0.49)
+    rect(cell, "Metal2", 0.275, WWL_OFFSET - 0.10, 0.565, H - 0.39)
     place(cell, via(layout, "Metal2", "Metal3"), 0.42, WWL_OFFSET)
 
     # RWL gate contact, between the diffusions
-    rect(cell, "GatPoly", 1.45, 2.875, 1.75, 3.175)
-    rect(cell, "GatPoly", 1.45, 2.96, 1.82, 3.09)
-    rect(cell, "Cont", 1.52, 2.945, 1.68, 3.105)
-    rect(cell, "Metal1", 1.455, 2.865, 1.745, 3.185)
-    rect(cell, "Metal2", 1.455, 2.62, 1.745, RWL_OFFSET + 0.10)
+    rect(cell, "GatPoly", 1.45, H - 0.405, 1.75, H - 0.105)
+    rect(cell, "GatPoly", 1.45, H - 0.32, 1.82, H - 0.19)
+    rect(cell, "Cont", 1.52, H - 0.335, 1.68, H - 0.175)
+    rect(cell, "Metal1", 1.455, H - 0.415, 1.745, H - 0.095)
+    rect(cell, "Metal2", 1.455, H - 0.66, 1.745, RWL_OFFSET + 0.10)
     place(cell, via(layout, "Metal1", "Metal3"), 1.60, RWL_OFFSET)
 
     # wordlines
-    rect(cell, "Metal3", 0, WWL_OFFSET - WORDLINE_WIDTH / 2, W, WWL_OFFSET + WORDLINE_WIDTH / 2)
-    rect(cell, "Metal3", 0, RWL_OFFSET - WORDLINE_WIDTH / 2, W, RWL_OFFSET + WORDLINE_WIDTH / 2)
+    rail(cell, "Metal3", WWL_OFFSET, WORDLINE_WIDTH / 2)
+    rail(cell, "Metal3", RWL_OFFSET, WORDLINE_WIDTH / 2)
 
     # bitlines, WBL over the write diffusion and RBL over the read one
     for x in (WRITE_X, READ_X):
@@ -132,50 +147,53 @@ def draw_bitcell(layout):
         place(cell, via(layout, "Metal1", "Metal2"), x, H)
         rect(cell, "Metal2", x - 0.10, 0, x + 0.10, H)
 
-    # storage node: MW source, MR gate and the stack up to the MIM
-    rect(cell, "GatPoly", 1.45, 2.365, 1.75, 2.665)
-    rect(cell, "GatPoly", 1.45, 2.45, 1.82, 2.58)
-    rect(cell, "Cont", 1.52, 2.435, 1.68, 2.595)
-    rect(cell, "Metal1", 0.75, 2.22, 1.73, 2.38)
-    rect(cell, "Metal1", 1.355, ISLAND_Y - 0.105, 1.73, 2.60)
-    rect(cell, "Metal1", READ_X - 0.20, 2.655, READ_X + 0.20, 2.885)
-    place(cell, via(layout, "Metal1", "Metal4"), 1.50, ISLAND_Y)
-    pads(cell, 1.50, ISLAND_Y, ("Metal2", "Metal3"))
-    rect(cell, "Metal4", 1.355, ISLAND_Y - 0.10, ISLAND_X + 0.15, ISLAND_Y + 0.10)
-    place(cell, via(layout, "Metal4", "Metal5"), ISLAND_X, ISLAND_Y)
-    rect(cell, "Metal5", ISLAND_X - 0.31, ISLAND_Y - 0.31, ISLAND_X + 0.31, ISLAND_Y + 0.31)
-    rect(cell, "TopVia1", ISLAND_X - 0.21, ISLAND_Y - 0.21, ISLAND_X + 0.21, ISLAND_Y + 0.21)
+    # storage node: MW source, MR gate and the stack down to the island's Via4
+    rect(cell, "GatPoly", 1.45, H - 0.915, 1.75, H - 0.615)
+    rect(cell, "GatPoly", 1.45, H - 0.83, 1.82, H - 0.70)
+    rect(cell, "Cont", 1.52, H - 0.845, 1.68, H - 0.685)
+    rect(cell, "Metal1", 0.75, H - 1.06, 1.73, H - 0.90)
+    rect(cell, "Metal1", 1.355, SN_Y - 0.105, 1.73, H - 0.68)
+    rect(cell, "Metal1", READ_X - 0.20, H - 0.625, READ_X + 0.20, H - 0.395)
+    place(cell, via(layout, "Metal1", "Metal4"), SN_X, SN_Y)
+    pads(cell, SN_X, SN_Y, ("Metal2", "Metal3"))
+    rect(cell, "Metal4", SN_X - 0.15, SN_VIA4_Y - 0.15, SN_X + 0.15, SN_Y + 0.15)
 
-    # storage capacitor
-    # The kit's top plate is 1.26 um wide, under TopMetal1's 1.64 um minimum,
-    # so a wider strip covers it and runs on to the island's TopVia1.
+    # Via4 in the island's margin, clear of the MIM
+    place(cell, via(layout, "Metal4", "Metal5"), SN_X, SN_VIA4_Y)
+
+    # storage capacitor, SN on the Metal5 island that the PCell draws
     place(cell, device(layout, "cmim", w="1.8u", l="2.2u"), MIM_X, MIM_Y)
-    rect(cell, "TopMetal1", MIM_X + 0.27, ISLAND_Y - 0.82, ISLAND_X + 0.63, ISLAND_Y + 0.82)
 
-    # VSS: MR source to the strap, the plate and a tie on the bottom edge
+    # VSS: MR source to the strap and a tie on the bottom edge
     # The tie is shared with the mirrored cell below, so every pair boundary
     # carries one and no N+ area is more than a cell from a tie (LU.b).
-    rect(cell, "Metal1", READ_X - 0.20, 2.18, TIE_X + 0.15, 2.34)
-    rect(cell, "Metal1", TIE_X - 0.15, 0, TIE_X + 0.15, 2.34)
-    place(cell, via(layout, "Metal1", "Metal5"), TIE_X, 0.75)
-    pads(cell, TIE_X, 0.75, ("Metal2", "Metal3", "Metal4"))
+    rect(cell, "Metal1", READ_X - 0.20, H - 1.10, TIE_X + 0.15, H - 0.94)
+    rect(cell, "Metal1", TIE_X - 0.15, 0, TIE_X + 0.15, H - 0.94)
+    place(cell, via(layout, "Metal1", "Metal4"), TIE_X, TIE_VIA_Y)
+    pads(cell, TIE_X, TIE_VIA_Y, ("Metal2", "Metal3"))
     place(cell, device(layout, "ptap1", w="0.5u", l="0.5u"), TIE_X - 0.25, -0.25)
+
+    # VSS on Metal4: strap along the column and shield over the wordlines
+    rect(cell, "Metal4", TIE_X - 0.15, 0, TIE_X + 0.15, H)
+    rect(cell, "Metal4", 0, SHIELD_Y, W, H)
+
+    # grounded strips, half of each on either side of the edge, tied to the
+    # strap at the bottom edge and to the shield at the top one
+    if STRIP_WIDTH >= 0.20:
+        half = STRIP_WIDTH / 2
+        rect(cell, "Metal5", 0, -half, W, half)
+        rect(cell, "Metal5", 0, H - half, W, H + half)
+        rect(cell, "Via4", TIE_X - 0.095, -0.095, TIE_X + 0.095, 0.095)
+        rect(cell, "Via4", STRIP_VIA_X - 0.095, H - 0.095, STRIP_VIA_X + 0.095, H + 0.095)
     return cell
 
 
-def plate(cell, bottom, top):
-    def box(x1, y1, x2, y2):
-        return pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(cell.layout().dbu))
-
-    region = box(0, bottom, W, top)
-    for row in range(ROWS):
-        x1, y1, x2, y2 = HOLE
-        if row % 2:
-            y1, y2 = (row + 1) * H - y2, (row + 1) * H - y1
-        else:
-            y1, y2 = row * H + y1, row * H + y2
-        region -= box(x1, y1, x2, y2)
-    cell.shapes(layer(cell.layout(), "Metal5")).insert(region)
+def sheet_tap(core, y):
+    # The TopVia1 sits mid-column, 0.42 um inside the sheet's edges, and a
+    # Metal5 strip brings it to the strap's Via4.
+    place(core, via(core.layout(), "Metal4", "Metal5"), TIE_X, y)
+    rect(core, "Metal5", SHEET_TAP_X - 0.31, y - 0.31, TIE_X + 0.31, y + 0.31)
+    rect(core, "TopVia1", SHEET_TAP_X - 0.21, y - 0.21, SHEET_TAP_X + 0.21, y + 0.21)
 
 
 # ---------------------------------------------------------------------------
@@ -188,9 +206,16 @@ N_TOP = -4.85
 STACK_X    = 0.50
 INVERTER_X = 2.03
 
+# rails, bottom up
+WDEN_Y       = -7.55
+VSS_Y        = -6.95
+D_Y          = -6.30
+DRIVER_VDD_Y = -1.35
+DRIVER_TIE_Y = -3.55
 
-def draw_write_driver(column):
-    layout = column.layout()
+
+def draw_write_driver(core):
+    layout = core.layout()
     stack_p = device(layout, "pmos", w="2.0u", l="0.13u", ng=1)
     stack_n = device(layout, "nmos", w="1.0u", l="0.13u", ng=1)
     inverter_p = device(layout, "pmos", w="0.84u", l="0.13u", ng=1)
@@ -200,13 +225,13 @@ def draw_write_driver(column):
     # Each pair of one-finger devices overlaps on the inner node, so the
     # stack is one diffusion with no wiring between its halves.
     for x in (STACK_X, STACK_X + 0.51):
-        place_row(column, stack_p, x, P_Y)
-        place_row(column, stack_n, x, N_TOP - 1.0)
+        place_row(core, stack_p, x, P_Y)
+        place_row(core, stack_n, x, N_TOP - 1.0)
 
     # inverters, db | D | supply | WDEN | wdb
     for x in (INVERTER_X, INVERTER_X + 0.51):
-        place_row(column, inverter_p, x, P_Y)
-        place_row(column, inverter_n, x, N_TOP - 0.42)
+        place_row(core, inverter_p, x, P_Y)
+        place_row(core, inverter_n, x, N_TOP - 0.42)
 
     # gates shared by both rows
     db_gate = STACK_X + 0.255
@@ -214,119 +239,183 @@ def draw_write_driver(column):
     d_gate = INVERTER_X + 0.255
     enable_gate = INVERTER_X + 0.765
     for x in (db_gate, d_gate, enable_gate):
-        rect(column, "GatPoly", x - 0.065, N_TOP + 0.18, x + 0.065, P_Y - 0.18)
+        rect(core, "GatPoly", x - 0.065, N_TOP + 0.18, x + 0.065, P_Y - 0.18)
 
     # gate contacts in the gap between the rows
-    poly_contact(column, db_gate, -3.85)
-    poly_contact(column, stack_gate, -3.25)
-    rect(column, "GatPoly", stack_gate - 0.065, -3.25, stack_gate + 0.065, P_Y - 0.18)
-    poly_contact(column, stack_gate, -4.45)
-    rect(column, "GatPoly", stack_gate - 0.065, N_TOP + 0.18, stack_gate + 0.065, -4.45)
-    poly_contact(column, enable_gate, -3.85)
+    poly_contact(core, db_gate, -3.85)
+    poly_contact(core, stack_gate, -3.25)
+    rect(core, "GatPoly", stack_gate - 0.065, -3.25, stack_gate + 0.065, P_Y - 0.18)
+    poly_contact(core, stack_gate, -4.45)
+    rect(core, "GatPoly", stack_gate - 0.065, N_TOP + 0.18, stack_gate + 0.065, -4.45)
+    poly_contact(core, enable_gate, -3.85)
 
-    # D contact under the NMOS row
-    poly_contact(column, d_gate, -5.75)
-    rect(column, "GatPoly", d_gate - 0.065, -5.75, d_gate + 0.065, N_TOP - 0.42)
+    # D contact below both NMOS rows, left of the inverters' VSS drop
+    rect(core, "GatPoly", d_gate - 0.065, D_Y, d_gate + 0.065, N_TOP - 0.42)
+    rect(core, "GatPoly", DATA_X, D_Y - 0.15, d_gate + 0.065, D_Y + 0.15)
+    poly_contact(core, DATA_X, D_Y)
+    place(core, via(layout, "Metal1", "Metal2"), DATA_X, D_Y)
+    rect(core, "Metal2", DATA_X - 0.10, CORE_BOTTOM, DATA_X + 0.10, D_Y + 0.10)
 
     # db: inverter outputs to the stack's shared gate
-    rect(column, "Metal1", INVERTER_X - 0.08, N_TOP, INVERTER_X + 0.08, P_Y)
-    rect(column, "Metal1", db_gate - 0.145, -3.93, INVERTER_X + 0.08, -3.77)
+    rect(core, "Metal1", INVERTER_X - 0.08, N_TOP, INVERTER_X + 0.08, P_Y)
+    rect(core, "Metal1", db_gate - 0.145, -3.93, INVERTER_X + 0.08, -3.77)
 
     # wdb on Metal3, from the inverter outputs to the PMOS stack gate
     wdb_x = INVERTER_X + 1.02
     for y in (P_Y + 0.42, N_TOP - 0.21):
-        place(column, via(layout, "Metal1", "Metal3"), wdb_x, y)
-        rect(column, "Metal2", wdb_x - 0.145, y - 0.25, wdb_x + 0.145, y + 0.25)
-    place(column, via(layout, "Metal1", "Metal3"), stack_gate, -3.25)
-    pads(column, stack_gate, -3.25, ("Metal2",))
-    rect(column, "Metal3", wdb_x - 0.10, N_TOP - 0.31, wdb_x + 0.10, P_Y + 0.52)
-    rect(column, "Metal3", stack_gate - 0.10, -3.35, wdb_x + 0.10, -3.15)
+        place(core, via(layout, "Metal1", "Metal3"), wdb_x, y)
+        rect(core, "Metal2", wdb_x - 0.145, y - 0.25, wdb_x + 0.145, y + 0.25)
+    place(core, via(layout, "Metal1", "Metal3"), stack_gate, -3.25)
+    pads(core, stack_gate, -3.25, ("Metal2",))
+    rect(core, "Metal3", wdb_x - 0.10, N_TOP - 0.31, wdb_x + 0.10, P_Y + 0.52)
+    rect(core, "Metal3", stack_gate - 0.10, -3.35, wdb_x + 0.10, -3.15)
 
-    # WDEN on Metal2, inverter gate to the NMOS stack gate
+    # WDEN on Metal2 from the inverter gate to the NMOS stack gate and down
+    # to its rail
     for x, y in ((enable_gate, -3.85), (stack_gate, -4.45)):
-        place(column, via(layout, "Metal1", "Metal2"), x, y)
-    rect(column, "Metal2", stack_gate - 0.10, -3.95, enable_gate + 0.145, -3.75)
-    rect(column, "Metal2", stack_gate - 0.10, -4.60, stack_gate + 0.10, -3.75)
+        place(core, via(layout, "Metal1", "Metal2"), x, y)
+    rect(core, "Metal2", stack_gate - 0.10, -3.95, enable_gate + 0.145, -3.75)
+    rect(core, "Metal2", stack_gate - 0.10, WDEN_Y, stack_gate + 0.10, -3.75)
+    place(core, via(layout, "Metal2", "Metal3"), stack_gate, WDEN_Y)
+    rail(core, "Metal3", WDEN_Y, 0.10)
 
     # WBL from both drains up to the array's track
     for y in (-1.20, N_TOP - 0.50):
-        rect(column, "Metal1", STACK_X - 0.145, y - 0.16, STACK_X + 0.145, y + 0.16)
-        place(column, via(layout, "Metal1", "Metal2"), STACK_X, y)
-    rect(column, "Metal2", STACK_X - 0.10, N_TOP - 0.60, STACK_X + 0.10, -0.30)
-    rect(column, "Metal2", STACK_X - 0.10, -0.50, WRITE_X + 0.10, -0.30)
-    rect(column, "Metal2", WRITE_X - 0.10, -0.50, WRITE_X + 0.10, 0)
+        rect(core, "Metal1", STACK_X - 0.145, y - 0.16, STACK_X + 0.145, y + 0.16)
+        place(core, via(layout, "Metal1", "Metal2"), STACK_X, y)
+    rect(core, "Metal2", STACK_X - 0.10, N_TOP - 0.60, STACK_X + 0.10, -0.30)
+    rect(core, "Metal2", STACK_X - 0.10, -0.50, WRITE_X + 0.10, -0.30)
+    rect(core, "Metal2", WRITE_X - 0.10, -0.50, WRITE_X + 0.10, 0)
 
-    # VDD rail, ntap and the strap to the top of the column
-    vdd_y = -1.45
-    rect(column, "Metal1", STACK_X + 0.94, vdd_y - 0.15, VDD_X + 0.145, vdd_y + 0.15)
-    rect(column, "Metal1", INVERTER_X + 0.43, vdd_y, INVERTER_X + 0.59, P_Y + 0.84)
-    place(column, device(layout, "ntap1", w="1.0u", l="0.6u"), 3.50, vdd_y - 0.30)
-    place(column, via(layout, "Metal1", "Metal4"), VDD_X, vdd_y)
-    pads(column, VDD_X, vdd_y, ("Metal2", "Metal3"))
-    rect(column, "NWell", 0.04, P_Y - 0.31, 4.74, -0.54)
+    # VDD: ntap over the inverters, the rail and its Metal3 track
+    vdd_y = DRIVER_VDD_Y
+    rect(core, "Metal1", STACK_X + 0.94, vdd_y - 0.15, W - 0.20, vdd_y + 0.15)
+    rect(core, "Metal1", INVERTER_X + 0.43, P_Y + 0.84, INVERTER_X + 0.59, vdd_y)
+    place(core, device(layout, "ntap1", w="1.0u", l="0.6u"), 2.05, vdd_y - 0.30)
+    place(core, via(layout, "Metal1", "Metal3"), 1.80, vdd_y)
+    pads(core, 1.80, vdd_y, ("Metal2",))
+    rail(core, "Metal3", vdd_y, 0.15)
+    rect(core, "NWell", 0, P_Y - 0.31, W, -0.54)
 
-    # VSS rail with ties, and the strap up to the plate
-    vss_y = -6.85
-    rect(column, "Metal1", 0.30, vss_y - 0.15, 4.20, vss_y + 0.15)
-    for x in (0.30, 3.00):
-        place(column, device(layout, "ptap1", w="1.0u", l="0.3u"), x, vss_y - 0.15)
-    rect(column, "Metal1", STACK_X + 0.94, vss_y, STACK_X + 1.10, N_TOP - 1.0)
+    # The inverter's pSD ends 0.03 um short of the next core's stack, so a
+    # bar across the core merges the two (pSD.b).
+    rect(core, "pSD", 0, P_Y - 0.30, W, P_Y + 1.14)
+
+    # VSS rail with ties, on Metal1 and Metal4
+    rail(core, "Metal1", VSS_Y, 0.15)
+    for x in (0.30, 1.90):
+        place(core, device(layout, "ptap1", w="1.0u", l="0.3u"), x, VSS_Y - 0.15)
+    rect(core, "Metal1", STACK_X + 0.94, VSS_Y, STACK_X + 1.10, N_TOP - 1.0)
     source = (INVERTER_X + 0.51, N_TOP - 0.21)
-    rect(column, "Metal1", source[0] - 0.145, source[1] - 0.105, source[0] + 0.145, source[1] + 0.105)
-    place(column, via(layout, "Metal1", "Metal2"), *source)
-    rect(column, "Metal2", source[0] - 0.10, vss_y - 0.10, source[0] + 0.10, source[1] + 0.10)
-    place(column, via(layout, "Metal1", "Metal2"), source[0], vss_y)
-    place(column, via(layout, "Metal1", "Metal4"), VSS_X, vss_y)
-    pads(column, VSS_X, vss_y, ("Metal2", "Metal3"))
-    rect(column, "Metal4", VSS_X - 0.15, vss_y, VSS_X + 0.15, -0.40)
-    place(column, via(layout, "Metal4", "Metal5"), VSS_X, -0.40)
+    rect(core, "Metal1", source[0] - 0.145, source[1] - 0.105, source[0] + 0.145, source[1] + 0.105)
+    place(core, via(layout, "Metal1", "Metal2"), *source)
+    rect(core, "Metal2", source[0] - 0.10, VSS_Y, source[0] + 0.10, source[1] + 0.10)
+    place(core, via(layout, "Metal1", "Metal4"), source[0], VSS_Y)
+    pads(core, source[0], VSS_Y, ("Metal2", "Metal3"))
+    rail(core, "Metal4", VSS_Y, 0.15)
 
-    return {"D": ("Metal1", d_gate, -5.75), "WDEN": ("Metal2", 2.00, -3.85),
-            "VDD": ("Metal1", 2.00, vdd_y), "VSS": ("Metal1", 2.00, vss_y),
-            "wbl": ("Metal2", STACK_X, -3.00)}
+    # VSS strap up to the array, with a tap onto the TopMetal1 sheet
+    rect(core, "Metal4", TIE_X - 0.15, VSS_Y, TIE_X + 0.15, 0)
+    sheet_tap(core, DRIVER_TIE_Y)
+
+    return {"D": ("Metal2", DATA_X, CORE_BOTTOM + 0.10), "WDEN": ("Metal3", 0.30, WDEN_Y),
+            "VDD": ("Metal3", 0.30, vdd_y), "VSS": ("Metal4", 0.30, VSS_Y)}
 
 
 # ---------------------------------------------------------------------------
 # precharge, above the array
 # ---------------------------------------------------------------------------
 
-TOP = ROWS * H
-PRECHARGE_Y = TOP + 0.92
+PRECHARGE_Y     = TOP + 0.92
 PRECHARGE_VDD_Y = PRECHARGE_Y + 0.50
+PCHB_Y          = PRECHARGE_Y + 1.50
+PCHB_VIA_X      = 1.30
+PRECHARGE_TAP_Y = TOP + 0.90
+TOP_VSS_Y       = PCHB_Y
 
 
-def draw_precharge(column):
-    layout = column.layout()
+def draw_precharge(core):
+    layout = core.layout()
     bottom = PRECHARGE_Y
 
-    # RBL | PCHB | VDD, its drain on the RBL track
-    place_row(column, device(layout, "pmos", w="1.0u", l="0.13u", ng=1), READ_X, bottom)
-    rect(column, "Metal2", READ_X - 0.10, TOP, READ_X + 0.10, bottom + 0.60)
-    place(column, via(layout, "Metal1", "Metal2"), READ_X, bottom + 0.50)
+    # VDD | PCHB | RBL, its drain on the RBL track
+    place_row(core, device(layout, "pmos", w="1.0u", l="0.13u", ng=1), READ_X - 0.51, bottom)
+    rect(core, "Metal2", READ_X - 0.10, TOP, READ_X + 0.10, CORE_TOP)
+    place(core, via(layout, "Metal1", "Metal2"), READ_X, bottom + 0.50)
 
-    gate = READ_X + 0.255
-    poly_contact(column, gate, bottom + 1.50)
-    rect(column, "GatPoly", gate - 0.065, bottom + 1.0, gate + 0.065, bottom + 1.50)
+    # PCHB: gate contact above the diffusion, then a Metal3 rail
+    gate = READ_X - 0.255
+    poly_contact(core, gate, PCHB_Y)
+    rect(core, "GatPoly", gate - 0.065, bottom + 1.0, gate + 0.065, PCHB_Y)
+    rect(core, "Metal1", PCHB_VIA_X - 0.145, PCHB_Y - 0.16, gate, PCHB_Y + 0.16)
+    place(core, via(layout, "Metal1", "Metal3"), PCHB_VIA_X, PCHB_Y)
+    pads(core, PCHB_VIA_X, PCHB_Y, ("Metal2",))
+    rail(core, "Metal3", PCHB_Y, 0.10)
 
-    # VDD rail, ntap and the top of the strap
+    # VDD: ntap left of the PMOS, the rail and its Metal3 track
     vdd_y = PRECHARGE_VDD_Y
-    rect(column, "Metal1", READ_X + 0.43, vdd_y - 0.15, VDD_X + 0.145, vdd_y + 0.15)
-    place(column, device(layout, "ntap1", w="1.0u", l="0.6u"), 3.30, vdd_y - 0.30)
-    place(column, via(layout, "Metal1", "Metal4"), VDD_X, vdd_y)
-    pads(column, VDD_X, vdd_y, ("Metal2", "Metal3"))
-    rect(column, "Metal4", VDD_X - 0.15, -1.55, VDD_X + 0.15, vdd_y + 0.10)
-    rect(column, "NWell", 1.70, TOP + 0.52, 4.80, bottom + 1.35)
+    place(core, device(layout, "ntap1", w="1.0u", l="0.6u"), 0.25, vdd_y - 0.30)
+    rect(core, "Metal1", 0.33, vdd_y - 0.15, READ_X - 0.43, vdd_y + 0.15)
+    place(core, via(layout, "Metal1", "Metal3"), 0.80, vdd_y)
+    pads(core, 0.80, vdd_y, ("Metal2",))
+    rail(core, "Metal3", vdd_y, 0.15)
+    rect(core, "NWell", 0, TOP + 0.52, W, bottom + 1.35)
 
-    return {"PCHB": ("Metal1", gate, bottom + 1.50), "rbl": ("Metal2", READ_X, TOP + 0.30)}
+    # VSS strap from the array to the top rail, with a tap onto the sheet
+    rect(core, "Metal4", TIE_X - 0.15, TOP, TIE_X + 0.15, TOP_VSS_Y)
+    rail(core, "Metal4", TOP_VSS_Y, 0.20)
+    sheet_tap(core, PRECHARGE_TAP_Y)
+
+    return {"PCHB": ("Metal3", 0.30, PCHB_Y), "RBL": ("Metal2", READ_X, CORE_TOP - 0.10),
+            "VDD_TOP": ("Metal3", 0.30, vdd_y), "VSS_TOP": ("Metal4", 0.30, TOP_VSS_Y)}
 
 
 # ---------------------------------------------------------------------------
-# sense amplifier, above the precharge
+# column core
 # ---------------------------------------------------------------------------
 
-# The amplifier is flipped so that its RBL and VREFL inputs face the array
-# and its SAE, VREF and Q pins sit on the column's top edge.
-AMPLIFIER_Y = TOP + 3.12
+
+def draw_core(layout):
+    core = layout.create_cell("andret_column_core")
+    bitcell = draw_bitcell(layout)
+
+    # array in mirrored pairs
+    for row in range(ROWS):
+        if row % 2:
+            place(core, bitcell, 0, (row + 1) * H, mirror=True)
+        else:
+            place(core, bitcell, 0, row * H)
+
+    # MIM top plates as one VSS sheet, tapped from the strap at both ends
+    rect(core, "TopMetal1", 0, DRIVER_TIE_Y - 0.82, W, PRECHARGE_TAP_Y + 0.82)
+
+    pins = draw_write_driver(core)
+    pins.update(draw_precharge(core))
+    for row in range(ROWS):
+        pins["WWL%d" % row] = ("Metal3", 0.10, WWL_Y[row])
+        pins["RWL%d" % row] = ("Metal3", 0.10, RWL_Y[row])
+        sn_y = (row + 1) * H - SN_LABEL_Y if row % 2 else row * H + SN_LABEL_Y
+        pins["sn%d" % row] = ("Metal4", SN_X, sn_y)
+    return core, pins
+
+
+# ---------------------------------------------------------------------------
+# sense amplifier, above the core
+# ---------------------------------------------------------------------------
+
+# room between the core's top edge and the amplifier for the RBL jog
+AMPLIFIER_GAP = 1.00
+RISER_SPACE   = 0.60
+
+
+def connect(cell, metal, x, y):
+    # via stack from Metal2 to a pin's metal, if it is not Metal2
+    if metal == "Metal2":
+        return
+    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    low, high = sorted((metal, "Metal2"), key=order.index)
+    place(cell, via(cell.layout(), low, high), x, y)
+    pads(cell, x, y, [name for name in order[order.index(low) + 1:order.index(high)]])
 
 
 def draw_amplifier(column):
@@ -334,36 +423,43 @@ def draw_amplifier(column):
 
     layout = column.layout()
     amplifier, pins = draw_sense_amp(layout)
-    height = amplifier.dbbox().top
-    flip = pya.DTrans(0, True, pya.DVector(0, AMPLIFIER_Y + height))
-    column.insert(pya.DCellInstArray(amplifier.cell_index(), flip))
-    pin = {name: (metal, flip * box) for name, (metal, box) in pins.items()}
+    box = amplifier.dbbox()
 
-    # RBL from the precharge drain into the amplifier's Metal3 spine
-    rbl = pin["RBL"][1]
-    turn = AMPLIFIER_Y - 0.50
-    rect(column, "Metal2", READ_X - 0.10, TOP + 1.42, READ_X + 0.10, turn + 0.10)
-    rect(column, "Metal2", rbl.center().x - 0.10, turn - 0.10, READ_X + 0.10, turn + 0.10)
-    place(column, via(layout, "Metal2", "Metal3"), rbl.center().x, turn)
-    rect(column, "Metal3", rbl.left, turn - 0.10, rbl.right, rbl.top)
+    # Flip the amplifier if its RBL pin is on its top edge, so that RBL
+    # faces the core.
+    bottom = CORE_TOP + AMPLIFIER_GAP
+    if pins["RBL"][1].center().y > box.center().y:
+        trans = pya.DTrans(0, True, pya.DVector(-box.left, bottom + box.top))
+    else:
+        trans = pya.DTrans(0, False, pya.DVector(-box.left, bottom - box.bottom))
+    column.insert(pya.DCellInstArray(amplifier.cell_index(), trans))
+    pin = {name: (metal, trans * area) for name, (metal, area) in pins.items()}
+    placed = trans * box
 
-    # VSS from the array's plate to the amplifier's near rail
-    place(column, via(layout, "Metal4", "Metal5"), VSS_X, TOP + 0.42)
-    place(column, via(layout, "Metal2", "Metal4"), VSS_X, AMPLIFIER_Y + 0.30)
-    pads(column, VSS_X, AMPLIFIER_Y + 0.30, ("Metal3",))
-    rect(column, "Metal4", VSS_X - 0.15, TOP + 0.32, VSS_X + 0.15, AMPLIFIER_Y + 0.40)
+    # RBL from the core's top edge into the amplifier's pin
+    metal, rbl = pin["RBL"]
+    turn = CORE_TOP + AMPLIFIER_GAP / 2
+    x = rbl.center().x
+    rect(column, "Metal2", READ_X - 0.10, CORE_TOP, READ_X + 0.10, turn + 0.10)
+    rect(column, "Metal2", min(x, READ_X) - 0.10, turn - 0.10, max(x, READ_X) + 0.10, turn + 0.10)
+    rect(column, "Metal2", x - 0.10, turn - 0.10, x + 0.10, turn + 0.10)
+    connect(column, metal, x, turn)
+    rect(column, metal, x - 0.10, turn - 0.10, x + 0.10, rbl.bottom + 0.10)
 
-    # VDD past the amplifier's right edge into the end of its rail
-    vdd = pin["VDD"][1]
-    riser = vdd.right + 0.35
-    rect(column, "Metal1", VDD_X, PRECHARGE_VDD_Y - 0.15, riser + 0.145, PRECHARGE_VDD_Y + 0.15)
-    place(column, via(layout, "Metal1", "Metal2"), riser, PRECHARGE_VDD_Y)
-    rect(column, "Metal2", riser - 0.10, PRECHARGE_VDD_Y - 0.10, riser + 0.10, vdd.top)
-    rect(column, "Metal2", vdd.right - 0.10, vdd.bottom, riser + 0.10, vdd.top)
+    return pin, placed
 
-    labels = {name: (pin[port][0], pin[port][1].center().x, pin[port][1].center().y)
-              for name, port in (("SAE", "SAE"), ("VREF", "VREF"), ("Q", "Q"), ("vrefl", "VREFL"))}
-    return labels, riser + 0.35
+
+def riser(column, rail_pin, core_y, core_metal, x):
+    # Metal2 riser from a core rail, extended on its own metal, to the end of
+    # an amplifier rail
+    metal, area = rail_pin
+    y = area.center().y
+    rect(column, core_metal, min(x - 0.15, 0.0), core_y - 0.15, max(x + 0.15, W), core_y + 0.15)
+    connect(column, core_metal, x, core_y)
+    rect(column, "Metal2", x - 0.10, min(core_y, y) - 0.10, x + 0.10, max(core_y, y) + 0.10)
+    end = area.right if x > area.right else area.left
+    rect(column, metal, min(x, end) - 0.10, area.bottom, max(x, end) + 0.10, area.top)
+    connect(column, metal, x, y)
 
 
 # ---------------------------------------------------------------------------
@@ -373,33 +469,55 @@ def draw_amplifier(column):
 
 def draw_column(layout):
     column = layout.create_cell("andret_column")
-    bitcell = draw_bitcell(layout)
+    core, pins = draw_core(layout)
+    place(column, core, 0, 0)
 
-    # array in mirrored pairs
-    for row in range(ROWS):
-        if row % 2:
-            place(column, bitcell, 0, (row + 1) * H, mirror=True)
-        else:
-            place(column, bitcell, 0, row * H)
+    pin, placed = draw_amplifier(column)
 
-    # MIM bottom plates as one VSS sheet, with a hole for each SN island
-    plate(column, -0.6, ROWS * H + 0.6)
-
-    pins = draw_write_driver(column)
-    pins.update(draw_precharge(column))
-    labels, edge = draw_amplifier(column)
-    pins.update(labels)
-
-    # wordlines on to the right edge, where the next column abuts
-    for y in WWL_Y + RWL_Y:
-        rect(column, "Metal3", W, y - WORDLINE_WIDTH / 2, edge, y + WORDLINE_WIDTH / 2)
+    # VDD to the amplifier's right, VSS to its left
+    # The risers pass outside the amplifier, so they need nothing of its
+    # inside. VDD's bottom rail joins the top one on the same riser.
+    right = placed.right + RISER_SPACE
+    left = placed.left - RISER_SPACE
+    riser(column, pin["VDD"], PRECHARGE_VDD_Y, "Metal3", right)
+    rect(column, "Metal3", W, DRIVER_VDD_Y - 0.15, right + 0.15, DRIVER_VDD_Y + 0.15)
+    connect(column, "Metal3", right, DRIVER_VDD_Y)
+    rect(column, "Metal2", right - 0.10, DRIVER_VDD_Y - 0.10, right + 0.10, PRECHARGE_VDD_Y)
+    riser(column, pin["VSS"], TOP_VSS_Y, "Metal4", left)
 
     # labels: ports, and the storage nodes that benches probe
-    for row in range(ROWS):
-        pins["WWL%d" % row] = ("Metal3", 0.10, WWL_Y[row])
-        pins["RWL%d" % row] = ("Metal3", 0.10, RWL_Y[row])
-        sn_y = (row + 1) * H - ISLAND_Y if row % 2 else row * H + ISLAND_Y
-        pins["sn%d" % row] = ("Metal4", 2.50, sn_y)
+    for name in ("SAE", "VREF", "Q"):
+        metal, area = pin[name]
+        pins[name] = (metal, area.center().x, area.center().y)
+    metal, area = pin["VREFL"]
+    pins["vrefl"] = (metal, area.center().x, area.center().y)
+    for name in ("RBL", "VDD_TOP", "VSS_TOP"):
+        del pins[name]
     for name, (metal, x, y) in pins.items():
         label(column, metal, name, x, y)
     return column
+
+
+# ---------------------------------------------------------------------------
+# tile of abutted cores
+# ---------------------------------------------------------------------------
+
+
+def draw_core_tile(layout, count=3):
+    tile = layout.create_cell("andret_core_tile")
+    core, pins = draw_core(layout)
+    for index in range(count):
+        place(tile, core, index * W, 0)
+
+    # Rails and wordlines join across the cores, so they are labelled once.
+    # The top and bottom VDD rails stay apart inside a core.
+    pins["VDDP"] = pins.pop("VDD_TOP")
+    del pins["VSS_TOP"]
+    for name, (metal, x, y) in pins.items():
+        if name in ("D", "RBL") or name.startswith("sn"):
+            for index in range(count):
+                text = "%s%d" % (name, index) if name in ("D", "RBL") else "c%d_%s" % (index, name)
+                label(tile, metal, text, x + index * W, y)
+        else:
+            label(tile, metal, name, x, y)
+    return tile

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# draw.py    draws the column and row blocks to GDS
+# draw.py    draws the macro's blocks to GDS
 # ---------------------------------------------------------------------------
 
 import os
@@ -19,14 +19,68 @@ def column(layout):
     return draw_column(layout)
 
 
+def column_core(layout):
+    from column import draw_core
+    return draw_core(layout)
+
+
+def core_tile(layout):
+    from column import draw_core_tile
+    return draw_core_tile(layout)
+
+
 def row(layout):
     from row import draw_row
     return draw_row(layout)
 
 
+def row_pair(layout):
+    from row_pair import draw_row_pair
+    return draw_row_pair(layout)
+
+
+def rows(layout):
+    from row_pair import draw_rows
+    return draw_rows(layout)
+
+
+def predecoder(layout):
+    from predecoder import draw_predecoder
+    return draw_predecoder(layout)
+
+
+def replica(layout):
+    from replica import draw_replica
+    return draw_replica(layout)
+
+
+def sense_amp(layout):
+    from sense_amp import draw_sense_amp
+    return draw_sense_amp(layout)
+
+
+def sense_pair(layout):
+    from sense_tier import draw_sense_pair
+    return draw_sense_pair(layout)
+
+
+def array(layout):
+    from array_layout import draw_array
+    return draw_array(layout)
+
+
 BLOCKS = {
     "andret_column": column,
+    "andret_column_core": column_core,
+    "andret_core_tile": core_tile,
     "andret_row":    row,
+    "andret_row_pair": row_pair,
+    "andret_rows":   rows,
+    "andret_predecoder": predecoder,
+    "andret_replica": replica,
+    "andret_sense_amp":  sense_amp,
+    "andret_sense_pair": sense_pair,
+    "andret_array":      array,
 }
 
 

@@ -13,8 +13,8 @@ from pitch import CELL_HEIGHT, RWL_Y, WORDLINE_METAL, WORDLINE_WIDTH, WWL_Y
 # metal stack
 # ---------------------------------------------------------------------------
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-CUTS   = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS   = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 # ---------------------------------------------------------------------------
 # floorplan (um)
@@ -222,15 +222,25 @@ def draw_row(layout, height=None):
 
     ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
     ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "0.3u"})
-    for tap_x in (0.4, vpp_tap_x):
-        top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(pya.DVector(tap_x, pmos))))
-        canvas.rect("Metal1", tap_x + 0.08, pmos + 0.5, tap_x + 0.92, height - 0.1)
+    # Rows are stacked mirrored. The core well tie's buried layer reaches
+    # the edge and joins the next row's, the VPP tie keeps its own 0.8 um
+    # inside the edge (NBL.b is 1.5 um), and the substrate ties are centred
+    # on the edge, where they fall onto the next row's.
+    core_tap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "0.6u"})
+    top.insert(pya.DCellInstArray(core_tap.cell_index(), pya.DTrans(pya.DVector(0.4, height - 0.84))))
+    canvas.rect("Metal1", 0.48, height - 0.67, 1.32, height - 0.1)
+    vpp_tap_y = height - 1.0 - 0.80 - 0.24
+    top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(pya.DVector(vpp_tap_x, vpp_tap_y))))
+    # the well reaches down to enclose the tie by 0.62 um under the thick oxide (NW.e1)
+    canvas.rect("NWell", vpp_tap_x - HV_WELL_ENCLOSURE, vpp_tap_y - HV_WELL_ENCLOSURE,
+                vpp_tap_x + 1.0 + HV_WELL_ENCLOSURE, height)
+    canvas.rect("Metal1", vpp_tap_x + 0.08, vpp_tap_y + 0.5, vpp_tap_x + 0.92, height - 0.1)
 
     # Core substrate ties sit under the VSS rail. Under the thick oxide a
     # tie there would need the oxide to run 0.27 um past the cell's edge,
     # so the one tie there stands in the NMOS row between the two groups.
     for tap_x in (0.4, write_n.left, rwl_n.right + 0.2, core_well[2] + 0.5):
-        top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(pya.DVector(tap_x, 0.05))))
+        top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(pya.DVector(tap_x, -0.15))))
     top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(pya.DVector(vpp_tap_x, nmos))))
     canvas.rect("Metal1", vpp_tap_x + 0.08, RAIL / 2, vpp_tap_x + 0.92, nmos + 0.15)
 
@@ -379,7 +389,9 @@ def draw_row(layout, height=None):
     riser(x, rwl_n, rwl_p, [])
     canvas.wire("Metal3", x, rwl_n.via_y(), x, rwl_y)
     canvas.via("Metal3", "Metal4", x, rwl_y)
-    exit_x = width - 0.8
+    # The exit via stands 1 um inside the edge, so that the wordlines of a
+    # pair's outer row can come down to Metal3 between it and the edge.
+    exit_x = width - 1.0
     canvas.wire("Metal4", x, rwl_y, exit_x, rwl_y)
     canvas.via("Metal3", "Metal4", exit_x, rwl_y)
     half = WORDLINE_WIDTH / 2
@@ -399,4 +411,11 @@ def draw_row(layout, height=None):
     canvas.label("Metal3", "RWL", width - 0.1, rwl_y)
     canvas.label("Metal3", "WWL", width - 0.1, wwl_y)
 
-    return top
+    geometry = {
+        "width": width, "height": height, "rail": RAIL,
+        "inputs": inputs, "rwl_y": rwl_y, "wwl_y": wwl_y,
+        "output_x": output_x, "exit_x": exit_x,
+        "core_right": core_well[2], "hv_left": hv_left, "hv_right": hv_right,
+        "vpp_tap_x": vpp_tap_x,
+    }
+    return top, geometry

@@ -7,6 +7,7 @@ import os
 import pya
 
 from layers import LAYERS, PIN_LAYERS
+from pitch import CELL_WIDTH
 
 # ---------------------------------------------------------------------------
 # device sizes (um)
@@ -44,14 +45,31 @@ VREFL_X   = -RBL_X
 VREF_X    = 1.83
 Q_X       = -1.92
 
-# SAE runs on Metal4 along the axis and VSS along both edges, so RBL and
-# VREFL have like neighbours.
-SAE_X     = 0.0
+# SAE runs on two Metal3 tracks beside the axis and VSS along both edges,
+# so RBL and VREFL have like neighbours. The axis is left free on Metal4 and
+# Metal5 for a line that passes over the amplifier without favouring either
+# side. The sense tier, which runs such lines, adds VSS shields over the SAE
+# tracks.
+SAE_X     = 0.46    # tracks, clear of the tail spine and far from outa and outb
 SAE_TAP   = 0.5     # drops to the reset gates, clear of the VDD strap
-VSS_X     = VREFL_X + 0.65
+PASS_X    = 0.0
 
-WIDTH     = 2 * (VSS_X + 0.2)
+# The amplifier spans a column pair. The VSS straps and the NWell band run
+# to both side edges, so neighbours share them and no well spacing applies.
+# The straps' vias stand 0.21 um in from the edge, clear of the neighbour's.
+WIDTH     = round(2 * CELL_WIDTH, 3)
 AXIS      = WIDTH / 2
+VSS_X     = AXIS - 0.21
+
+# xmrr's active edge, the VREF line up to it and its VSS guard, the top
+# plate's TopVia1 landing, and RBL's Metal4 dummy. The dummy keeps 0.245 um
+# from the VSS strap, which abutted amplifiers widen past 0.39 um.
+REF_RIGHT    = AXIS - 0.34
+REF_LINE_X   = 2.91
+GUARD_X      = REF_LINE_X - 0.41
+LANDING_X    = 1.0
+DUMMY_X      = RBL_X - 0.13
+DUMMY_LENGTH = 5.87
 
 # ---------------------------------------------------------------------------
 # metal stack
@@ -266,12 +284,11 @@ def draw_sense_amp(layout):
         for index in range(2):
             sheet.rect("GatPoly", device.gate(index) - MIN_L / 2, device.top, device.gate(index) + MIN_L / 2, pmos_y)
 
-    # output inverter on the left, xmrr on the right
+    # output inverter on the left
     inverter_x = rst_n.x - 0.3 - length_of(1, MIN_L)
     out_n = sheet.place("nmos", OUT_N_W, MIN_L, 1, inverter_x, nmos_top - OUT_N_W)
     out_p = sheet.place("pmos", OUT_P_W, MIN_L, 1, inverter_x, pmos_y)
     sheet.rect("GatPoly", out_n.gate(0) - MIN_L / 2, nmos_top, out_n.gate(0) + MIN_L / 2, pmos_y)
-    xmrr = sheet.place("pmos", REF_W, REF_L, 1, set_p.right + 0.21, pmos_y)
 
     # supplies: VSS strips down, VDD strips up
     vdd_bottom = max(out_p.top, set_p.top) + 0.33
@@ -314,18 +331,11 @@ def draw_sense_amp(layout):
     sheet.stack(rst_n.gate(0), pad_y, 1, 3, bottom=0.31)
     sheet.stack(set_n.gate(1), pad_y, 1, 3, bottom=0.31)
 
-    # xmrr: gate to VSS, source to VREF, drain to VREFL
-    gate_to(sheet, xmrr, 0, pad_y)
-    sheet.vline("Metal1", xmrr.gate(0), bottom_rail[1] - 0.1, pad_y, 0.16)
-    for index in range(2):
-        sheet.rect("Metal1", xmrr.strip(index) - 0.145, xmrr.mid - 0.2, xmrr.strip(index) + 0.145, xmrr.mid + 0.2)
-    strip_via(sheet, xmrr, 0, xmrr.mid, high=3, x=VREF_X)
-    sheet.vline("Metal3", VREF_X, 0.0, xmrr.mid, 0.2)
+    # VREF from the bottom edge to its line up the right side
+    vref_turn = pmos_y + 0.3
+    sheet.vline("Metal3", VREF_X, 0.0, vref_turn, 0.2)
+    sheet.hline("Metal3", VREF_X - 0.1, REF_LINE_X + 0.1, vref_turn, 0.2)
     pins["VREF"] = sheet.pin("VREF", "Metal3", VREF_X - 0.1, 0.0, VREF_X + 0.1, 0.4)
-    strip_via(sheet, xmrr, 1, xmrr.mid)
-    stub = min(xmrr.strip(1), VREFL_X) - 0.145
-    sheet.hline("Metal2", stub, max(stub + 0.5, xmrr.strip(1) + 0.145, VREFL_X + 0.145), xmrr.mid, 0.29)
-    xmrr_landing = xmrr.mid
 
     # ---------------------------------------------------------------------
     # VDD rail
@@ -359,10 +369,14 @@ def draw_sense_amp(layout):
             sheet.rect("GatPoly", device.gate(index) - MIN_L / 2, device.top, device.gate(index) + MIN_L / 2, sae_y + 0.15)
         sheet.rect("GatPoly", device.gate(0) - MIN_L / 2, sae_y - 0.15, device.gate(1) + MIN_L / 2, sae_y + 0.15)
         sheet.square("Cont", device.strip(1), sae_y, 0.16)
-    sheet.hline("Metal1", RBL_X - 0.25, VREFL_X + 0.25, sae_y, 0.16)
-    sheet.hline("Metal4", -SAE_TAP, SAE_TAP, sae_y, 0.2)
-    for x in (-SAE_TAP, SAE_TAP):
-        sheet.stack(x, sae_y, 1, 4, inner=0.38)
+    # no SAE across the axis, under the passing line, and the Metal2 drop
+    # pads kept clear of the outa and outb stacks
+    sheet.hline("Metal1", RBL_X - 0.25, -SAE_TAP, sae_y, 0.16)
+    sheet.hline("Metal1", SAE_TAP, VREFL_X + 0.25, sae_y, 0.16)
+    for sign in (-1, 1):
+        sheet.stack(sign * SAE_TAP, sae_y, 1, 2)
+        sheet.rect("Metal2", sign * 0.35, sae_y - 0.145, sign * 0.765, sae_y + 0.21)
+        sheet.square("Via2", sign * SAE_X, sae_y, 0.19)
 
     # ---------------------------------------------------------------------
     # latch PMOS: outa | xmpa | VDD | xmpb | outb
@@ -501,9 +515,12 @@ def draw_sense_amp(layout):
         sheet.rect("GatPoly", tail.gate(index) - MIN_L / 2, tail.top, tail.gate(index) + MIN_L / 2, sae_top + 0.15)
     sheet.rect("GatPoly", tail.gate(0) - MIN_L / 2, sae_top - 0.15, tail.gate(1) + MIN_L / 2, sae_top + 0.15)
     sheet.square("Cont", 0.0, sae_top, 0.16)
-    sheet.stack(SAE_X, sae_top, 1, 4, across=True, bottom=0.31)
-    sheet.vline("Metal4", SAE_X, 0.0, sae_top, 0.2)
-    pins["SAE"] = sheet.pin("SAE", "Metal4", SAE_X - 0.1, 0.0, SAE_X + 0.1, 0.4)
+    sheet.stack(0.0, sae_top, 1, 2, bottom=0.31)
+    sheet.hline("Metal2", -SAE_X - 0.145, SAE_X + 0.145, sae_top, 0.29)
+    for x in (-SAE_X, SAE_X):
+        sheet.square("Via2", x, sae_top, 0.19)
+    pins["SAE"] = sheet.pin("SAE", "Metal3", -SAE_X - 0.1, 0.0, -SAE_X + 0.1, 0.4)
+    sheet.pin("SAE", "Metal3", SAE_X - 0.1, 0.0, SAE_X + 0.1, 0.4)
 
     # ---------------------------------------------------------------------
     # top VSS rail
@@ -513,6 +530,14 @@ def draw_sense_amp(layout):
         strip_to(sheet, tail, index, top_rail[0] + 0.1)
     rail(sheet, *top_rail, "ptap1")
     height = top_rail[1]
+
+    # VSS patch over the tail's SAE contact, under the passing line
+    sheet.rect("Metal3", -0.145, tail.mid + 0.46, 0.145, sum(top_rail) / 2 + 0.145)
+    sheet.square("Via2", 0.0, sum(top_rail) / 2, 0.19)
+
+    # SAE tracks edge to edge, so that stacked amplifiers join them
+    for x in (-SAE_X, SAE_X):
+        sheet.vline("Metal3", x, 0.0, height, 0.2)
 
     # ---------------------------------------------------------------------
     # RBL and VREFL spines, alike from the top edge to the lower pair row
@@ -528,33 +553,82 @@ def draw_sense_amp(layout):
     # ---------------------------------------------------------------------
     # VSS: Metal4 strap joining both rails
     # ---------------------------------------------------------------------
-    for y in (sum(bottom_rail) / 2, sum(top_rail) / 2):
-        for x in (-VSS_X, VSS_X):
-            sheet.stack(x, y, 2, 4)
-    for x in (-VSS_X, VSS_X):
-        sheet.vline("Metal4", x, sum(bottom_rail) / 2, sum(top_rail) / 2, 0.2)
+    for sign in (-1, 1):
+        for y in (sum(bottom_rail) / 2, sum(top_rail) / 2):
+            sheet.stack(sign * VSS_X, y, 2, 4)
+            sheet.rect("Metal3", sign * VSS_X, y - 0.25, sign * AXIS, y + 0.25)
+        sheet.rect("Metal4", sign * (VSS_X - 0.145), sum(bottom_rail) / 2 - 0.25, sign * AXIS,
+                   sum(top_rail) / 2 + 0.25)
     pins["VSS"] = sheet.pin("VSS", "Metal2", -AXIS, bottom_rail[0], AXIS, bottom_rail[1])
+
+    # ---------------------------------------------------------------------
+    # xmrr beside the VREFL spine, in an NWell finger from the PMOS rows
+    # ---------------------------------------------------------------------
+    # xmrr sits at the pair, so VREFL has no long run to match on RBL. The
+    # RBL side gets a mirrored finger, so that both latch NMOS see alike well
+    # edges. Abutted amplifiers share the fingers.
+    ref_y = pair_landing + 0.66
+    source_y = ref_y + 0.15
+    drain_y = source_y + pitch(REF_L)
+    gate_y = ref_y + 0.34 + REF_L / 2
+    tie_y = drain_y + 0.67
+    child = layout.create_cell("pmos", "SG13_dev", {"w": "%gu" % REF_W, "l": "%gu" % REF_L, "ng": "1"})
+    turned = pya.DTrans(1, False, pya.DVector(snap(AXIS + REF_RIGHT), snap(ref_y)))
+    cell.insert(pya.DCellInstArray(child.cell_index(), turned))
+    for sign in (-1, 1):
+        sheet.rect("NWell", sign * (latch_nb.right + 0.32), latch_p.top, sign * AXIS, tie_y + 0.5)
+        sheet.rect("NWell", sign * (REF_RIGHT - REF_W - 0.36), latch_nb.top + 0.3, sign * AXIS, tie_y + 0.5)
+
+    # source to the VREF line, and a VSS line beside fa to match it
+    sheet.stack(REF_LINE_X, source_y, 1, 3)
+    sheet.vline("Metal3", REF_LINE_X, vref_turn - 0.1, source_y, 0.2)
+    sheet.vline("Metal3", -REF_LINE_X, sum(bottom_rail) / 2, source_y, 0.2)
+
+    # VSS shields between those lines and the fa and fb spines. Unshielded,
+    # fb coupled 0.67 fF into VREF, which every amplifier of the row shares
+    # and which reaches VREFL through xmrr during the decision.
+    shield_low = vref_turn + 0.6
+    for sign in (-1, 1):
+        sheet.vline("Metal3", sign * GUARD_X, shield_low, pair_landing - 0.455, 0.2)
+        sheet.square("Via3", sign * GUARD_X, shield_low + 0.15, 0.19)
+        sheet.rect("Metal4", sign * (GUARD_X - 0.145), shield_low + 0.005, sign * (VSS_X - 0.145), shield_low + 0.295)
+
+    # drain to the VREFL spine on Metal2
+    sheet.stack(REF_RIGHT - REF_W / 2, drain_y, 1, 2, bottom=0.31)
+    sheet.hline("Metal2", VREFL_X - 0.1, REF_RIGHT - REF_W / 2 + 0.145, drain_y, 0.29)
+    sheet.square("Via2", VREFL_X, drain_y, 0.19)
+
+    # gate poly round the drain to a contact, then to the VSS strap
+    poly_x = REF_RIGHT - REF_W - 0.28
+    sheet.rect("GatPoly", poly_x - 0.1, gate_y - REF_L / 2, poly_x + 0.1, tie_y + 0.15)
+    sheet.poly_contact(poly_x, tie_y, 0.2)
+    sheet.hline("Metal1", poly_x, VSS_X, tie_y, 0.16)
+    sheet.stack(VSS_X, tie_y, 1, 4)
 
     # ---------------------------------------------------------------------
     # reference MIM over the core, top plate to VREFL
     # ---------------------------------------------------------------------
-    # The top plate joins the VREFL spine and xmrr on landings above and
-    # below the plate, so VREFL needs no Metal3 beside fb below the pair.
     plate_top = pair_landing - 0.25 - 0.31
     cap_y = plate_top - 0.6 - CAP_SIDE
-    assert cap_y - 0.6 >= xmrr_landing + 0.31 + 0.25, "no room for the MIM"
     cap = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % CAP_SIDE, "l": "%gu" % CAP_SIDE})
     cell.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(snap(AXIS - CAP_SIDE / 2), snap(cap_y)))))
     sheet.rect("Metal5", -AXIS, cap_y - 0.6, AXIS, plate_top)
     for x in (-VSS_X, VSS_X):
         sheet.stack(x, cap_y, 4, 5)
 
-    strip_left = min(VREFL_X - 0.82, CAP_SIDE / 2 - 0.26 - 0.3)
-    sheet.rect("TopMetal1", strip_left, xmrr_landing - 0.82, VREFL_X + 0.82, pair_landing + 0.82)
-    for y, low in ((pair_landing, 3), (xmrr_landing, 2)):
-        sheet.square("TopVia1", VREFL_X, y, 0.42)
-        sheet.square("Metal5", VREFL_X, y, 0.62)
-        sheet.stack(VREFL_X, y, low, 5)
+    # top plate up to a landing above the plate sheet, then on Metal5 to
+    # the spine, mirrored on the RBL side
+    sheet.rect("TopMetal1", LANDING_X - 0.82, cap_y + 0.24, LANDING_X + 0.82, pair_landing + 0.63)
+    sheet.square("TopVia1", LANDING_X, pair_landing, 0.42)
+    for sign, x in ((-1, RBL_X), (1, VREFL_X)):
+        sheet.square("Metal5", sign * LANDING_X, pair_landing, 0.62)
+        sheet.hline("Metal5", sign * LANDING_X, x, pair_landing, 0.29)
+        sheet.stack(x, pair_landing, 3, 5)
+
+    # The plate's own wiring has no mirror image, so RBL gets a Metal4 dummy
+    # beside the VSS strap instead. Its length sets RBL's wiring to VREFL's,
+    # within 0.01 fF in Magic's extraction.
+    sheet.vline("Metal4", DUMMY_X, pair_landing, pair_landing + DUMMY_LENGTH, 0.2)
 
     return cell, pins
 

@@ -5,18 +5,23 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Wire loads of the schematic parts are estimated at 0.2 fF/um from the
-# drawn pitches: a column 7.2 um wide and 16 cells of 3.28 um high. The drawn
-# column carries its own bitlines and its share of every wordline, so a
-# wordline load stands only for columns that are not drawn.
+# Wire loads that no drawn block carries are estimated at 0.2 fF/um from
+# the drawn array: columns 3.24 um wide, cores 76 um tall, the row buses 65 um
+# long, and the control block in the corner above the predecoders. In the
+# slice a wordline load stands only for columns that are not drawn.
 set fF_per_um 0.2
 set wire_um {
-    wordline 7.2
-    predec   60
-    strobe   60
-    colctl   115
-    dq       30
-    bitline  60
+    wordline     3.24
+    predec       75
+    strobe       85
+    colctl       75
+    wden         165
+    replica      140
+    dq           110
+    bitline      70
+    link_near    20
+    link_far     110
+    link_replica 140
 }
 
 proc load {name {count 1}} {
@@ -64,7 +69,8 @@ proc predecoders {out} {
     puts $out "* estimated predecode and strobe wires"
     foreach net {pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3} { puts $out "c$net $net VSS [load predec]" }
     foreach net {rden wren} { puts $out "c$net $net VSS [load strobe]" }
-    foreach net {pchb wden saeg} { puts $out "c$net $net VSS [load colctl]" }
+    foreach net {pchb saeg} { puts $out "c$net $net VSS [load colctl]" }
+    puts $out "cwden wden VSS [load wden]"
     puts $out ""
 }
 
@@ -73,14 +79,46 @@ proc predecoders {out} {
 proc replica {out} {
     puts $out "* replica bitline for the self-timed mode"
     puts $out "xrep rden timed pchb done VDD VSS andret_replica"
-    foreach net {timed done} { puts $out "c$net $net VSS [load colctl]" }
+    foreach net {timed done} { puts $out "c$net $net VSS [load replica]" }
     puts $out ""
 }
+
+# ---------------------------------------------------------------------------
+# andret_array
+# ---------------------------------------------------------------------------
+
+# Everything below the control block is drawn, so the array carries no
+# estimated wire. The replica sits beyond column 15.
+set out [open $root/cells/andret_array.spice w]
+banner $out andret_array.spice "drawn core: columns, rows, replica, predecoders"
+puts $out ".subckt andret_array [range AQ 4] RDEN WREN PCHB WDEN SAEG TIMED DONE [range D 16] VREF [range Q 16] VDD VPP VSS"
+puts $out ""
+puts $out "* predecoders"
+puts $out "xpda AQ0 AQ1 pa0 pa1 pa2 pa3 VDD VSS andret_predecoder"
+puts $out "xpdb AQ2 AQ3 pb0 pb1 pb2 pb3 VDD VSS andret_predecoder"
+puts $out ""
+puts $out "* rows"
+for {set r 0} {$r < 16} {incr r} {
+    puts $out "xrow$r pa[expr {$r % 4}] pb[expr {$r / 4}] RDEN WREN rwl$r wwl$r VDD VPP VSS andret_row"
+}
+puts $out ""
+puts $out "* columns"
+for {set c 0} {$c < 16} {incr c} {
+    puts $out "xcol$c [range wwl 16] [range rwl 16] PCHB WDEN SAEG D$c VREF Q$c VDD VSS andret_column"
+}
+puts $out ""
+puts $out "* replica column"
+puts $out "xrep RDEN TIMED PCHB DONE VDD VSS andret_replica"
+puts $out ""
+puts $out ".ends andret_array"
+close $out
 
 # ---------------------------------------------------------------------------
 # andret_macro
 # ---------------------------------------------------------------------------
 
+# The control block stays schematic beside the array's lower edge, so only
+# the wires between the two are estimated.
 set out [open $root/cells/andret_macro.spice w]
 banner $out andret_macro.spice "16 x 16 gain-cell macro"
 puts $out ".subckt andret_macro CLK [range A 4] [range D 16] WE RE SAE SELF_TIMED VREF [range Q 16] VDD VPP VSS"
@@ -88,16 +126,13 @@ puts $out ""
 puts $out "* control"
 puts $out "xctl CLK [range A 4] [range D 16] WE RE SAE SELF_TIMED [range aq 4] [range dq 16] rden wren pchb wden saeg timed done VDD VSS andret_control"
 puts $out ""
-predecoders $out
-replica $out
-rows $out [lrepeat 16 0]
-puts $out "* columns"
-for {set c 0} {$c < 16} {incr c} {
-    puts $out "xcol$c [range wwl 16] [range rwl 16] pchb wden saeg dq$c VREF Q$c VDD VSS andret_column"
-}
+puts $out "* array"
+puts $out "xarr [range aq 4] rden wren pchb wden saeg timed done [range dq 16] VREF [range Q 16] VDD VPP VSS andret_array"
 puts $out ""
-puts $out "* estimated data wires"
-for {set c 0} {$c < 16} {incr c} { puts $out "cdq$c dq$c VSS [load dq]" }
+puts $out "* estimated wires from the control block to the array's edge"
+foreach net [concat [range aq 4] rden wren pchb saeg] { puts $out "c$net $net VSS [load link_near]" }
+foreach net [concat wden [range dq 16]] { puts $out "c$net $net VSS [load link_far]" }
+foreach net {timed done} { puts $out "c$net $net VSS [load link_replica]" }
 puts $out ""
 puts $out ".ends andret_macro"
 close $out

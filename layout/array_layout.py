@@ -1,0 +1,230 @@
+# ---------------------------------------------------------------------------
+# array.py    andret_array by abutment and straps
+# ---------------------------------------------------------------------------
+
+import pya
+
+from column import DRIVER_VDD_Y, PRECHARGE_VDD_Y, TOP_VSS_Y, VSS_Y, draw_core
+from layers import PIN_LAYERS
+from pitch import CELL_WIDTH, CORE_BOTTOM, CORE_TOP, ROWS, RWL_Y, WWL_Y
+from predecoder import draw_predecoder
+from replica import draw_replica
+from row import Canvas
+from row_pair import draw_rows
+from sense_tier import draw_sense_pair
+
+W       = CELL_WIDTH
+COLUMNS = 16
+METALS  = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+# ---------------------------------------------------------------------------
+# floor plan (um)
+# ---------------------------------------------------------------------------
+
+# The row stack stands left of column 0 and the predecoders above it, in the
+# corner beside the sense tier, turned so that their outputs face the row
+# buses. The control block takes the rest of that corner.
+STRAP         = 0.50                  # Metal5 supply straps
+TRACK_PITCH   = 0.60                  # predecoder outputs on Metal4
+CHANNEL_FLOOR = TOP_VSS_Y + 0.80      # first output track
+PREDECODER_GAP = 0.80                 # last track to the predecoders
+RDEN_Y        = CORE_BOTTOM - 0.45    # RDEN on Metal3 under the cores
+RIGHT_VDD_X   = (COLUMNS + 1) * W + 0.60   # on the replica's own VDD strap
+RIGHT_VSS_X   = (COLUMNS + 1) * W + 1.60
+
+
+# ---------------------------------------------------------------------------
+# helpers
+# ---------------------------------------------------------------------------
+
+def place(cell, child, x, y, mirror=False):
+    trans = pya.DTrans(0, mirror, pya.DVector(x, y))
+    cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+    return trans
+
+
+def labels(cell):
+    # name -> [(metal, box)] of the labelled pin shapes in a cell's own top
+    found = {}
+    layout = cell.layout()
+    for metal, (number, datatype) in PIN_LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        boxes = [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = pya.DPoint(shape.dtext.x, shape.dtext.y)
+            hits = [box for box in boxes if box.contains(point)]
+            box = hits[0] if hits else pya.DBox(point.x - 0.05, point.y - 0.05, point.x + 0.05, point.y + 0.05)
+            found.setdefault(shape.dtext.string, []).append((metal, box))
+    return found
+
+
+def stack(canvas, low, high, x, y):
+    low, high = sorted((low, high), key=METALS.index)
+    if low != high:
+        canvas.via(low, high, x, y)
+
+
+def hwire(canvas, metal, x1, x2, y, width=0.30):
+    canvas.rect(metal, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(canvas, metal, x, y1, y2, width=0.20):
+    canvas.rect(metal, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+# ---------------------------------------------------------------------------
+# array
+# ---------------------------------------------------------------------------
+
+def draw_array(layout):
+    top = layout.create_cell("andret_array")
+    canvas = Canvas(layout, top)
+
+    # ---------------------------------------------------------------------
+    # column cores, replica and sense tier
+    # ---------------------------------------------------------------------
+
+    core, core_pins = draw_core(layout)
+    for column in range(COLUMNS):
+        place(top, core, column * W, 0)
+    replica = draw_replica(layout)
+    place(top, replica, COLUMNS * W, 0)
+    replica_pins = labels(replica)
+
+    pair, _ = draw_sense_pair(layout)
+    pair_pins = labels(pair)
+    for index in range(COLUMNS // 2):
+        place(top, pair, 2 * index * W, CORE_TOP)
+
+    # ---------------------------------------------------------------------
+    # rows
+    # ---------------------------------------------------------------------
+
+    rows = draw_rows(layout)
+    place(top, rows, 0, 0)
+    row_pins = labels(rows)
+    row_top = rows.dbbox().top
+    straps = {}
+    for net in ("VDD", "VSS", "VPP"):
+        straps[net] = sorted(box.center().x for metal, box in row_pins[net] if metal == "Metal5")
+    bus = {net: row_pins[net][0][1].center().x
+           for net in ("PA0", "PA1", "PA2", "PA3", "PB0", "PB1", "PB2", "PB3", "RDEN", "WREN")}
+
+    # ---------------------------------------------------------------------
+    # supplies between the cores and the row straps
+    # ---------------------------------------------------------------------
+
+    # The cores' VDD and VSS rails run on under the row stack, above and
+    # below it, to the nearest row strap of their net, which is lengthened
+    # to meet them.
+    vdd_x = max(straps["VDD"])
+    vss_x = max(straps["VSS"])
+    for metal, y in (("Metal3", DRIVER_VDD_Y), ("Metal3", PRECHARGE_VDD_Y)):
+        hwire(canvas, metal, vdd_x, 0.3, y)
+        stack(canvas, metal, "Metal5", vdd_x, y)
+        vwire(canvas, "Metal5", vdd_x, y, row_top / 2, STRAP)
+    for metal, y in (("Metal4", VSS_Y), ("Metal4", TOP_VSS_Y)):
+        hwire(canvas, metal, vss_x, 0.3, y)
+        stack(canvas, metal, "Metal5", vss_x, y)
+        vwire(canvas, "Metal5", vss_x, y, row_top / 2, STRAP)
+
+    # sense tier rails to straps over the replica, and those down to the
+    # cores' precharge rails
+    tier_right = COLUMNS * W
+    for net, x, rail_metal, rail_y in (("VDD", RIGHT_VDD_X, "Metal3", PRECHARGE_VDD_Y),
+                                       ("VSS", RIGHT_VSS_X, "Metal4", TOP_VSS_Y)):
+        heights = sorted(CORE_TOP + box.center().y for metal, box in pair_pins[net] if metal == "Metal2")
+        for y in heights:
+            hwire(canvas, "Metal2", tier_right - 0.2, x, y)
+            stack(canvas, "Metal2", "Metal5", x, y)
+        hwire(canvas, rail_metal, tier_right + W - 0.3, x, rail_y)
+        stack(canvas, rail_metal, "Metal5", x, rail_y)
+        vwire(canvas, "Metal5", x, rail_y, heights[-1], STRAP)
+
+    # ---------------------------------------------------------------------
+    # predecoders above the row stack
+    # ---------------------------------------------------------------------
+
+    predecoder = draw_predecoder(layout)
+    predecoder_pins = labels(predecoder)
+    height = predecoder.dbbox().top
+    floor = CHANNEL_FLOOR + 8 * TRACK_PITCH + PREDECODER_GAP
+    left = rows.dbbox().left
+    width = predecoder.dbbox().width()
+    outputs = {}
+    for index, (prefix, inputs) in enumerate((("PA", ("AQ0", "AQ1")), ("PB", ("AQ2", "AQ3")))):
+        x0 = left + index * width
+        trans = place(top, predecoder, x0, floor + height, mirror=True)
+        for name, pieces in predecoder_pins.items():
+            metal, box = pieces[0]
+            centre = trans * box.center()
+            if name.startswith("P"):
+                outputs["%s%s" % (prefix, name[1:])] = (metal, centre)
+            elif name in ("A0", "A1"):
+                canvas.label(metal, inputs[int(name[1])], centre.x, centre.y)
+            else:
+                for metal, box in pieces:
+                    centre = trans * box.center()
+                    strap = vdd_x if name == "VDD" else vss_x
+                    stack(canvas, metal, "Metal5", strap, centre.y)
+                    vwire(canvas, "Metal5", strap, row_top / 2, centre.y, STRAP)
+
+    # outputs down to their tracks, across on Metal4 and onto the buses
+    for index, net in enumerate(sorted(outputs)):
+        metal, centre = outputs[net]
+        y = CHANNEL_FLOOR + index * TRACK_PITCH
+        vwire(canvas, metal, centre.x, centre.y, y)
+        stack(canvas, metal, "Metal4", centre.x, y)
+        hwire(canvas, "Metal4", centre.x, bus[net], y, 0.20)
+        stack(canvas, "Metal2", "Metal4", bus[net], y)
+        vwire(canvas, "Metal2", bus[net], row_top - 0.5, y)
+        canvas.label("Metal2", net.lower(), bus[net], row_top - 0.5)
+
+    # ---------------------------------------------------------------------
+    # RDEN under the cores to the replica
+    # ---------------------------------------------------------------------
+
+    metal, box = replica_pins["RDEN"][0] if "RDEN" in replica_pins else (None, None)
+    rden = pya.DPoint(COLUMNS * W + box.center().x, box.center().y)
+    vwire(canvas, "Metal2", bus["RDEN"], 0.5, RDEN_Y)
+    stack(canvas, "Metal2", "Metal3", bus["RDEN"], RDEN_Y)
+    riser_x = rden.x + 0.6
+    hwire(canvas, "Metal3", bus["RDEN"], riser_x, RDEN_Y, 0.20)
+    stack(canvas, "Metal2", "Metal3", riser_x, RDEN_Y)
+    vwire(canvas, "Metal2", riser_x, RDEN_Y, rden.y)
+    stack(canvas, "Metal1", "Metal2", riser_x, rden.y)
+    hwire(canvas, "Metal1", rden.x, riser_x, rden.y, 0.20)
+
+    # ---------------------------------------------------------------------
+    # ports and probed nets
+    # ---------------------------------------------------------------------
+
+    for net in ("RDEN", "WREN"):
+        canvas.label("Metal2", net, bus[net], 0.5)
+    for net in ("VDD", "VSS", "VPP"):
+        canvas.label("Metal5", net, straps[net][0], row_top / 2)
+    for name, port in (("PCHB", "PCHB"), ("WDEN", "WDEN")):
+        metal, x, y = core_pins[port]
+        canvas.label(metal, name, x, y)
+    for name in ("TIMED", "DONE"):
+        metal, box = replica_pins[name][0]
+        canvas.label(metal, name, COLUMNS * W + box.center().x, box.center().y)
+    for net, port in (("SAEG", "SAE"), ("VREF", "VREF")):
+        metal, box = pair_pins[port][0]
+        canvas.label(metal, net, box.left + 0.2, CORE_TOP + box.center().y)
+    for column in range(COLUMNS):
+        metal, x, y = core_pins["D"]
+        canvas.label(metal, "D%d" % column, column * W + x, y)
+    for index in range(COLUMNS // 2):
+        for tier in (0, 1):
+            metal, box = pair_pins["Q%d" % tier][0]
+            canvas.label(metal, "Q%d" % (2 * index + tier), 2 * index * W + box.center().x,
+                         CORE_TOP + box.center().y)
+    for row in range(ROWS):
+        canvas.label("Metal3", "rwl%d" % row, -0.10, RWL_Y[row])
+        canvas.label("Metal3", "wwl%d" % row, -0.10, WWL_Y[row])
+    return top
