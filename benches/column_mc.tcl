@@ -88,7 +88,7 @@ proc pulses {starts from to} {
 # a zero has 8 ones on its bitline. The 14 other columns read ones in the
 # even rows and zeros in the odd rows, so the reads cover a one and a zero
 # each beside ones and beside zeros.
-proc column_deck {} {
+proc column_deck {{step_limit 0.2u}} {
     global hold_ns period pin release rwl_ns
 
     # write, hold and read the even rows
@@ -161,14 +161,14 @@ proc column_deck {} {
     # deck stopped the same way in its fourth read, and 0.5 us took it
     # through. With every amplifier its own instance, ff_hot samples 21 and
     # 24 stopped the same way at 0.5 us as the second reads began, and
-    # 0.2 us took them through.
+    # 0.2 us took them through. A stall is rerun once at 0.05 us.
     set probes {}
     foreach column {a b} {
         lappend probes v(q$column) v(x$column.rbl) v(x$column.vrefl) v(x$column.xsa_outa) v(x$column.xsa_outb)
         foreach row $order { lappend probes v(x$column.sn$row) }
     }
     lappend lines ".save v(vdd) v(saeg) v(vref) [join $probes] [join [lmap row $order {string cat v(rwl$row)}]]"
-    lappend lines ".tran 0.01n ${stop}n 0 0.2u uic"
+    lappend lines ".tran 0.01n ${stop}n 0 $step_limit uic"
 
     # supplies up at reltol 1e-4, as in the slice decks
     lappend lines ".control" "stop when time > 11n" "run" "option reltol=1e-3" "delete all" "resume"
@@ -205,14 +205,18 @@ proc column_deck {} {
     return [list [join $lines \n] $expected]
 }
 
+proc column_body {step_limit} {
+    return [lindex [column_deck $step_limit] 0]
+}
+
 # ---------------------------------------------------------------------------
 # run
 # ---------------------------------------------------------------------------
 
-lassign [column_deck] body expected
+set expected [lindex [column_deck] 1]
 set names [concat [read_names 32] [input_names 32] [level_names 32]]
 for {set i 0} {$i < 16} {incr i} { lappend names window_$i }
-set values [read_values [simulate column $body] $names]
+set values [read_values [simulate_retry column column_body 0.2u 0.05u] $names]
 lassign [judge_reads $values $expected $vdd] errors margin
 set input [lindex [judge_reads [at_inputs $values 32] $expected $vdd] 1]
 lassign [start_levels $values $expected] one_level zero_level

@@ -62,6 +62,21 @@ proc simulate {name body} {
     return $text
 }
 
+# Runs a deck and, where it stops with a time step too small, once more with
+# a shorter step limit. A stalled step is a failure of the integration, not
+# a figure of the circuit. make_body takes a step limit and returns the
+# deck's body. Every other failure, and a second stall, stops the bench.
+proc simulate_retry {name make_body first second} {
+    if {![catch {simulate $name [{*}$make_body $first]} text]} {
+        return $text
+    }
+    if {![string match -nocase "*timestep too small*" $text]} {
+        error $text $::errorInfo
+    }
+    puts "note: $name stopped with a time step too small at a $first step limit, rerun at $second"
+    return [simulate ${name}_retry [{*}$make_body $second]]
+}
+
 # A deck of benches/ without its title line and .end, the slice's include
 # pointing at the project's cells.
 proc deck_body {name} {

@@ -22,13 +22,16 @@ xrna  rs2   VDD   VSS VSS sg13_lv_nmos w=0.75u l=0.13u  $ on, completes the row'
 xrwp  rrwl  rsel  VDD VDD sg13_lv_pmos w=2.0u l=0.13u   $ half the row's
 xrwn  rrwl  rsel  VSS VSS sg13_lv_nmos w=1.0u l=0.13u   $ half the row's
 
-* Half a wordline: 8 columns of 7.2 um at 0.2 fF/um and 8 read-select
-* gates, 2 of them in the replica cells below. Every load and every device
-* of the driver is halved, so the replica RWL rises as the data RWL does
-* at its last column, at half the switched charge. The drawn replica has
-* no such length of wordline: its own rrwl wire extracts to 6.5 fF, and a
-* MIM below the column, top plate on VSS, makes up the rest of 11.5 fF.
-xcrwl VSS   rrwl  cap_cmim w=1.8u l=1.7u                $ 4.9 fF, with the drawn wire 11.4 fF
+* Half a wordline: 8 read-select gates, 2 of them in the replica cells, and
+* a wire load. Every device of the driver is halved, so the replica RWL
+* rises about as the data RWL does, at half the switched charge. The
+* drawn replica has no length of wordline: its own rrwl wire extracts to
+* 6.9 fF, and a MIM on its precharge, top plate on VSS, brings it to 11.8
+* fF, sized for the 7.2 um column pitch of the first layout. A data RWL of
+* the drawn array extracts to 28 to 33 fF of wire, so the replica's
+* wordline is lighter than half of it and DONE comes early. The self-timed
+* rows are measured with the drawn replica and array.
+xcrwl VSS   rrwl  cap_cmim w=1.8u l=1.7u                $ 4.9 fF
 xgate0  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 xgate1  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load
 xgate2  VSS rrwl VSS VSS sg13_lv_nmos w=0.4u l=0.13u   $ MS gate load

@@ -732,15 +732,17 @@ with LVS on the row and on the array.
 29 Array larger than a latch array
 ==================================
 
-The array drawn by ``layout/array_layout.py`` is 116.31 x 137.44 um
-(15,986 um2). With the control block placed in the free corner above the
+The array as first drawn by ``layout/array_layout.py`` was 116.31 x 137.44
+um (15,986 um2). With the control block placed in the free corner above the
 predecoders, that is also the macro's size, against 14,515 um2 for a latch
-array of the kit's smallest latch, so the area goal of
-``signoff/array.toml`` is missed by 10%. The two rows of a pair stand side by
-side with their bus channel (54.25 um, note 26), the two tiers of amplifiers
-are 60.78 um tall over the 76.03 um core, and the replica's periphery reaches
-6.36 um past the last column. This is the first attempt at the goal.
+array of the kit's smallest latch, so the area goal of ``signoff/array.toml``
+was missed by 10%. The two rows of a pair stood side by side with a 5.2 um
+channel for their ten buses, and the replica's periphery (9.6 x 7.85 um) sat
+under the replica column, reaching 6.36 um past it.
 
-The levers not yet taken are the replica's periphery placed in the empty
-strip above the replica column (about 870 um2), and the row buses moved over
-the outer row. The goal stays open in ``signoff/pending``.
+Fix: the replica's periphery stands on its precharge in the strip above the
+replica column, beside the sense tier, with its active cells moved to rows 14
+and 15 next to it. The row buses run on Metal5 over the outer row's left
+end, and RDEN reaches the replica on Metal3 between the top row and the
+precharge rail rather than under the cores. The array is 104.10 x 136.81 um
+(14,242 um2), and the control block's corner is 46.8 x 48.4 um.

@@ -6,9 +6,9 @@ import pya
 
 from column import DRIVER_VDD_Y, PRECHARGE_VDD_Y, TOP_VSS_Y, VSS_Y, draw_core
 from layers import PIN_LAYERS
-from pitch import CELL_WIDTH, CORE_BOTTOM, CORE_TOP, ROWS, RWL_Y, WWL_Y
+from pitch import CELL_WIDTH, CORE_TOP, ROWS, RWL_Y, WWL_Y
 from predecoder import draw_predecoder
-from replica import draw_replica
+from replica import RDEN_Y, draw_replica
 from row import Canvas
 from row_pair import draw_rows
 from sense_tier import draw_sense_pair
@@ -28,9 +28,9 @@ STRAP         = 0.50                  # Metal5 supply straps
 TRACK_PITCH   = 0.60                  # predecoder outputs on Metal4
 CHANNEL_FLOOR = TOP_VSS_Y + 0.80      # first output track
 PREDECODER_GAP = 0.80                 # last track to the predecoders
-RDEN_Y        = CORE_BOTTOM - 0.45    # RDEN on Metal3 under the cores
-RIGHT_VDD_X   = (COLUMNS + 1) * W + 0.60   # on the replica's own VDD strap
-RIGHT_VSS_X   = (COLUMNS + 1) * W + 1.60
+TIE_SHIFT     = 0.50                  # predecoders' VSS stacks right of the strap
+LEFT_VDD_X    = -0.75                 # sense tier straps, left of the tier
+LEFT_VSS_X    = -1.75
 
 
 # ---------------------------------------------------------------------------
@@ -132,16 +132,15 @@ def draw_array(layout):
         stack(canvas, metal, "Metal5", vss_x, y)
         vwire(canvas, "Metal5", vss_x, y, row_top / 2, STRAP)
 
-    # sense tier rails to straps over the replica, and those down to the
-    # cores' precharge rails
-    tier_right = COLUMNS * W
-    for net, x, rail_metal, rail_y in (("VDD", RIGHT_VDD_X, "Metal3", PRECHARGE_VDD_Y),
-                                       ("VSS", RIGHT_VSS_X, "Metal4", TOP_VSS_Y)):
+    # Sense tier rails to straps left of the tier, and those down to the
+    # cores' precharge rails, which run on under them to the row straps.
+    # The replica's periphery takes the strip right of the tier.
+    for net, x, rail_metal, rail_y in (("VDD", LEFT_VDD_X, "Metal3", PRECHARGE_VDD_Y),
+                                       ("VSS", LEFT_VSS_X, "Metal4", TOP_VSS_Y)):
         heights = sorted(CORE_TOP + box.center().y for metal, box in pair_pins[net] if metal == "Metal2")
         for y in heights:
-            hwire(canvas, "Metal2", tier_right - 0.2, x, y)
+            hwire(canvas, "Metal2", x, 0.2, y)
             stack(canvas, "Metal2", "Metal5", x, y)
-        hwire(canvas, rail_metal, tier_right + W - 0.3, x, rail_y)
         stack(canvas, rail_metal, "Metal5", x, rail_y)
         vwire(canvas, "Metal5", x, rail_y, heights[-1], STRAP)
 
@@ -167,11 +166,16 @@ def draw_array(layout):
             elif name in ("A0", "A1"):
                 canvas.label(metal, inputs[int(name[1])], centre.x, centre.y)
             else:
+                # The VSS stack stands right of its strap, clear of the
+                # second predecoder's address inputs.
                 for metal, box in pieces:
                     centre = trans * box.center()
                     strap = vdd_x if name == "VDD" else vss_x
-                    stack(canvas, metal, "Metal5", strap, centre.y)
+                    tie_x = strap if name == "VDD" else strap + TIE_SHIFT
+                    stack(canvas, metal, "Metal5", tie_x, centre.y)
                     vwire(canvas, "Metal5", strap, row_top / 2, centre.y, STRAP)
+                    if tie_x != strap:
+                        hwire(canvas, "Metal5", strap, tie_x, centre.y, STRAP)
 
     # outputs down to their tracks, across on Metal4 and onto the buses
     for index, net in enumerate(sorted(outputs)):
@@ -180,31 +184,33 @@ def draw_array(layout):
         vwire(canvas, metal, centre.x, centre.y, y)
         stack(canvas, metal, "Metal4", centre.x, y)
         hwire(canvas, "Metal4", centre.x, bus[net], y, 0.20)
-        stack(canvas, "Metal2", "Metal4", bus[net], y)
-        vwire(canvas, "Metal2", bus[net], row_top - 0.5, y)
-        canvas.label("Metal2", net.lower(), bus[net], row_top - 0.5)
+        stack(canvas, "Metal4", "Metal5", bus[net], y)
+        vwire(canvas, "Metal5", bus[net], row_top - 0.5, y)
+        canvas.label("Metal5", net.lower(), bus[net], row_top - 0.5)
 
     # ---------------------------------------------------------------------
-    # RDEN under the cores to the replica
+    # RDEN over the top cells to the replica
     # ---------------------------------------------------------------------
 
-    metal, box = replica_pins["RDEN"][0] if "RDEN" in replica_pins else (None, None)
-    rden = pya.DPoint(COLUMNS * W + box.center().x, box.center().y)
-    vwire(canvas, "Metal2", bus["RDEN"], 0.5, RDEN_Y)
-    stack(canvas, "Metal2", "Metal3", bus["RDEN"], RDEN_Y)
-    riser_x = rden.x + 0.6
-    hwire(canvas, "Metal3", bus["RDEN"], riser_x, RDEN_Y, 0.20)
-    stack(canvas, "Metal2", "Metal3", riser_x, RDEN_Y)
-    vwire(canvas, "Metal2", riser_x, RDEN_Y, rden.y)
-    stack(canvas, "Metal1", "Metal2", riser_x, rden.y)
-    hwire(canvas, "Metal1", rden.x, riser_x, rden.y, 0.20)
+    # The track runs between the top row's wordlines and the precharge's
+    # VDD rail, clear of the row straps' stacks on the stack's top edge.
+    vwire(canvas, "Metal5", bus["RDEN"], row_top - 0.5, RDEN_Y)
+    stack(canvas, "Metal3", "Metal5", bus["RDEN"], RDEN_Y)
+    hwire(canvas, "Metal3", bus["RDEN"], COLUMNS * W + 0.1, RDEN_Y, 0.20)
+
+    # TIMED and DONE on to the top edge, beside the sense tier
+    tier_top = CORE_TOP + pair.dbbox().height()
+    for name in ("TIMED", "DONE"):
+        metal, box = replica_pins[name][0]
+        x = COLUMNS * W + box.center().x
+        vwire(canvas, metal, x, box.center().y, tier_top - 0.2)
 
     # ---------------------------------------------------------------------
     # ports and probed nets
     # ---------------------------------------------------------------------
 
     for net in ("RDEN", "WREN"):
-        canvas.label("Metal2", net, bus[net], 0.5)
+        canvas.label("Metal5", net, bus[net], 0.5)
     for net in ("VDD", "VSS", "VPP"):
         canvas.label("Metal5", net, straps[net][0], row_top / 2)
     for name, port in (("PCHB", "PCHB"), ("WDEN", "WDEN")):
@@ -212,7 +218,7 @@ def draw_array(layout):
         canvas.label(metal, name, x, y)
     for name in ("TIMED", "DONE"):
         metal, box = replica_pins[name][0]
-        canvas.label(metal, name, COLUMNS * W + box.center().x, box.center().y)
+        canvas.label(metal, name, COLUMNS * W + box.center().x, tier_top - 0.2)
     for net, port in (("SAEG", "SAE"), ("VREF", "VREF")):
         metal, box = pair_pins[port][0]
         canvas.label(metal, net, box.left + 0.2, CORE_TOP + box.center().y)

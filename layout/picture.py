@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# picture.py    renders the drawn slice to PNG for the README
+# picture.py    renders the drawn array to PNG for the README
 # ---------------------------------------------------------------------------
 
 import os
@@ -9,17 +9,11 @@ import pya
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-OUTPUT = os.path.join(ROOT, "doc", "slice_layout.png")
+OUTPUT = os.path.join(ROOT, "doc", "array_layout.png")
 
-# row 0 abutted to the column's left edge, as in the macro
 layout = pya.Layout()
-for name in ("andret_column", "andret_row"):
-    layout.read(os.path.join(ROOT, "build", "layout", name + ".gds"))
-column = layout.cell("andret_column")
-row = layout.cell("andret_row")
-slice_cell = layout.create_cell("slice")
-slice_cell.insert(pya.DCellInstArray(column.cell_index(), pya.DTrans()))
-slice_cell.insert(pya.DCellInstArray(row.cell_index(), pya.DTrans(pya.DVector(-row.dbbox().width(), 0))))
+layout.read(os.path.join(ROOT, "build", "layout", "andret_array.gds"))
+box = layout.cell("andret_array").dbbox()
 
 view = pya.LayoutView()
 view.show_layout(layout, False)
@@ -27,8 +21,8 @@ view.load_layer_props(LAYERS)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.active_cellview().set_cell_name("slice")
+view.active_cellview().set_cell_name("andret_array")
 view.max_hier()
 view.zoom_fit()
-view.save_image(OUTPUT, 700, 1400)
+view.save_image(OUTPUT, 560, int(560 * box.height() / box.width()))
 print("wrote", OUTPUT)

@@ -4,42 +4,52 @@
 
 import pya
 
-from column import (DRIVER_VDD_Y, P_Y, PRECHARGE_TAP_Y, PRECHARGE_VDD_Y, SHIELD_Y, SN_X, SN_Y,
-                    TIE_X, VSS_Y, draw_bitcell, draw_precharge)
+from column import (CORE_TOP, PRECHARGE_VDD_Y, SHIELD_Y, SN_X, SN_Y, TIE_X, TOP_VSS_Y,
+                    draw_bitcell, draw_precharge)
 from layers import LAYERS
-from pitch import (CELL_HEIGHT, CELL_WIDTH, CORE_BOTTOM, READ_X, ROWS, RWL_OFFSET, RWL_Y,
-                   WORDLINE_WIDTH, WRITE_X, WWL_OFFSET)
+from pitch import (CELL_HEIGHT, CELL_WIDTH, READ_X, ROWS, RWL_OFFSET, RWL_Y, WORDLINE_WIDTH,
+                   WRITE_X, WWL_OFFSET)
 from row import Canvas, Group, on_grid
 
-H = CELL_HEIGHT
-W = CELL_WIDTH
+H   = CELL_HEIGHT
+W   = CELL_WIDTH
+TOP = ROWS * H
 
 # ---------------------------------------------------------------------------
 # floorplan (um)
 # ---------------------------------------------------------------------------
 
-ACTIVE_ROWS = (0, 1)    # one band, next to the driver below the array
+# The periphery stands on the precharge, in the column's own width beside
+# the sense tier, so the active band is the top one and rrwl drops through
+# the precharge to it.
+ACTIVE_ROWS = (ROWS - 2, ROWS - 1)
 RAIL_GAP    = 0.21      # wordline rails stop this far inside the column
-RISER_X     = READ_X    # rrwl climbs on Metal3 over the RBL
+RISER_X     = READ_X    # rrwl drops on Metal3 and Metal4 over the RBL
+DROP_Y      = round(TOP - 2.38, 3)   # rrwl from Metal4 to Metal3, above the top cell's shield
+RDEN_Y      = round(TOP + 0.62, 3)   # RDEN on Metal3 between the top cell and the VDD rail
 
-# driver, detector and loads below the array, in one row of devices
-# The well and the pSD bar meet the data cores' write drivers on the left.
-NMOS_BOTTOM = -6.40
-PMOS_BOTTOM = P_Y
-WELL        = (P_Y - 0.31, -0.54)
-PSD_BAR     = (P_Y - 0.30, P_Y + 1.14)
-TRACK_CLEAR = 0.35
+# Lanes through the precharge and up the periphery. RDEN keeps to the left
+# edge, away from the RBL, because it rises while the bitline floats.
+RDEN_X      = 0.25      # Metal2 through the precharge, left of its VDD pad
+RDEN_LANE_X = 0.40      # Metal2 above the pad, clear of the sense tier's rails
+VDD_X       = 3.05      # Metal2, right of the RBL
+VSS_X       = 0.85      # Metal4, from the precharge's VSS rail
+DONE_X      = 2.90      # Metal3, out at the top, away from the sense tier
+DEVICE_X    = 1.10      # left edge of the devices, clear of the sense tier's wells
+
+# The wire of half a data wordline that the replica lacks, as a MIM on the
+# precharge under the extended TopMetal1 sheet. rrwl lands on its plate
+# with a Via4 below the MIM.
+WIRE_MIM    = (1.8, 1.7)
+WIRE_MIM_X  = round((W - WIRE_MIM[0]) / 2, 3)
+WIRE_MIM_Y  = round(PRECHARGE_VDD_Y + 0.70, 3)
+PLATE_VIA_Y = round(WIRE_MIM_Y - 0.35, 3)
+
+TRACK_CLEAR = 0.40      # diffusion to a gate contact's centre
 TRACK_PITCH = 0.49
-JOG_Y       = -1.90     # rrwl from the driver to its riser, under the VDD rail
-GROUP_GAP   = 0.70
+TIE_CLEAR   = 0.33      # substrate tie's pSD to an NMOS gate (pSD.j)
+WELL_TIE    = 0.40      # PMOS diffusion to an NWell tie, past the pSD
 LV          = 0.13
-
-# The wire of half a data wordline that the replica lacks, as a MIM under
-# the TopMetal1 sheet. Its Via4 sits 0.3 um above it, on the rrwl climb.
-WIRE_MIM     = (1.8, 1.7)
-WIRE_MIM_X   = 0.85
-WIRE_MIM_TOP = -1.30
-WIRE_MIM_Y   = WIRE_MIM_TOP - WIRE_MIM[1]
 
 
 # ---------------------------------------------------------------------------
@@ -91,115 +101,139 @@ def variant(layout, base, name, active):
 
 
 # ---------------------------------------------------------------------------
-# periphery below the array
+# periphery above the precharge
 # ---------------------------------------------------------------------------
 
 def draw_periphery(replica):
     layout = replica.layout()
     canvas = Canvas(layout, replica)
-    nmos, pmos = NMOS_BOTTOM, PMOS_BOTTOM
+    x = DEVICE_X
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "0.3u"})
+    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "0.6u"})
+
+    def tap(cell, y):
+        replica.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+    # ---------------------------------------------------------------------
+    # devices, stacked from the precharge up
+    # ---------------------------------------------------------------------
+
+    # Read-select gates of the rest of half a wordline, three fingers of
+    # twice the cell's width for its six gates. Their bar is stacked up to
+    # the plate, its Metal4 pad clear of the precharge's VSS rail.
+    load_bar = on_grid(TOP_VSS_Y + 0.75)
+    loads = Group(canvas, "nmos", 0.80, LV, ["rrwl"] * 3, ["VSS"] * 4, x, load_bar + TRACK_CLEAR)
+
+    rails = {}
+    rails["VSS0"] = on_grid(loads.top + TIE_CLEAR + 0.18)
+    tap(ptap, rails["VSS0"] - 0.15)
 
     # detector: skewed high with a long, weak pull-down
-    x = 0.30
-    detector_n = Group(canvas, "nmos", 0.30, 0.50, ["rrbl"], ["VSS", "DONE"], x, nmos)
-    detector_p = Group(canvas, "pmos", 1.00, LV, ["rrbl", "rrbl"], ["DONE", "VDD", "DONE"], x, pmos)
+    detector_n = Group(canvas, "nmos", 0.30, 0.50, ["rrbl"], ["VSS", "DONE"], 0.60,
+                       rails["VSS0"] + 0.18 + TIE_CLEAR)
+    sense_y = on_grid(detector_n.top + TRACK_CLEAR)
+    detector_p = Group(canvas, "pmos", 1.00, LV, ["rrbl", "rrbl"], ["DONE", "VDD", "DONE"], x,
+                       on_grid(sense_y + TRACK_CLEAR))
 
-    # half of a row's read NAND3, TIMED in PB's place and a third leg on VDD
-    x = on_grid(RISER_X + 0.10 + 0.21 + 0.15 + 0.05)
-    gates = ["RDEN", "TIMED", "VDD"]
-    nand_n = Group(canvas, "nmos", 0.75, LV, gates, ["rsel", "rs1", "rs2", "VSS"], x, nmos)
-    nand_p = Group(canvas, "pmos", 0.50, LV, gates, ["rsel", "VDD", "rsel", "VDD"], x, pmos)
+    rails["VDD0"] = on_grid(detector_p.top + WELL_TIE + 0.30)
+    tap(ntap, rails["VDD0"] - 0.30)
 
     # half of a row's RWL driver
-    x = max(nand_n.right, nand_p.right) + GROUP_GAP
-    driver_n = Group(canvas, "nmos", 0.50, LV, ["rsel", "rsel"], ["rrwl", "VSS", "rrwl"], x, nmos)
-    driver_p = Group(canvas, "pmos", 1.00, LV, ["rsel", "rsel"], ["rrwl", "VDD", "rrwl"], x, pmos)
+    driver_p = Group(canvas, "pmos", 1.00, LV, ["rsel", "rsel"], ["rrwl", "VDD", "rrwl"], x,
+                     on_grid(rails["VDD0"] + 0.30 + WELL_TIE))
+    select_y = on_grid(driver_p.top + TRACK_CLEAR)
+    driver_n = Group(canvas, "nmos", 0.50, LV, ["rsel", "rsel"], ["rrwl", "VSS", "rrwl"], x,
+                     on_grid(select_y + TRACK_CLEAR))
 
-    # read-select gates of the rest of half a wordline, three fingers of
-    # twice the cell's width for its six gates
-    x = max(driver_n.right, driver_p.right) + GROUP_GAP
-    loads = Group(canvas, "nmos", 0.80, LV, ["rrwl"] * 3, ["VSS"] * 4, x, nmos)
-    right = on_grid(loads.right + 0.50)
+    rails["VSS1"] = on_grid(driver_n.top + TIE_CLEAR + 0.18)
+    tap(ptap, rails["VSS1"] - 0.15)
 
-    lowers = (detector_n, nand_n, driver_n, loads)
-    uppers = (detector_p, nand_p, driver_p)
-    tallest = max(group.top for group in lowers)
-    names = ["RDEN", "TIMED", "select", "rrwl", "VDD"]
-    track = {name: on_grid(tallest + TRACK_CLEAR + index * TRACK_PITCH) for index, name in enumerate(names)}
-    if track["VDD"] + 0.42 > pmos:
-        raise RuntimeError("tracks run into the PMOS row")
+    # half of a row's read NAND3, TIMED in PB's place and a third leg on VDD
+    gates = ["RDEN", "TIMED", "VDD"]
+    nand_n = Group(canvas, "nmos", 0.75, LV, gates, ["rsel", "rs1", "rs2", "VSS"], x,
+                   on_grid(rails["VSS1"] + 0.18 + TIE_CLEAR))
+    track = {net: on_grid(nand_n.top + TRACK_CLEAR + index * TRACK_PITCH)
+             for index, net in enumerate(gates)}
+    nand_p = Group(canvas, "pmos", 0.50, LV, gates, ["rsel", "VDD", "rsel", "VDD"], x,
+                   on_grid(track["VDD"] + 0.42))
+
+    rails["VDD1"] = on_grid(nand_p.top + WELL_TIE + 0.30)
+    tap(ntap, rails["VDD1"] - 0.30)
+    top = rails["VDD1"] + 0.60
 
     # ---------------------------------------------------------------------
-    # wells, rails, ties
+    # wells and rails
     # ---------------------------------------------------------------------
 
-    canvas.rect("NWell", 0.0, WELL[0], right, WELL[1])
-    canvas.rect("pSD", 0.0, PSD_BAR[0], 0.50, PSD_BAR[1])
+    well_left = DEVICE_X - 0.31
+    canvas.rect("NWell", well_left, detector_p.bottom - 0.31, W, driver_p.top + 0.31)
+    canvas.rect("NWell", well_left, nand_p.bottom - 0.31, W, top - 0.06)
 
-    canvas.rect("Metal1", 0.0, VSS_Y - 0.15, right, VSS_Y + 0.15)
-    canvas.rect("Metal4", 0.0, VSS_Y - 0.15, right, VSS_Y + 0.15)
-    canvas.rect("Metal1", 0.20, DRIVER_VDD_Y - 0.15, right, DRIVER_VDD_Y + 0.15)
-    canvas.rect("Metal3", 0.0, DRIVER_VDD_Y - 0.15, right, DRIVER_VDD_Y + 0.15)
+    for y in rails.values():
+        canvas.rect("Metal1", 0.20, y - 0.15, VDD_X + 0.05, y + 0.15)
+    for group, rail in ((loads, "VSS0"), (detector_n, "VSS0"), (driver_n, "VSS1"), (nand_n, "VSS1"),
+                        (detector_p, "VDD0"), (driver_p, "VDD0"), (nand_p, "VDD1")):
+        net = rail[:3]
+        y = rails[rail]
+        for strip in group.strip(net):
+            if y > group.top:
+                canvas.rect("Metal1", strip - 0.08, group.top - 0.1, strip + 0.08, y)
+            else:
+                canvas.rect("Metal1", strip - 0.08, y, strip + 0.08, group.bottom + 0.1)
 
-    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "0.3u"})
-    for tie_x in (detector_n.left, nand_n.left + 0.5, driver_n.left, loads.left + 0.5):
-        replica.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(pya.DVector(tie_x, VSS_Y - 0.15))))
-    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "0.6u"})
-    tap_x = loads.left + 0.4
-    replica.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(pya.DVector(tap_x, DRIVER_VDD_Y - 0.30))))
-    canvas.via("Metal1", "Metal3", tap_x + 0.5, DRIVER_VDD_Y)
-    canvas.via("Metal1", "Metal4", loads.right - 0.2, VSS_Y)
+    # VDD up from the precharge's rail on Metal2
+    canvas.via("Metal2", "Metal3", VDD_X, PRECHARGE_VDD_Y)
+    canvas.rect("Metal2", VDD_X - 0.10, PRECHARGE_VDD_Y, VDD_X + 0.10, rails["VDD1"])
+    for rail in ("VDD0", "VDD1"):
+        canvas.via("Metal1", "Metal2", VDD_X, rails[rail])
+        canvas.rect("Metal1", VDD_X - 0.35, rails[rail] - 0.18, VDD_X + 0.13, rails[rail] + 0.18)
 
-    # VSS strap up to the array's
-    canvas.rect("Metal4", TIE_X - 0.15, VSS_Y, TIE_X + 0.15, 0.0)
-
-    for group in lowers:
-        for x in group.strip("VSS"):
-            canvas.rect("Metal1", x - 0.08, VSS_Y, x + 0.08, group.bottom + 0.1)
-    for group in uppers:
-        for x in group.strip("VDD"):
-            canvas.rect("Metal1", x - 0.08, group.top - 0.1, x + 0.08, DRIVER_VDD_Y)
+    # VSS up from the precharge's rail on Metal4; the upper rail's stack
+    # stands right of the rsel riser
+    upper_x = 1.80
+    canvas.rect("Metal4", VSS_X - 0.15, TOP_VSS_Y, VSS_X + 0.15, rails["VSS1"] + 0.15)
+    canvas.rect("Metal4", VSS_X - 0.15, rails["VSS1"] - 0.15, upper_x + 0.13, rails["VSS1"] + 0.15)
+    canvas.via("Metal1", "Metal4", VSS_X, rails["VSS0"])
+    canvas.via("Metal1", "Metal4", upper_x, rails["VSS1"])
 
     # ---------------------------------------------------------------------
     # gates
     # ---------------------------------------------------------------------
 
-    for lower, upper in ((nand_n, nand_p), (driver_n, driver_p)):
-        for x in lower.gate_x:
-            canvas.rect("GatPoly", x - LV / 2, lower.top, x + LV / 2, upper.bottom)
+    # loads, one bar under them onto the plate
+    for gate in loads.gate_x:
+        canvas.rect("GatPoly", gate - LV / 2, load_bar, gate + LV / 2, loads.bottom)
+    canvas.rect("GatPoly", loads.gate_x[0] - 0.15, load_bar - 0.15, loads.gate_x[-1] + LV / 2, load_bar + 0.15)
+    canvas.gate_contact(loads.gate_x[0], load_bar, via=False)
+    canvas.via("Metal1", "Metal5", loads.gate_x[0], load_bar)
 
-    # NAND inputs on Metal1 to the right edge; the third leg's gate to VDD
-    for net in ("RDEN", "TIMED"):
-        x = nand_n.gate(net)[0]
-        canvas.gate_contact(x, track[net], via=False)
-        canvas.rect("Metal1", x - 0.13, track[net] - 0.10, right, track[net] + 0.10)
-        canvas.label("Metal1", net, right - 0.10, track[net])
-    x = nand_n.gate("VDD")[0]
-    strip = nand_p.strip("VDD")[-1]
-    canvas.gate_contact(x, track["VDD"], via=False)
-    canvas.rect("Metal1", x - 0.13, track["VDD"] - 0.10, strip + 0.08, track["VDD"] + 0.10)
-    canvas.rect("Metal1", strip - 0.08, track["VDD"], strip + 0.08, nand_p.bottom + 0.1)
-
-    # detector gates, one poly bar across both devices
-    y = track["select"]
+    # detector, one bar across both devices, contacted over the RBL
     gate_n = detector_n.gate_x[0]
-    for x in detector_p.gate_x:
-        canvas.rect("GatPoly", x - LV / 2, y, x + LV / 2, pmos)
-    canvas.rect("GatPoly", gate_n - 0.25, detector_n.top, gate_n + 0.25, y + 0.15)
-    canvas.rect("GatPoly", gate_n - 0.25, y - 0.15, detector_p.gate_x[-1] + LV / 2, y + 0.15)
-    contact_x = detector_p.gate_x[-1]
-    canvas.gate_contact(contact_x, y)
+    canvas.rect("GatPoly", gate_n - 0.25, detector_n.top, gate_n + 0.25, sense_y)
+    for gate in detector_p.gate_x:
+        canvas.rect("GatPoly", gate - LV / 2, sense_y, gate + LV / 2, detector_p.bottom)
+    canvas.rect("GatPoly", gate_n - 0.25, sense_y - 0.15, READ_X + 0.15, sense_y + 0.15)
+    canvas.gate_contact(READ_X, sense_y)
 
-    # driver gates
-    canvas.rect("GatPoly", driver_n.gate_x[0] - 0.15, y - 0.15, driver_n.gate_x[-1] + LV / 2, y + 0.15)
-    canvas.gate_contact(driver_n.gate_x[0], y)
+    # driver
+    for gate in driver_n.gate_x:
+        canvas.rect("GatPoly", gate - LV / 2, driver_p.top, gate + LV / 2, driver_n.bottom)
+    canvas.rect("GatPoly", driver_n.gate_x[0] - 0.15, select_y - 0.15, driver_n.gate_x[-1] + LV / 2,
+                select_y + 0.15)
+    canvas.gate_contact(driver_n.gate_x[0], select_y)
 
-    # load gates up to the rrwl track
-    y = track["rrwl"]
-    for x in loads.gate_x:
-        canvas.rect("GatPoly", x - LV / 2, loads.top, x + LV / 2, y)
-    canvas.rect("GatPoly", loads.gate_x[0] - 0.15, y - 0.15, loads.gate_x[-1] + LV / 2, y + 0.15)
-    canvas.gate_contact(loads.gate_x[0], y)
+    # NAND, one track for each input
+    for gate in nand_n.gate_x:
+        canvas.rect("GatPoly", gate - LV / 2, nand_n.top, gate + LV / 2, nand_p.bottom)
+    for net in gates:
+        canvas.gate_contact(nand_n.gate(net)[0], track[net], via=False)
+    rden_x = nand_n.gate("RDEN")[0]
+    canvas.rect("Metal1", RDEN_LANE_X - 0.13, track["RDEN"] - 0.10, rden_x + 0.13, track["RDEN"] + 0.10)
+    canvas.via("Metal1", "Metal2", RDEN_LANE_X, track["RDEN"])
+    vdd_x = nand_n.gate("VDD")[0]
+    strip = nand_p.strip("VDD")[-1]
+    canvas.rect("Metal1", vdd_x - 0.13, track["VDD"] - 0.10, strip + 0.08, track["VDD"] + 0.10)
+    canvas.rect("Metal1", strip - 0.08, track["VDD"], strip + 0.08, nand_p.bottom + 0.1)
 
     # ---------------------------------------------------------------------
     # drains
@@ -208,69 +242,77 @@ def draw_periphery(replica):
     def join(group, net):
         xs = group.strip(net)
         y = group.via_y()
-        for x in xs:
-            canvas.via("Metal1", "Metal2", x, y)
+        for strip_x in xs:
+            canvas.via("Metal1", "Metal2", strip_x, y)
         if len(xs) > 1:
             canvas.wire("Metal2", xs[0], y, xs[-1], y)
-        else:
-            canvas.rect("Metal2", xs[0] - 0.13, y - 0.29, xs[0] + 0.13, y + 0.29)
         return y
 
-    def riser(x, lower, upper_y, taps):
-        y = lower.via_y()
-        canvas.via("Metal1", "Metal3", x, y)
-        canvas.wire("Metal3", x, y, x, upper_y)
-        for tap_y in taps:
-            canvas.via("Metal2", "Metal3", x, tap_y)
+    # rrwl: the driver's drains, and the plate on Metal5 down the RBL's side
+    low = join(driver_p, "rrwl")
+    high = join(driver_n, "rrwl")
+    riser_x = driver_n.strip("rrwl")[-1]
+    canvas.wire("Metal3", riser_x, low, riser_x, high)
+    canvas.via("Metal2", "Metal3", riser_x, high)
+    canvas.via("Metal2", "Metal5", riser_x, low)
+    canvas.rect("Metal5", riser_x - 0.10, WIRE_MIM_Y, riser_x + 0.10, low)
 
-    # rsel to the driver gates
-    y = join(nand_p, "rsel")
-    x = nand_n.strip("rsel")[0]
-    riser(x, nand_n, y, [y, track["select"]])
-    canvas.wire("Metal2", x, track["select"], driver_n.gate_x[0], track["select"])
+    # rsel: the NAND's drains to the driver's gates
+    low = nand_n.via_y()
+    high = join(nand_p, "rsel")
+    riser_x = nand_n.strip("rsel")[0]
+    canvas.via("Metal1", "Metal3", riser_x, low)
+    canvas.wire("Metal3", riser_x, select_y, riser_x, high)
+    canvas.via("Metal2", "Metal3", riser_x, high)
+    canvas.via("Metal2", "Metal3", riser_x, select_y)
+    canvas.wire("Metal2", riser_x, select_y, driver_n.gate_x[0], select_y)
 
-    # rrwl to the loads, and on to the array's active band
-    join(driver_n, "rrwl")
-    y = join(driver_p, "rrwl")
-    x = driver_n.strip("rrwl")[0]
-    riser(x, driver_n, JOG_Y, [y, track["rrwl"]])
-    canvas.wire("Metal2", x, track["rrwl"], loads.gate_x[0], track["rrwl"])
-    canvas.wire("Metal3", RISER_X, JOG_Y, x, JOG_Y)
-    canvas.via("Metal3", "Metal4", RISER_X, JOG_Y)
-    climb = -0.60
-    canvas.rect("Metal4", RISER_X - 0.10, JOG_Y, RISER_X + 0.10, climb)
-    canvas.via("Metal3", "Metal4", RISER_X, climb)
-    canvas.rect("Metal3", RISER_X - 0.10, climb, RISER_X + 0.10, RWL_Y[max(ACTIVE_ROWS)] + 0.10)
+    # rrbl from the precharge up to the detector's bar
+    canvas.rect("Metal2", READ_X - 0.10, CORE_TOP - 0.10, READ_X + 0.10, sense_y + 0.18)
 
-    # rrbl down from the array to the detector gates
-    y = track["select"]
-    canvas.rect("Metal2", READ_X - 0.10, y - 0.10, READ_X + 0.10, 0.10)
-    canvas.rect("Metal2", contact_x - 0.15, y - 0.10, READ_X + 0.10, y + 0.10)
+    # DONE from both drains, then up on Metal3 at the right edge
+    canvas.via("Metal1", "Metal2", detector_n.strip("DONE")[0], detector_n.via_y())
+    high = join(detector_p, "DONE")
+    done_x = detector_n.strip("DONE")[0]
+    canvas.rect("Metal2", done_x - 0.10, detector_n.via_y(), done_x + 0.10, high)
+    canvas.rect("Metal2", detector_p.strip_x[0] - 0.13, high - 0.18, done_x + 0.10, high + 0.18)
+    turn_x = 2.60
+    canvas.rect("Metal2", detector_p.strip("DONE")[-1] - 0.13, high - 0.18, turn_x + 0.13, high + 0.18)
+    canvas.via("Metal2", "Metal3", turn_x, high)
+    canvas.rect("Metal3", turn_x - 0.13, high - 0.18, DONE_X + 0.10, high + 0.18)
+    canvas.rect("Metal3", DONE_X - 0.10, high, DONE_X + 0.10, top)
 
-    # DONE from both drains, out on Metal3 at the bottom edge
-    y = join(detector_p, "DONE")
-    x = detector_n.strip("DONE")[0]
-    spans = detector_p.strip("DONE")
-    if not spans[0] < x < spans[-1]:
-        raise RuntimeError("the detector's drains are not stacked")
-    riser(x, detector_n, y, [y])
-    canvas.rect("Metal3", x - 0.10, CORE_BOTTOM, x + 0.10, detector_n.via_y())
-    canvas.label("Metal3", "DONE", x, CORE_BOTTOM + 0.10)
+    # TIMED up on Metal3 from its gate
+    timed_x = nand_n.gate("TIMED")[0]
+    canvas.via("Metal1", "Metal3", timed_x, track["TIMED"])
+    canvas.rect("Metal3", timed_x - 0.10, track["TIMED"], timed_x + 0.10, top)
 
-    # WBL of the active band from the VDD rail
-    canvas.via("Metal2", "Metal3", WRITE_X, DRIVER_VDD_Y)
-    canvas.rect("Metal2", WRITE_X - 0.10, DRIVER_VDD_Y, WRITE_X + 0.10, 0.30)
+    # RDEN from the Metal3 track under the precharge rail, up on Metal2
+    jog_y = PRECHARGE_VDD_Y + 0.60
+    canvas.rect("Metal3", 0.0, RDEN_Y - 0.10, RDEN_X + 0.65, RDEN_Y + 0.10)
+    canvas.via("Metal2", "Metal3", RDEN_X, RDEN_Y)
+    canvas.rect("Metal2", RDEN_X - 0.10, RDEN_Y, RDEN_X + 0.10, jog_y + 0.10)
+    canvas.rect("Metal2", RDEN_X - 0.10, jog_y - 0.10, RDEN_LANE_X + 0.10, jog_y + 0.10)
+    canvas.rect("Metal2", RDEN_LANE_X - 0.10, jog_y - 0.10, RDEN_LANE_X + 0.10, track["RDEN"])
 
-    # wire load on the rrwl climb
+    # ---------------------------------------------------------------------
+    # rrwl down to the active band, and the wire load
+    # ---------------------------------------------------------------------
+
+    canvas.rect("Metal3", RISER_X - 0.10, min(RWL_Y[row] for row in ACTIVE_ROWS) - 0.10,
+                RISER_X + 0.10, DROP_Y)
+    canvas.via("Metal3", "Metal4", RISER_X, DROP_Y)
+    canvas.rect("Metal4", RISER_X - 0.10, DROP_Y, RISER_X + 0.10, PLATE_VIA_Y)
+    canvas.via("Metal4", "Metal5", RISER_X, PLATE_VIA_Y)
+
     mim_w, mim_l = WIRE_MIM
     mim = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % mim_w, "l": "%gu" % mim_l})
     replica.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(pya.DVector(WIRE_MIM_X, WIRE_MIM_Y))))
-    via_y = WIRE_MIM_TOP + 0.30
-    canvas.square("Via4", RISER_X, via_y, 0.19)
 
-    canvas.label("Metal1", "VSS", right - 0.3, VSS_Y)
-    canvas.label("Metal3", "VDD", right - 0.3, DRIVER_VDD_Y)
-    return right
+    canvas.label("Metal3", "RDEN", 0.10, RDEN_Y)
+    canvas.label("Metal3", "TIMED", timed_x, top - 0.10)
+    canvas.label("Metal3", "DONE", DONE_X, top - 0.10)
+    return top
 
 
 # ---------------------------------------------------------------------------
@@ -295,14 +337,14 @@ def draw_replica(layout):
     pins = draw_precharge(replica)
     draw_periphery(replica)
 
-    # VDD strap past the column's right edge, from the periphery's rail to
-    # the precharge's
-    strap_x = W + 0.60
-    canvas.rect("Metal3", strap_x - 0.15, DRIVER_VDD_Y - 0.15, strap_x + 0.15, PRECHARGE_VDD_Y + 0.15)
-    canvas.rect("Metal3", W - 0.10, PRECHARGE_VDD_Y - 0.15, strap_x + 0.15, PRECHARGE_VDD_Y + 0.15)
+    # the VSS strap's end below the bottom cell, for its Via4
+    canvas.rect("Metal4", TIE_X - 0.15, -0.30, TIE_X + 0.15, 0.0)
+
+    # WBL of the active band from the precharge's VDD pad
+    canvas.rect("Metal2", WRITE_X - 0.10, TOP - RAIL_GAP - 0.10, WRITE_X + 0.10, PRECHARGE_VDD_Y)
 
     # TopMetal1 sheet over the top plates, tapped in the precharge
-    canvas.rect("TopMetal1", 0.0, WIRE_MIM_Y - 0.2, W, PRECHARGE_TAP_Y + 0.82)
+    canvas.rect("TopMetal1", 0.0, 0.0, W, WIRE_MIM_Y + WIRE_MIM[1] + 0.80)
 
     for name, port in (("PCHB", "PCHB"), ("VDD", "VDD_TOP"), ("VSS", "VSS_TOP")):
         metal, x, y = pins[port]

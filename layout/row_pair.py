@@ -11,10 +11,13 @@ from row import Canvas, draw_row, on_grid
 # floorplan (um)
 # ---------------------------------------------------------------------------
 
-BUSES     = ["PA0", "PA1", "PA2", "PA3", "PB0", "PB1", "PB2", "PB3", "RDEN", "WREN"]
-BUS_PITCH = 0.50    # Metal2, pads of neighbouring buses clear at this pitch
-BUS_EDGE  = 0.60    # last bus to the outer row
-BUS_LEFT  = 0.30    # first bus to the left edge
+# The buses run on Metal5 over the outer row's left end. The outer row's
+# RDEN input lies beside the PB crossing, so RDEN comes first and its tap
+# ends before the first PB bus.
+BUSES     = ["RDEN", "WREN", "PA0", "PA1", "PA2", "PA3", "PB0", "PB1", "PB2", "PB3"]
+BUS_PITCH = 0.50    # Metal5, pads of neighbouring buses clear at this pitch
+BUS_FIRST = 0.30    # first bus from the outer row's left edge
+TAP_X     = 1.55    # outer row's input stacks, in the row's margin
 ZONE      = 1.80    # gap between the rows, for the crossings' vias
 STRAP     = 0.50    # supply straps on Metal5
 WIRE      = 0.20
@@ -59,9 +62,8 @@ def draw_row_pair(layout, band=0, row=None):
     inner_x = -width
     zone_x = inner_x - ZONE
     outer_x = zone_x - width
-    bus_x = {net: outer_x - BUS_EDGE - BUS_PITCH * (len(BUSES) - 1 - index)
-             for index, net in enumerate(BUSES)}
-    left = min(bus_x.values()) - BUS_LEFT
+    bus_x = {net: round(outer_x + BUS_FIRST + BUS_PITCH * index, 3) for index, net in enumerate(BUSES)}
+    left = outer_x
 
     # ---------------------------------------------------------------------
     # rows
@@ -85,18 +87,22 @@ def draw_row_pair(layout, band=0, row=None):
     # ---------------------------------------------------------------------
 
     for net, x in bus_x.items():
-        canvas.rect("Metal2", x - WIRE / 2, 0, x + WIRE / 2, band_height)
-        canvas.label("Metal2", net, x, band_height / 2)
+        canvas.rect("Metal5", x - WIRE / 2, 0, x + WIRE / 2, band_height)
+        canvas.label("Metal5", net, x, band_height / 2)
 
     inner_row, outer_row = band_rows(band)
     inner_taps, outer_taps = taps(inner_row), taps(outer_row)
 
-    # outer row, its Metal1 inputs run on left to their buses
+    # Outer row, each input from a stack in the row's margin along its
+    # track on Metal4 to its bus. The margin is the only place where the
+    # track has Metal2 and Metal3 free.
+    tap_x = outer_x + TAP_X
     for net, y in inputs.items():
         y = mirrored(y)
         x = bus_x[outer_taps[net]]
-        canvas.rect("Metal1", x - 0.13, y - 0.10, outer_x + 0.10, y + 0.10)
-        canvas.via("Metal1", "Metal2", x, y)
+        canvas.via("Metal1", "Metal4", tap_x, y)
+        canvas.rect("Metal4", min(x, tap_x) - 0.13, y - WIRE / 2, max(x, tap_x) + 0.13, y + WIRE / 2)
+        canvas.via("Metal4", "Metal5", x, y)
 
     # Inner row, over the outer row on Metal4. PB and WREN would run beside
     # the upper row's wordlines, so they cross lower and higher and step
@@ -112,7 +118,7 @@ def draw_row_pair(layout, band=0, row=None):
     drop_x = {"PB": zone_x + 0.85, "WREN": zone_x + 0.85, "PA": zone_x + 1.35, "RDEN": zone_x + 1.35}
     for net, y in crossing.items():
         x = bus_x[inner_taps[net]]
-        canvas.via("Metal2", "Metal4", x, y)
+        canvas.via("Metal4", "Metal5", x, y)
         canvas.rect("Metal4", x - 0.13, y - WIRE / 2, drop_x[net] + 0.13, y + WIRE / 2)
         track = inputs[net]
         if track == y:
@@ -208,7 +214,7 @@ def draw_rows(layout, bands=ROWS // 2):
     # ports on the top cell
     canvas = Canvas(layout, top)
     for net, x in geometry["bus_x"].items():
-        canvas.label("Metal2", net, x, 0.5)
+        canvas.label("Metal5", net, x, 0.5)
     for net, x in geometry["straps"]:
         canvas.label("Metal5", net, x, height / 2)
     for row in range(2 * bands):

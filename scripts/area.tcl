@@ -9,6 +9,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # block is estimated from its schematic.
 set density 0.7
 
+# free corner of the drawn array above the predecoders and left of the
+# sense tier's straps, from layout/array_layout.py
+set corner_width  46.8
+set corner_height 48.4
+
 # ---------------------------------------------------------------------------
 # GDS bounding box
 # ---------------------------------------------------------------------------
@@ -297,44 +302,41 @@ proc line {name value unit source} {
 }
 
 proc main {} {
-    global root density env
+    global root density env corner_width corner_height
     set kit $env(PDK_ROOT)/ihp-sg13g2/libs.ref
     set cells [lef_sizes $kit/sg13g2_stdcell/lef/sg13g2_stdcell.lef]
 
     # drawn blocks
-    foreach block {andret_column andret_row} {
+    foreach {block config} {andret_array array andret_column slice andret_row slice} {
         set gds $root/build/layout/$block.gds
         if {![file exists $gds]} { error "$gds is missing: run make all" }
         lassign [gds_size $gds $block] block_width($block) block_height($block)
         set area($block) [expr {$block_width($block) * $block_height($block)}]
         line $block [format "%.2f" $area($block)] um^2 \
             "drawn, bounding box of build/layout/$block.gds ([format %.2f $block_width($block)] x [format %.2f $block_height($block)] um)"
-        set reported [report_area $root/build/signoff/slice/report.json $block]
+        set reported [report_area $root/build/signoff/$config/report.json $block]
         if {$reported ne ""} {
-            line $block [format "%.2f" $reported] um^2 "drawn, signoff $block.area_um2 in build/signoff/slice/report.json"
+            line $block [format "%.2f" $reported] um^2 "drawn, signoff $block.area_um2 in build/signoff/$config/report.json"
         }
     }
 
-    # control and predecoders from their schematics
+    # control block from its schematic
     set control [estimate [subckt_devices $root/cells/andret_control.spice andret_control] $cells $density]
-    set predecoder [estimate [subckt_devices $root/cells/andret_predecoder.spice andret_predecoder] $cells $density]
     line andret_control [format "%.0f" $control] um^2 \
         "estimate, kit cells at LEF size plus own transistors at NAND2 area each, density $density"
-    line "andret_predecoder x2" [format "%.0f" [expr {2 * $predecoder}]] um^2 "estimate, as andret_control"
 
-    # macro: 16 columns and the replica abutted, the 16 rows as 8
-    # side-by-side pairs beside the cells, and the control and predecoders at
-    # their estimated area. The replica is not drawn and is counted as a
-    # whole column. The rows span only the cells, so the corner beside the
-    # column periphery is not counted, and the control block can stand there.
-    set columns [expr {17 * $area(andret_column)}]
-    set rows [expr {16 * $area(andret_row)}]
-    set core [expr {$columns + $rows}]
-    set macro [expr {$core + $control + 2 * $predecoder}]
-    line "macro, columns and rows" [format "%.0f" $core] um^2 \
-        "estimate, 16 drawn columns, the replica as a column, 16 drawn rows, no empty corner"
-    line "macro" [format "%.0f" $macro] um^2 "estimate, columns and rows plus control and predecoders"
-    line "macro per bit" [format "%.1f" [expr {$macro / 256.0}]] um^2 "estimate, 256 bits"
+    # macro: the drawn array, with the control block in its free corner
+    # above the predecoders where the corner holds it, else beside it
+    set corner [expr {$corner_width * $corner_height}]
+    if {$control <= $corner && min($corner_width, $corner_height) >= 20.0} {
+        set macro $area(andret_array)
+        set source "drawn array, control block in its [format %.1f $corner_width] x [format %.1f $corner_height] um corner"
+    } else {
+        set macro [expr {$area(andret_array) + $control}]
+        set source "drawn array plus the control block's estimate beside it"
+    }
+    line "macro" [format "%.0f" $macro] um^2 $source
+    line "macro per bit" [format "%.1f" [expr {$macro / 256.0}]] um^2 "256 bits"
 
     # kit SRAM
     lassign [smallest_sram $kit/sg13g2_sram/lef] name width height bits

@@ -49,4 +49,60 @@ test missing_deck {a deck that is not there fails} -body {
     deck_body nokit_deck
 } -returnCodes error -match glob -result "*nokit_deck.sp*"
 
+# A stand-in simulate: each deck body names the outcome of its run.
+proc fake_simulate {name body} {
+    lappend ::runs $name
+    switch -glob -- $body {
+        *stall* { error "$name: doTask: Timestep too small; time = 1e-08" }
+        *broken* { error "$name: Error: unknown subckt andret_nokit" }
+        default { return "ran $body" }
+    }
+}
+proc fake_body {step} { return [dict get {0.2u stall 0.05u fine 0.1u broken 0.3u stall2} $step] }
+
+test retry_once {a stalled step is rerun at the second limit} -setup {
+    rename simulate real_simulate
+    rename fake_simulate simulate
+    set ::runs {}
+} -body {
+    list [simulate_retry column fake_body 0.2u 0.05u] $::runs
+} -cleanup {
+    rename simulate fake_simulate
+    rename real_simulate simulate
+} -output "note: column stopped with a time step too small at a 0.2u step limit, rerun at 0.05u\n" \
+  -result {{ran fine} {column column_retry}}
+
+test no_retry_when_clean {a clean run is not repeated} -setup {
+    rename simulate real_simulate
+    rename fake_simulate simulate
+    set ::runs {}
+} -body {
+    list [simulate_retry column fake_body 0.05u 0.2u] $::runs
+} -cleanup {
+    rename simulate fake_simulate
+    rename real_simulate simulate
+} -result {{ran fine} column}
+
+test other_failure_stops {a failure other than a stalled step is not retried} -setup {
+    rename simulate real_simulate
+    rename fake_simulate simulate
+    set ::runs {}
+} -body {
+    simulate_retry column fake_body 0.1u 0.05u
+} -cleanup {
+    rename simulate fake_simulate
+    rename real_simulate simulate
+} -returnCodes error -match glob -result "*unknown subckt*"
+
+test second_stall_stops {a retry that stalls again stops the bench} -setup {
+    rename simulate real_simulate
+    rename fake_simulate simulate
+    set ::runs {}
+} -body {
+    simulate_retry column fake_body 0.2u 0.3u
+} -cleanup {
+    rename simulate fake_simulate
+    rename real_simulate simulate
+} -returnCodes error -match glob -result "*Timestep too small*"
+
 cleanupTests
