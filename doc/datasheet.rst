@@ -723,46 +723,42 @@ cycles on the same pattern gave 197.3 uW against 197.7 uW (design run), so the
 8 Area
 ======
 
-The drawn blocks are measured from the bounding boxes of their GDS files,
-which agree with signoff's ``andret_column.area_um2`` and
-``andret_row.area_um2`` in the CI run. The macro is estimated with the 16
-columns and the replica abutted, the 16 rows as 8 side-by-side pairs beside
-the cells (each row is two cell heights tall), and the control block and both
-predecoders at their estimated area. The replica is not drawn and is counted
-as a whole column, although it has no amplifier or write driver. The rows
-span only the cells, so the corner beside the column periphery is left for
-the control block and is not counted. The control block and predecoders are
-estimated from their schematics. Each kit cell they use is counted at its
-LEF size, each own transistor at a quarter of an sg13g2_nand2_1, and the sum
-is divided by a placement density of 0.7. The kit's smallest SRAM macro and
-a latch array of the kit's standard cells are given for comparison. The
-latch array is 256 sg13g2_dlhrq_1 latches (the kit's smallest), a 16-to-1
-read multiplexer of five sg13g2_mux4_1 for each bit of Q and an
-sg13g2_and2_1 word enable for each word, at the same density, without its
-address decoder and input registers. The figures are printed by ``tclsh
-scripts/area.tcl`` and given in the following table.
+The array is measured from the bounding box of its drawn GDS, which agrees
+with signoff's ``andret_array.area_um2`` in the CI run. The control block
+stays schematic and is estimated from it: each kit cell at its LEF size,
+each own transistor at a quarter of an sg13g2_nand2_1, and the sum divided
+by a placement density of 0.7. It is placed in the free corner of the array
+above the predecoders and beside the sense tier (46.8 x 48.4 um), so the
+macro's box is the array's. The kit's smallest SRAM macro and a latch array
+of the kit's standard cells are given for comparison. The latch array is 256
+sg13g2_dlhrq_1 latches (the kit's smallest), a 16-to-1 read multiplexer of
+five sg13g2_mux4_1 for each bit of Q and an sg13g2_and2_1 word enable for
+each word, at the same density, without its address decoder and input
+registers. The figures are printed by ``tclsh scripts/area.tcl`` and given
+in the following table.
 
-===============================  ==========  ========  ==============================================
-Item                             Area (um2)  um2/bit   Source
-===============================  ==========  ========  ==============================================
-andret_column (7.20 x 90.59 um)  652.25                drawn GDS
-andret_row (23.61 x 6.56 um)     154.88                drawn GDS
-bit cell (4.96 x 3.28 um)        16.3        16.3      drawn GDS (cell pitch)
-andret_control                   1890                  estimate from schematic
-andret_predecoder, both          145                   estimate from schematic
-columns, replica and rows        13566       53.0      estimate
-macro                            15601       60.9      estimate
-RM_IHPSG13_1P_256x8_c3_bm_bist   17547       8.6       kit LEF, 236.8 x 74.1 um, 2048 bits
-latch array, 256 bits            14515       56.7      estimate from kit LEF sizes
-===============================  ==========  ========  ==============================================
+=====================================  ==========  ========  ================================================
+Item                                   Area (um2)  um2/bit   Source
+=====================================  ==========  ========  ================================================
+bit cell (3.24 x 4.08 um)              13.2        13.2      drawn GDS (cell pitch)
+andret_array (104.10 x 136.81 um)      14242                 drawn GDS
+andret_control                         1890                  estimate from schematic, in the array's corner
+macro                                  14242       55.6      drawn array with the control block in its corner
+RM_IHPSG13_1P_256x8_c3_bm_bist         17547       8.6       kit LEF, 236.8 x 74.1 um, 2048 bits
+latch array, 256 bits                  14515       56.7      estimate from kit LEF sizes
+=====================================  ==========  ========  ================================================
 
-The macro is about 2.6 times the 6,000 um^2 planned, because the bit cell is
-4.96 x 3.28 um rather than 2.5 x 3 um (TopMetal1 width and spacing of 1.64 um
-around each cell's strap from the MIM to SN) and the column's periphery is
-38 um tall, most of it the sense amplifier sized for offset. It is 7% larger
-than the latch array. The kit's smallest SRAM macro is 12% larger than the
-estimated Andret macro, but it holds 2048 bits, at about a seventh of
-Andret's area per bit.
+The cells take 3,380 um2 of the macro. The rest is the periphery of a
+16-word array: the two-tier sense block (60.78 um tall over the columns),
+the row stack (49.02 um wide, each row two cell heights tall, so the rows of
+a pair stand side by side) and the columns' precharge and write drivers.
+The macro is 2% smaller than the latch array. The kit's smallest SRAM macro
+is 23% larger, but it holds 2048 bits, at about a sixth of Andret's area per
+bit. The bit cell is 3.24 x 4.08 um, against the 3.24 x 3.64 um planned,
+because a grounded Metal5 strip between the storage-node islands of
+neighbouring rows keeps a held zero from being lifted by its neighbours
+(``doc/failures.rst``, note 25). The first floor plan of the array was
+15,986 um2 (note 29).
 
 9 Plots
 =======
@@ -770,7 +766,9 @@ Andret's area per bit.
 The plots are made by ``make plots``, outside CI, which needs gnuplot. It
 runs the write and read benches at ss_cold and the model bench at ff_hot
 with ``signoff sim``, then ``scripts/plots.tcl`` reruns each deck with its
-waveforms written out. The slice layout is drawn by ``layout/picture.py``.
+waveforms written out. The array's layout is drawn by ``layout/picture.py``.
+The three waveform plots were made on the earlier layout (a 4.96 x 3.28 um
+bit cell), before the dense core was drawn, and were not remade on it.
 
 .. figure:: write_settle.png
 
@@ -792,7 +790,10 @@ waveforms written out. The slice layout is drawn by ``layout/picture.py``.
    differences after the hold, was 1.02 mV against the specification's
    25 mV.
 
-.. figure:: slice_layout.png
+.. figure:: array_layout.png
 
-   The drawn slice, row 0 on the left of the column, from the GDS of
-   ``layout/draw.py`` on commit 0549715.
+   The drawn array, 104.10 x 136.81 um, from the GDS of
+   ``layout/array_layout.py`` drawn by the CI run of section 4. The row
+   stack is on the left, the predecoders above it, the column cores on the
+   right under the two-tier sense block, and the replica column at the
+   right edge with its periphery above it.

@@ -25,12 +25,19 @@ METALS  = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 # corner beside the sense tier, turned so that their outputs face the row
 # buses. The control block takes the rest of that corner.
 STRAP         = 0.50                  # Metal5 supply straps
-TRACK_PITCH   = 0.60                  # predecoder outputs on Metal4
-CHANNEL_FLOOR = TOP_VSS_Y + 0.80      # first output track
+TRACK_PITCH   = 0.60                  # channel height per output track
+CHANNEL_FLOOR = TOP_VSS_Y + 0.80      # first track over the cores' rails
 PREDECODER_GAP = 0.80                 # last track to the predecoders
 TIE_SHIFT     = 0.50                  # predecoders' VSS stacks right of the strap
 LEFT_VDD_X    = -0.75                 # sense tier straps, left of the tier
 LEFT_VSS_X    = -1.75
+
+# The PA outputs reach their buses left of the cores' rails, so their
+# tracks take the strip between RDEN and the PB tracks, and the PB tracks
+# spread over the rest of the channel.
+PA_LEVEL  = {"PA1": 1, "PA3": 1, "PA2": 2, "PA0": 3}
+PA_PITCH  = 0.70                      # PA tracks, from RDEN up
+PB_PITCH  = 1.25                      # PB tracks, from the predecoders down
 
 
 # ---------------------------------------------------------------------------
@@ -178,9 +185,13 @@ def draw_array(layout):
                         hwire(canvas, "Metal5", strap, tie_x, centre.y, STRAP)
 
     # outputs down to their tracks, across on Metal4 and onto the buses
-    for index, net in enumerate(sorted(outputs)):
+    pb_floor = floor - PREDECODER_GAP - 3 * PB_PITCH
+    for net in sorted(outputs):
         metal, centre = outputs[net]
-        y = CHANNEL_FLOOR + index * TRACK_PITCH
+        if net in PA_LEVEL:
+            y = round(RDEN_Y + PA_LEVEL[net] * PA_PITCH, 3)
+        else:
+            y = round(pb_floor + int(net[2]) * PB_PITCH, 3)
         vwire(canvas, metal, centre.x, centre.y, y)
         stack(canvas, metal, "Metal4", centre.x, y)
         hwire(canvas, "Metal4", centre.x, bus[net], y, 0.20)

@@ -11,12 +11,24 @@ from row import Canvas, draw_row, on_grid
 # floorplan (um)
 # ---------------------------------------------------------------------------
 
-# The buses run on Metal5 over the outer row's left end. The outer row's
-# RDEN input lies beside the PB crossing, so RDEN comes first and its tap
-# ends before the first PB bus.
-BUSES     = ["RDEN", "WREN", "PA0", "PA1", "PA2", "PA3", "PB0", "PB1", "PB2", "PB3"]
-BUS_PITCH = 0.50    # Metal5, pads of neighbouring buses clear at this pitch
-BUS_FIRST = 0.30    # first bus from the outer row's left edge
+# The buses run on Metal5 over the outer row, spread apart and clear of
+# the supply straps to cut their coupling. RDEN comes first, because its
+# outer tap lies beside the PB crossing and must end before the first PB
+# bus, and the PB taps must end left of the outer row's RWL on Metal4.
+# PA1 and PA2 feed outer rows only and stay near the taps. PA0, PA3 and
+# WREN cross to inner rows, so they stand near the gap, away from RDEN.
+BUS_OFFSET = {      # from the outer row's left edge
+    "RDEN": 0.30,
+    "PB0":  2.07,
+    "PB1":  3.05,
+    "PB2":  4.03,
+    "PB3":  5.00,
+    "PA1":  7.62,
+    "PA2":  10.52,
+    "PA3":  19.82,
+    "WREN": 21.22,
+    "PA0":  22.72,
+}
 TAP_X     = 1.55    # outer row's input stacks, in the row's margin
 ZONE      = 1.80    # gap between the rows, for the crossings' vias
 STRAP     = 0.50    # supply straps on Metal5
@@ -31,6 +43,11 @@ def band_rows(band):
     # row when the band is even and its upper row when it is odd.
     lower, upper = 2 * band, 2 * band + 1
     return (lower, upper) if band % 2 == 0 else (upper, lower)
+
+
+def first_band(net):
+    # A PB bus starts at the lowest band of the rows that it selects.
+    return 2 * int(net[2]) if net.startswith("PB") else 0
 
 
 def taps(row):
@@ -62,7 +79,7 @@ def draw_row_pair(layout, band=0, row=None):
     inner_x = -width
     zone_x = inner_x - ZONE
     outer_x = zone_x - width
-    bus_x = {net: round(outer_x + BUS_FIRST + BUS_PITCH * index, 3) for index, net in enumerate(BUSES)}
+    bus_x = {net: round(outer_x + offset, 3) for net, offset in BUS_OFFSET.items()}
     left = outer_x
 
     # ---------------------------------------------------------------------
@@ -87,6 +104,8 @@ def draw_row_pair(layout, band=0, row=None):
     # ---------------------------------------------------------------------
 
     for net, x in bus_x.items():
+        if band < first_band(net):
+            continue
         canvas.rect("Metal5", x - WIRE / 2, 0, x + WIRE / 2, band_height)
         canvas.label("Metal5", net, x, band_height / 2)
 
@@ -214,7 +233,7 @@ def draw_rows(layout, bands=ROWS // 2):
     # ports on the top cell
     canvas = Canvas(layout, top)
     for net, x in geometry["bus_x"].items():
-        canvas.label("Metal5", net, x, 0.5)
+        canvas.label("Metal5", net, x, first_band(net) * height + 0.5)
     for net, x in geometry["straps"]:
         canvas.label("Metal5", net, x, height / 2)
     for row in range(2 * bands):

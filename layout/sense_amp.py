@@ -45,13 +45,16 @@ VREFL_X   = -RBL_X
 VREF_X    = 1.83
 Q_X       = -1.92
 
-# SAE runs on two Metal3 tracks beside the axis and VSS along both edges,
-# so RBL and VREFL have like neighbours. The axis is left free on Metal4 and
-# Metal5 for a line that passes over the amplifier without favouring either
-# side. The sense tier, which runs such lines, adds VSS shields over the SAE
-# tracks.
-SAE_X     = 0.46    # tracks, clear of the tail spine and far from outa and outb
+# SAE runs on the axis below the MIM and on two Metal3 tracks beside it
+# above, VSS along both edges, so RBL and VREFL have like neighbours. The
+# axis is left free on Metal4 and Metal5 for a line that passes over the
+# amplifier without favouring either side. Where that line drops to Metal4
+# under the MIM plate sheet, the sense tier adds VSS shields over the SAE
+# tracks, so SAE leaves the axis 1.1 um either side of the sheet. The tail
+# spine runs on Metal2 below it.
+SAE_X     = 0.46    # tracks, under the shields and far from outa and outb
 SAE_TAP   = 0.5     # drops to the reset gates, clear of the VDD strap
+SAE_SPLIT = 1.1
 PASS_X    = 0.0
 
 # The amplifier spans a column pair. The VSS straps and the NWell band run
@@ -371,8 +374,8 @@ def draw_sense_amp(layout):
         sheet.square("Cont", device.strip(1), sae_y, 0.16)
     # no SAE across the axis, under the passing line, and the Metal2 drop
     # pads kept clear of the outa and outb stacks
-    sheet.hline("Metal1", RBL_X - 0.25, -SAE_TAP, sae_y, 0.16)
-    sheet.hline("Metal1", SAE_TAP, VREFL_X + 0.25, sae_y, 0.16)
+    sheet.hline("Metal1", reset_a.strip(1) - 0.13, -SAE_TAP, sae_y, 0.16)
+    sheet.hline("Metal1", SAE_TAP, reset_b.strip(1) + 0.13, sae_y, 0.16)
     for sign in (-1, 1):
         sheet.stack(sign * SAE_TAP, sae_y, 1, 2)
         sheet.rect("Metal2", sign * 0.35, sae_y - 0.145, sign * 0.765, sae_y + 0.21)
@@ -476,7 +479,7 @@ def draw_sense_amp(layout):
     # tail: both middle strips and the spine from the tail device
     sheet.rect("Metal1", -0.08, pair_lower.top - 0.1, 0.08, pair_upper.y + 0.1)
     tail_drop = max((lower_bar + upper_bar) / 2, pair_lower.y + 0.605 + 0.21 + 0.145)
-    sheet.stack(TAIL_X, tail_drop, 1, 3, across=True)
+    sheet.stack(TAIL_X, tail_drop, 1, 2)
 
     # drains: fa from the upper row's left and the lower row's right
     strip_via(sheet, pair_upper, 0, pair_upper.mid)
@@ -507,8 +510,8 @@ def draw_sense_amp(layout):
     tail_len = length_of(2, MIN_L)
     tail_y = pair_upper.top + near + 0.51
     tail = sheet.place("nmos", TAIL_W, MIN_L, 2, -tail_len / 2, tail_y)
-    strip_via(sheet, tail, 1, tail.mid, high=3)
-    sheet.vline("Metal3", TAIL_X, tail_drop, tail.mid, 0.2)
+    strip_via(sheet, tail, 1, tail.mid)
+    sheet.vline("Metal2", TAIL_X, tail_drop, tail.mid, 0.2)
 
     sae_top = tail.top + 0.34
     for index in range(2):
@@ -530,14 +533,6 @@ def draw_sense_amp(layout):
         strip_to(sheet, tail, index, top_rail[0] + 0.1)
     rail(sheet, *top_rail, "ptap1")
     height = top_rail[1]
-
-    # VSS patch over the tail's SAE contact, under the passing line
-    sheet.rect("Metal3", -0.145, tail.mid + 0.46, 0.145, sum(top_rail) / 2 + 0.145)
-    sheet.square("Via2", 0.0, sum(top_rail) / 2, 0.19)
-
-    # SAE tracks edge to edge, so that stacked amplifiers join them
-    for x in (-SAE_X, SAE_X):
-        sheet.vline("Metal3", x, 0.0, height, 0.2)
 
     # ---------------------------------------------------------------------
     # RBL and VREFL spines, alike from the top edge to the lower pair row
@@ -629,6 +624,23 @@ def draw_sense_amp(layout):
     # beside the VSS strap instead. Its length sets RBL's wiring to VREFL's,
     # within 0.01 fF in Magic's extraction.
     sheet.vline("Metal4", DUMMY_X, pair_landing, pair_landing + DUMMY_LENGTH, 0.2)
+
+    # ---------------------------------------------------------------------
+    # SAE
+    # ---------------------------------------------------------------------
+    # One track on the axis, split into two beside it along the MIM. Both
+    # edges meet the pins of the pair of tracks, so stacked amplifiers join
+    # them.
+    split = (cap_y - 0.6 - SAE_SPLIT, plate_top + SAE_SPLIT)
+    sheet.rect("Metal3", -SAE_X - 0.1, 0.0, SAE_X + 0.1, 0.4)
+    sheet.vline("Metal3", 0.0, 0.0, split[0] + 0.1, 0.2)
+    sheet.vline("Metal3", 0.0, split[1] - 0.1, sae_top + 0.145, 0.2)
+    sheet.square("Via2", 0.0, sae_top, 0.19)
+    for y, width in ((sae_y, 0.29), (split[0], 0.2), (split[1], 0.2)):
+        sheet.hline("Metal3", -SAE_X - 0.1, SAE_X + 0.1, y, width)
+    for x in (-SAE_X, SAE_X):
+        sheet.vline("Metal3", x, split[0] - 0.1, split[1] + 0.1, 0.2)
+        sheet.vline("Metal3", x, sae_top - 0.145, height, 0.2)
 
     return cell, pins
 

@@ -24,7 +24,7 @@ RBL1_X     = 2 * CELL_WIDTH - READ_X if COLUMN_MIRROR else CELL_WIDTH + READ_X
 # Metal4 offsets from the axis
 STRAP_X    = 1.45           # tier 1's VREF, both sides
 SHIELD_X   = SAE_X          # VSS over the SAE tracks
-PLATE_X    = SAE_X + 0.1    # half width of the VSS plates under RBL1
+PLATE_X    = 0.3            # half width of the VSS plates under RBL1
 EDGE_VSS   = AXIS - VSS_X + 0.145
 
 BOTTOM     = 1.2            # RBL jogs under tier 0
@@ -122,8 +122,9 @@ def draw_sense_pair(layout):
     # ---------------------------------------------------------------------
     # RBL1 over tier 0
     # ---------------------------------------------------------------------
-    # RBL1 runs on Metal5 over a VSS Metal4 plate that covers the SAE tracks,
-    # and drops to Metal4 between shields only under the MIM plate sheet.
+    # RBL1 runs on Metal5 over a VSS Metal4 plate that covers SAE on the
+    # axis, and drops to Metal4 between shields only under the MIM plate
+    # sheet, where SAE runs on its two tracks below the shields.
     # It couples about 0.1 fF each to tier 0's RBL and VREFL. A fast SAE
     # edge on RBL1 would stay, whereas VREFL recovers through its 20 kohm
     # feed during the bitline's slow swing.
@@ -136,13 +137,16 @@ def draw_sense_pair(layout):
         sheet.stack(axis, y, 4, 5)
     sheet.vline("Metal5", axis, above, middle + RBL1_Y, 0.2)
 
-    # plates 0.25 um off the turns, past the wide-metal space
+    # plates 0.25 um off the turns, past the wide-metal space, and joined to
+    # the shields at their ends
     low, high = absolute(-PLATE_X), absolute(PLATE_X)
     sheet.rect("Metal4", low, tier0, high, below - 0.395)
     sheet.rect("Metal4", low, above + 0.395, high, middle)
     sheet.rect("Metal4", low, middle - 0.1, spine[1] - 0.355, middle + RBL1_Y + 0.2)
     for x in shields:
         sheet.vline("Metal4", x, below - 0.5, above + 0.5, 0.2)
+    for y1, y2 in ((below - 0.595, below - 0.395), (above + 0.395, above + 0.595)):
+        sheet.rect("Metal4", shields[0] - 0.1, y1, shields[1] + 0.1, y2)
 
     # ---------------------------------------------------------------------
     # Q0 over tier 1
@@ -163,18 +167,20 @@ def draw_sense_pair(layout):
     # ---------------------------------------------------------------------
     # middle channel
     # ---------------------------------------------------------------------
-    # RBL1 off the axis to the right on Metal5, into tier 1's spine
+    # RBL1 off the axis to the right on Metal5, over the SAE and VREF rails,
+    # into tier 1's spine
     y = middle + RBL1_Y
+    drop = tier1 - 0.3
     sheet.hline("Metal5", axis - 0.1, spine[1] + 0.145, y, 0.2)
-    sheet.stack(spine[1], y, 3, 5)
-    sheet.vline("Metal3", spine[1], y, tier1 + 0.1, 0.2)
+    sheet.vline("Metal5", spine[1], y, drop, 0.2)
+    sheet.stack(spine[1], drop, 3, 5)
+    sheet.vline("Metal3", spine[1], drop, tier1 + 0.1, 0.2)
 
-    # SAE rail, tied to both tiers' tracks, which meet across the channel
+    # SAE rail, tied to both tiers on the left track alone, away from RBL1
     y = middle + SAE_Y
     sheet.rect("Metal2", 0.0, y - RAIL / 2, WIDTH, y + RAIL / 2)
-    for x in sae:
-        sheet.vline("Metal3", x, middle - 0.1, tier1 + 0.1, 0.2)
-        sheet.square("Via2", x, y, 0.19)
+    sheet.vline("Metal3", sae[0], middle - 0.1, tier1 + 0.1, 0.2)
+    sheet.square("Via2", sae[0], y, 0.19)
 
     # VREF rail, tier 0's VREF and the straps up to tier 1
     y = middle + VREF_Y
