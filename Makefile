@@ -17,11 +17,17 @@ LAYOUT_SCRIPTS = $(wildcard layout/*.py)
 
 all: $(GENERATED_CELLS) $(GENERATED_BENCHES) $(LAYOUTS) build/layout/andret_array.lef
 
-# The kit's PCells are found through KLAYOUT_PATH.
+# The kit's PCells are found through KLAYOUT_PATH. Its PCell library writes
+# a module copy into the temporary folder and deletes it after loading, so
+# layouts drawn at the same time (the planted faults' builds) each get a
+# temporary folder of their own.
 $(LAYOUTS) &: $(LAYOUT_SCRIPTS)
 	mkdir -p build/layout
 	for block in $(BLOCKS); do \
-	    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$$block -r layout/draw.py || exit 1; \
+	    scratch=$$(mktemp -d) || exit 1; \
+	    TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	        klayout -zz -rd block=$$block -r layout/draw.py; status=$$?; \
+	    rm -rf $$scratch; [ $$status -eq 0 ] || exit 1; \
 	done
 
 build/layout/andret_array.lef: build/layout/andret_array.gds cells/andret_array.spice layout/lef.py

@@ -11,12 +11,13 @@ run of ``.ci/run`` recorded in section 3 of ``README.md``, whose build folder
 holds every bench's runs under ``build/signoff/andret``. The design runs are
 ``signoff sim`` runs of one bench at one corner, made on 2026-12-25 by
 ``make plots`` on commit 0549715, whose circuits and plotted benches are
-those of the CI run, with their folders under
-``build/signoff/andret.sim.BENCH``. Benches
-that instantiate ``andret_column`` or ``andret_row`` simulate both as
-extracted from the drawn layout (capacitance only), with the control block,
-predecoders and load columns as schematic, and their figures are marked
-*extracted*. A figure marked *schematic* involves no drawn block, and one
+those of the CI run before the dense core was drawn, with their folders
+under ``build/signoff/andret.sim.BENCH``. The macro's benches simulate the
+drawn array extracted (capacitance only) with the control block as
+schematic, and the slice's benches the drawn column, rows, replica,
+predecoders and amplifiers extracted with the control block and the load
+columns' cells, precharges and write drivers as schematic. Their figures are
+marked *extracted*. A figure marked *schematic* involves no drawn block, and one
 marked *model* comes from the real-number SystemVerilog model.
 
 1 Design
@@ -79,7 +80,12 @@ andret_control          1      input registers and latches, strobe replica, PCHB
 andret_data_latch       32     master and slave latch of each data bit, on shared enable pairs
 andret_sense_gate       1      AND-OR of the SAE pin and the replica, SAEG driver
 andret_replica          1      replica read wordline, 16 replica cells, precharge and detector
+andret_array            1      all of the above but the control block, drawn and extracted
 ======================  =====  ===============================================================
+
+The array is drawn by ``layout/array_layout.py`` from the blocks' own
+scripts in ``layout/``, and ``layout/lef.py`` writes its LEF abstract from
+the GDS. Section 8 gives its floor plan and area.
 
 2 Ports
 =======
@@ -134,11 +140,11 @@ Parameter                        Value        Corner              Source
 ===============================  ===========  ==================  =======================================
 clock period                     20 ns                            specification
 SAE after CLK rise               3.0 ns       every corner        bench timing (``tsae``)
-CLK 50% to RWL 50%               1.47 ns      ss_cold, -40 C      read, CI run, extracted
-RWL 50% to SAEG 50%              1.83 ns      ss_cold, -40 C      read, CI run, extracted
-RWL 50% to Q 50% (access)        2.40 ns      ss_cold, -40 C      read, CI run, extracted
-CLK 50% to Q 50%, slowest        3.87 ns      ss_cold, -40 C      read, CI run, extracted
-CLK 50% to Q 50%, fastest        3.39 ns      ff_hot              read, CI run, extracted
+CLK 50% to RWL 50%               1.46 ns      ss_cold, -40 C      read, CI run, extracted
+RWL 50% to SAEG 50%              1.85 ns      ss_cold, -40 C      read, CI run, extracted
+RWL 50% to Q 50% (access)        2.47 ns      ss_cold, -40 C      read, CI run, extracted
+CLK 50% to Q 50%, slowest        3.93 ns      ss_cold, -40 C      read, CI run, extracted
+CLK 50% to Q 50%, fastest        3.40 ns      ff_hot              read, CI run, extracted
 CLK to register clock            0.115 ns     ss_cold, -40 C      write deck rerun, schematic
 setup of A, WE, RE               0.83 ns      slow Liberty        sg13g2_dfrbpq_1 setup_rising
 hold of A, WE, RE                0.43 ns      slow Liberty        hold_rising 0.31 ns plus 0.115 ns
@@ -219,11 +225,11 @@ and every row of the specification is judged in this mode. While it is high,
 the SAE pin is ignored and a replica column fires them, so the macro needs
 only CLK and VREF.
 
-The replica (``andret_replica``) is a seventeenth column, placed at the far
-end of the wordlines from the row drivers. Its read wordline is driven from
-RDEN by a row's read NAND3 and RWL driver at half width and carries half the
-wire and gate load of a data wordline, so it rises with the data wordline at
-its last column for half the charge. The registered SELF_TIMED is the
+The replica (``andret_replica``) is a seventeenth column, placed beyond the
+last data column with its periphery in the strip above it, beside the sense
+tier. Its read wordline is driven from RDEN by a row's read NAND3 and RWL
+driver at half width and carries eight read-select gates and 11.8 fF of wire
+and MIM, against 28 to 33 fF of wire on a data wordline of the drawn array. The registered SELF_TIMED is the
 NAND3's second input, so the replica wordline stays low in the SAE-pin mode.
 The replica bitline carries 16 cells like a data bitline and is precharged
 with the data bitlines. Two of the cells have MR's gate tied to VDD and
@@ -247,32 +253,32 @@ The read timing in both modes is given in the following table. The figures
 come from the read bench in the CI run of section 4, whose deck reads its
 three words with SELF_TIMED low (the specification's rows) and then again
 with SELF_TIMED high (the ``selftimed_*`` rows) at every corner, with the
-column and row extracted. Window is RWL 50% to SAEG 50%, access is RWL 50%
+column, rows, replica and amplifiers extracted. Window is RWL 50% to SAEG 50%, access is RWL 50%
 to Q 50%, CLK-Q is CLK 50% to Q 50%, and the input differential is the
 worst of the three reads at the amplifier's own pins. All 6 runs read their
 six words without error. In the self-timed reads the replica wordline
-crossed 50% 10 to 23 ps after the data wordline. In the SAE-pin reads the
-replica wordline stayed below 0.4 mV.
+crossed 50% 15 to 39 ps after the data wordline. In the SAE-pin reads the
+replica wordline stayed below 2.3 mV.
 
 ========  =========  ===========  ============  ============  ============  ===========
 Corner    Temp (C)   Mode         Window (ns)   Access (ns)   CLK-Q (ns)    Input (mV)
 ========  =========  ===========  ============  ============  ============  ===========
-tt        25         SAE pin      2.27          2.60          3.52          81.0
-tt        25         self-timed   0.49          0.83          1.75          82.1
-ss_cold   -40        SAE pin      1.83          2.40          3.87          73.1
-ss_cold   -40        self-timed   0.78          1.37          2.83          73.4
-ss_cold   125        SAE pin      1.84          2.40          3.86          80.2
-ss_cold   125        self-timed   0.79          1.37          2.82          81.4
-ff_hot    125        SAE pin      2.48          2.72          3.39          90.3
-ff_hot    125        self-timed   0.37          0.61          1.29          93.3
-sf_cold   -40        SAE pin      2.08          2.53          3.69          77.9
-sf_cold   -40        self-timed   0.64          1.10          2.27          78.8
-fs_hot    125        SAE pin      2.07          2.50          3.68          86.8
-fs_hot    125        self-timed   0.63          1.07          2.26          87.6
+tt        25         SAE pin      2.29          2.63          3.55          115.0
+tt        25         self-timed   0.52          0.88          1.79          114.3
+ss_cold   -40        SAE pin      1.85          2.47          3.93          99.9
+ss_cold   -40        self-timed   0.83          1.45          2.90          101.8
+ss_cold   125        SAE pin      1.88          2.46          3.91          112.4
+ss_cold   125        self-timed   0.84          1.43          2.88          111.4
+ff_hot    125        SAE pin      2.49          2.73          3.40          133.6
+ff_hot    125        self-timed   0.39          0.63          1.30          134.8
+sf_cold   -40        SAE pin      2.08          2.57          3.74          106.0
+sf_cold   -40        self-timed   0.67          1.16          2.33          107.4
+fs_hot    125        SAE pin      2.10          2.55          3.73          122.1
+fs_hot    125        self-timed   0.67          1.12          2.29          121.1
 ========  =========  ===========  ============  ============  ============  ===========
 
 The self-timed CLK to Q is 1.0 to 2.1 ns shorter than the SAE-pin mode's.
-Its window follows the cell, from 0.37 ns at ff_hot to 0.79 ns at ss_cold,
+Its window follows the cell, from 0.39 ns at ff_hot to 0.84 ns at ss_cold,
 where the SAE pin's fixed delay leaves the slow corner the shortest window.
 A stored one is all but fully discharged when SAEG rises. Note that the
 self-timed window is below the 1.5 ns that the ``sense_window`` row holds
@@ -300,15 +306,15 @@ after a 10 us hold. The other columns are loaded as in the macro, with their
 amplifiers on VREF and SAEG, a cell and a precharge each on their bitlines,
 and SAEG driven by the control block's sense gate. The SAE pin is placed so
 that SAEG comes at the early edge or at most 20 ps before it, and the bench
-fails otherwise. The results of the CI run of section 4 (column and slice
-extracted, replica schematic) are given in the following table.
+fails otherwise. The results of the CI run of section 4 (column, rows,
+replica and amplifiers extracted) are given in the following table.
 
 =======  =======  =======  =======  =====  ======  ======  ======  =====  ======  ======
 Corner   Nominal  Mean     Sigma    Adv.   Window  Early   Column  Input  Margin  Errors
          (ns)     (ns)     (ps)     (ns)   (ns)    (ns)    (ns)    (mV)   (mV)    (bits)
 =======  =======  =======  =======  =====  ======  ======  ======  =====  ======  ======
-ss_cold  0.637    0.635    11.9     0.038  0.815   0.778   0.767   83.0   181.7   0
-ff_hot   0.278    0.277    3.5      0.011  0.373   0.361   0.348   93.8   118.3   0
+ss_cold  0.618    0.616    7.9      0.025  0.845   0.819   0.809   110.3  186.8   0
+ff_hot   0.264    0.264    2.1      0.007  0.395   0.389   0.378   137.8  112.9   0
 =======  =======  =======  =======  =====  ======  ======  ======  =====  ======  ======
 
 Nominal, mean and sigma are RDEN 50% to DONE 50% of the replica alone, and
@@ -318,20 +324,18 @@ SAEG on the slice in the self-timed mode from the window deck (a 12 ns
 clock), and the early window is that less the advance. Column is the
 earliest RWL-to-SAEG time of the column deck's four reads. Input is at the
 amplifier's pins and margin at the sense edge, the worst of the four reads.
-The spread moves SAEG by at most 38 ps, and the zero's input is set by the
+The spread moves SAEG by at most 25 ps, and the zero's input is set by the
 kickback of SAE rather than by the window, so the row ``selftimed_spread``
-holds with 24.0 mV to spare at ss_cold. The worst read was the zero beside
-15 columns reading zeros at both corners. Under the lighter load of the
-earlier bench (one amplifier on VREF, SAE from an sg13g2_inv_1, no data on
-the other columns) the figures were 81.6 and 86.3 mV (CI run of commit
-153c46a).
+holds with 51.3 mV to spare at ss_cold. On the earlier layout (a
+4.96 x 3.28 um cell, replica schematic) the figures were 83.0 and 93.8 mV
+(CI run of commit 1a5d93c).
 
 The SAE-pin mode is the one that the specification's rows cover, and the
 SAE pin can place the sense edge anywhere in the high phase, for example to
 margin a read in test. The self-timed mode needs no sense timing from the
 chip, saves about 1 ns of CLK to Q, and follows the cell over process,
-supply and temperature. It costs 3.9 uW at the power bench's pattern,
-because the replica swings on every read, and stays 20.0 uW inside the
+supply and temperature. It costs 3.8 uW at the power bench's pattern,
+because the replica swings on every read, and stays 5.7 uW inside the
 specification's 200 uW (section 7).
 
 4 Results
@@ -512,7 +516,7 @@ only to VDD less its threshold, raised by body effect, and would leak more
 from SN when hot. MW is therefore an sg13_hv_nmos with a 0.6 um channel,
 whose thick oxide and higher threshold cut the hot leakage, and its wordline
 is level-shifted to VPP so that it still passes a full core-level one. At ss_cold (-40 C, VDD
-1.08 V, VPP 3.0 V) a stored one is within 0.001 mV of VDD 3 ns after the
+1.08 V, VPP 3.0 V) a stored one is within 0.004 mV of VDD 3 ns after the
 WWL rise (write bench, CI run, extracted), against the specification's
 60 mV.
 
@@ -536,11 +540,11 @@ the extracted column.
 =======  =======  =========  ===========  ========  =========  ===========
 Corner   One (V)  Step (mV)  Charge (fC)  Zero (V)  Step (mV)  Charge (fC)
 =======  =======  =========  ===========  ========  =========  ===========
-ff_hot   1.31241  -89.78     -0.799       -0.00547  -113.72    -0.995
-fs_hot   1.07431  -89.42     -0.848       -0.00466  -129.24    -1.203
-sf_cold  1.07469  -84.90     -0.805       -0.00452  -131.31    -1.219
-ss_cold  1.07575  -67.33     -0.678       -0.00486  -106.83    -1.055
-tt       1.19381  -84.84     -0.805       -0.00509  -79.96     -0.742
+ff_hot   1.31366  -84.18     -0.812       -0.00503  -132.56    -1.256
+fs_hot   1.07453  -87.04     -0.891       -0.00456  -126.60    -1.273
+sf_cold  1.07488  -79.66     -0.815       -0.00442  -125.22    -1.256
+ss_cold  1.07586  -63.24     -0.684       -0.00394  -101.86    -1.082
+tt       1.19404  -80.76     -0.826       -0.00495  -78.36     -0.786
 =======  =======  =========  ===========  ========  =========  ===========
 
 5.2 Storage node capacitor
@@ -551,8 +555,14 @@ zero, mostly MR's gate (the plan's estimate, not simulated here). The kit's
 thin-oxide models carry gate tunnelling, and MR's gate current of about
 1 nA/um^2 at 1.3 V (the plan's figure) would drain a one in a few
 microseconds at ff_hot, at a rate that does not shrink with MR's size. With
-the kit MIM of 1.8 x 2.2 um over each cell, C_SN is 9.28 fF at 0 V and
-9.49 fF at 1.2 V (model bench's tt table, CI run, extracted column). Since the droop
+the kit MIM of 1.8 x 2.2 um over each cell, C_SN is 10.03 fF at 0 V and
+10.23 fF at 1.2 V (model bench's tt table, CI run, extracted column). SN is
+the MIM's bottom plate, a Metal5 island under the VSS sheet of top plates,
+and the grounded Metal5 strips between the islands of neighbouring rows and
+the Metal4 shield over the wordlines add to it. Writing a neighbour moves a
+held storage node by 0.10% of the neighbour's swing within a mirrored pair
+and 0.40% across the pair boundary (the model's coupling table at tt), so
+both neighbours of a held zero written to one lift it by about 6 mV. Since the droop
 rate is the gate current over C_SN, the MIM slows a one's droop about four
 times, and it shrinks the WWL-fall step and RWL's kick on a stored zero
 through MR's overlap in about the same ratio. The resulting hold figures
@@ -561,18 +571,18 @@ at ff_hot are given in the following table.
 =======================================  ========  =================================
 Figure                                   Value     Source
 =======================================  ========  =================================
-one's droop over a 10 us hold            64.5 mV   retention, CI run, extracted
-zero's rise over a 10 us hold            47.3 mV   retention, CI run, extracted
-one's droop over a 40 us hold            187 mV    retention, CI run, extracted
-zero's peak SN while RWL is high         14.0 mV   retention, CI run, extracted
-MR's threshold (100 nA x W/L)            233 mV    retention, CI run, schematic
+one's droop over a 10 us hold            60.2 mV   retention, CI run, extracted
+zero's rise over a 10 us hold            48.2 mV   retention, CI run, extracted
+one's droop over a 40 us hold            179 mV    retention, CI run, extracted
+zero's peak SN while RWL is high         7.0 mV    retention, CI run, extracted
+MR's threshold (100 nA x W/L)            232 mV    retention, CI run, schematic
 =======================================  ========  =================================
 
 6 Sense amplifier offset
 ========================
 
 The sense amplifier's offset is untrimmed. It was measured on the amplifier
-alone (``benches/sa_offset.sp``) with the kit's mismatch models, one
+alone (``benches/sa_offset.sp``), drawn and extracted, with the kit's mismatch models, one
 fixed-seed sample a run. RBL is fed through a copy of the amplifier's own
 reference network, so both inputs see the same source and kickback. A
 bisection on the input differential, 12 steps from +-100 mV after both ends
@@ -584,15 +594,19 @@ results of the CI run are given in the following table.
 Figure                               Value               Source
 ===================================  ==================  ==================================
 samples                              30                  sa_offset, CI run, tt
-mean offset                          -1.09 mV            schematic
-standard deviation                   8.65 mV             schematic
-mean - 3 sigma to mean + 3 sigma     -27.0 to +24.8 mV   schematic
-smallest and largest sample          -17.3 and +10.9 mV  schematic
+mean offset                          -1.94 mV            extracted amplifier
+standard deviation                   7.67 mV             extracted amplifier
+mean - 3 sigma to mean + 3 sigma     -25.0 to +21.1 mV   extracted amplifier
+smallest and largest sample          -16.4 and +12.9 mV  extracted amplifier
 CPU time                             3 s a sample        one ngspice thread
 ===================================  ==================  ==================================
 
 Both ends lie within the 29 mV that the ``sense_offset`` row allows and
-that the ``sense_input`` rows assume. The amplifier was resized to get
+that the ``sense_input`` rows assume. On the schematic the same bench gave
+-27.0 to +24.8 mV (CI run of commit 1a5d93c). The drawn amplifier's RBL and
+VREFL carry 4.874 and 4.869 fF of wiring, balanced by extraction, because a
+first drawing with 3.7 fF more on VREFL gave -1.4 to +35.8 mV
+(``doc/failures.rst``, note 27). The amplifier was resized to get
 there. In its first sizing (input pair 1.2/0.27 um, latch NMOS 1.0/0.25 um,
 latch PMOS 0.8/0.13 um) the same bench gave -56.7 to +54.2 mV (sigma
 18.5 mV; design run on the tree after commit 7f2980f, schematic). The spread of that sizing was split by rerunning the same 30
@@ -645,7 +659,7 @@ bitline does not leak when cold. At ff_hot every read is taken at least
 2.6 ns after RWL, the longest window that the ``sense_window_long`` row
 allows at the other corners, which is the hard case for a zero's leaking
 bitline, and a one's bitline is down within 0.5 ns when hot. The macro's
-own window is 1.83 to 1.84 ns at ss_cold and 2.48 ns at ff_hot (read bench,
+own window is 1.85 to 1.88 ns at ss_cold and 2.49 ns at ff_hot (read bench,
 CI run of section 4, extracted). It moved by 8.9 ps (sigma) at ff_hot and
 12.7 ps at ss_cold between the 30 samples of the earlier per-sample window
 decks (design runs on commit 7371bfd, extracted). The bench fails if a read's own RWL-to-SAEG window lies inside its edge. The
@@ -657,20 +671,20 @@ Figure                                   ff_hot              ss_cold
 =======================================  ==================  ==================
 samples, 32 reads each                   30                  30
 read errors                              0                   0
-worst margin at SAEG 50%                 31.8 mV             164.3 mV
-worst input differential                 92.2 mV             74.1 mV
-lowest one at the start of its read      1.105 V             0.981 V
-highest zero at the start of its read    10.3 mV             -15.6 mV
-RWL 50% to SAEG 50% in the column deck   2.71 to 2.80 ns     1.35 to 1.47 ns
+worst margin at SAEG 50%                 66.1 mV             152.7 mV
+worst input differential                 133.4 mV            102.9 mV
+lowest one at the start of its read      1.122 V             0.992 V
+highest zero at the start of its read    -7.0 mV             -77.4 mV
+RWL 50% to SAEG 50% in the column deck   2.80 to 2.81 ns     1.45 to 1.47 ns
 =======================================  ==================  ==================
 
 The margin at SAEG is RBL against the local reference at SAEG's 50%
-point. At ff_hot it is small because a zero's bitline has leaked for 2.7 ns
-by then and the other amplifiers have kicked VREF, while the amplifier's
-input differential, which decides the read, stays above 92 mV. With one
-amplifier instance at m=14 in place of the 14 amplifiers, the worst margin
-at SAEG was 38.2 mV at ff_hot and the worst input 76.4 mV at ss_cold (CI run
-of commit 153c46a). The start levels are each sample's lowest one and
+point. At ff_hot it is the smaller because a zero's bitline has leaked for
+2.8 ns by then and the other amplifiers have kicked VREF, while the
+amplifier's input differential, which decides the read, stays above 133 mV.
+On the earlier layout (a 4.96 x 3.28 um cell, schematic amplifiers beside
+the column) the worst input was 92.2 mV at ff_hot and 74.1 mV at ss_cold
+(CI run of commit 1a5d93c). The start levels are each sample's lowest one and
 highest zero, in the sample's own draw after its 10 us hold.
 
 7 Power
@@ -689,8 +703,9 @@ taken as two cycles of the alternating pattern, and 28 idle cycles. The
 current of the VREF source is reported beside the two supplies. It is not
 part of the specification's power, which counts VDD and VPP.
 
-The figures of the CI run of section 4 (extracted column and row, the rest
-schematic) are given in the following table. The power deck runs its 11
+The figures of the CI run of section 4 (the drawn array extracted, the
+control block schematic, the wires between them estimated) are given in the
+following table. The power deck runs its 11
 alternating cycles in the SAE-pin mode (row ``power``), then 11 more with
 SELF_TIMED high (own row ``selftimed_power``), averaged over their last 8,
 and ends with its two idle cycles in the SAE-pin mode.
@@ -698,27 +713,29 @@ and ends with its two idle cycles in the SAE-pin mode.
 ================================  ============  ============  ======
 Condition                         SAE-pin mode  Self-timed    Corner
 ================================  ============  ============  ======
-50 MHz, write and read alternate  176.1 uW      180.0 uW      tt
-of which VDD                      156.2 uW      160.1 uW      tt
-of which VPP                      19.9 uW       19.9 uW       tt
-VREF source, same cycles          0.054 uA      0.028 uA      tt
-50 MHz, idle, clock running       37.6 uW       not run       tt
-refresh only, 50 MHz clock        46.9 uW       not run       tt
+50 MHz, write and read alternate  190.5 uW      194.3 uW      tt
+of which VDD                      172.9 uW      176.7 uW      tt
+of which VPP                      17.6 uW       17.6 uW       tt
+VREF source, same cycles          0.070 uA      0.041 uA      tt
+50 MHz, idle, clock running       37.2 uW       not run       tt
+refresh only, 50 MHz clock        47.4 uW       not run       tt
 ================================  ============  ============  ======
 
-The SAE-pin mode is 23.9 uW inside the specification's 200 uW with every
-address bit switching in every cycle, and the self-timed mode 20.0 uW. The
-data latches took about 24 uW off both modes (199.7 and 204.3 uW in the CI
-run of commit 153c46a). The kit latches they replaced each buffered their
-own enable, and the 16 master latches' buffers switched on every clock edge
-(``doc/failures.rst``, note 22). The self-timed mode's extra 3.9 uW is mostly the
-replica's wordline, bitline and DONE, which swing on every read. Its three
-earlier attempts to fit, made when it stood 4.3 uW over the limit, are in
-note 20. Complementary addresses cost 5.4 uW over the earlier pattern, which
-stepped the address every two cycles (197.7 against 192.3 uW, design run on
-commit a2f4e81 and the CI run of commit ece5fe2). An averaging window of 16
-cycles on the same pattern gave 197.3 uW against 197.7 uW (design run), so the
-8-cycle window does not lower the figure.
+The SAE-pin mode is 9.5 uW inside the specification's 200 uW with every
+address bit switching in every cycle, and the self-timed mode 5.7 uW. The
+drawn array costs 14.4 uW more than the earlier layout's columns and rows
+with estimated wires between them (176.1 uW, CI run of commit 1a5d93c). The
+row buses, the strobes and the sense enable are drawn wires now, about 1 um
+apart, and the wires from the control block in the array's corner to the
+write drivers are estimated at 110 um. The array as first drawn gave 202.0
+and 206.2 uW, until the buses were spread and the sense enable was moved onto
+one track in each amplifier (``doc/failures.rst``, note 30). The self-timed
+mode's extra 3.8 uW is mostly the replica's wordline, bitline and DONE,
+which swing on every read. Complementary addresses cost 5.4 uW over the
+earlier pattern, which stepped the address every two cycles (197.7 against
+192.3 uW, design run on commit a2f4e81 and the CI run of commit ece5fe2). An
+averaging window of 16 cycles on the same pattern gave 197.3 uW against
+197.7 uW (design run), so the 8-cycle window does not lower the figure.
 
 8 Area
 ======

@@ -200,11 +200,12 @@ E3     A replica wordline driven in either mode would         risk to a row     
        SAE-pin mode.
 E4     PERIOD = 512 elaborated and gave P = 10.24 us, which   breaks a row       PERIOD x 20 ns at most 10 us, a multiple of 16 and at least  ``tests/period.test`` (512, 500, 32 and 16 fail); row
        every row passed.                                                         3 cycles a row, checked at elaboration.                      ``refresh_margin``.
-E5     The dense core as planned does not tile (NBL.b), its   breaks a goal      The amplifiers stand in two tiers over each column pair,     Checks ``drc`` and ``lvs`` and the rule rows of
+E5     The dense core as planned does not tile (NBL.b), its   breaks a goal      The amplifiers stand in two tiers over each column pair,     Checks ``drc``, ``lvs`` and ``lef`` and the rule rows of
        area goals are low, and Metal5 islands 0.24 um apart                      6.48 um wide with their wells and tap rails running to both  ``signoff/array.toml`` (the whole array, kit deck and
        couple about 56 mV into a held zero.                                      edges, so abutted pairs share them. A grounded Metal5 strip  ``layout/rules.py``); rows ``retention``, ``zero_kick``
-                                                                                 between the islands of neighbouring rows (cell 3.24 x 4.08   and ``model_droop`` on the extracted column; goal
-                                                                                 um) brings the lift from 155 mV to 6.4 mV (doc/failures.rst, ``macro_area_um2``, open in ``signoff/pending``.
-                                                                                 note 25). The area goal is set below the latch array and
-                                                                                 is missed by 10% (note 29).
+                                                                                 between the islands of neighbouring rows (cell 3.24 x 4.08   and ``model_droop`` on the extracted column; goals
+                                                                                 um) brings the lift from 155 mV to 6.4 mV (doc/failures.rst, ``andret_array.area_um2`` and ``macro_area_um2``.
+                                                                                 note 25). The area goal is a macro below the latch array;
+                                                                                 the array is 14,242 um2 with the control block in its
+                                                                                 corner (note 29).
 =====  =====================================================  =================  ===========================================================  ==========================================================

@@ -716,7 +716,9 @@ Fix: the reference PMOS moved up beside the VREFL spine, so the long strap
 is gone, the top plate reaches the spine through a short TopMetal1 lead and
 Metal5, and RBL carries a mirror of that Metal5 and a Metal4 dummy sized by
 extraction. RBL and VREFL now carry 4.871 and 4.870 fF of wiring, and the
-bench gives -23.9 to +21.1 mV (design run at tt, extracted).
+bench gives -23.9 to +21.1 mV (design run at tt, extracted). The sense
+enable was later moved onto one track (note 30), which left the two inputs
+at 4.874 and 4.869 fF.
 
 28 Row-driver fault shorting the supplies in the array
 ======================================================
@@ -746,3 +748,49 @@ and 15 next to it. The row buses run on Metal5 over the outer row's left
 end, and RDEN reaches the replica on Metal3 between the top row and the
 precharge rail rather than under the cores. The array is 104.10 x 136.81 um
 (14,242 um2), and the control block's corner is 46.8 x 48.4 um.
+
+30 Macro power over its limit with the array drawn
+===================================================
+
+With the macro's benches on the extracted array, the power bench at tt gave
+202.0 uW in the SAE-pin mode and 206.2 uW in the self-timed mode, over the
+200 uW of the ``power`` and ``selftimed_power`` rows (fresh clone of commit
+e253b92, ``signoff run``, extracted array). The estimates of the first cut
+had given the predecoder outputs 12 fF each, the strobes 12 fF and the sense
+enable about 100 fF. Drawn, the ten row buses ran side by side at 0.5 um
+pitch, so each predecoder output extracted to 37 to 53 fF and RDEN and WREN
+to 87 and 102 fF (39 fF of it between the two). The amplifier's sense enable
+ran on two Metal3 tracks from edge to edge, and SAEG extracted to 186 fF.
+The wires from the control block in the array's corner to the write drivers
+are estimated at 110 um each, against 30 um before the floor plan was known.
+
+Fix: the buses stand about 1 um apart and 0.84 um from the supply straps,
+RDEN and WREN 21 um apart, and each PB bus stops at the last row it serves.
+The predecoder outputs now extract to 21 to 28 fF and RDEN and WREN to 70 and
+63 fF. The sense enable runs on one track on the amplifier's axis and splits
+into the two symmetric tracks only beside the local MIM, so SAEG extracts to
+116 fF, with SAE's coupling into RBL and VREFL still within 0.02 fF of each
+other. The power bench then gave 190.5 and 194.3 uW (design run at tt on
+commit d8a04c2, extracted array).
+
+31 Kit PCell library racing itself in the planted faults' builds
+=================================================================
+
+The fresh-clone ``.ci/run`` of commit d8a04c2 ended SIGNOFF FAIL for
+``andret``: every row was met, but the ``row_driver_on_vdd`` fault's build
+failed with "No such file or directory: '/tmp/bondpad_code_pre.py'" from the
+kit's PCell library, so the fault counted as no catch. The three
+configurations run side by side, and the planted faults of each rebuild the
+layouts at the same time. The kit's library writes a preprocessed copy of a
+PCell module into the temporary folder under a fixed name, loads it and
+deletes it, so one KLayout process can delete the copy that another is about
+to load. The landing CI of commit a366909 had also ended SIGNOFF FAIL for
+``andret`` after the last session, with its cause not in the part of the log
+that was printed. Its faults' builds drew layouts side by side with the
+slice's in the same way, but that log was not seen, so its cause is not
+known.
+
+Fix: the Makefile gives every KLayout process that draws a block a
+temporary folder of its own (TMPDIR), and prints the checks that did not pass
+and every verdict after the configurations' logs, so the end of the CI log
+shows the cause of a failure.

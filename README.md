@@ -99,8 +99,13 @@ in mirrored pairs that share their bitline contacts and substrate ties, and colu
 
 The sense amplifiers stand in two tiers over each pair of columns, 6.48 µm wide with their n-wells and tap rails
 running to both edges, so neighbouring pairs share them and the kit's NBL.b holds. The right column's RBL passes the
-lower amplifier on its axis. The amplifier's input pair is a cross-coupled common centroid with dummies, and RBL and
-VREFL carry the same wiring capacitance (4.871 and 4.870 fF extracted, note 27). A row is two cell heights tall, so
+lower amplifier on its axis, so an odd column's RBL carries about 6 fF more wire than an even one's. The slice's
+drawn column has its amplifier straight above its core, as an even column has, so the margin rows measure the
+lighter bitline, and the odd columns are covered by the pattern and array-alone benches' read errors alone. The
+amplifier's input pair is a cross-coupled common centroid with dummies, and RBL and
+VREFL carry the same wiring capacitance (4.874 and 4.869 fF extracted, note 27). The row buses stand about 1 µm
+apart and the sense enable runs on one track on the amplifier's axis, which keeps the switched wire load within the
+power limit (note 30). A row is two cell heights tall, so
 the two rows of a pair stand side by side, the outer row's wordlines crossing the inner row on Metal4 (note 26). The
 control block stays schematic, and its place is the free corner above the predecoders, beside the sense tier
 (46.8 × 48.4 µm, against the 1,890 µm² estimated for it at a placement density of 0.7).
@@ -134,13 +139,14 @@ precharges and write drivers, with extracted amplifiers) and the estimated wires
 
 ## 3 Results
 
-Every figure below was made by one run of `.ci/run` in a fresh clone of commit 1a5d93c on 2026-12-26, with HOME
-empty: `make check`, then `signoff run` on `signoff/andret.toml` and `signoff/slice.toml` side by side. It ended
-SIGNOFF PASS for both, with 192 passed and 0 failed. It took 199.9 CPU-minutes and 26 min 50 s on 8 cores, against the
-plan's 210 CPU-minutes and 30 minutes. Every bench that
-instantiates `andret_column` or `andret_row` simulated their netlists extracted from the drawn layout (capacitance
-only), and the rest of the macro or slice as schematic with estimated wire loads. The amplifier's offset comes from
-the amplifier alone, as schematic, and the model rows from the model with tables from the extracted column. The
+Every figure below was made by one run of `.ci/run` in a fresh clone of commit @COMMIT@ on 2026-12-26, with HOME
+empty: `make check`, then `signoff run` on `signoff/andret.toml`, `signoff/array.toml` and `signoff/slice.toml` side
+by side. It ended @VERDICTS@, with @COUNTS@. It took @CPU@ CPU-minutes and @WALL@ on 8 cores, against the plan's 210
+CPU-minutes and 30 minutes. The pattern, power and powerup benches simulated the macro as the
+drawn array extracted by signoff (capacitance only) and the schematic control block, with estimated wires between
+the two. The read, write, retention, mismatch, spread and model benches simulated the slice, whose column, rows,
+replica, predecoders and sense amplifiers were extracted from their own drawn layouts. The amplifier's offset comes
+from the extracted amplifier alone, and the model rows from the model with tables from the extracted column. The
 rows are listed in the following table, and every row at every corner, with its margin, is in section 4 of
 `doc/datasheet.rst`. The rows from `sense_window` on are the project's own.
 
@@ -150,121 +156,92 @@ rows are listed in the following table, and every row at every corner, with its 
 | pattern              | 0 bit errors   | 0, 0, 0, 0, 0 of 1392 bits | tt, ss_cold, ff_hot, sf_cold, fs_hot |
 | retention            | 0 read errors  | 0 | ff_hot, 10 µs |
 | retention_40us       | 0 read errors  | 0 (stretch) | ff_hot, 40 µs |
-| read_access          | ≤ 4 ns         | 2.40 ns (2.40 ns at 125 °C) | ss_cold, −40 °C |
-| read_access_stretch  | ≤ 2.5 ns       | 2.40 ns (stretch) | ss_cold, −40 °C |
-| write_one_settle     | ≤ 60 mV        | 0.001 mV | ss_cold |
+| read_access          | ≤ 4 ns         | 2.47 ns (2.46 ns at 125 °C) | ss_cold, −40 °C |
+| read_access_stretch  | ≤ 2.5 ns       | 2.47 ns (stretch) | ss_cold, −40 °C |
+| write_one_settle     | ≤ 60 mV        | 0.004 mV | ss_cold |
 | column_mismatch      | 0 read errors  | 0 and 0 in 30 samples each | ff_hot, ss_cold |
-| power                | ≤ 200 µW       | 176.1 µW (156.2 VDD, 19.9 VPP); 46.9 µW with refresh only | tt, SAE-pin mode |
-| model_droop          | ≤ 25 mV        | 1.32 mV (worst) | every corner, model against extracted column |
+| power                | ≤ 200 µW       | 190.5 µW (172.9 VDD, 17.6 VPP); 47.4 µW with refresh only | tt, SAE-pin mode |
+| model_droop          | ≤ 25 mV        | 0.236 mV (worst) | every corner, model against extracted column |
 | refresh_bench        | 0 errors       | 0 | model, Icarus |
 | refresh_reset        | 0 unknown outputs | 0 | Icarus |
 | flow_slack_slow      | ≥ 0 ns         | 0.370 ns | slow library, 5% derate |
 | flow_slack_fast      | ≥ 0 ns         | 0.112 ns | fast library, 5% derate |
 | flow_violations      | 0              | 0 | routed controller |
-| sense_window         | ≥ 1.5 ns       | 1.83 ns | ss_cold, −40 and 125 °C |
-| sense_window_long    | ≤ 2.6 ns       | 2.48 ns | tt, ff_hot, sf_cold, fs_hot |
-| strobe_ratio (_slow) | ≥ 1.3          | 1.70 (worst) | every corner |
-| wbl_release (_slow)  | ≤ 50 mV        | 1.58 mV (worst) | every corner |
-| sense_input (_slow)  | ≥ 59 mV        | 73.1 mV (worst) | every corner |
-| sense_offset         | within ±29 mV  | −27.0 to +24.8 mV (3σ about the mean, 30 samples) | tt, schematic |
-| sense_input_hold     | ≥ 59 mV        | 95.2 mV | ff_hot, 10 µs |
-| zero_kick            | ≥ 50 mV        | 166 mV | ff_hot, 10 µs |
-| powerup_wordlines    | ≤ 100 mV       | 2.11 mV (worst) | tt, ss_cold, both orders |
+| sense_window         | ≥ 1.5 ns       | 1.85 ns | ss_cold, −40 and 125 °C |
+| sense_window_long    | ≤ 2.6 ns       | 2.49 ns | tt, ff_hot, sf_cold, fs_hot |
+| strobe_ratio (_slow) | ≥ 1.3          | 1.62 (worst) | every corner |
+| wbl_release (_slow)  | ≤ 50 mV        | 32.9 mV (worst) | every corner |
+| sense_input (_slow)  | ≥ 59 mV        | 99.9 mV (worst) | every corner |
+| sense_offset         | within ±29 mV  | −25.0 to +21.1 mV (3σ about the mean, 30 samples) | tt, extracted amplifier |
+| sense_input_hold     | ≥ 59 mV        | 136.8 mV | ff_hot, 10 µs |
+| zero_kick            | ≥ 50 mV        | 174.5 mV | ff_hot, 10 µs |
+| powerup_wordlines    | ≤ 100 mV       | 13.0 mV (worst) | tt, ss_cold, both orders |
 | powerup_access       | 0 read errors  | 0 | tt, ss_cold, both orders |
 | refresh_margin       | ≥ 0 µs         | 0.4 µs | ff_hot, fs_hot, model |
-| wwl_unselected       | ≤ 250 mV       | 188.2 mV (worst) | every corner, ff_hot worst |
-| data_setup           | ≤ 0.5 ns       | −0.004 ns (worst) | ss_cold, ff_hot, schematic |
+| wwl_unselected       | ≤ 250 mV       | 160.1 mV (worst) | every corner, ff_hot worst |
+| data_setup           | ≤ 0.5 ns       | −0.0025 ns (worst) | ss_cold, ff_hot, schematic |
 | data_hold            | ≤ 0.5 ns       | 0.151 ns (worst) | ss_cold, ff_hot, schematic |
 | selftimed_read (_slow) | 0 read errors | 0 | every corner, ss_cold at −40 and 125 °C |
-| selftimed_input (_slow) | ≥ 59 mV     | 73.4 mV (worst) | every corner, ss_cold at −40 and 125 °C |
-| selftimed_clk_to_q   | ≤ 3.0 ns       | 1.75 ns (1.29 ns at ff_hot) | tt, ff_hot |
-| selftimed_spread     | ≥ 59 mV        | 83.0 mV (93.8 mV at ff_hot) | ss_cold, ff_hot |
-| selftimed_power      | ≤ 200 µW       | 180.0 µW | tt, self-timed mode |
+| selftimed_input (_slow) | ≥ 59 mV     | 101.8 mV (worst) | every corner, ss_cold at −40 and 125 °C |
+| selftimed_clk_to_q   | ≤ 3.0 ns       | 1.79 ns (1.30 ns at ff_hot) | tt, ff_hot |
+| selftimed_spread     | ≥ 59 mV        | 110.3 mV (137.8 mV at ff_hot) | ss_cold, ff_hot |
+| selftimed_power      | ≤ 200 µW       | 194.3 µW | tt, self-timed mode |
+| array_reads          | 0 read errors  | 0 | tt, ss_cold, ff_hot, drawn array alone |
 | column_reads         | 0 read errors  | 0 | tt, ss_cold, ff_hot |
-| column_input         | ≥ 59 mV        | 76.3 mV (worst) | tt, ss_cold, ff_hot |
-| row_wwl_rise         | ≤ 1 ns         | 0.34 ns (worst) | tt, ss_cold, ff_hot |
-| kit_rule_latchup     | ≤ 20 µm        | 13.52 µm | drawn GDS |
+| column_input         | ≥ 59 mV        | 104.3 mV (worst) | tt, ss_cold, ff_hot |
+| row_wwl_rise         | ≤ 1 ns         | 0.30 ns (worst) | tt, ss_cold, ff_hot |
+| kit_rule_latchup     | ≤ 20 µm        | 13.52 µm (array and column), 3.21 µm (row) | drawn GDS |
 | kit_rule_wide_metal  | 0 violations   | 0 | drawn GDS |
 
-Both drawn blocks have no DRC error in the kit's deck and match their schematics in LVS. The three planted faults of
-`signoff/andret.toml` (`row_driver_on_vdd`, `mw_thin_oxide`, `row_counter_wraps`) and the one of `signoff/slice.toml`
-(`turned_bit_cell`) were each caught by the row they name. The benches also print the figures behind the review's
-findings, given in the following table from the same run.
+The drawn array, column and row have no DRC error in the kit's deck and match their schematics in LVS, and the
+array's LEF passes signoff's check. The array's area is 14,242 µm², within the goal of 14,300 µm² set from its
+tiles and below the latch array's 14,515 µm². The three planted faults of `signoff/andret.toml`
+(`row_driver_on_vdd`, `mw_thin_oxide`, `row_counter_wraps`) and the layout fault of `signoff/slice.toml` and
+`signoff/array.toml` (`turned_bit_cell`) were each caught by the check they name. The benches also print the
+figures behind the review's findings, given in the following table from the same run.
 
 | Figure                                   | Value      | Corner          | Bench      |
 |------------------------------------------|------------|-----------------|------------|
-| highest unselected RWL                   | 91 mV | ff_hot (worst) | pattern |
-| highest unselected WWL                   | 188 mV | ff_hot (worst) | pattern |
-| VREF sag at SAE                          | 119 mV | ff_hot (worst) | pattern |
-| one's droop over a 10 µs hold            | 63.6 mV | ff_hot | retention |
-| zero's rise over a 10 µs hold            | 44.2 mV | ff_hot | retention |
-| zero's peak SN while RWL is high         | 15.0 mV | ff_hot, 10 µs | retention |
+| highest unselected RWL                   | 74 mV | ff_hot (worst) | pattern |
+| highest unselected WWL                   | 160 mV | ff_hot (worst) | pattern |
+| VREF sag at SAE                          | 167 mV | ff_hot (worst) | pattern |
+| one's droop over a 10 µs hold            | 60.2 mV | ff_hot | retention |
+| zero's rise over a 10 µs hold            | 48.2 mV | ff_hot | retention |
+| zero's peak SN while RWL is high         | 7.0 mV | ff_hot, 10 µs | retention |
 | MR's threshold (100 nA × W/L, VDS = VDD) | 232 mV | ff_hot | retention |
-| one's droop over a 40 µs hold            | 185 mV | ff_hot | retention |
-| CLK 50% to Q 50%, SAE-pin mode           | 3.39 to 3.87 ns | ff_hot to ss_cold, −40 °C | read |
-| CLK 50% to Q 50%, self-timed             | 1.29 to 2.83 ns | ff_hot to ss_cold, −40 °C | read |
-| worst zero margin at SAEG                | 119 mV | ff_hot, SAE-pin mode | read |
-| worst column input differential, 30 samples | 92.2 mV (74.1 mV) | ff_hot (ss_cold) | column_mc |
-| replica's RDEN-to-DONE spread (σ), 30 samples | 3.5 ps (11.9 ps) | ff_hot (ss_cold) | spread |
+| one's droop over a 40 µs hold            | 179 mV | ff_hot | retention |
+| CLK 50% to Q 50%, SAE-pin mode           | 3.40 to 3.93 ns | ff_hot to ss_cold, −40 °C | read |
+| CLK 50% to Q 50%, self-timed             | 1.30 to 2.90 ns | ff_hot to ss_cold, −40 °C | read |
+| worst zero margin at SAEG                | 114 mV | ff_hot, SAE-pin mode | read |
+| worst column input differential, 30 samples | 133.4 mV (102.9 mV) | ff_hot (ss_cold) | column_mc |
+| replica's RDEN-to-DONE spread (σ), 30 samples | 2.1 ps (7.9 ps) | ff_hot (ss_cold) | spread |
+| C_SN at 0 V and at 1.2 V                 | 10.03 and 10.23 fF | tt | model (extracted column) |
+| WWL-fall step on a one and on a zero     | −80.8 and −78.4 mV | tt | model (extracted column) |
+| neighbour coupling, same pair and across | 0.10% and 0.40% of C_SN | tt | model (extracted column) |
 
-The unselected wordline figures grew from the first cut's 8.5 and 12.2 mV (schematic, CI run of a6d58fc) once the
-column was extracted. Each row's WWL and RWL run 0.43 µm apart on Metal3 across the columns. A nine-cycle deck of
-the pattern bench's parts at ff_hot (by hand on commit 126adca, extracted column and row) placed the WWL bump in each
-row's own read, as its RWL rises: the row's WWL peaks at 181 to 187 mV and stays above 100 mV for about 0.15 ns.
-Through MW's leakage at that level it costs a stored one about 5 µV a read, about 1.3 mV over 10 µs of reads every
-other cycle (`doc/failures.rst`, note 16). The own row `wwl_unselected` holds the peak to 250 mV, where the same
-bump would cost 3.4 mV over 10 µs, a tenth of the one's margin after a 10 µs hold. No bit error follows at any
-corner. The mend, a wider spacing of the two lines or a shield between them, is left to the dense core, which
-redraws the wordlines.
+The bit cell's storage node is 10.0 to 10.2 fF, against 9.3 to 9.5 fF in the earlier layout, because the grounded
+Metal5 strips and the Metal4 shield add to the MIM. Writing a neighbour moves a held node by 0.1 to 0.4% of the
+neighbour's swing, against 3.5% in the earlier layout, so the model's coupling table is all but empty. The unselected
+WWL peak comes in each row's own read as its RWL rises, through the 0.43 µm between the two lines on Metal3, and it
+costs a stored one about 5 µV a read through MW's leakage (`doc/failures.rst`, note 16).
 
-The self-timed mode reads correctly at every corner and gives 1.0 to 2.1 ns less CLK to Q than the SAE-pin mode.
-At the power bench's pattern it draws 180.0 µW against the SAE-pin mode's 176.1 µW, the difference being mostly the
-replica's wordline, bitline and DONE, which swing on every read. Both modes lost about 24 µW when the data bits moved
-from the kit's latches, each with its own enable buffer, to the project's own latch on shared enables
-(`doc/failures.rst`, note 22). The read deck prints the self-timed reads' input differentials but not their margins
-at SAEG.
+The self-timed mode reads correctly at every corner and gives 1.0 to 2.1 ns less CLK to Q than the SAE-pin mode. At
+the power bench's pattern it draws 194.3 µW against the SAE-pin mode's 190.5 µW, the difference being mostly the
+replica's wordline, bitline and DONE, which swing on every read. The drawn array first took the macro to 202.0 and
+206.2 µW, until the row buses were spread and the sense enable moved onto one track (note 30). The read deck prints
+the self-timed reads' input differentials but not their margins at SAEG.
 
 The CPU time of each bench in that run is given in the following table, as the sum of the wall times of its
-single-thread runs (from each run's folder file times), against the plan's budget for one run. The two
+single-thread runs (from each run's folder file times), against the plan's budget for one run. The three
 configurations ran side by side on the 8 cores, so a run's wall time may exceed its CPU time where more than 8 ran
 at once.
 
-| Bench      | Runs | Each (min) | All (min) | Budget each (min) |
-|------------|------|------------|-----------|-------------------|
-| pattern    |    5 |      23.13 |     115.7 |                20 |
-| power      |    1 |       5.62 |       5.6 |                 4 |
-| retention  |    2 |       5.51 |      11.0 |                 6 |
-| read       |    6 |       2.52 |      15.1 |                 2 |
-| write      |    1 |       0.88 |       0.9 |                 2 |
-| powerup    |    4 |       1.08 |       4.3 |                 1 |
-| column_mc  |   60 |       0.54 |      32.2 |               0.4 |
-| spread     |    2 |       1.39 |       2.8 |               2.5 |
-| sa_offset  |   30 |       0.05 |       1.4 |                   |
-| setup      |    2 |       0.35 |       0.7 |                   |
-| model      |    5 |       1.24 |       6.2 |                 3 |
-| refresh    |    1 |       0.21 |       0.2 |                   |
-| flow       |    1 |       1.02 |       1.0 |                   |
-| column_alone (slice) | 3 | 0.62 |     1.9 |                   |
-| row_alone (slice) |  3 |       0.35 |       1.1 |                   |
+@CPUTABLE@
 
-The whole run is within the plan's 210 CPU-minutes and 30 minutes, with 10 CPU-minutes and 3 minutes to spare. The
-run of 153c46a took 220.7 CPU-minutes and 31 min 32 s. Three changes brought it down (`doc/failures.rst`, note 22).
-The read and power decks run both sense-enable modes in one run each, so the read bench has 6 runs in place of 12 and
-the power bench one in place of two. The data latches are the project's own, at 10 transistors against the kit
-latch's 18, which cut the control block from 976 to 724 transistors. The two configurations run side by side. Two
-changes then added about 17 CPU-minutes: the mismatch bench carries the other 14 amplifiers as separate instances
-(0.54 a sample against 0.30 with one instance at m=14), and the column-alone bench carries 15 more drawn columns
-(notes 23 and 24). The same circuits with a single multiplied amplifier instance standing for the others (commit
-2acb669) took 167.7 CPU-minutes and 22 min 55 s, and a run of them held to two cores (commit 59c5d9c, `taskset -c
-0,1`, so make's JOBS was 2) ended SIGNOFF PASS for both configurations in 173.2 CPU-minutes and 87 min 15 s. No
-two-core run was made of the present tree; at 199.9 CPU-minutes it needs at least 100 minutes against CI's 120.
-Several benches are above their own budget in the table, which stands in `signoff/pending` as `bench_budgets`. The
-pattern bench's time follows the macro's transistor count, its time points gathering at the clock edges and its
-device loads taking 85% of the run (note 22). The runs' times vary between CI runs of the same circuits by up to
-10% (the pattern bench took 21.05 CPU-minutes a run for the same macro in the run of 2acb669).
+@CPUTEXT@
 
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
-(before the self-timed mode), and are recorded in `doc/crossings.rst`; none failed.
+(before the self-timed mode and the drawn array), and are recorded in `doc/crossings.rst`; none failed.
 
 ## 4 Model and refresh
 
@@ -342,10 +319,11 @@ The commands are listed in the following table.
 | Command          | What it does                                                                        |
 |------------------|-------------------------------------------------------------------------------------|
 | `make pattern`   | main job, the pattern bench on the whole macro at typical                           |
-| `make check`     | test command: draws the slice, regenerates netlists and decks, runs `tests/`, then `signoff run` on every configuration in `signoff/`, side by side, each log printed whole once all have ended |
+| `make check`     | test command: draws every block and the array, writes the array's LEF, regenerates netlists and decks, runs `tests/`, then `signoff run` on every configuration in `signoff/` (`andret`, `array`, `slice`), side by side, each log printed whole once all have ended, then the checks that did not pass and the verdicts |
 | `make crossings` | outside CI: each block's shortest bench at the range crossings of `benches/crossings.toml`, logs in `build/crossings/` |
 | `make logic`     | the refresh controller's reset test and self-checking bench in Icarus, then its OpenROAD flow |
 | `make tables`    | the model bench at tt, and its table file copied to `model/tables_tt.txt` for the controller's bench |
+| `klayout -zz -r layout/picture.py` | outside CI: renders the drawn array to `doc/array_layout.png` |
 | `make plots`     | outside CI: reruns the write and read benches at ss_cold and the model bench at ff_hot, and draws the datasheet's plots into `doc/` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. A failing item of signoff's own that is listed in
