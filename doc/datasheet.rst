@@ -348,7 +348,7 @@ from the values that signoff writes in ``spec/values.csv`` of a whole run.
 The Netlist column says whether the bench simulates the drawn blocks
 extracted, and whether it is one of the project's command benches. The
 table below is that script's output on the fresh-clone ``.ci/run`` of
-commit 1a5d93c (2026-12-26), whose verdict was SIGNOFF PASS. The mismatch row is given for
+commit f5ccce1 (2026-12-26), whose verdict was SIGNOFF PASS. The mismatch row is given for
 each of its 30 samples at both corners, and the offset row at both ends of
 its mean +- 3 sigma.
 
@@ -363,11 +363,11 @@ pattern               sf_cold                   0 bits        at most 0 bits    
 pattern               fs_hot                    0 bits        at most 0 bits        0 bits        met            extracted
 retention             ff_hot hold_us=10         0 bits        at most 0 bits        0 bits        met            extracted
 retention_40us        ff_hot hold_us=40         0 bits        at most 0 bits        0 bits        met (stretch)  extracted
-read_access           ss_cold temp=-40          2.403 ns      at most 4.0 ns        1.597 ns      met            extracted
-read_access           ss_cold temp=125          2.404 ns      at most 4.0 ns        1.596 ns      met            extracted
-read_access_stretch   ss_cold temp=-40          2.403 ns      at most 2.5 ns        0.0967 ns     met (stretch)  extracted
-read_access_stretch   ss_cold temp=125          2.404 ns      at most 2.5 ns        0.0957 ns     met (stretch)  extracted
-write_one_settle      ss_cold                   0.001 mV      at most 60 mV         60 mV         met            extracted
+read_access           ss_cold temp=-40          2.472 ns      at most 4.0 ns        1.528 ns      met            extracted
+read_access           ss_cold temp=125          2.463 ns      at most 4.0 ns        1.537 ns      met            extracted
+read_access_stretch   ss_cold temp=-40          2.472 ns      at most 2.5 ns        0.0276 ns     met (stretch)  extracted
+read_access_stretch   ss_cold temp=125          2.463 ns      at most 2.5 ns        0.0365 ns     met (stretch)  extracted
+write_one_settle      ss_cold                   0.004 mV      at most 60 mV         60 mV         met            extracted
 column_mismatch       ff_hot sample 1           0 bits        at most 0 bits        0 bits        met            command, extracted
 column_mismatch       ff_hot sample 2           0 bits        at most 0 bits        0 bits        met            command, extracted
 column_mismatch       ff_hot sample 3           0 bits        at most 0 bits        0 bits        met            command, extracted
@@ -428,54 +428,54 @@ column_mismatch       ss_cold sample 27         0 bits        at most 0 bits    
 column_mismatch       ss_cold sample 28         0 bits        at most 0 bits        0 bits        met            command, extracted
 column_mismatch       ss_cold sample 29         0 bits        at most 0 bits        0 bits        met            command, extracted
 column_mismatch       ss_cold sample 30         0 bits        at most 0 bits        0 bits        met            command, extracted
-power                 tt                        176.1 uW      at most 200 uW        23.93 uW      met            extracted
-model_droop           tt                        0.338 mV      at most 25 mV         24.66 mV      met            model, tables from extracted
+power                 tt                        190.5 uW      at most 200 uW        9.504 uW      met            extracted
+model_droop           tt                        0.02 mV       at most 25 mV         24.98 mV      met            model, tables from extracted
 model_droop           ss_cold                   0.012 mV      at most 25 mV         24.99 mV      met            model, tables from extracted
-model_droop           ff_hot                    1.019 mV      at most 25 mV         23.98 mV      met            model, tables from extracted
-model_droop           sf_cold                   0.037 mV      at most 25 mV         24.96 mV      met            model, tables from extracted
-model_droop           fs_hot                    1.319 mV      at most 25 mV         23.68 mV      met            model, tables from extracted
+model_droop           ff_hot                    0.187 mV      at most 25 mV         24.81 mV      met            model, tables from extracted
+model_droop           sf_cold                   0.049 mV      at most 25 mV         24.95 mV      met            model, tables from extracted
+model_droop           fs_hot                    0.236 mV      at most 25 mV         24.76 mV      met            model, tables from extracted
 refresh_bench         tt                        0 errors      at most 0 errors      0 errors      met            command, no circuit
 refresh_reset         tt                        0 outputs     at most 0 outputs     0 outputs     met            command, no circuit
 flow_slack_slow       tt                        0.37 ns       at least 0 ns         0.37 ns       met            command, no circuit
 flow_slack_fast       tt                        0.112 ns      at least 0 ns         0.112 ns      met            command, no circuit
 flow_violations       tt                        0 violations  at most 0 violations  0 violations  met            command, no circuit
-sense_window          ss_cold temp=-40          1.829 ns      at least 1.5 ns       0.3288 ns     met            extracted
-sense_window          ss_cold temp=125          1.843 ns      at least 1.5 ns       0.3427 ns     met            extracted
-sense_window_long     tt                        2.266 ns      at most 2.6 ns        0.3339 ns     met            extracted
-sense_window_long     ff_hot                    2.477 ns      at most 2.6 ns        0.1234 ns     met            extracted
-sense_window_long     sf_cold                   2.075 ns      at most 2.6 ns        0.5247 ns     met            extracted
-sense_window_long     fs_hot                    2.066 ns      at most 2.6 ns        0.5336 ns     met            extracted
-strobe_ratio          tt                        1.729         at least 1.3          0.4286        met            extracted
-strobe_ratio          ff_hot                    1.701         at least 1.3          0.4014        met            extracted
-strobe_ratio          sf_cold                   1.741         at least 1.3          0.4412        met            extracted
-strobe_ratio          fs_hot                    1.709         at least 1.3          0.4089        met            extracted
-strobe_ratio_slow     ss_cold temp=-40          1.76          at least 1.3          0.4604        met            extracted
-strobe_ratio_slow     ss_cold temp=125          1.739         at least 1.3          0.4387        met            extracted
-wbl_release           tt                        1.153 mV      at most 50 mV         48.85 mV      met            extracted
-wbl_release           ff_hot                    1.206 mV      at most 50 mV         48.79 mV      met            extracted
-wbl_release           sf_cold                   0.907 mV      at most 50 mV         49.09 mV      met            extracted
-wbl_release           fs_hot                    0.806 mV      at most 50 mV         49.19 mV      met            extracted
-wbl_release_slow      ss_cold temp=-40          1.579 mV      at most 50 mV         48.42 mV      met            extracted
-wbl_release_slow      ss_cold temp=125          0.97 mV       at most 50 mV         49.03 mV      met            extracted
-sense_input           tt                        81.04 mV      at least 59 mV        22.04 mV      met            extracted
-sense_input           ff_hot                    90.27 mV      at least 59 mV        31.27 mV      met            extracted
-sense_input           sf_cold                   77.89 mV      at least 59 mV        18.89 mV      met            extracted
-sense_input           fs_hot                    86.82 mV      at least 59 mV        27.82 mV      met            extracted
-sense_input_slow      ss_cold temp=-40          73.1 mV       at least 59 mV        14.1 mV       met            extracted
-sense_input_slow      ss_cold temp=125          80.2 mV       at least 59 mV        21.2 mV       met            extracted
-sense_offset          tt, 3sigma of 30 samples  -27.03 mV     -29 to 29 mV          1.968 mV      met            schematic
-sense_offset          tt, 3sigma of 30 samples  24.85 mV      -29 to 29 mV          4.153 mV      met            schematic
-sense_input_hold      ff_hot hold_us=10         95.17 mV      at least 59 mV        36.17 mV      met            extracted
-zero_kick             ff_hot hold_us=10         166.5 mV      at least 50 mV        116.5 mV      met            extracted
-powerup_wordlines     tt vdd_first=0            2.115 mV      at most 100 mV        97.89 mV      met            extracted
-powerup_wordlines     tt vdd_first=1            2.114 mV      at most 100 mV        97.89 mV      met            extracted
-powerup_wordlines     ss_cold vdd_first=0       1.278 mV      at most 100 mV        98.72 mV      met            extracted
-powerup_wordlines     ss_cold vdd_first=1       1.278 mV      at most 100 mV        98.72 mV      met            extracted
-wwl_unselected        tt                        133.3 mV      at most 250 mV        116.7 mV      met            extracted
-wwl_unselected        ss_cold                   87.29 mV      at most 250 mV        162.7 mV      met            extracted
-wwl_unselected        ff_hot                    188.2 mV      at most 250 mV        61.75 mV      met            extracted
-wwl_unselected        sf_cold                   98.4 mV       at most 250 mV        151.6 mV      met            extracted
-wwl_unselected        fs_hot                    112 mV        at most 250 mV        138 mV        met            extracted
+sense_window          ss_cold temp=-40          1.854 ns      at least 1.5 ns       0.3537 ns     met            extracted
+sense_window          ss_cold temp=125          1.875 ns      at least 1.5 ns       0.3753 ns     met            extracted
+sense_window_long     tt                        2.291 ns      at most 2.6 ns        0.3089 ns     met            extracted
+sense_window_long     ff_hot                    2.491 ns      at most 2.6 ns        0.1091 ns     met            extracted
+sense_window_long     sf_cold                   2.084 ns      at most 2.6 ns        0.5163 ns     met            extracted
+sense_window_long     fs_hot                    2.099 ns      at most 2.6 ns        0.5006 ns     met            extracted
+strobe_ratio          tt                        1.634         at least 1.3          0.3343        met            extracted
+strobe_ratio          ff_hot                    1.625         at least 1.3          0.3253        met            extracted
+strobe_ratio          sf_cold                   1.68          at least 1.3          0.3797        met            extracted
+strobe_ratio          fs_hot                    1.616         at least 1.3          0.3161        met            extracted
+strobe_ratio_slow     ss_cold temp=-40          1.656         at least 1.3          0.3561        met            extracted
+strobe_ratio_slow     ss_cold temp=125          1.641         at least 1.3          0.3414        met            extracted
+wbl_release           tt                        29.99 mV      at most 50 mV         20.01 mV      met            extracted
+wbl_release           ff_hot                    20.32 mV      at most 50 mV         29.68 mV      met            extracted
+wbl_release           sf_cold                   18.34 mV      at most 50 mV         31.66 mV      met            extracted
+wbl_release           fs_hot                    32.35 mV      at most 50 mV         17.65 mV      met            extracted
+wbl_release_slow      ss_cold temp=-40          26.39 mV      at most 50 mV         23.61 mV      met            extracted
+wbl_release_slow      ss_cold temp=125          32.94 mV      at most 50 mV         17.06 mV      met            extracted
+sense_input           tt                        115 mV        at least 59 mV        55.96 mV      met            extracted
+sense_input           ff_hot                    133.6 mV      at least 59 mV        74.59 mV      met            extracted
+sense_input           sf_cold                   106 mV        at least 59 mV        46.99 mV      met            extracted
+sense_input           fs_hot                    122.1 mV      at least 59 mV        63.11 mV      met            extracted
+sense_input_slow      ss_cold temp=-40          99.94 mV      at least 59 mV        40.94 mV      met            extracted
+sense_input_slow      ss_cold temp=125          112.4 mV      at least 59 mV        53.44 mV      met            extracted
+sense_offset          tt, 3sigma of 30 samples  -24.96 mV     -29 to 29 mV          4.04 mV       met            extracted
+sense_offset          tt, 3sigma of 30 samples  21.07 mV      -29 to 29 mV          7.928 mV      met            extracted
+sense_input_hold      ff_hot hold_us=10         136.8 mV      at least 59 mV        77.79 mV      met            extracted
+zero_kick             ff_hot hold_us=10         174.5 mV      at least 50 mV        124.5 mV      met            extracted
+powerup_wordlines     tt vdd_first=0            13 mV         at most 100 mV        87 mV         met            extracted
+powerup_wordlines     tt vdd_first=1            13 mV         at most 100 mV        87 mV         met            extracted
+powerup_wordlines     ss_cold vdd_first=0       8.355 mV      at most 100 mV        91.65 mV      met            extracted
+powerup_wordlines     ss_cold vdd_first=1       8.355 mV      at most 100 mV        91.65 mV      met            extracted
+wwl_unselected        tt                        114.8 mV      at most 250 mV        135.2 mV      met            extracted
+wwl_unselected        ss_cold                   72.3 mV       at most 250 mV        177.7 mV      met            extracted
+wwl_unselected        ff_hot                    160.1 mV      at most 250 mV        89.89 mV      met            extracted
+wwl_unselected        sf_cold                   79.21 mV      at most 250 mV        170.8 mV      met            extracted
+wwl_unselected        fs_hot                    94.16 mV      at most 250 mV        155.8 mV      met            extracted
 powerup_access        tt vdd_first=0            0 bits        at most 0 bits        0 bits        met            extracted
 powerup_access        tt vdd_first=1            0 bits        at most 0 bits        0 bits        met            extracted
 powerup_access        ss_cold vdd_first=0       0 bits        at most 0 bits        0 bits        met            extracted
@@ -492,18 +492,51 @@ selftimed_read        sf_cold                   0 bits        at most 0 bits    
 selftimed_read        fs_hot                    0 bits        at most 0 bits        0 bits        met            extracted
 selftimed_read_slow   ss_cold temp=-40          0 bits        at most 0 bits        0 bits        met            extracted
 selftimed_read_slow   ss_cold temp=125          0 bits        at most 0 bits        0 bits        met            extracted
-selftimed_input       tt                        82.12 mV      at least 59 mV        23.12 mV      met            extracted
-selftimed_input       ff_hot                    93.27 mV      at least 59 mV        34.27 mV      met            extracted
-selftimed_input       sf_cold                   78.79 mV      at least 59 mV        19.79 mV      met            extracted
-selftimed_input       fs_hot                    87.63 mV      at least 59 mV        28.63 mV      met            extracted
-selftimed_input_slow  ss_cold temp=-40          73.45 mV      at least 59 mV        14.45 mV      met            extracted
-selftimed_input_slow  ss_cold temp=125          81.42 mV      at least 59 mV        22.42 mV      met            extracted
-selftimed_clk_to_q    tt                        1.752 ns      at most 3.0 ns        1.248 ns      met            extracted
-selftimed_clk_to_q    ff_hot                    1.286 ns      at most 3.0 ns        1.714 ns      met            extracted
-selftimed_spread      ff_hot                    93.8 mV       at least 59 mV        34.8 mV       met            command, extracted
-selftimed_spread      ss_cold                   83 mV         at least 59 mV        24 mV         met            command, extracted
-selftimed_power       tt                        180 uW        at most 200 uW        20.04 uW      met            extracted
+selftimed_input       tt                        114.3 mV      at least 59 mV        55.34 mV      met            extracted
+selftimed_input       ff_hot                    134.8 mV      at least 59 mV        75.77 mV      met            extracted
+selftimed_input       sf_cold                   107.4 mV      at least 59 mV        48.37 mV      met            extracted
+selftimed_input       fs_hot                    121.1 mV      at least 59 mV        62.11 mV      met            extracted
+selftimed_input_slow  ss_cold temp=-40          101.8 mV      at least 59 mV        42.78 mV      met            extracted
+selftimed_input_slow  ss_cold temp=125          111.4 mV      at least 59 mV        52.37 mV      met            extracted
+selftimed_clk_to_q    tt                        1.791 ns      at most 3.0 ns        1.209 ns      met            extracted
+selftimed_clk_to_q    ff_hot                    1.304 ns      at most 3.0 ns        1.696 ns      met            extracted
+selftimed_spread      ff_hot                    137.8 mV      at least 59 mV        78.8 mV       met            command, extracted
+selftimed_spread      ss_cold                   110.3 mV      at least 59 mV        51.3 mV       met            command, extracted
+selftimed_power       tt                        194.3 uW      at most 200 uW        5.663 uW      met            extracted
 ====================  ========================  ============  ====================  ============  =============  ============================
+
+The rows of the array's configuration (``signoff/array.toml``) and of the
+slice's (``signoff/slice.toml``) in the same run are given in the following
+two tables. Both configurations ended SIGNOFF PASS, and the array's goals
+(``andret_array.area_um2`` 14,242 um2 against 14,300, ``macro_area_um2``
+14,242 um2 against 14,515) were met.
+
+===================  =========  ============  ====================  ============  ======  ==================
+Row                  Condition  Value         Limit                 Margin        Status  Netlist
+===================  =========  ============  ====================  ============  ======  ==================
+array_reads          tt         0 bits        at most 0 bits        0 bits        met     extracted
+array_reads          ss_cold    0 bits        at most 0 bits        0 bits        met     extracted
+array_reads          ff_hot     0 bits        at most 0 bits        0 bits        met     extracted
+kit_rule_latchup     tt         13.52 um      at most 20 um         6.48 um       met     command, extracted
+kit_rule_wide_metal  tt         0 violations  at most 0 violations  0 violations  met     command, extracted
+===================  =========  ============  ====================  ============  ======  ==================
+
+===================  =========  ============  ====================  ============  ======  ==================
+Row                  Condition  Value         Limit                 Margin        Status  Netlist
+===================  =========  ============  ====================  ============  ======  ==================
+column_reads         tt         0 bits        at most 0 bits        0 bits        met     extracted
+column_reads         ss_cold    0 bits        at most 0 bits        0 bits        met     extracted
+column_reads         ff_hot     0 bits        at most 0 bits        0 bits        met     extracted
+column_input         tt         115.3 mV      at least 59 mV        56.31 mV      met     extracted
+column_input         ss_cold    104.3 mV      at least 59 mV        45.27 mV      met     extracted
+column_input         ff_hot     131.4 mV      at least 59 mV        72.37 mV      met     extracted
+row_wwl_rise         tt         0.2017 ns     at most 1.0 ns        0.7983 ns     met     extracted
+row_wwl_rise         ss_cold    0.297 ns      at most 1.0 ns        0.703 ns      met     extracted
+row_wwl_rise         ff_hot     0.1662 ns     at most 1.0 ns        0.8338 ns     met     extracted
+kit_rule_latchup     tt         13.52 um      at most 20 um         6.48 um       met     command, extracted
+kit_rule_latchup     tt         3.212 um      at most 20 um         16.79 um      met     command, extracted
+kit_rule_wide_metal  tt         0 violations  at most 0 violations  0 violations  met     command, extracted
+===================  =========  ============  ====================  ============  ======  ==================
 
 5 Write transistor and storage node
 ===================================

@@ -139,9 +139,9 @@ precharges and write drivers, with extracted amplifiers) and the estimated wires
 
 ## 3 Results
 
-Every figure below was made by one run of `.ci/run` in a fresh clone of commit @COMMIT@ on 2026-12-26, with HOME
+Every figure below was made by one run of `.ci/run` in a fresh clone of commit f5ccce1 on 2026-12-26, with HOME
 empty: `make check`, then `signoff run` on `signoff/andret.toml`, `signoff/array.toml` and `signoff/slice.toml` side
-by side. It ended @VERDICTS@, with @COUNTS@. It took @CPU@ CPU-minutes and @WALL@ on 8 cores, against the plan's 210
+by side. It ended SIGNOFF PASS for all three, with 200 passed and 0 failed. It took 216.4 CPU-minutes and 29 min 5 s on 8 cores, against the plan's 210
 CPU-minutes and 30 minutes. The pattern, power and powerup benches simulated the macro as the
 drawn array extracted by signoff (capacitance only) and the schematic control block, with estimated wires between
 the two. The read, write, retention, mismatch, spread and model benches simulated the slice, whose column, rows,
@@ -236,9 +236,36 @@ single-thread runs (from each run's folder file times), against the plan's budge
 configurations ran side by side on the 8 cores, so a run's wall time may exceed its CPU time where more than 8 ran
 at once.
 
-@CPUTABLE@
+| Bench      | Runs | Each (min) | All (min) | Budget each (min) |
+|------------|------|------------|-----------|-------------------|
+| pattern    |    5 |      24.24 |     121.2 |                20 |
+| power      |    1 |       6.01 |       6.0 |                 4 |
+| retention  |    2 |       6.09 |      12.2 |                 6 |
+| read       |    6 |       2.79 |      16.7 |                 2 |
+| write      |    1 |       0.87 |       0.9 |                 2 |
+| powerup    |    4 |       1.50 |       6.0 |                 1 |
+| column_mc  |   60 |       0.60 |      35.8 |               0.4 |
+| spread     |    2 |       1.49 |       3.0 |               2.5 |
+| sa_offset  |   30 |       0.06 |       1.7 |                   |
+| setup      |    2 |       0.36 |       0.7 |                   |
+| model      |    5 |       1.24 |       6.2 |                 3 |
+| refresh    |    1 |       0.23 |       0.2 |                   |
+| flow       |    1 |       1.07 |       1.1 |                   |
+| array_alone (array) | 3 | 1.80 |     5.4 |                   |
+| rules (array) |   1 |       0.66 |       0.7 |                   |
+| column_alone (slice) | 3 | 0.77 |     2.3 |                   |
+| row_alone (slice) |  3 |       0.40 |       1.2 |                   |
 
-@CPUTEXT@
+The run is within the plan's 30 minutes but 6.4 CPU-minutes over its 210 CPU-minutes, which stands in
+`signoff/pending` as `bench_budgets` with the benches above their own budget. Against the CI run of commit 1a5d93c
+(199.9 CPU-minutes, 26 min 50 s, on the earlier layout) the drawn array added the array configuration (about 7
+CPU-minutes with its checks), the powerup bench's move from the slice to the whole macro (1.7 CPU-minutes more), and
+about 5% on the pattern bench and 10% on the mismatch bench, whose 14 load amplifiers are now extracted. A 1 ns step
+limit on the pattern deck in place of its 0.5 ns was run at all five corners (design runs on the circuits of commit
+d8a04c2) and stopped by hand at 22.5 CPU-minutes a run, unfinished, against 23.7 for the whole tt run at 0.5 ns. It
+saves at most 5%, so it was not taken, because the deck's step history has stopped it before (`doc/failures.rst`,
+note 9). No two-core run was made of the present tree; at 216.4 CPU-minutes it needs at least 108 minutes against
+CI's 120.
 
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
 (before the self-timed mode and the drawn array), and are recorded in `doc/crossings.rst`; none failed.
