@@ -2,6 +2,7 @@
 # draw.py    draws the macro's blocks to GDS
 # ---------------------------------------------------------------------------
 
+import importlib
 import os
 import sys
 import traceback
@@ -14,73 +15,19 @@ OUTPUT = os.path.join(ROOT, "build", "layout")
 sys.path.insert(0, HERE)
 
 
-def column(layout):
-    from column import draw_column
-    return draw_column(layout)
-
-
-def column_core(layout):
-    from column import draw_core
-    return draw_core(layout)
-
-
-def core_tile(layout):
-    from column import draw_core_tile
-    return draw_core_tile(layout)
-
-
-def row(layout):
-    from row import draw_row
-    return draw_row(layout)
-
-
-def row_pair(layout):
-    from row_pair import draw_row_pair
-    return draw_row_pair(layout)
-
-
-def rows(layout):
-    from row_pair import draw_rows
-    return draw_rows(layout)
-
-
-def predecoder(layout):
-    from predecoder import draw_predecoder
-    return draw_predecoder(layout)
-
-
-def replica(layout):
-    from replica import draw_replica
-    return draw_replica(layout)
-
-
-def sense_amp(layout):
-    from sense_amp import draw_sense_amp
-    return draw_sense_amp(layout)
-
-
-def sense_pair(layout):
-    from sense_tier import draw_sense_pair
-    return draw_sense_pair(layout)
-
-
-def array(layout):
-    from array_layout import draw_array
-    return draw_array(layout)
-
-
+# block: (module, drawing function), imported only when the block is drawn
 BLOCKS = {
-    "andret_column": column,
-    "andret_column_core": column_core,
-    "andret_core_tile": core_tile,
-    "andret_row":    row,
-    "andret_row_pair": row_pair,
-    "andret_rows":   rows,
-    "andret_predecoder": predecoder,
-    "andret_replica": replica,
-    "andret_sense_amp":  sense_amp,
-    "andret_sense_pair": sense_pair,
-    "andret_array":      array,
+    "andret_column":      ("column", "draw_column"),
+    "andret_column_core": ("column", "draw_core"),
+    "andret_core_tile":   ("column", "draw_core_tile"),
+    "andret_row":         ("row", "draw_row"),
+    "andret_row_pair":    ("row_pair", "draw_row_pair"),
+    "andret_rows":        ("row_pair", "draw_rows"),
+    "andret_predecoder":  ("predecoder", "draw_predecoder"),
+    "andret_replica":     ("replica", "draw_replica"),
+    "andret_sense_amp":   ("sense_amp", "draw_sense_amp"),
+    "andret_sense_pair":  ("sense_tier", "draw_sense_pair"),
+    "andret_array":       ("array_layout", "draw_array"),
 }
 
 
@@ -88,7 +35,8 @@ def draw(name):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    top = BLOCKS[name](layout)
+    module, function = BLOCKS[name]
+    top = getattr(importlib.import_module(module), function)(layout)
     if isinstance(top, tuple):
         top = top[0]
     if top.name != name:

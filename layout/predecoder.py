@@ -131,17 +131,6 @@ def draw_predecoder(layout):
     # drains
     # ---------------------------------------------------------------------
 
-    def join(group, net):
-        xs = group.strip(net)
-        y = group.via_y()
-        for x in xs:
-            canvas.via("Metal1", "Metal2", x, y)
-        if len(xs) > 1:
-            canvas.wire("Metal2", xs[0], y, xs[-1], y)
-        else:
-            canvas.rect("Metal2", xs[0] - 0.13, y - 0.29, xs[0] + 0.13, y + 0.29)
-        return y
-
     def riser(x, lower, upper_y, taps):
         y = lower.via_y()
         canvas.via("Metal1", "Metal3", x, y)
@@ -151,12 +140,12 @@ def draw_predecoder(layout):
 
     # address complements onto their tracks
     for lower, upper, _, net in inverters:
-        y = join(upper, net)
+        y = canvas.join(upper, net, pad=(0.13, 0.29))
         riser(lower.strip(net)[0], lower, y, [y, track[net]])
 
     for nand_n, nand_p, drive_n, drive_p, output in stages:
         # NAND output to the driver gates on the local track
-        y = join(nand_p, "n")
+        y = canvas.join(nand_p, "n", pad=(0.13, 0.29))
         x = nand_n.strip("n")[0]
         canvas.wire("Metal2", nand_p.strip("n")[0], y, x, y)
         riser(x, nand_n, y, [y, track["n"]])
@@ -166,8 +155,8 @@ def draw_predecoder(layout):
         canvas.rect("GatPoly", gate[0] - 0.15, track["n"] - 0.15, gate[-1] + LV / 2, track["n"] + 0.15)
 
         # driver output up to the top edge
-        join(drive_n, "P")
-        y = join(drive_p, "P")
+        canvas.join(drive_n, "P", pad=(0.13, 0.29))
+        y = canvas.join(drive_p, "P", pad=(0.13, 0.29))
         x = drive_n.strip("P")[0]
         riser(x, drive_n, height - 0.15, [y])
         canvas.label("Metal3", output, x, height - 0.1)

@@ -239,18 +239,9 @@ def draw_periphery(replica):
     # drains
     # ---------------------------------------------------------------------
 
-    def join(group, net):
-        xs = group.strip(net)
-        y = group.via_y()
-        for strip_x in xs:
-            canvas.via("Metal1", "Metal2", strip_x, y)
-        if len(xs) > 1:
-            canvas.wire("Metal2", xs[0], y, xs[-1], y)
-        return y
-
     # rrwl: the driver's drains, and the plate on Metal5 down the RBL's side
-    low = join(driver_p, "rrwl")
-    high = join(driver_n, "rrwl")
+    low = canvas.join(driver_p, "rrwl")
+    high = canvas.join(driver_n, "rrwl")
     riser_x = driver_n.strip("rrwl")[-1]
     canvas.wire("Metal3", riser_x, low, riser_x, high)
     canvas.via("Metal2", "Metal3", riser_x, high)
@@ -259,7 +250,7 @@ def draw_periphery(replica):
 
     # rsel: the NAND's drains to the driver's gates
     low = nand_n.via_y()
-    high = join(nand_p, "rsel")
+    high = canvas.join(nand_p, "rsel")
     riser_x = nand_n.strip("rsel")[0]
     canvas.via("Metal1", "Metal3", riser_x, low)
     canvas.wire("Metal3", riser_x, select_y, riser_x, high)
@@ -272,7 +263,7 @@ def draw_periphery(replica):
 
     # DONE from both drains, then up on Metal3 at the right edge
     canvas.via("Metal1", "Metal2", detector_n.strip("DONE")[0], detector_n.via_y())
-    high = join(detector_p, "DONE")
+    high = canvas.join(detector_p, "DONE")
     done_x = detector_n.strip("DONE")[0]
     canvas.rect("Metal2", done_x - 0.10, detector_n.via_y(), done_x + 0.10, high)
     canvas.rect("Metal2", detector_p.strip_x[0] - 0.13, high - 0.18, done_x + 0.10, high + 0.18)

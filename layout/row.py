@@ -83,6 +83,19 @@ class Canvas:
             else:
                 self.rect(metal, x - 0.13, y - 0.29, x + 0.13, y + 0.29)
 
+    def join(self, group, net, pad=None):
+        # Metal2 across a group's diffusions of one net. A lone diffusion
+        # gets a pad of pad = (half width, half height) for the minimum area.
+        xs = group.strip(net)
+        y = group.via_y()
+        for x in xs:
+            self.via("Metal1", "Metal2", x, y)
+        if len(xs) > 1:
+            self.wire("Metal2", xs[0], y, xs[-1], y)
+        elif pad:
+            self.rect("Metal2", xs[0] - pad[0], y - pad[1], xs[0] + pad[0], y + pad[1])
+        return y
+
     def gate_contact(self, x, y, via=True):
         self.square("GatPoly", x, y, 0.30)
         self.square("Cont", x, y, CONTACT)
@@ -321,18 +334,6 @@ def draw_row(layout, height=None):
     # drains
     # ---------------------------------------------------------------------
 
-    def join(group, net):
-        # Metal2 across the group's diffusions of one net
-        xs = group.strip(net)
-        y = group.via_y()
-        for x in xs:
-            canvas.via("Metal1", "Metal2", x, y)
-        if len(xs) > 1:
-            canvas.wire("Metal2", xs[0], y, xs[-1], y)
-        else:
-            canvas.rect("Metal2", xs[0] - 0.29, y - 0.13, xs[0] + 0.29, y + 0.13)
-        return y
-
     def riser(x, lower, upper, taps):
         # Metal3 from a diffusion in each row, with Via2 down to the tracks
         y1 = lower.via_y()
@@ -343,24 +344,24 @@ def draw_row(layout, height=None):
         for y in taps:
             canvas.via("Metal2", "Metal3", x, y)
 
-    join(read_p, "rsel")
+    canvas.join(read_p, "rsel", pad=(0.29, 0.13))
     x = read_n.strip("rsel")[0]
     riser(x, read_n, read_p, [rsel_y])
     canvas.wire("Metal2", x, rsel_y, rwl_p.gate_x[0], rsel_y)
 
-    join(write_p, "wselb")
+    canvas.join(write_p, "wselb", pad=(0.29, 0.13))
     x = write_n.strip("wselb")[0]
     riser(x, write_n, write_p, [wselb_y])
     canvas.wire("Metal2", x, wselb_y, shifter_n.gate("wselb")[0], wselb_y)
 
-    join(wsel_p, "wsel")
+    canvas.join(wsel_p, "wsel", pad=(0.29, 0.13))
     x = wsel_n.strip("wsel")[0]
     riser(x, wsel_n, wsel_p, [track[0]])
     canvas.wire("Metal2", x, track[0], shifter_n.gate("wsel")[0], track[0])
 
     # lvl: one riser through both diffusions
     x = shifter_n.strip("lvl")[0]
-    join(shifter_p, "lvl")
+    canvas.join(shifter_p, "lvl", pad=(0.29, 0.13))
     riser(x, shifter_n, shifter_p, [track[2]])
     canvas.wire("Metal2", shifter_p.gate("lvl")[0], track[2], x, track[2])
 
@@ -384,7 +385,7 @@ def draw_row(layout, height=None):
     if WORDLINE_METAL != "Metal3":
         raise RuntimeError(f"wordline exits are drawn on Metal3, not {WORDLINE_METAL}")
 
-    join(rwl_p, "RWL")
+    canvas.join(rwl_p, "RWL", pad=(0.29, 0.13))
     x = rwl_n.strip("RWL")[0]
     riser(x, rwl_n, rwl_p, [])
     canvas.wire("Metal3", x, rwl_n.via_y(), x, rwl_y)
@@ -397,7 +398,7 @@ def draw_row(layout, height=None):
     half = WORDLINE_WIDTH / 2
     canvas.rect("Metal3", exit_x - 0.13, rwl_y - half, width, rwl_y + half)
 
-    join(driver_p, "WWL")
+    canvas.join(driver_p, "WWL", pad=(0.29, 0.13))
     riser(output_x, driver_n, driver_p, [])
     canvas.rect("Metal3", output_x - 0.1, wwl_y - half, width, wwl_y + half)
 
