@@ -761,7 +761,7 @@ with estimated wires between them (176.1 uW, CI run of commit 1a5d93c). The
 row buses, the strobes and the sense enable are drawn wires now, about 1 um
 apart, and the wires from the control block in the array's corner to the
 write drivers are estimated at 110 um. The array as first drawn gave 202.0
-and 206.2 uW, until the buses were spread and the sense enable was moved onto
+and 206.2 uW (``signoff run`` in a fresh clone of e253b92, extracted), until the buses were spread and the sense enable was moved onto
 one track in each amplifier (``doc/failures.rst``, note 30). The self-timed
 mode's extra 3.8 uW is mostly the replica's wordline, bitline and DONE,
 which swing on every read. Complementary addresses cost 5.4 uW over the

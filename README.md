@@ -79,7 +79,7 @@ The whole array is drawn by `layout/array_layout.py` (KLayout's Python with the 
 `build/layout/andret_array.gds`, by abutment and straps with no router, and `layout/lef.py` writes its LEF abstract
 from that GDS. Each block is drawn by a script of its own and checked alone before the array steps it.
 
-The following table lists the drawn blocks.
+The following table lists the drawn blocks, with the bounding boxes of the GDS drawn by the CI run of section 3.
 
 | Block               | Drawn by                 | Size (µm)       | Contents                                                    |
 |---------------------|--------------------------|-----------------|-------------------------------------------------------------|
@@ -94,7 +94,7 @@ The following table lists the drawn blocks.
 Each storage node is a Metal5 island, the bottom plate of its cell's MIM, and the top plates are joined in one VSS
 sheet on TopMetal1. A Metal4 VSS shield lies over each cell's wordlines, and a grounded Metal5 strip runs between the
 islands of neighbouring rows. Without that strip, writing both neighbours of a held zero to one lifted it by 155 mV;
-with it the lift is 6.4 mV, at the cost of 0.44 µm of cell height (`doc/failures.rst`, note 25). Cells are stepped
+with it the lift is 6.4 mV (design runs at tt on the extracted column), at the cost of 0.44 µm of cell height (`doc/failures.rst`, note 25). Cells are stepped
 in mirrored pairs that share their bitline contacts and substrate ties, and columns abut unmirrored at 3.24 µm.
 
 The sense amplifiers stand in two tiers over each pair of columns, 6.48 µm wide with their n-wells and tap rails
@@ -103,7 +103,7 @@ lower amplifier on its axis, so an odd column's RBL carries about 6 fF more wire
 drawn column has its amplifier straight above its core, as an even column has, so the margin rows measure the
 lighter bitline, and the odd columns are covered by the pattern and array-alone benches' read errors alone. The
 amplifier's input pair is a cross-coupled common centroid with dummies, and RBL and
-VREFL carry the same wiring capacitance (4.874 and 4.869 fF extracted, note 27). The row buses stand about 1 µm
+VREFL carry the same wiring capacitance (4.874 and 4.869 fF in signoff's extraction of the amplifier alone, note 27). The row buses stand about 1 µm
 apart and the sense enable runs on one track on the amplifier's axis, which keeps the switched wire load within the
 power limit (note 30). A row is two cell heights tall, so
 the two rows of a pair stand side by side, the outer row's wordlines crossing the inner row on Metal4 (note 26). The
@@ -228,7 +228,7 @@ costs a stored one about 5 µV a read through MW's leakage (`doc/failures.rst`, 
 The self-timed mode reads correctly at every corner and gives 1.0 to 2.1 ns less CLK to Q than the SAE-pin mode. At
 the power bench's pattern it draws 194.3 µW against the SAE-pin mode's 190.5 µW, the difference being mostly the
 replica's wordline, bitline and DONE, which swing on every read. The drawn array first took the macro to 202.0 and
-206.2 µW, until the row buses were spread and the sense enable moved onto one track (note 30). The read deck prints
+206.2 µW (`signoff run` in a fresh clone of e253b92, extracted array), until the row buses were spread and the sense enable moved onto one track (note 30). The read deck prints
 the self-timed reads' input differentials but not their margins at SAEG.
 
 The CPU time of each bench in that run is given in the following table, as the sum of the wall times of its
