@@ -258,8 +258,10 @@ at once.
 
 The run is within the plan's 30 minutes but 6.4 CPU-minutes over its 210 CPU-minutes, which stands in
 `signoff/pending` as `bench_budgets` with the benches above their own budget. A second fresh-clone run of the same
-circuits (commit edbd506, which changes only documents) also passed, in 226.5 CPU-minutes and 30 min 26 s, so the
-run-to-run spread of about 5% puts the wall time at the plan's limit. Against the CI run of commit 1a5d93c
+circuits (commit edbd506, which changes only documents) also passed, in 226.5 CPU-minutes and 30 min 26 s, and a
+third (commit 6794879, whose layout scripts draw the same geometry, checked by XOR) in 256.8 CPU-minutes and 34 min
+13 s. The same circuits thus took 216 to 257 CPU-minutes on this machine, and the wall time is at or past the plan's
+limit. Against the CI run of commit 1a5d93c
 (199.9 CPU-minutes, 26 min 50 s, on the earlier layout) the drawn array added the array configuration (about 7
 CPU-minutes with its checks), the powerup bench's move from the slice to the whole macro (1.7 CPU-minutes more), and
 about 5% on the pattern bench and 10% on the mismatch bench, whose 14 load amplifiers are now extracted. A 1 ns step
