@@ -32,8 +32,8 @@ xwin  wsel wselb VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ ratio 2:1
 * The pull-downs see only VDD on their gates, so they are ten times wider
 * than the long cross-coupled pmos. At sf_cold xlnt holds lvlb at 0.13 V
 * against a fully on xlpt (1.0u would leave it at 2.66 V, too close to the trip point).
-* lvlb carries the gate of xwwp and lvl only that of xlpt, so with VPP up
-* first lvlb follows VPP and WWL stays low before VDD arrives.
+* With VPP up and VDD not, nothing sets the latch. lvlb can settle between
+* the rails, so WWL rises and xwwp and xwwn both draw from VPP until VDD is up.
 xlnt  lvlb wsel  VSS VSS sg13_hv_nmos w=3.0u l=0.45u  $ VDD gate only, lvlb 0.13 V in the fight
 xlnc  lvl  wselb VSS VSS sg13_hv_nmos w=3.0u l=0.45u  $ mirror of xlnt
 xlpt  lvlb lvl   VPP VPP sg13_hv_pmos w=0.3u l=0.8u   $ long and weak, loses to xlnt

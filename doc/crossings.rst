@@ -110,9 +110,11 @@ the one lands within 0.06 mV of VDD.
 ==========
 
 The power-up deck brings either supply up first, 200 ns before the other,
-then writes and reads a one and a zero. The results are given in the
-following table, against the 100 mV of ``powerup_wordlines`` and the no-error
-of ``powerup_access``; each figure is the worse of the two supply orders.
+then writes and reads a one and a zero. The highest WWL is taken from the
+first clock on, with both supplies up, and not during the ramps. The results
+are given in the following table, against the 100 mV of
+``powerup_wordlines`` and the no-error of ``powerup_access``. Each figure is
+the worse of the two supply orders.
 
 =========================  ================  ===========  ======
 Crossing                   highest WWL (mV)  read errors  result

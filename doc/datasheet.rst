@@ -556,8 +556,14 @@ WWL rise (write bench, CI run, extracted), against the specification's
 The boost has three costs. Every row carries a cross-coupled HV level
 shifter and an HV inverter on WWL, and the macro needs the second supply
 VPP. No thin-oxide device in the row may see more than VDD across two of its
-terminals, and the level shifter must come up safely in either supply order,
-which the ``powerup_wordlines`` and ``powerup_access`` rows show. The third
+terminals. The first write and read after power-up are correct in either
+supply order (``powerup_access``). The ``powerup_wordlines`` row holds the
+WWLs from the first clock on, with both supplies up, and does not cover the
+ramps. While VPP is up and VDD is not, the level shifters are not held, so
+the WWLs rise above that row's 100 mV and the row drivers draw current from
+VPP until VDD is up. A run of the slice by hand with VPP first, not kept,
+showed this at ff_hot. Neither supply is in its range then, and the macro
+holds no data yet. The third
 cost is a coupling step on SN when WWL falls by the full VPP through MW's
 gate overlap, which lowers a written one and pushes a written zero below
 VSS. The step and the charge it removes from SN are given for each corner in

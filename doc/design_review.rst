@@ -112,8 +112,10 @@ A2     The strobe replica's ratio to the register and         risk              
                                                                                  predecoder output.
 A3     The range crossings were not run.                      risk               ``make crossings`` runs each block's shortest bench at the   ``doc/crossings.rst``.
                                                                                  crossings of ``benches/crossings.toml``.
-A4     The level shifter's power-up in either supply order    risk               A power-up deck on the slice brings either supply up first,  Own rows ``powerup_wordlines`` (at most 100 mV) and
-       had no bench.                                                             then writes and reads a one and a zero.                      ``powerup_access`` (no error), tt and ss_cold, both orders.
+A4     The level shifter's power-up in either supply order    risk               A power-up deck on the macro brings either supply up first,  Own rows ``powerup_wordlines`` (at most 100 mV, from the
+       had no bench.                                                             then writes and reads a one and a zero.                      first clock with both supplies up, not during the ramps)
+                                                                                                                                              and ``powerup_access`` (no error), tt and ss_cold, both
+                                                                                                                                              orders.
 A5     ``access_ns`` runs from RWL, so it leaves out the      risk               The read deck prints CLK 50% to Q 50% (``clk_to_q_ns``) at   ``read`` bench at every corner.
        registers and the strobe, and is not what a user                          every corner beside ``access_ns``.
        compares with an SRAM.
@@ -204,8 +206,8 @@ E5     The dense core as planned does not tile (NBL.b), its   breaks a goal     
        area goals are low, and Metal5 islands 0.24 um apart                      6.48 um wide with their wells and tap rails running to both  ``signoff/array.toml`` (the whole array, kit deck and
        couple about 56 mV into a held zero.                                      edges, so abutted pairs share them. A grounded Metal5 strip  ``layout/rules.py``); rows ``retention``, ``zero_kick``
                                                                                  between the islands of neighbouring rows (cell 3.24 x 4.08   and ``model_droop`` on the extracted column; goals
-                                                                                 um) brings the lift from 155 mV to 6.4 mV (doc/failures.rst, ``andret_array.area_um2`` and ``macro_area_um2``.
-                                                                                 note 25). The area goal is a macro below the latch array;
-                                                                                 the array is 14,242 um2 with the control block in its
-                                                                                 corner (note 29).
+                                                                                 um) brings the lift from 155 mV to 6.4 mV                    ``andret_array.area_um2`` and ``macro_area_um2``.
+                                                                                 (doc/failures.rst, note 25). The area goal is a macro below
+                                                                                 the latch array; the array is 14,242 um2 with the control
+                                                                                 block in its corner (note 29).
 =====  =====================================================  =================  ===========================================================  ==========================================================

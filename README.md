@@ -175,7 +175,7 @@ rows are listed in the following table, and every row at every corner, with its 
 | sense_offset         | within ±29 mV  | −25.0 to +21.1 mV (3σ about the mean, 30 samples) | tt, extracted amplifier |
 | sense_input_hold     | ≥ 59 mV        | 136.8 mV | ff_hot, 10 µs |
 | zero_kick            | ≥ 50 mV        | 174.5 mV | ff_hot, 10 µs |
-| powerup_wordlines    | ≤ 100 mV       | 13.0 mV (worst) | tt, ss_cold, both orders |
+| powerup_wordlines    | ≤ 100 mV       | 13.0 mV (worst) | tt, ss_cold, both orders, from the first clock with both supplies up |
 | powerup_access       | 0 read errors  | 0 | tt, ss_cold, both orders |
 | refresh_margin       | ≥ 0 µs         | 0.4 µs | ff_hot, fs_hot, model |
 | wwl_unselected       | ≤ 250 mV       | 160.1 mV (worst) | every corner, ff_hot worst |
