@@ -561,8 +561,8 @@ supply order (``powerup_access``). The ``powerup_wordlines`` row holds the
 WWLs from the first clock on, with both supplies up, and does not cover the
 ramps. While VPP is up and VDD is not, the level shifters are not held, so
 the WWLs rise above that row's 100 mV and the row drivers draw current from
-VPP until VDD is up. A run of the slice by hand with VPP first, not kept,
-showed this at ff_hot. Neither supply is in its range then, and the macro
+VPP until VDD is up. A run by hand of the slice with its row and column
+extracted, VPP first, not kept, showed this at ff_hot. Neither supply is in its range then, and the macro
 holds no data yet. The third
 cost is a coupling step on SN when WWL falls by the full VPP through MW's
 gate overlap, which lowers a written one and pushes a written zero below
