@@ -435,6 +435,8 @@ proc slice_deck {file text sequence body} {
     set out [open $here/$file w]
     header $out $file $text
     includes $out {andret_slice.spice}
+    puts $out ".option klu"
+    puts $out ""
     supplies $out
     set data {}
     for {set b 0} {$b < 16} {incr b} { lappend data d$b }
@@ -645,7 +647,7 @@ set period 12
 set window [window_sequence]
 slice_deck window.sp "RWL delay and sense window of the slice" $window {
     global period
-    puts $out ".option method=trap klu"
+    puts $out ".option method=trap"
     puts $out ".save v(clk) v(vdd) v(sae) v(xdut.saeg) v(xdut.rwl0)"
     puts $out ".tran 0.1n [expr {[llength $sequence] * $period + 6}]n 0 0.5n uic"
     puts $out ""

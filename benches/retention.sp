@@ -6,6 +6,8 @@
 
 .include ../cells/andret_slice.spice
 
+.option klu
+
 * supplies, brought up at reltol 1e-4 (see the run below)
 .option reltol=1e-4
 .param vpp=3.3 tsae=3n

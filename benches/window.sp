@@ -6,6 +6,8 @@
 
 .include ../cells/andret_slice.spice
 
+.option klu
+
 * supplies, brought up at reltol 1e-4 (see the run below)
 .option reltol=1e-4
 .param vpp=3.3 tsae=3n
@@ -77,7 +79,7 @@ xdut clk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re
 xbq0 q0_o q0 vdrv 0 sg13g2_buf_1
 cbq0 q0_o 0 10f
 
-.option method=trap klu
+.option method=trap
 .save v(clk) v(vdd) v(sae) v(xdut.saeg) v(xdut.rwl0)
 .tran 0.1n 30n 0 0.5n uic
 
