@@ -561,17 +561,17 @@ supply order (``powerup_access``). The ``powerup_wordlines`` row holds the
 WWLs from the first clock on, with both supplies up, and does not cover the
 ramps. While VPP is up and VDD is not, the level shifters are not held, so
 the WWLs rise above that row's 100 mV and the row drivers draw current from
-VPP until VDD is up. A run by hand of the slice with its row and column
-extracted, VPP first, not kept, showed this at ff_hot. Neither supply is in its range then, and the macro
-holds no data yet. The third
-cost is a coupling step on SN when WWL falls by the full VPP through MW's
-gate overlap, which lowers a written one and pushes a written zero below
-VSS. The step and the charge it removes from SN are given for each corner in
-the following table. They are taken from the model bench's table files
+VPP until VDD is up. This was seen at ff_hot in a run by hand of the slice,
+VPP first, with its row and column extracted (not kept). Neither supply is
+in its range then, and the macro holds no data yet. The third cost is a
+coupling step on SN when WWL falls by the full VPP through MW's gate
+overlap, which lowers a written one and pushes a written zero below VSS. The
+step and the charge it removes from SN are given for each corner in the
+following table. They are taken from the model bench's table files
 (``tables_CORNER.txt``), which measure the level at which the WWL starts to
 fall and the level 2 ns after it is down on the extracted column, and are
-printed by ``tclsh scripts/results.tcl -steps FILES``. The charge is the step
-times C_SN at the level after the step.
+printed by ``tclsh scripts/results.tcl -steps FILES``. The charge is the
+step times C_SN at the level after the step.
 
 The figures below come from the model bench's CI runs at every corner, on
 the extracted column.

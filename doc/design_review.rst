@@ -105,8 +105,10 @@ A1     CI took 242 to 325 CPU-minutes, past the 120-minute    breaks CI         
                                                                                  decks with the inputs moved to the clock's fall kept every
                                                                                  corner (doc/failures.rst, note 12): the fresh-clone CI of
                                                                                  ece5fe2 took 192.0 CPU-minutes and 25.8 minutes on 8 cores.
-                                                                                 The pattern bench is still 22.9 CPU-minutes a corner
-                                                                                 against 20 (``bench_budgets`` in ``signoff/pending``).
+                                                                                 In the CI run of f5ccce1, with the array drawn, the whole
+                                                                                 run took 216.4 CPU-minutes and the pattern bench 24.2 a
+                                                                                 corner against 20 (``bench_budgets`` in
+                                                                                 ``signoff/pending``).
 A2     The strobe replica's ratio to the register and         risk               The read deck swings every address bit (word 15 to 0) in a   Own rows ``strobe_ratio`` and ``strobe_ratio_slow``
        predecoder path (at least 1.3) was never measured.                        write cycle and prints CLK to WREN over CLK to the last      (``read.strobe_ratio``, at least 1.3, every corner).
                                                                                  predecoder output.
