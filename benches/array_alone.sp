@@ -7,7 +7,8 @@
 
 * The supplies come up at reltol 1e-4 and the run goes on at 1e-3 once
 * they have settled, since the latches can stop ngspice with a time step
-* too small on a rising supply.
+* too small on a rising supply. KLU factors the extracted array faster than
+* Sparse, with the same reads.
 .option reltol=1e-4 klu
 
 * supplies and reference, up in 5 ns from zero; the latches have no unique

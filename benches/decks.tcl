@@ -435,6 +435,8 @@ proc slice_deck {file text sequence body} {
     set out [open $here/$file w]
     header $out $file $text
     includes $out {andret_slice.spice}
+    puts $out "* KLU factors the extracted slice faster than Sparse, with the same"
+    puts $out "* printed values (design runs of read and retention)."
     puts $out ".option klu"
     puts $out ""
     supplies $out

@@ -6,6 +6,8 @@
 
 .include ../cells/andret_slice.spice
 
+* KLU factors the extracted slice faster than Sparse, with the same
+* printed values (design runs of read and retention).
 .option klu
 
 * supplies, brought up at reltol 1e-4 (see the run below)
