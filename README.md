@@ -258,7 +258,7 @@ at once.
 
 The run is within the plan's 30 minutes but 6.4 CPU-minutes over its 210 CPU-minutes, which stands in
 `signoff/pending` as `bench_budgets` with the benches above their own budget. Every fresh-clone run of the present
-circuits is given in the following table. All seven passed (200 passed, 0 failed, SIGNOFF PASS for andret, array and
+circuits is given in the following table. All eight passed (200 passed, 0 failed, SIGNOFF PASS for andret, array and
 slice), and those of 76b86a2 and fcd33e3 wrote the same `values.csv` in every configuration.
 
 | Commit  | Change against the row above                              | CPU (min) | Wall        |
@@ -270,20 +270,21 @@ slice), and those of 76b86a2 and fcd33e3 wrote the same `values.csv` in every co
 | 76b86a2 | documents only                                            |     298.3 | 40 min 20 s |
 | fcd33e3 | KLU on the slice, drawn-array and drawn-column decks      |     277.2 | 37 min 12 s |
 | ddc3fd2 | documents only                                            |     379.4 | 51 min 6 s  |
+| 2fa6935 | documents and the pending list only                       |     371.4 | 49 min 53 s |
 
 The same circuits thus took 216 to 379 CPU-minutes on this machine. In the run of 4d16ab5 each of the five pattern
 runs took 33 to 35 minutes, and in that of ddc3fd2 40 to 44, against 24 in that of f5ccce1 (from the runs' folder file
-times), so most of the spread is the machine's. Between the runs of 76b86a2 and fcd33e3, made on the same day, KLU took the read bench from 23.6 to
-18.9 CPU-minutes, retention from 19.6 to 14.5, array_alone from 9.1 to 4.5 and column_alone from 3.8 to 2.9, while the
-pattern bench, whose deck did not change, went from 163.3 to 155.1. Against the CI run of commit 1a5d93c
-(199.9 CPU-minutes, 26 min 50 s, on the earlier layout) the drawn array added the array configuration (about 7
-CPU-minutes with its checks), the powerup bench's move from the slice to the whole macro (1.7 CPU-minutes more), and
-about 5% on the pattern bench and 10% on the mismatch bench, whose 14 load amplifiers are now extracted. A 1 ns step
-limit on the pattern deck in place of its 0.5 ns was run at all five corners (design runs on the circuits of commit
-d8a04c2) and stopped by hand at 22.5 CPU-minutes a run, unfinished, against 23.7 for the whole tt run at 0.5 ns. It
-saves at most 5%, so it was not taken, because the deck's step history has stopped it before (`doc/failures.rst`,
-note 9). No two-core run was made of the present tree. At 216.4 CPU-minutes it needs at least 108 minutes against
-CI's 120, at 277.2 at least 139, and at 379.4 at least 190.
+times), so most of the spread is the machine's. Between the runs of 76b86a2 and fcd33e3, made on the same day, KLU
+took the read bench from 23.6 to 18.9 CPU-minutes, retention from 19.6 to 14.5, array_alone from 9.1 to 4.5 and
+column_alone from 3.8 to 2.9, while the pattern bench, whose deck did not change, went from 163.3 to 155.1. Against
+the CI run of commit 1a5d93c (199.9 CPU-minutes, 26 min 50 s, on the earlier layout) the drawn array added the array
+configuration (about 7 CPU-minutes with its checks), the powerup bench's move from the slice to the whole macro (1.7
+CPU-minutes more), and about 5% on the pattern bench and 10% on the mismatch bench, whose 14 load amplifiers are now
+extracted. A 1 ns step limit on the pattern deck in place of its 0.5 ns was run at all five corners (design runs on
+the circuits of commit d8a04c2) and stopped by hand at 22.5 CPU-minutes a run, unfinished, against 23.7 for the whole
+tt run at 0.5 ns. It saves at most 5%, so it was not taken, because the deck's step history has stopped it before
+(`doc/failures.rst`, note 9). No two-core run was made of the present tree. At 216.4 CPU-minutes it needs at least 108
+minutes against CI's 120, at 277.2 at least 139, and at 379.4 at least 190.
 
 The sense amplifier's offset is untrimmed. The range crossings were run outside CI, on the circuits of commit 0549715
 (before the self-timed mode and the drawn array), and are recorded in `doc/crossings.rst`; none failed.
