@@ -99,16 +99,20 @@ in mirrored pairs that share their bitline contacts and substrate ties, and colu
 
 The sense amplifiers stand in two tiers over each pair of columns, 6.48 µm wide with their n-wells and tap rails
 running to both edges, so neighbouring pairs share them and the kit's NBL.b holds. The right column's RBL passes the
-lower amplifier on its axis, so an odd column's RBL carries about 6 fF more wire than an even one's. The slice's
-drawn column has its amplifier straight above its core, as an even column has, so the margin rows measure the
-lighter bitline, and the odd columns are covered by the pattern and array-alone benches' read errors alone. The
-amplifier's input pair is a cross-coupled common centroid with dummies, and RBL and
-VREFL carry the same wiring capacitance (4.874 and 4.869 fF in signoff's extraction of the amplifier alone, note 27). The row buses stand about 1 µm
-apart and the sense enable runs on one track on the amplifier's axis, which keeps the switched wire load within the
-power limit (note 30). A row is two cell heights tall, so
-the two rows of a pair stand side by side, the outer row's wordlines crossing the inner row on Metal4 (note 26). The
-control block stays schematic, and its place is the free corner above the predecoders, beside the sense tier
-(46.8 × 48.4 µm, against the 1,890 µm² estimated for it at a placement density of 0.7).
+lower amplifier on its axis, so an odd column's RBL carries about 6 fF more wire than an even one's. The slice's drawn
+column has its amplifier straight above its core, as an even column has, so the margin rows measure the lighter
+bitline. Design runs of the slice on the circuits of commit 2c80f85 (column extracted, not kept), with 6 fF added to
+its RBL, read every bit right and moved access time and window by under 0.01 ns, and the worst input, a zero's, grew:
+99.9 to 127.2 mV in the read bench at ss_cold and −40 °C, 133.6 to 173.2 mV at ff_hot, and 136.8 to 166.8 mV in the
+retention bench at ff_hot after 10 µs. A heavier RBL falls less before the strobe while it holds a zero, and a one's
+input stayed above 700 mV. The lighter bitline is thus the worse one for these rows at these corners; the odd columns
+themselves are read only in the pattern and array-alone benches. The amplifier's input pair is a cross-coupled common
+centroid with dummies, and RBL and VREFL carry the same wiring capacitance (4.874 and 4.869 fF in signoff's extraction
+of the amplifier alone, note 27). The row buses stand about 1 µm apart and the sense enable runs on one track on the
+amplifier's axis, which keeps the switched wire load within the power limit (note 30). A row is two cell heights tall,
+so the two rows of a pair stand side by side, the outer row's wordlines crossing the inner row on Metal4 (note 26).
+The control block stays schematic, and its place is the free corner above the predecoders, beside the sense tier (46.8
+× 48.4 µm, against the 1,890 µm² estimated for it at a placement density of 0.7).
 
 `signoff/array.toml` holds the array with the kit's DRC deck, LVS, extraction, the LEF check, one row on the array
 alone (two words of opposite data written and read at tt, ss_cold and ff_hot) and the project's kit-rule figures
